@@ -1,0 +1,276 @@
+Design review
+=============
+
+First review
+------------
+
+The design review of the architecture read the best-tail architecture against
+the requirements and looked for faults in normal operation, at limits and mode
+changes, and in the budgets. It found twelve faults, DR-1 to DR-12, and the
+best-tail architecture now carries a fix for each of them.
+
+The numbers in the failing cases are the review's hand calculations from the
+kit's files (rule JSON, technology LEF, model and corner libraries). No
+simulation was run for them. The last column gives the test or run that covers
+each fix. Where that part of the library is not built yet, it gives the key of
+the row in ``signoff/pending`` that holds the finding until the part is built.
+
+The tree now holds the rule table, the stick compiler, the 5.04 um template,
+mcml_buf_x1 and the three fill cells with their schematics, LEF and signoff
+configuration. DR-6 and DR-12 are closed by tests, and DR-5 is closed for the
+fill cells only.
+
+.. list-table:: Findings DR-1 to DR-12
+   :header-rows: 1
+   :widths: 6 18 8 28 26 14
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - One bias point cannot serve cells that are sized one at a time.
+     - serious
+     - A latch with a 0.65 um tail on a 0.26 um diode carries about 0.4 of
+       its current and swings about 0.12 V. Loads one W step apart swing
+       0.233 V and 0.384 V at the same VRFP.
+     - The library is built on a unit branch chosen once on the buffer.
+       Cells use whole multiples of the unit, and mcml_bias holds one unit
+       diode and one unit replica.
+     - ``plan:review:DR-1``
+   * - DR-2
+     - The load search keeps VRFP values that the OTA cannot reach.
+     - serious
+     - Kept loads need VRFP of 0 to 0.11 V at tt, but the OTA stops near
+       0.40 to 0.45 V (0.38 to 0.43 V at ss). The load then passes a third
+       of the tail current or less and the replica loop opens.
+     - The bias bench measures the locked VRFP range at every corner, and a
+       load must sit 50 mV inside it. A two-stage OTA may widen the range.
+     - ``plan:review:DR-2``
+   * - DR-3
+     - Current left in the OFF branch and driven inputs pull the swing below
+       0.27 V.
+     - serious
+     - At 0.975 per level a two-level XOR2 swings 0.271 V on ideal inputs,
+       0.258 V behind another two-level cell and 0.243 V at the end of a
+       chain.
+     - VOH and VOL are measured, and every figure is judged on a driven cell
+       with the real bias. Liberty thresholds come from the measured levels,
+       and an edge that does not cross fails characterisation.
+     - ``plan:review:DR-3``
+   * - DR-4
+     - The swing follows the sheet resistance of a single rppd resistor.
+     - serious
+     - The swing is 0.267 V at res_bcs and -40 C and 0.337 V at res_wcs and
+       125 C, both outside the window before any other error.
+     - IREF is a reference voltage across an rppd of the same width as Rsw.
+       The ss corner carries res wcs and ss_cold carries res bcs.
+     - ``plan:review:DR-4``
+   * - DR-5
+     - Empty sites in a row cut the Metal3 bias rails.
+     - serious
+     - The kit's 3.78 um fillers do not fit the 5.04 um row. A cell between
+       two gaps with no Metal4 strap has floating VRFN and VRFP, and block
+       LVS splits both nets.
+     - mcml_fill_1, _2 and _4 carry all four rails, the well and the taps.
+       The block script fills every empty site before routing.
+     - ``signoff run`` on ``signoff/mcml.toml`` (drc and abutment of the
+       fill cells). Block LVS and the fill-step patch are held by
+       ``plan:review:DR-5``.
+   * - DR-6
+     - NWell kept half its spacing from the cell edge leaves a notch between
+       rows.
+     - serious
+     - NW_b is 0.62 um, more than the 0.48 um site. A row-0 boundary at
+       x = 4.80 um and a flipped row-1 boundary at 4.32 um leave a 0.14 um
+       gap in the shared well.
+     - NWell runs to both side edges and across the VDD rail. Half spacing
+       is kept only for layers whose rule is below one site. The template
+       is drawn this way.
+     - ``tests/test_two_row_drc.py`` (kit DRC on a two-row array with the
+       upper row flipped and boundaries offset by 0, 1 and 2 sites)
+   * - DR-7
+     - A full row overloads its Metal1 rail.
+     - serious
+     - At 19 to 38 uA per gate a 32-gate row draws 0.61 to 1.22 mA from a
+       0.44 um rail rated 0.44 mA. Fed from one end over 154 um it drops 14
+       to 29 mV, and the far tail loses up to 29 % of its current.
+     - Metal4 straps stand at most 50 um apart and mcml_bias sits mid-row.
+       Rail current and drop are recorded from the committed sizings. R2-6
+       below shows that the fixed spacing is not enough.
+     - ``plan:review:DR-7``
+   * - DR-8
+     - The search counts and the CI smoke run have no bound.
+     - serious
+     - The DC stage alone is 9,044 to 57,456 points per corner for one cell
+       and up to 409,374 for two-level cells. Three corners on two cores take
+       about 33 minutes against a 5-minute row.
+     - Points are counted from the stage plan before any simulation and each
+       stage has a hard cap. The smoke run uses a sub-grid fixed in code.
+     - ``plan:review:DR-8``
+   * - DR-9
+     - The inverter in mcml_m2c_x1 never sees a low input.
+     - serious
+     - One MCML level keeps the inverter input between 0.9075 and 1.1925 V.
+       Its NMOS is then always on and Y stays low. A mirror-loaded stage alone
+       reaches only about 0.64 V.
+     - NMOS source followers shift A and A_N down ahead of a mirror-loaded
+       pair, whose output drives the inverter.
+     - ``plan:review:DR-9``
+   * - DR-10
+     - A figure without a value stops the whole session.
+     - serious
+     - At 256 uA on a 0.30/0.26 um pair Av is 0.3 to 0.6. There is no
+       unity-gain point, NM has no value and the session of that corner ends
+       at the first such point.
+     - Benches print a flag beside each conditional figure and the loop
+       records the point as failing with its reason. A missing figure
+       without its flag, a garbled line or a truncated output still fails.
+     - ``plan:review:DR-10``
+   * - DR-11
+     - The characterisation and CI budgets do not close.
+     - moderate
+     - About 1,200 transients per corner must each finish in 0.5 s to fit
+       10 minutes on 2 cores, and no time per run was measured. The rows
+       summed to 58 of 60 minutes.
+     - Each CI row is a count times a measured time. Setup and hold tables
+       are 3 by 3, the mux2 fault rebuilds its own cell, and 15 minutes are
+       kept in reserve.
+     - ``plan:review:DR-11``
+   * - DR-12
+     - The rule names in the architecture are not the keys of the kit's
+       rule file.
+     - moderate
+     - The architecture wrote Act.a and M2.b, but the kit's keys are Act_a,
+       and Metal2 to Metal5 share Mn_* (Via2 to Via4 share Vn_*). A lookup
+       by the old names finds nothing.
+     - The rule table keeps the kit's keys.
+     - ``tests/test_rules.py`` (a missing key and a garbled file fail, and
+       Mn_a is found for Metal3)
+
+Second review
+-------------
+
+Six further cases came from a second review of the best-tail architecture
+(issue 8, "Cases from a second review of the plan"). Each case was judged
+against the architecture as written. All six hold. R2-4 and R2-6 understate
+the problem, and R2-2 needs a different limit for the converters than the one
+suggested.
+
+The numbers are the second review's own estimates. Their arithmetic was checked
+again, and the load-gate capacitance in R2-4 was worked out from the oxide
+thickness in the kit's PMOS model. No simulation was run for any of them. None
+of the parts concerned is built yet. Every row is held by a pending row, and
+the fix column gives the rule that the part must meet once it is built.
+
+.. list-table:: Cases R2-1 to R2-6
+   :header-rows: 1
+   :widths: 6 18 8 30 26 12
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R2-1
+     - The transparent latch that ends the arbiter PUF answers 1 whichever
+       path wins.
+     - serious
+     - Both paths start low and a rising edge reaches D by one path and CLK
+       by the other. If D wins, Q = 1. If CLK wins, the latch opens with
+       D = 0, D then rises while it is transparent and Q = 1 again. Falling
+       edges or a crossed CLK pair would decide the race, and both cost
+       nothing in MCML. D still enters an upper pair and CLK the lower pair,
+       however, and the difference in their setup delay biases every response.
+     - The chain ends in an arbiter whose two inputs drive equivalent
+       devices, so that exchanging the two paths inverts the response. The
+       slice states which edge it launches. A slice bench applies skews of
+       +5 ps and -5 ps at every corner and must see opposite responses.
+     - ``plan:review:R2-1``
+   * - R2-2
+     - Nothing limits the supply current, although a steady supply current
+       is the reason for the library.
+     - serious
+     - In mcml_and2_x1 the current passes two stacked pair devices with B
+       high and one with B low. The tail drain voltage, and with it the tail
+       current, depends on the data and dips while the inputs cross. The
+       supply-current bench gates nothing, and a 5 % shift in mean current or
+       a 30 % dip passes every row. These two values are examples of what
+       passes and were not calculated. mcml_m2c_x1 is more exposed because
+       of its CMOS inverter.
+     - Every cell with inputs gets [[spec]] rows on the supply-current bench
+       (seed 1, 64 vectors) at every corner. The difference in mean current
+       between vectors must stay within 2 % of the mean, and the
+       peak-to-peak ripple within 10 % of it. The converters cannot meet the
+       same limits, because their CMOS stages draw a charging pulse on every
+       edge by design. Their ripple and mean difference must stay below
+       those of sg13g2_buf_1 on the same bench.
+     - ``plan:review:R2-2``
+   * - R2-3
+     - No fast, skewed or high-supply corner is simulated.
+     - serious
+     - The corners are tt, ss, ss_cold and two near-threshold points,
+       although mos_ff, mos_sf and mos_fs are named. In mcml_m2c_x1 a PMOS
+       pair after NMOS followers reaches a high level of about
+       VDD - 0.3 V - VgsN + VsgP. At ss and 1.08 V (both about 0.58 V) that
+       is 0.78 V against an inverter trip near 0.54 V. At sf (0.60 V and
+       0.42 V) it is 0.60 V while the trip rises to about 0.6 V, so Y can
+       stick. The architecture does not say that the pair is PMOS, but an NMOS pair
+       after the followers would need its source near
+       1.08 - 2 x 0.58 = -0.08 V. Liberty has no fast corner for hold.
+     - Corners ff, sf and fs are added at 1.08 V and 1.32 V, each at -40 C
+       and 125 C, for every cell and mcml_bias. A fast Liberty corner (ff,
+       1.32 V, -40 C) serves hold checks. mcml_m2c_x1 must reach 0.9 VDD and
+       0.1 VDD at each of them. The budget rows are recounted with the new
+       corners.
+     - ``plan:review:R2-3``
+   * - R2-4
+     - The architecture promises a stable bias loop up to a full block but measures
+       stability nowhere.
+     - serious
+     - The cell fixture holds about seven cells, and VRFP drives 14 load
+       gates there. A block of 500 buffers has 1,000 load gates, 71 times as
+       many, plus rails and straps, and an OTA compensated at its first
+       stage can ring there. The case takes 2.1 fF per gate (30 fF for 14),
+       which sits near the bottom of the load grid. With the 1.97 nm oxide
+       of the kit's PMOS model a load gate holds 1.4 fF at 0.30 by 0.26 um
+       and 23 fF at 1.99 by 0.65 um. The block may therefore present up to
+       23 pF and not 2 pF.
+     - The architecture states the largest rail load in gates and in farads.
+       mcml_bias gets rows for phase margin, settling after a load step and
+       start-up, each at one gate and at the largest load and at every
+       corner. The phase margin must be at least 60 degrees.
+     - ``plan:review:R2-4``
+   * - R2-5
+     - The noise-margin row can be met by the better side alone.
+     - moderate
+     - Vug is taken from the smaller side. With unity-gain points at
+       +0.15 V and -0.20 V, NM = 0.3 - 0.15 = 0.15 V passes the 0.12 V
+       limit while the other side has 0.3 - 0.20 = 0.10 V. NM also uses the
+       nominal 0.3 V. A driver that swings 0.27 V leaves 0.03 V less
+       margin than reported. The case's numbers are right.
+     - NM is the smaller of the two margins. It uses the larger magnitude of
+       Vug and the driver swing measured at the same corner. The limit stays
+       at 0.4 of the nominal dV (0.12 V).
+     - ``plan:review:R2-5``
+   * - R2-6
+     - Straps fixed at 50 um can overload the shared Metal1 rails.
+     - serious
+     - 70 ps into about 20 fF at 0.3 V needs 0.69 x 0.3 V x 20 fF / 70 ps
+       = 59 uA, and the next grid value is 64 uA. Rows flip about their
+       rails, so each rail feeds two rows. 20 cells between straps draw
+       1.28 mA, which is 0.64 mA beside each strap when fed from both ends,
+       against 0.44 mA. The arithmetic is right. The case does not say
+       whether the 20 cells count both rows. If they count one row, the
+       segment draws 2.56 mA and 1.28 mA flows beside each strap. The
+       estimate of about 20 gates at 20 uA in the best-tail architecture
+       (section "Routed block") also counts one row.
+     - Strap spacing is derived from the committed cell currents, counting
+       both rows on each rail. At 64 uA a segment fed from both ends holds
+       at most 13 cells over the two rows. The block fails when any rail
+       segment carries more than the kit's density allows (1 mA/um, which
+       is 0.44 mA for the 0.44 um rail).
+     - ``plan:review:R2-6``
