@@ -1,0 +1,67 @@
+# Build every cell from source into build/, refresh the committed views, and judge them.
+
+PYTHON ?= python3
+VENV := build/venv
+HDL21_VENV := build/venv-hdl21
+PY := $(VENV)/bin/python
+HDL21_PY := $(HDL21_VENV)/bin/python
+export PDK ?= ihp-sg13g2
+
+CELLS := mcml_buf_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
+
+GDS := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
+LEFS := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all build gds schematics lef views test pytest signoff clean
+.DELETE_ON_ERROR:
+
+all: build views
+
+build: gds schematics lef
+
+# VENVS
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(HDL21_VENV)/.done: requirements-hdl21.txt
+	$(PYTHON) -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/pip install --quiet -r requirements-hdl21.txt
+	touch $@
+
+# LAYOUT
+gds: $(GDS)
+
+build/gds/%.gds: cells/%/%.stick cells/unit.toml best_tail/sticks.py best_tail/rules.py $(VENV)/.done
+	$(PY) -m best_tail.sticks $* --out build/gds
+
+# SCHEMATICS
+schematics: $(SCHEMATICS)
+
+build/cells/%.spice: $(VENV)/.done $(HDL21_VENV)/.done best_tail/netlist.py cells/unit.toml
+	PYTHONPATH=. $(HDL21_PY) -m best_tail.netlist $(notdir $*) --out build/cells/$(notdir $*)
+
+# ABSTRACTS
+lef: $(LEFS)
+
+build/lef/%.lef: build/gds/%.gds flow/lef/write_lef.tcl
+	mkdir -p build/lef
+	CELL=$* GDS=$< LEF=$@ magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc flow/lef/write_lef.tcl < /dev/null > build/lef/$*.magic.txt 2>&1 || (cat build/lef/$*.magic.txt; exit 1)
+
+# COMMITTED VIEWS
+views: build
+	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/$$cell.spice; cp build/lef/$$cell.lef lef/$$cell.lef; done
+
+# CHECKS
+test: build pytest signoff
+
+pytest: $(VENV)/.done
+	$(PY) -m pytest -q
+
+signoff: build
+	signoff run signoff/mcml.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,838 @@
+import math
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from best_tail.rules import read_layers, read_rules
+
+SITE_UM = 0.48
+HEIGHT_UM = 5.04
+GRID_UM = 0.005
+BIAS_RAILS = {"VRFN": 1.26, "VRFP": 3.78}
+SUPPLY = {"VSS": 0.0, "VDD": HEIGHT_UM}
+# Every cell shares this NWell edge, so abutted wells never leave a notch
+WELL_BOTTOM_UM = 3.24
+DEVICE_KINDS = ("nmos", "pmos")
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+class StickError(Exception):
+    def __init__(self, path, line, reason):
+        self.path, self.line, self.reason = path, line, reason
+        where = f"{path}:{line}" if line else str(path)
+        super().__init__(f"{where}: {reason}")
+
+
+# STICK FILE MODEL
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    size: str
+    gate: str
+    line: int
+    w_um: float = 0.0
+    l_um: float = 0.0
+    ng: int = 0
+
+
+@dataclass
+class Row:
+    name: str
+    kind: str
+    bottom: float
+    top: float
+    pads: str
+    line: int
+    tokens: list = field(default_factory=list)
+    tokens_line: int = 0
+
+
+@dataclass
+class Strap:
+    layer: str
+    net: str
+    ends: tuple
+    y: float
+    line: int
+
+
+@dataclass
+class Stick:
+    path: Path
+    cell: str = ""
+    sites: int = 0
+    devices: dict = field(default_factory=dict)
+    rows: dict = field(default_factory=dict)
+    bars: dict = field(default_factory=dict)
+    straps: list = field(default_factory=list)
+    pins: dict = field(default_factory=dict)
+    fold: int = 1
+
+    def error(self, line, reason):
+        raise StickError(self.path, line, reason)
+
+
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+POINT = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\.(\d+)$")
+
+
+def _number(stick, line, text, what):
+    try:
+        return float(text)
+    except ValueError:
+        stick.error(line, f"{what} '{text}' is not a number")
+
+
+def _point(stick, line, text):
+    match = POINT.match(text)
+    if not match:
+        stick.error(line, f"'{text}' is not ROW.COLUMN")
+    row = match.group(1)
+    if row not in stick.rows:
+        stick.error(line, f"unknown row '{row}'")
+    return row, int(match.group(2))
+
+
+def parse(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StickError(path, 0, f"cannot read: {error.strerror}") from None
+    stick = Stick(path)
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+        keyword, args = words[0], words[1:]
+        if keyword == "cell":
+            if len(args) not in (1, 3) or (len(args) == 3 and args[1] != "sites"):
+                stick.error(number, "expected 'cell NAME' or 'cell NAME sites N'")
+            if stick.cell:
+                stick.error(number, "second cell line")
+            stick.cell = args[0]
+            if len(args) == 3:
+                if not args[2].isdigit() or int(args[2]) < 1:
+                    stick.error(number, f"sites '{args[2]}' is not a whole number of sites")
+                stick.sites = int(args[2])
+        elif keyword == "device":
+            if len(args) != 4 or not args[3].startswith("gate="):
+                stick.error(number, "expected 'device NAME nmos|pmos SIZE gate=NET'")
+            name, kind, size, gate = args[0], args[1], args[2], args[3][5:]
+            if kind not in DEVICE_KINDS:
+                stick.error(number, f"device kind '{kind}' is not nmos or pmos")
+            if name in stick.devices:
+                stick.error(number, f"device {name} is declared twice")
+            if not NAME.match(name) or not NAME.match(gate):
+                stick.error(number, "device and gate net names must be plain names")
+            stick.devices[name] = Device(name, kind, size, gate, number)
+        elif keyword == "row":
+            if len(args) != 5 or args[4] not in ("pads=above", "pads=below"):
+                stick.error(number, "expected 'row NAME nmos|pmos BOTTOM TOP pads=above|below'")
+            name, kind = args[0], args[1]
+            if kind not in DEVICE_KINDS:
+                stick.error(number, f"row kind '{kind}' is not nmos or pmos")
+            if name in stick.rows:
+                stick.error(number, f"row {name} is declared twice")
+            bottom = _number(stick, number, args[2], "row bottom")
+            top = _number(stick, number, args[3], "row top")
+            if not 0 < bottom < top < HEIGHT_UM:
+                stick.error(number, f"row band {bottom} to {top} um is not inside the cell")
+            stick.rows[name] = Row(name, kind, bottom, top, args[4][5:], number)
+        elif keyword == "cols":
+            if not args or args[0] not in stick.rows:
+                stick.error(number, f"cols for an unknown row '{args[0] if args else ''}'")
+            row = stick.rows[args[0]]
+            if row.tokens:
+                stick.error(number, f"second cols line for row {row.name}")
+            row.tokens, row.tokens_line = args[1:], number
+        elif keyword == "bar":
+            if len(args) not in (2, 3) or (len(args) == 3 and not args[2].startswith("tie=")):
+                stick.error(number, "expected 'bar ROW NET [tie=COLUMN]'")
+            if args[0] not in stick.rows:
+                stick.error(number, f"bar on an unknown row '{args[0]}'")
+            tie = None
+            if len(args) == 3:
+                if not args[2][4:].isdigit():
+                    stick.error(number, f"tie column '{args[2][4:]}' is not a column number")
+                tie = int(args[2][4:])
+            if (args[0], args[1]) in stick.bars:
+                stick.error(number, f"second bar for {args[1]} on row {args[0]}")
+            stick.bars[(args[0], args[1])] = (tie, number)
+        elif keyword == "strap":
+            if len(args) not in (4, 5) or args[0] not in ("m1", "m2"):
+                stick.error(number, "expected 'strap m1|m2 NET ROW.COL ROW.COL [y=UM]'")
+            ends = (_point(stick, number, args[2]), _point(stick, number, args[3]))
+            y = None
+            if len(args) == 5:
+                if not args[4].startswith("y="):
+                    stick.error(number, f"'{args[4]}' is not y=UM")
+                y = _number(stick, number, args[4][2:], "strap y")
+            stick.straps.append(Strap(args[0], args[1], ends, y, number))
+        elif keyword == "pin":
+            if len(args) != 2:
+                stick.error(number, "expected 'pin NET ROW.COL'")
+            if args[0] in stick.pins:
+                stick.error(number, f"pin {args[0]} is placed twice")
+            stick.pins[args[0]] = (_point(stick, number, args[1]), number)
+        else:
+            stick.error(number, f"unknown keyword '{keyword}'")
+    if not stick.cell:
+        stick.error(0, "no cell line")
+    _check(stick)
+    return stick
+
+
+# CONSISTENCY
+
+def _element(stick, row, column):
+    tokens = stick.rows[row].tokens
+    if column >= len(tokens):
+        return "."
+    return tokens[column]
+
+
+def _kind_of(stick, token):
+    if token == ".":
+        return "gap"
+    if token == "tie":
+        return "tie"
+    if token in stick.devices:
+        return "gate"
+    return "contact"
+
+
+def _net_of(stick, row, column):
+    token = _element(stick, row, column)
+    kind = _kind_of(stick, token)
+    if kind == "gate":
+        return stick.devices[token].gate
+    if kind == "contact":
+        return token
+    return None
+
+
+def _check(stick):
+    if stick.devices and not stick.rows:
+        stick.error(0, "devices are declared but no row holds them")
+    used = {}
+    widths = {len(row.tokens) for row in stick.rows.values()}
+    if len(widths) > 1:
+        row = max(stick.rows.values(), key=lambda r: r.tokens_line)
+        stick.error(row.tokens_line, "rows have different numbers of columns")
+    for row in stick.rows.values():
+        if not row.tokens:
+            stick.error(row.line, f"row {row.name} has no cols line")
+        kinds = [_kind_of(stick, token) for token in row.tokens]
+        for column, (token, kind) in enumerate(zip(row.tokens, kinds)):
+            if kind == "contact" and not NAME.match(token):
+                stick.error(row.tokens_line, f"column {column}: '{token}' is not a net name")
+            if kind == "gate":
+                device = stick.devices[token]
+                if device.kind != row.kind:
+                    stick.error(row.tokens_line, f"column {column}: {device.kind} device {token} in {row.kind} row {row.name}")
+                if used.setdefault(token, row.name) != row.name:
+                    stick.error(row.tokens_line, f"device {token} is in rows {used[token]} and {row.name}")
+                left = kinds[column - 1] if column > 0 else "gap"
+                right = kinds[column + 1] if column + 1 < len(kinds) else "gap"
+                if left != "contact" or right != "contact":
+                    stick.error(row.tokens_line, f"column {column}: gate of {token} needs a diffusion contact on each side")
+            if kind == "contact" and column + 1 < len(kinds) and kinds[column + 1] == "contact":
+                stick.error(row.tokens_line, f"columns {column} and {column + 1}: two contacts with no gate between")
+    for name, device in stick.devices.items():
+        if name not in used:
+            stick.error(device.line, f"device {name} is drawn in no row")
+    for (row_name, net), (tie, line) in stick.bars.items():
+        gates = [c for c, t in enumerate(stick.rows[row_name].tokens) if _kind_of(stick, t) == "gate" and stick.devices[t].gate == net]
+        if not gates:
+            stick.error(line, f"bar {net} joins no gate on row {row_name}")
+        if tie is not None and _element(stick, row_name, tie) != "tie":
+            stick.error(line, f"tie column {tie} of row {row_name} holds no 'tie'")
+        if net in BIAS_RAILS and tie is None:
+            stick.error(line, f"bar {net} needs a tie column to reach its Metal3 rail")
+        span = range(min(gates + [tie if tie is not None else gates[0]]), max(gates + [tie if tie is not None else gates[0]]) + 1)
+        for column in span:
+            token = _element(stick, row_name, column)
+            if _kind_of(stick, token) == "gate" and stick.devices[token].gate != net:
+                stick.error(line, f"bar {net} crosses the gate of {token} at column {column}")
+    for row in stick.rows.values():
+        for column, token in enumerate(row.tokens):
+            if token == "tie" and not any(r == row.name and t == column for (r, _), (t, _) in stick.bars.items()):
+                stick.error(row.tokens_line, f"column {column}: tie with no bar")
+    for strap in stick.straps:
+        (row_a, col_a), (row_b, col_b) = strap.ends
+        if (row_a, col_a) == (row_b, col_b):
+            stick.error(strap.line, "strap has both ends on one column")
+        if row_a != row_b and col_a != col_b:
+            stick.error(strap.line, "strap must stay in one column or one row")
+        if row_a == row_b and strap.y is None:
+            stick.error(strap.line, "a strap along a row needs y=UM")
+        for row, column in strap.ends:
+            net = _net_of(stick, row, column)
+            if net != strap.net:
+                stick.error(strap.line, f"strap {strap.net} ends on {row}.{column}, which is {net or 'empty'}")
+    for net, ((row, column), line) in stick.pins.items():
+        if _net_of(stick, row, column) != net:
+            stick.error(line, f"pin {net} is placed on {row}.{column}, which is {_net_of(stick, row, column) or 'empty'}")
+        if net in SUPPLY or net in BIAS_RAILS:
+            stick.error(line, f"{net} is a rail and takes no pin line")
+
+
+# SIZES AND FOLDING
+
+def _read_toml(path, stick):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        stick.error(0, f"cannot read sizing file {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        stick.error(0, f"garbled sizing file {path}: {error}")
+
+
+def _size(stick, tables, key, device):
+    for path, table in tables:
+        entry = table.get(key)
+        if isinstance(entry, dict):
+            try:
+                w, l = float(entry["w_um"]), float(entry["l_um"])
+            except (KeyError, TypeError, ValueError):
+                stick.error(device.line, f"size {key} in {path} needs numbers w_um and l_um")
+            if w <= 0 or l <= 0:
+                stick.error(device.line, f"size {key} in {path} is not positive")
+            return w, l, path
+    stick.error(device.line, f"size {key} of device {device.name} is in no sizing file")
+
+
+def apply_sizes(stick, unit_path, sizing_path=None):
+    unit = _read_toml(unit_path, stick)
+    sizing = _read_toml(sizing_path, stick) if sizing_path else {}
+    drive = sizing.get("drive", 1)
+    if not isinstance(drive, int) or drive < 1:
+        stick.error(0, f"drive in {sizing_path} is not a whole number of units")
+    tables = [(sizing_path, sizing), (unit_path, unit)]
+    for device in stick.devices.values():
+        w, l, source = _size(stick, tables, device.size, device)
+        device.w_um = w * drive if source == unit_path else w
+        device.l_um = l
+    # Fold when a finger would not fit its row band
+    fold = 1
+    for device in stick.devices.values():
+        row = stick.rows[_row_of(stick, device.name)]
+        columns = sum(1 for t in row.tokens if t == device.name)
+        fold = max(fold, math.ceil(device.w_um / columns / (row.top - row.bottom) - 1e-9))
+    stick.fold = fold
+    if fold > 1:
+        _fold(stick, fold)
+    for device in stick.devices.values():
+        row = stick.rows[_row_of(stick, device.name)]
+        device.ng = sum(1 for t in row.tokens if t == device.name)
+    _check_connected(stick)
+    return stick
+
+
+def _row_of(stick, device):
+    for row in stick.rows.values():
+        if device in row.tokens:
+            return row.name
+    return None
+
+
+def _fold(stick, fold):
+    """Repeats every row, mirrored on each odd copy, sharing the end column."""
+    width = len(next(iter(stick.rows.values())).tokens)
+    mapping = {}
+    for copy in range(fold):
+        for column in range(width):
+            source = column if copy % 2 == 0 else width - 1 - column
+            mapping.setdefault(copy * (width - 1) + column, source)
+    for row in stick.rows.values():
+        row.tokens = [row.tokens[mapping[c]] for c in sorted(mapping)]
+    for row in stick.rows.values():
+        for column in range(1, len(row.tokens) - 1):
+            if row.tokens[column] == "tie" and column not in (len(row.tokens) - 1, 0):
+                stick.error(row.tokens_line, "a cell with tie columns cannot be folded; give the bias tie its own end column and narrower fingers")
+    images = {}
+    for target, source in mapping.items():
+        images.setdefault(source, []).append(target)
+    stick.bars = {key: ((images[tie][0] if tie is not None else None), line) for key, (tie, line) in stick.bars.items()}
+    straps = []
+    for strap in stick.straps:
+        (row_a, col_a), (row_b, col_b) = strap.ends
+        for a, b in zip(images[col_a], images[col_b]):
+            straps.append(Strap(strap.layer, strap.net, ((row_a, a), (row_b, b)), strap.y, strap.line))
+    stick.straps = straps
+    stick.pins = {net: ((row, images[column][0]), line) for net, ((row, column), line) in stick.pins.items()}
+
+
+def _check_connected(stick):
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    nets = {}
+    for row in stick.rows.values():
+        for column, token in enumerate(row.tokens):
+            net = _net_of(stick, row.name, column)
+            if net is None:
+                continue
+            node = (row.name, column)
+            find(node)
+            nets.setdefault(net, []).append(node)
+            if net in SUPPLY or net in BIAS_RAILS:
+                join(node, ("rail", net))
+    for (row_name, net), (tie, _) in stick.bars.items():
+        gates = [(row_name, c) for c, t in enumerate(stick.rows[row_name].tokens) if _net_of(stick, row_name, c) == net and _kind_of(stick, t) == "gate"]
+        for node in gates[1:]:
+            join(node, gates[0])
+    for strap in stick.straps:
+        join(*strap.ends)
+    for net, nodes in nets.items():
+        groups = {find(node) for node in nodes}
+        if len(groups) > 1:
+            where = ", ".join(f"{r}.{c}" for r, c in sorted(nodes))
+            line = stick.fold > 1 and f" after folding by {stick.fold}" or ""
+            stick.error(0, f"net {net} is in {len(groups)} pieces{line} ({where}); add a strap or a bar")
+
+
+def load(root, cell):
+    root = Path(root)
+    stick = parse(root / "cells" / cell / f"{cell}.stick")
+    if stick.cell != cell:
+        stick.error(0, f"cell line names {stick.cell}, file is for {cell}")
+    sizing = root / "cells" / cell / "sizing.toml"
+    return apply_sizes(stick, root / "cells" / "unit.toml", sizing if sizing.exists() else None)
+
+
+# GEOMETRY
+
+def _snap(value):
+    return round(value / GRID_UM) * GRID_UM
+
+
+def _snap_up(value):
+    return math.ceil(value / GRID_UM - 1e-6) * GRID_UM
+
+
+class Geometry:
+    """Derived widths, all from the kit's rule table."""
+
+    def __init__(self, rules):
+        r = rules
+        self.cont = r["Cnt_a"]
+        self.cont_space = r["Cnt_b"]
+        self.cont_in_active = r["Cnt_c"]
+        self.poly_over_cont = r["Cnt_d"]
+        self.cont_poly_to_active = r["Cnt_e"]
+        self.cont_to_gate = r["Cnt_f"]
+        self.active_space = r["Act_b"]
+        self.poly_space = r["Gat_b"]
+        self.poly_endcap = r["Gat_c"]
+        self.poly_to_active = r["Gat_d"]
+        self.m1_width = r["M1_a"]
+        self.m1_space = r["M1_b"]
+        self.m1_endcap = r["M1_c1"]
+        self.m1_area = r["M1_d"]
+        self.via = r["V1_a"]
+        self.via_m1 = r["V1_c"]
+        self.via_m1_endcap = r["V1_c1"]
+        self.m2_width = r["Mn_a"]
+        self.m2_space = r["Mn_b"]
+        self.m2_over_via = r["Mn_c"]
+        self.m2_area = r["Mn_d"]
+        self.via2_m2_endcap = r["Vn_c1"]
+        self.psd_over_pactive = r["pSD_c"]
+        self.psd_over_tie = r["pSD_c1"]
+        self.psd_over_pgate = r["pSD_i"]
+        self.psd_to_ngate = r["pSD_j"]
+        self.psd_to_ntie = r["pSD_d1"]
+        self.psd_area = r["pSD_k"]
+        self.well_over_tie = r["NW_e"]
+        self.pad = self.cont + 2 * self.poly_over_cont
+        self.via_pad_w = self.via + 2 * self.via_m1
+        self.via_pad_h = self.via + 2 * self.via_m1_endcap
+        self.m2_line = max(self.m2_width, self.via + 2 * self.m2_over_via)
+
+    def contact_to_gate(self, length):
+        return max(self.cont / 2 + self.cont_to_gate + length / 2, self.cont / 2 + self.m1_space + self.cont / 2)
+
+    def contact_to_contact(self):
+        return self.cont + 2 * self.cont_in_active + self.active_space
+
+    def contact_to_tie(self):
+        return max(self.cont / 2 + self.cont_in_active + self.poly_to_active + self.pad / 2,
+                   self.cont / 2 + self.m1_space + self.via_pad_w / 2,
+                   self.m2_line + self.m2_space)
+
+    def edge_to_contact(self, kind):
+        active = self.cont / 2 + self.cont_in_active
+        return active + (self.psd_over_pactive if kind == "pmos" else self.active_space / 2)
+
+    def edge_to_tie(self):
+        return max(self.pad / 2 + self.poly_space / 2, self.via_pad_w / 2 + self.m1_space / 2, self.m2_line / 2 + self.m2_space / 2)
+
+
+def column_positions(stick, geometry):
+    """Places columns left to right at the least pitch every row allows, pins on site centres."""
+    width = len(next(iter(stick.rows.values())).tokens) if stick.rows else 0
+    pinned = {column for (_, column), _ in stick.pins.values()}
+    x = []
+    for column in range(width):
+        least = 0.0
+        for row in stick.rows.values():
+            token = row.tokens[column]
+            kind = _kind_of(stick, token)
+            if kind == "gap":
+                continue
+            previous = next((c for c in range(column - 1, -1, -1) if row.tokens[c] != "."), None)
+            if previous is None:
+                edge = geometry.edge_to_tie() if kind == "tie" else geometry.edge_to_contact(row.kind)
+                least = max(least, edge)
+                continue
+            before = row.tokens[previous]
+            before_kind = _kind_of(stick, before)
+            if kind == "gate":
+                step = geometry.contact_to_gate(stick.devices[token].l_um)
+            elif before_kind == "gate":
+                step = geometry.contact_to_gate(stick.devices[before].l_um)
+            elif kind == "tie" or before_kind == "tie":
+                step = geometry.contact_to_tie()
+            else:
+                step = geometry.contact_to_contact()
+            least = max(least, x[previous] + step)
+        position = _snap_up(least)
+        if column in pinned:
+            position = _snap_up(math.ceil((position - SITE_UM / 2) / SITE_UM - 1e-6) * SITE_UM + SITE_UM / 2)
+        x.append(position)
+    right = 0.0
+    for row in stick.rows.values():
+        last = next((c for c in range(width - 1, -1, -1) if row.tokens[c] != "."), None)
+        if last is None:
+            continue
+        kind = _kind_of(stick, row.tokens[last])
+        edge = geometry.edge_to_tie() if kind == "tie" else geometry.edge_to_contact(row.kind)
+        right = max(right, x[last] + edge)
+    sites = max(stick.sites, math.ceil(right / SITE_UM - 1e-6), 1)
+    return x, sites
+
+
+class Drawing:
+    """Shapes in um on named kit layers, written out through klayout.db."""
+
+    def __init__(self, layers):
+        self.layers = layers
+        self.boxes = []
+        self.labels = []
+
+    def box(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        self.boxes.append(((layer, purpose), _snap(min(x0, x1)), _snap(min(y0, y1)), _snap(max(x0, x1)), _snap(max(y0, y1))))
+
+    def label(self, layer, text, x, y):
+        self.labels.append((layer, text, _snap(x), _snap(y)))
+
+    def write(self, cell_name, path):
+        import klayout.db as db
+
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(cell_name)
+        index = {}
+        for (layer, purpose), x0, y0, x1, y1 in self.boxes:
+            key = (layer, purpose)
+            if key not in index:
+                number, datatype = self.layers(layer, purpose)
+                index[key] = layout.layer(number, datatype)
+            cell.shapes(index[key]).insert(db.DBox(x0, y0, x1, y1))
+        for layer, text, x, y in self.labels:
+            for purpose in ("pin", "text"):
+                number, datatype = self.layers(layer, purpose)
+                target = layout.layer(number, datatype)
+                cell.shapes(target).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+        for layer in list(index.values()):
+            region = db.Region(cell.shapes(layer))
+            cell.shapes(layer).clear()
+            cell.shapes(layer).insert(region.merged())
+        layout.write(str(path))
+
+
+def _contacts_along(geometry, low, high):
+    """Contact centres spread over a diffusion or poly span."""
+    room = high - low - 2 * geometry.cont_in_active
+    count = max(1, int((room + geometry.cont_space + 1e-9) // (geometry.cont + geometry.cont_space)))
+    pitch = geometry.cont + geometry.cont_space
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [_snap(first + index * pitch) for index in range(count)]
+
+
+def draw(stick, rules=None, layers=None):
+    rules = rules or read_rules()
+    layers = layers or read_layers()
+    g = Geometry(rules)
+    d = Drawing(layers)
+    x, sites = column_positions(stick, g)
+    width = sites * SITE_UM
+    half = g.cont / 2
+
+    # TEMPLATE
+    rail = 0.22
+    d.box("Metal1", 0, -rail, width, rail)
+    d.box("Metal1", 0, HEIGHT_UM - rail, width, HEIGHT_UM + rail)
+    for net, y in SUPPLY.items():
+        d.box("Metal1", 0, y - rail, width, y + rail, "pin")
+        d.label("Metal1", net, width / 2, y)
+    for net, y in BIAS_RAILS.items():
+        d.box("Metal3", 0, y - 0.15, width, y + 0.15)
+        d.box("Metal3", 0, y - 0.15, width, y + 0.15, "pin")
+        d.label("Metal3", net, width / 2, y)
+    tie_half = 0.15
+    taps = [SITE_UM / 2 + SITE_UM * k for k in range(sites)]
+    for y in SUPPLY.values():
+        d.box("Activ", 0, y - tie_half, width, y + tie_half)
+        for cx in taps:
+            d.box("Cont", cx - half, y - half, cx + half, y + half)
+    # A lone fill cell has too little pSD for its least area, and has no NMOS gate to keep clear of
+    psd_half = tie_half + g.psd_over_tie
+    if not any(row.kind == "nmos" for row in stick.rows.values()):
+        psd_half = max(psd_half, _snap_up(g.psd_area / (width + 2 * g.psd_over_tie) / 2))
+    d.box("pSD", -g.psd_over_tie, -psd_half, width + g.psd_over_tie, psd_half)
+    well_top = HEIGHT_UM + tie_half + g.well_over_tie
+    well_bottom = WELL_BOTTOM_UM
+    d.box("NWell", -g.well_over_tie, well_bottom, width + g.well_over_tie, well_top)
+    d.box("prBoundary", 0, 0, width, HEIGHT_UM, "boundary")
+
+    # ROWS
+    active_of = {}
+    for row in stick.rows.values():
+        fingers = {stick.devices[t].w_um / stick.devices[t].ng for t in row.tokens if t in stick.devices}
+        strips = _strips(row.tokens)
+        for start, end in strips:
+            widths = {round(stick.devices[t].w_um / stick.devices[t].ng, 6) for t in row.tokens[start:end + 1] if t in stick.devices}
+            if len(widths) > 1:
+                stick.error(row.tokens_line, f"strip at columns {start} to {end} mixes finger widths {sorted(widths)}")
+            finger = widths.pop() if widths else (row.top - row.bottom)
+            if row.pads == "above":
+                low, high = _snap(row.top - finger), row.top
+            else:
+                low, high = row.bottom, _snap(row.bottom + finger)
+            active_of[(row.name, start, end)] = (low, high)
+            d.box("Activ", x[start] - half - g.cont_in_active, low, x[end] + half + g.cont_in_active, high)
+            if row.kind == "pmos":
+                d.box("pSD", x[start] - half - g.cont_in_active - g.psd_over_pactive, max(low - g.psd_over_pgate, well_bottom),
+                      x[end] + half + g.cont_in_active + g.psd_over_pactive, HEIGHT_UM - tie_half - g.psd_to_ntie)
+        del fingers
+    m1 = {}
+    for row in stick.rows.values():
+        for start, end in _strips(row.tokens):
+            low, high = active_of[(row.name, start, end)]
+            for column in range(start, end + 1):
+                token = row.tokens[column]
+                if token in stick.devices:
+                    _draw_gate(stick, d, g, row, column, x[column], stick.devices[token], low, high, m1)
+                else:
+                    _draw_contact(d, g, row, column, x[column], token, low, high, m1)
+    for (row_name, net), (tie, _) in stick.bars.items():
+        _draw_bar(stick, d, g, stick.rows[row_name], net, tie, x, active_of, m1)
+    for strap in stick.straps:
+        _draw_strap(d, g, strap, x, m1)
+    for net, ((row, column), _) in stick.pins.items():
+        x0, y0, x1, y1 = m1[(row, column)]
+        d.box("Metal1", x0, y0, x1, y1, "pin")
+        d.label("Metal1", net, (x0 + x1) / 2, (y0 + y1) / 2)
+    return d, sites
+
+
+def _strips(tokens):
+    strips, start = [], None
+    for column, token in enumerate(tokens + ["."]):
+        if token not in (".", "tie") and start is None:
+            start = column
+        elif token in (".", "tie") and start is not None:
+            strips.append((start, column - 1))
+            start = None
+    return strips
+
+
+def _m1_column(d, g, cx, low, high, m1, key):
+    """A Metal1 column of least width, stretched to the least area."""
+    length = max(high - low, _snap_up(g.m1_area / g.m1_width))
+    middle = (low + high) / 2
+    box = (cx - g.m1_width / 2, _snap(middle - length / 2), cx + g.m1_width / 2, _snap(middle + length / 2))
+    m1[key] = box
+    d.box("Metal1", *box)
+
+
+def _draw_contact(d, g, row, column, cx, net, low, high, m1):
+    half = g.cont / 2
+    centres = _contacts_along(g, low, high)
+    for cy in centres:
+        d.box("Cont", cx - half, cy - half, cx + half, cy + half)
+    bottom, top = centres[0] - half - g.m1_endcap, centres[-1] + half + g.m1_endcap
+    if net in SUPPLY:
+        rail = SUPPLY[net]
+        bottom, top = min(bottom, rail), max(top, rail)
+    _m1_column(d, g, cx, bottom, top, m1, (row.name, column))
+
+
+def _pad_centre(g, row, low, high):
+    if row.pads == "above":
+        return high + g.cont_poly_to_active + g.cont / 2
+    return low - g.cont_poly_to_active - g.cont / 2
+
+
+def _draw_gate(stick, d, g, row, column, cx, device, low, high, m1):
+    half = device.l_um / 2
+    d.box("GatPoly", cx - half, low - g.poly_endcap, cx + half, high + g.poly_endcap)
+    bar = stick.bars.get((row.name, device.gate))
+    if bar is not None:
+        cy = _pad_centre(g, row, low, high)
+        reach = cy + g.pad / 2 if row.pads == "above" else cy - g.pad / 2
+        d.box("GatPoly", cx - half, high if row.pads == "above" else low, cx + half, reach)
+        if bar[0] is not None or column != _bar_pad(stick, row, device.gate):
+            return
+    cy = _pad_centre(g, row, low, high)
+    p = g.pad / 2
+    d.box("GatPoly", cx - max(p, half), cy - p, cx + max(p, half), cy + p)
+    c = g.cont / 2
+    d.box("Cont", cx - c, cy - c, cx + c, cy + c)
+    # The pad's Metal1 runs back over the gate, so the channel stays free for bars
+    length = _snap_up(g.m1_area / g.m1_width)
+    if row.pads == "above":
+        top = cy + c + g.m1_endcap
+        _m1_column(d, g, cx, top - length, top, m1, (row.name, column))
+    else:
+        bottom = cy - c - g.m1_endcap
+        _m1_column(d, g, cx, bottom, bottom + length, m1, (row.name, column))
+
+
+def _bar_pad(stick, row, net):
+    """The gate column that carries a tie-less bar's contact: its pin's, else the first."""
+    columns = [c for c, t in enumerate(row.tokens) if t in stick.devices and stick.devices[t].gate == net]
+    pin = stick.pins.get(net)
+    if pin and pin[0][0] == row.name and pin[0][1] in columns:
+        return pin[0][1]
+    return columns[0]
+
+
+def _draw_bar(stick, d, g, row, net, tie, x, active_of, m1):
+    columns = [c for c, t in enumerate(row.tokens) if t in stick.devices and stick.devices[t].gate == net]
+    strip = next(key for key in active_of if key[0] == row.name and key[1] <= columns[0] <= key[2])
+    low, high = active_of[strip]
+    cy = _pad_centre(g, row, low, high)
+    p = g.pad / 2
+    lengths = [stick.devices[row.tokens[c]].l_um for c in columns]
+    left = min(x[c] - l / 2 for c, l in zip(columns, lengths))
+    right = max(x[c] + l / 2 for c, l in zip(columns, lengths))
+    if tie is not None:
+        left, right = min(left, x[tie] - p), max(right, x[tie] + p)
+    d.box("GatPoly", left, cy - p, right, cy + p)
+    if tie is None:
+        return
+    tx = x[tie]
+    c = g.cont / 2
+    d.box("Cont", tx - c, cy - c, tx + c, cy + c)
+    v = g.via / 2
+    d.box("Via1", tx - v, cy - v, tx + v, cy + v)
+    pad_h = max(g.via_pad_h, _snap_up(g.m1_area / g.via_pad_w))
+    m1_box = (tx - g.via_pad_w / 2, cy - pad_h / 2, tx + g.via_pad_w / 2, cy + pad_h / 2)
+    d.box("Metal1", *m1_box)
+    m1[(row.name, tie)] = m1_box
+    rail = BIAS_RAILS[net] if net in BIAS_RAILS else None
+    if rail is None:
+        return
+    reach = v + g.via2_m2_endcap
+    bottom, top = min(cy, rail) - reach, max(cy, rail) + reach
+    least = _snap_up(g.m2_area / g.m2_line)
+    if top - bottom < least:
+        middle = (top + bottom) / 2
+        bottom, top = middle - least / 2, middle + least / 2
+    d.box("Metal2", tx - g.m2_line / 2, bottom, tx + g.m2_line / 2, top)
+    d.box("Via2", tx - v, rail - v, tx + v, rail + v)
+
+
+def _draw_strap(d, g, strap, x, m1):
+    (row_a, col_a), (row_b, col_b) = strap.ends
+    box_a, box_b = m1[(row_a, col_a)], m1[(row_b, col_b)]
+    if col_a == col_b:
+        cx = x[col_a]
+        centre_a, centre_b = (box_a[1] + box_a[3]) / 2, (box_b[1] + box_b[3]) / 2
+        low, high = min(centre_a, centre_b), max(centre_a, centre_b)
+        if strap.layer == "m1":
+            d.box("Metal1", cx - g.m1_width / 2, low, cx + g.m1_width / 2, high)
+        else:
+            _via_stack(d, g, cx, centre_a)
+            _via_stack(d, g, cx, centre_b)
+            reach = g.via / 2 + g.via_m1_endcap
+            d.box("Metal2", cx - g.m2_line / 2, low - reach, cx + g.m2_line / 2, high + reach)
+        return
+    y = strap.y
+    left, right = min(x[col_a], x[col_b]), max(x[col_a], x[col_b])
+    if strap.layer == "m1":
+        d.box("Metal1", left - g.m1_width / 2, y - g.m1_width / 2, right + g.m1_width / 2, y + g.m1_width / 2)
+        for column, box in ((col_a, box_a), (col_b, box_b)):
+            centre = (box[1] + box[3]) / 2
+            d.box("Metal1", x[column] - g.m1_width / 2, min(y, centre), x[column] + g.m1_width / 2, max(y, centre))
+    else:
+        _via_stack(d, g, x[col_a], y)
+        _via_stack(d, g, x[col_b], y)
+        reach = g.via / 2 + g.via_m1_endcap
+        d.box("Metal2", left - reach, y - g.m2_line / 2, right + reach, y + g.m2_line / 2)
+
+
+def _via_stack(d, g, cx, cy):
+    v = g.via / 2
+    d.box("Via1", cx - v, cy - v, cx + v, cy + v)
+    d.box("Metal1", cx - g.via_pad_w / 2, cy - g.via_pad_h / 2, cx + g.via_pad_w / 2, cy + g.via_pad_h / 2)
+
+
+# BUILD
+
+def build(root, cell, out_dir):
+    """Writes build/gds/CELL.gds whole or not at all."""
+    out_dir = Path(out_dir)
+    stick = load(root, cell)
+    drawing, sites = draw(stick)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    final = out_dir / f"{cell}.gds"
+    partial = out_dir / f".{cell}.partial.gds"
+    try:
+        drawing.write(cell, partial)
+        os.replace(partial, final)
+    finally:
+        if partial.exists():
+            partial.unlink()
+    return final, sites
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Compile stick diagrams to GDS")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        try:
+            path, sites = build(args.root, cell, args.out)
+        except StickError as error:
+            print(f"stick error: {error}", file=sys.stderr)
+            return 1
+        print(f"{cell}: {sites} sites, {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
