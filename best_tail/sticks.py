@@ -801,11 +801,14 @@ def _via_stack(d, g, cx, cy):
 def build(root, cell, out_dir):
     """Writes build/gds/CELL.gds whole or not at all."""
     out_dir = Path(out_dir)
+    final = out_dir / f"{cell}.gds"
+    partial = out_dir / f".{cell}.partial.gds"
+    # A stale layout must not outlive a stick file that no longer compiles
+    if final.exists():
+        final.unlink()
     stick = load(root, cell)
     drawing, sites = draw(stick)
     out_dir.mkdir(parents=True, exist_ok=True)
-    final = out_dir / f"{cell}.gds"
-    partial = out_dir / f".{cell}.partial.gds"
     try:
         drawing.write(cell, partial)
         os.replace(partial, final)

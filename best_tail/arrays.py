@@ -1,0 +1,119 @@
+from pathlib import Path
+
+from best_tail.sticks import HEIGHT_UM, SITE_UM
+
+# Two-row arrays for the abutment study: the upper row is flipped about the shared VDD rail and its
+# cell boundaries are shifted by 0, 1 or 2 sites against the row below.
+ROW_CELLS = ["mcml_buf_x1", "mcml_buf_x1", "mcml_buf_x1"]
+FILL = {1: "mcml_fill_1", 2: "mcml_fill_2"}
+OFFSETS = (0, 1, 2)
+
+
+def rows_for(offset):
+    lower = list(ROW_CELLS) + ([FILL[offset]] if offset else [])
+    upper = ([FILL[offset]] if offset else []) + list(ROW_CELLS)
+    return lower, upper
+
+
+def array_name(offset):
+    return f"mcml_array_two_row_{offset}"
+
+
+def build_array(gds_dir, offset, out_dir):
+    """Writes the array as a GDS whose top cell holds the rows as instances."""
+    import klayout.db as db
+
+    gds_dir, out_dir = Path(gds_dir), Path(out_dir)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(array_name(offset))
+    lower, upper = rows_for(offset)
+    masters = {}
+    for name in sorted(set(lower + upper)):
+        source = db.Layout()
+        source.read(str(gds_dir / f"{name}.gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        masters[name] = cell
+    placements = []
+    for row, names in ((0, lower), (1, upper)):
+        x = 0.0
+        for index, name in enumerate(names):
+            cell = masters[name]
+            width = _boundary_width(layout, cell)
+            if row == 0:
+                transform = db.DCplxTrans(1, 0, False, x, 0)
+            else:
+                transform = db.DCplxTrans(1, 0, True, x, 2 * HEIGHT_UM)
+            top.insert(db.DCellInstArray(cell.cell_index(), transform))
+            placements.append((row, index, name, x))
+            x += width
+    _label_rails(layout, top)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / f"{array_name(offset)}.gds"
+    layout.write(str(path))
+    return path, placements
+
+
+def _boundary_width(layout, cell):
+    import klayout.db as db
+
+    boundary = layout.find_layer(189, 4)
+    region = db.Region(cell.begin_shapes_rec(boundary))
+    box = region.bbox()
+    return box.width() * layout.dbu
+
+
+def _label_rails(layout, top):
+    import klayout.db as db
+
+    width = top.dbbox().right
+    labels = [
+        ("Metal1", "VSS", 0.0), ("Metal1", "VDD", HEIGHT_UM), ("Metal1", "VSS", 2 * HEIGHT_UM),
+        ("Metal3", "VRFN", 1.26), ("Metal3", "VRFP", 3.78),
+        ("Metal3", "VRFN_UPPER", 2 * HEIGHT_UM - 1.26), ("Metal3", "VRFP_UPPER", 2 * HEIGHT_UM - 3.78),
+    ]
+    numbers = {"Metal1": 8, "Metal3": 30}
+    for metal, net, y in labels:
+        for datatype in (2, 25):
+            target = layout.layer(numbers[metal], datatype)
+            top.shapes(target).insert(db.DText(net, db.DTrans(db.DVector(min(width, SITE_UM) / 2, y))))
+
+
+def schematic(offset):
+    """The array's netlist: every cell on its row's rails, signal pins left open."""
+    lower, upper = rows_for(offset)
+    lines = [f".subckt {array_name(offset)} VDD VSS VRFN VRFP VRFN_UPPER VRFP_UPPER"]
+    count = 0
+    for row, names in ((0, lower), (1, upper)):
+        bias = "VRFN VRFP" if row == 0 else "VRFN_UPPER VRFP_UPPER"
+        for name in names:
+            count += 1
+            if name.startswith("mcml_fill"):
+                lines.append(f"Xcell{count} VDD VSS {bias} {name}")
+            else:
+                pins = " ".join(f"cell{count}_{pin}" for pin in ("A", "A_N", "Y", "Y_N"))
+                lines.append(f"Xcell{count} {pins} VDD VSS {bias} {name}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Two-row abutment arrays")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--schematics", default="build/cells")
+    args = parser.parse_args(argv)
+    for offset in OFFSETS:
+        path, _ = build_array(args.gds, offset, args.out)
+        folder = Path(args.schematics) / array_name(offset)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{array_name(offset)}.spice").write_text(schematic(offset))
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

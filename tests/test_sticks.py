@@ -1,0 +1,144 @@
+import shutil
+
+import pytest
+
+from best_tail.sticks import BIAS_RAILS, HEIGHT_UM, SITE_UM, WELL_BOTTOM_UM, StickError, apply_sizes, build, load, parse
+
+GARBLED = [
+    ("sticks_unknown_keyword.stick", 3, "unknown keyword 'wire'"),
+    ("sticks_gate_at_edge.stick", 4, "needs a diffusion contact on each side"),
+    ("sticks_strap_wrong_net.stick", 8, "strap Y ends on low.0, which is X"),
+    ("sticks_kind_mismatch.stick", 4, "pmos device MP in nmos row low"),
+    ("sticks_bar_crosses.stick", 7, "bar A crosses the gate of MB"),
+    ("sticks_two_contacts.stick", 4, "two contacts with no gate between"),
+    ("sticks_pin_wrong_net.stick", 5, "pin Y is placed on low.2, which is X"),
+    ("sticks_bad_number.stick", 3, "row top 'one' is not a number"),
+    ("sticks_bias_no_tie.stick", 5, "bar VRFN needs a tie column"),
+]
+
+
+@pytest.mark.parametrize("name,line,reason", GARBLED)
+def test_garbled_stick_stops_with_file_line_and_reason(cases, name, line, reason):
+    with pytest.raises(StickError) as caught:
+        parse(cases / name)
+    assert caught.value.line == line
+    assert reason in caught.value.reason
+    assert f"{name}:{line}:" in str(caught.value)
+
+
+def sized(cases, name, sizing="sticks_sizing.toml"):
+    return apply_sizes(parse(cases / name), cases / "sticks_unit.toml", cases / sizing)
+
+
+def test_missing_size_names_the_device(cases):
+    with pytest.raises(StickError, match="size nope of device MA is in no sizing file") as caught:
+        sized(cases, "sticks_missing_size.stick")
+    assert caught.value.line == 2
+
+
+def test_missing_sizing_file_fails(cases, tmp_path):
+    with pytest.raises(StickError, match="cannot read sizing file"):
+        apply_sizes(parse(cases / "sticks_good.stick"), cases / "sticks_unit.toml", tmp_path / "absent.toml")
+
+
+def test_split_net_is_refused(cases):
+    with pytest.raises(StickError, match="net X is in 2 pieces"):
+        sized(cases, "sticks_split_net.stick")
+
+
+def test_narrow_device_is_not_folded(cases):
+    stick = sized(cases, "sticks_good.stick")
+    assert stick.fold == 1
+    assert stick.devices["MA"].ng == 1
+    assert stick.devices["MA"].w_um == pytest.approx(0.82)
+
+
+def test_wide_device_is_folded_into_fingers(cases):
+    stick = sized(cases, "sticks_fold.stick", "sticks_sizing_wide.toml")
+    assert stick.fold == 2
+    assert stick.devices["MA"].ng == 2
+    assert stick.rows["low"].tokens == ["VSS", "MA", "VSS", "MA", "VSS"]
+
+
+def test_device_just_inside_its_band_is_not_folded(cases, tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("drive = 1\n[pair]\nw_um = 1.02\nl_um = 0.26\n")
+    stick = apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
+    assert stick.fold == 1
+    sizing.write_text("drive = 1\n[pair]\nw_um = 1.025\nl_um = 0.26\n")
+    stick = apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
+    assert stick.fold == 2
+
+
+def test_folding_that_splits_a_net_is_refused(cases):
+    with pytest.raises(StickError, match="is in 2 pieces after folding by 2"):
+        sized(cases, "sticks_good.stick", "sticks_sizing_wide.toml")
+
+
+def test_buffer_devices_follow_the_sizing_files(root):
+    stick = load(root, "mcml_buf_x1")
+    assert {name: device.ng for name, device in stick.devices.items()} == {"MT": 2, "M1": 2, "M2": 2, "MP1": 2, "MP2": 2}
+
+
+def test_failed_build_leaves_nothing_behind(root, cases, tmp_path):
+    project = tmp_path / "project"
+    (project / "cells" / "bad").mkdir(parents=True)
+    shutil.copy(cases / "sticks_unit.toml", project / "cells" / "unit.toml")
+    shutil.copy(cases / "sticks_unknown_keyword.stick", project / "cells" / "bad" / "bad.stick")
+    out = tmp_path / "gds"
+    out.mkdir()
+    (out / "bad.gds").write_text("stale")
+    with pytest.raises(StickError):
+        build(project, "bad", out)
+    assert list(out.iterdir()) == []
+
+
+@pytest.fixture(scope="module")
+def buffer(tmp_path_factory):
+    import klayout.db as db
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    out = tmp_path_factory.mktemp("gds")
+    path, sites = build(root, "mcml_buf_x1", out)
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell(), sites
+
+
+def region(layout, cell, layer, datatype):
+    import klayout.db as db
+
+    return db.Region(cell.begin_shapes_rec(layout.layer(layer, datatype))).merged()
+
+
+def test_buffer_is_whole_sites_on_the_template(buffer):
+    layout, cell, sites = buffer
+    box = region(layout, cell, 189, 4).bbox()
+    assert box.left == 0 and box.bottom == 0
+    assert box.width() == round(sites * SITE_UM * 1000)
+    assert box.height() == round(HEIGHT_UM * 1000)
+
+
+def test_wells_and_rails_run_the_whole_width(buffer):
+    layout, cell, sites = buffer
+    width = round(sites * SITE_UM * 1000)
+    well = region(layout, cell, 31, 0).bbox()
+    assert well.left <= 0 and well.right >= width
+    assert well.bottom == round(WELL_BOTTOM_UM * 1000) and well.top > round(HEIGHT_UM * 1000)
+    rails = region(layout, cell, 30, 0)
+    for y in BIAS_RAILS.values():
+        centre = round(y * 1000)
+        hits = [p.bbox() for p in rails.each() if p.bbox().bottom < centre < p.bbox().top]
+        assert len(hits) == 1 and hits[0].left == 0 and hits[0].right == width
+
+
+def test_signal_pins_sit_on_site_centres(buffer):
+    layout, cell, _ = buffer
+    pins = {}
+    for shape in cell.shapes(layout.layer(8, 25)).each():
+        if shape.is_text():
+            pins[shape.text_string] = shape.text_pos.x
+    assert set(pins) >= {"A", "A_N", "Y", "Y_N"}
+    for name in ("A", "A_N", "Y", "Y_N"):
+        assert (pins[name] - 240) % 480 == 0, name
