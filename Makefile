@@ -40,7 +40,8 @@ build/gds/%.gds: cells/%/%.stick cells/unit.toml best_tail/sticks.py best_tail/r
 # SCHEMATICS
 schematics: $(SCHEMATICS)
 
-build/cells/%.spice: $(VENV)/.done $(HDL21_VENV)/.done best_tail/netlist.py cells/unit.toml
+# The stem is CELL/CELL, so cells/%.stick is the cell's own stick diagram
+build/cells/%.spice: cells/%.stick cells/unit.toml $(wildcard cells/*/sizing.toml) best_tail/netlist.py best_tail/sticks.py $(HDL21_VENV)/.done
 	PYTHONPATH=. $(HDL21_PY) -m best_tail.netlist $(notdir $*) --out build/cells/$(notdir $*)
 
 # ABSTRACTS

@@ -1,0 +1,194 @@
+import argparse
+import io
+import re
+import sys
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+import hdl21 as h
+from hdl21.prefix import MICRO
+from ihp_hdl21.pdk_data import IhpMosParams
+from ihp_hdl21.primitives.primitives import LV_NMOS, LV_PMOS
+
+from best_tail.sticks import StickError, load
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = {"nmos": LV_NMOS, "pmos": LV_PMOS}
+SUPPLY_PORTS = ["VDD", "VSS", "VRFN", "VRFP"]
+# Relative widths may differ by this much before the stick and the sizing files disagree
+W_TOLERANCE = 1e-6
+
+# CELL TABLE
+
+PORTS = {
+    "mcml_buf_x1": ["A", "A_N", "Y", "Y_N"] + SUPPLY_PORTS,
+    "mcml_fill_1": SUPPLY_PORTS,
+    "mcml_fill_2": SUPPLY_PORTS,
+    "mcml_fill_4": SUPPLY_PORTS,
+}
+
+# name, kind, size, drain, gate, source, bulk
+DEVICES = {
+    "mcml_buf_x1": [
+        ("MT", "nmos", "tail", "tail", "VRFN", "VSS", "VSS"),
+        ("M1", "nmos", "pair", "Y_N", "A", "tail", "VSS"),
+        ("M2", "nmos", "pair", "Y", "A_N", "tail", "VSS"),
+        ("MP1", "pmos", "load", "Y_N", "VRFP", "VDD", "VDD"),
+        ("MP2", "pmos", "load", "Y", "VRFP", "VDD", "VDD"),
+    ],
+}
+
+
+class NetlistError(Exception):
+    pass
+
+
+# SIZES
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise NetlistError(f"cannot read sizing file {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise NetlistError(f"garbled sizing file {path}: {error}") from None
+
+
+def size_of(key, unit, unit_path, sizing, sizing_path):
+    drive = sizing.get("drive", 1)
+    if not isinstance(drive, int) or drive < 1:
+        raise NetlistError(f"drive in {sizing_path} is not a whole number of units")
+    if key in sizing:
+        table, path, scale = sizing[key], sizing_path, 1
+    elif key in unit:
+        table, path, scale = unit[key], unit_path, drive
+    else:
+        raise NetlistError(f"size {key} is in neither {unit_path} nor {sizing_path}")
+    try:
+        return float(table["w_um"]) * scale, float(table["l_um"])
+    except (KeyError, TypeError, ValueError):
+        raise NetlistError(f"size {key} in {path} needs numbers w_um and l_um") from None
+
+
+def sized_devices(root, cell):
+    devices = DEVICES.get(cell, [])
+    unit_path = root / "cells" / "unit.toml"
+    sizing_path = root / "cells" / cell / "sizing.toml"
+    unit = read_toml(unit_path) if devices else {}
+    sizing = read_toml(sizing_path) if devices else {}
+    try:
+        stick = load(root, cell)
+    except StickError as error:
+        raise NetlistError(f"cannot read the stick diagram of {cell}: {error}") from None
+
+    extra = sorted(set(stick.devices) - {device[0] for device in devices})
+    if extra:
+        raise NetlistError(f"stick of {cell} has devices {', '.join(extra)} that the schematic lacks")
+
+    result = []
+    for name, kind, key, *nets in devices:
+        w_um, l_um = size_of(key, unit, unit_path, sizing, sizing_path)
+        drawn = stick.devices.get(name)
+        if drawn is None:
+            raise NetlistError(f"device {name} of {cell} is missing from its stick diagram")
+        if drawn.kind != kind:
+            raise NetlistError(f"device {name} of {cell} is {drawn.kind} in the stick, {kind} in the schematic")
+        if abs(drawn.w_um - w_um) > W_TOLERANCE * w_um:
+            raise NetlistError(f"device {name} of {cell} has W {drawn.w_um} um in the stick, {w_um} um in the sizing files")
+        if abs(drawn.l_um - l_um) > W_TOLERANCE * l_um:
+            raise NetlistError(f"device {name} of {cell} has L {drawn.l_um} um in the stick, {l_um} um in the sizing files")
+        if drawn.ng < 1:
+            raise NetlistError(f"device {name} of {cell} has no fingers in its stick diagram")
+        result.append((name, kind, w_um, l_um, drawn.ng, nets))
+    return result
+
+
+# HDL21 MODULE
+
+def microns(value):
+    return h.Prefixed(number=Decimal(f"{value:.6g}"), prefix=MICRO)
+
+
+def build_module(cell, devices):
+    module = h.Module(name=cell)
+    for port in PORTS[cell]:
+        module.add(h.Port(name=port))
+
+    for name, kind, w_um, l_um, ng, nets in devices:
+        for net in nets:
+            if not hasattr(module, net):
+                module.add(h.Signal(name=net))
+        params = IhpMosParams(w=microns(w_um), l=microns(l_um), ng=ng, m=1)
+        drain, gate, source, bulk = (getattr(module, net) for net in nets)
+        instance = MODELS[kind](params)(d=drain, g=gate, s=source, b=bulk)
+        module.add(instance, name=name)
+    return module
+
+
+# SPICE TEXT
+
+def flatten(text):
+    # vlsirtools splits every statement over continuation lines and quotes each
+    # parameter, so join and unquote its text into one line per statement here.
+    statements = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise NetlistError(f"continuation line before any statement: {line}")
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    return [" ".join(re.sub(r"='([^']*)'", r"=\1", statement).split()) for statement in statements]
+
+
+def spice_text(cell, module, devices, command):
+    buffer = io.StringIO()
+    h.netlist(module, buffer, fmt="spice")
+    statements = flatten(buffer.getvalue())
+
+    expected = f".SUBCKT {cell} " + " ".join(PORTS[cell])
+    if not statements or statements[0] != expected or statements[-1] != ".ENDS":
+        raise NetlistError(f"Hdl21 wrote no subcircuit of the form '{expected}' ... '.ENDS' for {cell}")
+    body = statements[1:-1]
+    if len(body) != len(devices):
+        raise NetlistError(f"Hdl21 wrote {len(body)} statements for {cell}, expected {len(devices)} devices")
+
+    lines = [statements[0]]
+    for statement, (name, *_rest) in zip(body, devices):
+        if statement.split()[0] != f"x{name}":
+            raise NetlistError(f"Hdl21 wrote '{statement}' where device {name} was expected")
+        lines.append("X" + statement[1:])
+    lines.append(".ENDS")
+    header = ["* Generated by best_tail.netlist from Hdl21, do not edit", f"* {command}"]
+    return "\n".join(header + [""] + lines) + "\n"
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m best_tail.netlist")
+    parser.add_argument("cell", choices=sorted(PORTS))
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    cell = args.cell
+
+    command = f"PYTHONPATH=. build/venv-hdl21/bin/python -m best_tail.netlist {cell} --out build/cells/{cell}"
+    try:
+        devices = sized_devices(ROOT, cell)
+        text = spice_text(cell, build_module(cell, devices), devices, command)
+    except NetlistError as error:
+        sys.exit(f"netlist: {error}")
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    path = args.out / f"{cell}.spice"
+    path.write_text(text)
+    print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
