@@ -1,12 +1,14 @@
 # Starting sizing of the unit branch and mcml_buf_x1
 
-The unit branch runs at Iu = 19.03 uA with a 1.08/0.52 um tail, 1.73/0.39 um PMOS loads and a 0.82/0.26 um input pair. This sizing meets the swing, the VRFP floor, the steering ratio at tt and the tail headroom. It does not reach the gain target (Av is about 1.0 against 1.4), and the note explains why this topology cannot reach it under the template limits. The sizing loop replaces these numbers later.
+The unit branch runs at Iu = 19.03 uA with a 1.08/0.52 um tail, 1.73/0.52 um PMOS loads and a 1.99/0.26 um input pair drawn in two fingers. The first version of this sizing had a single 0.82 um pair finger and reached only Av = 1.02. With two fingers the buffer reaches Av = 1.43 at tt and meets the 1.4 target. The price is VRFP, which sits at 0.461 V. That is above the 0.45 V floor but below the preferred 0.50 V. The sizing loop replaces these numbers later.
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
 | MT tail | 1.08 | 0.52 | 2 |
-| M1, M2 pair | 0.82 | 0.26 | 1 |
-| MP1, MP2 load | 1.73 | 0.39 | 2 |
+| M1, M2 pair | 1.99 | 0.26 | 2 |
+| MP1, MP2 load | 1.73 | 0.52 | 2 |
+
+W is the total width of one device.
 
 ## Device constants
 
@@ -15,30 +17,30 @@ All constants come from `benches/start_point/devices.sp` (tt, 25 C), which runs 
 | Sweep | Bias | Figure |
 |---|---|---|
 | Tail 1.08/0.52, VGS swept | VDS = 0.5 V | VGS = 0.530 V, gm/Id = 7.60 /V, ro = 161 kOhm at Iu |
-| Pair 0.82/0.26, VG swept | VS = 0.5 V, VD = 1.1 V | VG = 1.039 V, gm/Id = 10.87 /V, ro = 192 kOhm at Iu/2 |
-| Pair, same sweep | | VG = 1.112 V at Iu, Id = 0.113 uA at VG - 0.3 V |
-| Load reference 1.0/0.39, VG swept | VS = 1.2 V, VSD = 0.3 V | Id = 11.13 uA, dId/dVSG = 64.4 uS at VSG = 0.69 V |
+| Pair 1.99/0.26 in 2 fingers, VG swept | VS = 0.5 V, VD = 1.1 V | VG = 0.967 V, gm/Id = 14.68 /V, ro = 133 kOhm at Iu/2 |
+| Pair, same sweep | | VG = 1.020 V at Iu, Id = 0.017 uA at VG - 0.3 V |
+| Load reference 1.0/0.52, VG swept | VS = 1.2 V, VSD = 0.3 V | Id = 10.99 uA, dId/dVSG = 54.9 uS at VSG = 0.725 V |
 
 ## Hand calculation
 
-**Unit current.** With a linear load r = dV/Iu, the gain is Av = gm (Iu/2) r / Id = (gm/Id) dV/2. Gain therefore depends on gm/Id, which falls as the current density rises, and the load needs more VSG at a higher current. Both favour the lower grid point, so we take Iu = 0.5 uA x 2^(21/4) = 19.03 uA.
+**Unit current.** With a linear load r = dV/Iu, the gain is Av = (gm/Id) dV/2. Gain therefore depends on gm/Id, which falls as the current density rises. We keep Iu = 0.5 uA x 2^(21/4) = 19.03 uA, since neither neighbouring grid point serves clearly better (see the option table below).
 
-**Tail and VRFN.** We draw the tail at the widest template width, 1.08 um, for the lowest overdrive and the best matching. The sweep gives VRFN = VGS(Iu) = 0.530 V and Vdsat = 2/(gm/Id) = 2/7.60 = 0.263 V. At balance the tail node sits at VCM - VGS(pair, Iu/2) = 1.05 - (1.039 - 0.5) = 0.511 V. At 1.08 V supply it drops by 0.12 V to 0.391 V, which is 0.13 V above Vdsat before the temperature shift of the pair threshold. L = 0.65 um would raise Vdsat by sqrt(0.65/0.52) to 0.294 V and give up a quarter of that margin, so we keep L = 0.52 um. The tail output resistance is 161 kOhm for the later CMRR row.
+**Pair.** The widest grid width in two fingers, 1.99 um at the shortest length, gives the lowest inversion level. At Iu/2 it reaches gm/Id = 14.68 /V, against 10.87 /V for the old 0.82 um finger, so gm = 14.68 x 9.515 uA = 139.7 uS. A longer pair only lowers gm/Id.
 
-**Load and VRFP.** The ON load must carry Iu at VSD = dV = 0.3 V. In triode, Id = beta VSD (VSG - Vt - VSD/2), so the reference sweep at VSG = 0.69 V gives
+**Tail and VRFN.** The tail is unchanged, with VRFN = 0.530 V and Vdsat = 2/7.60 = 0.263 V. The wider pair needs less VGS, so the tail node at balance rises to VCM - (0.967 - 0.5) = 0.583 V, and to 0.463 V at 1.08 V supply. This leaves 0.20 V over Vdsat, against 0.13 V before.
 
-- beta(ref) = 64.4 uS / 0.3 V = 214.6 uA/V^2 for W/L = 1.0/0.39,
-- VSG - Vt - 0.15 = 11.13 uA / 64.4 uS = 0.173 V, so Vov = 0.323 V and Vt = 0.367 V.
+**Load and VRFP.** For the triode load, r Iu = (0.3 Vov - 0.045) / sqrt(Vov^2 - 0.3 Vov + 0.045), which rises with the load overdrive. Gain therefore asks for the lowest VRFP we accept. We aim for VRFP = 0.475 V, which keeps 25 mV over the 0.45 V floor for the gap between the square law and the model. The reference sweep at VSG = 0.725 V gives
 
-We aim for VRFP = 0.51 V, which keeps 10 mV over the preferred 0.50 V. Carrying Iu at the same VSG needs beta = 19.03 uA / (0.3 x 0.173) = 366.9 uA/V^2, so W = 1.0 x 366.9 / 214.6 = 1.71 um. We round up to the grid point 1.73 um, where beta = 371.3 uA/V^2, Vov = 0.15 + 19.03 / (371.3 x 0.3) = 0.321 V and VRFP = 1.2 - (0.367 + 0.321) = 0.512 V. Gain depends on the load only through Vov (see below), so L is free. At fixed beta, W scales with L, so 0.26 um would need about 1.15 um. We take 0.39 um to stay away from threshold roll-off and to get about twice the gate area for load matching, at the cost of a wider drain.
+- beta(ref) = 54.9 uS / 0.3 V = 182.9 uA/V^2 for W/L = 1.0/0.52,
+- VSG - Vt - 0.15 = 10.99 uA / 54.9 uS = 0.200 V, so Vov = 0.350 V and Vt = 0.375 V.
 
-**Pair and gain.** The widest single finger at the shortest grid length gives the lowest inversion level and the highest gm/Id. At balance each load carries Iu/2 and sits at V = Vov - sqrt(Vov^2 - Iu/beta) = 0.321 - sqrt(0.1029 - 0.0513) = 0.094 V, so the output common mode is 1.106 V. The load's small-signal resistance is r = 1 / (beta (Vov - V)) = 1 / (371.3 uA/V^2 x 0.227 V) = 11.85 kOhm. With gm = 10.87 x 9.515 uA = 103.4 uS:
+Carrying Iu at this VSG needs beta = 19.03 uA / (0.3 x 0.200) = 316.5 uA/V^2, that is W/L = 3.33. We fill the 0.865 um PMOS band with two fingers, W = 1.73 um, for the largest gate area and the best load matching, and L = 0.52 um follows. At 1.73/0.52, Vov = 0.351 V and VRFP = 0.475 V.
 
-Av = gm (r || ro) = 103.4 uS x (11.85 k || 192 k) = 103.4 uS x 11.16 kOhm = 1.15
+**Gain.** At balance each load sits at V = Vov - sqrt(Vov^2 - Iu/beta) = 0.351 - 0.250 = 0.100 V, so the output common mode is 1.100 V. The load resistance is r = 1 / (beta x 0.250 V) = 12.62 kOhm. The ngspice check of the first sizing showed that the square law overstates this resistance by 14 percent, because it ignores the moderate-inversion rounding of the PMOS curve. We therefore take r = 11.07 kOhm.
 
-This is short of 1.4, and no load on the template grid closes the gap. Even an ideal linear 15.76 kOhm resistor (dV/Iu) gives only 103.4 uS x 14.57 kOhm = 1.51. For the triode load, r Iu = (0.3 Vov - 0.045) / sqrt(Vov^2 - 0.3 Vov + 0.045). Reaching r = 14.6 kOhm (Av = 1.4) needs Vov = 0.51 V, that is VSG = 0.88 V and VRFP = 0.32 V, well under the 0.45 V floor. Keeping the load at VRFP = 0.51 V instead needs gm/Id = 13.2 /V at 9.5 uA, which a 0.82 um single finger does not reach. A longer pair only lowers gm/Id.
+Av = gm (r || ro) = 139.7 uS x (11.07 k || 133 k) = 139.7 uS x 10.22 kOhm = 1.43
 
-**Steering ratio (VSR).** With the inputs fully switched, the ON device carries Iu at VG = 1.112 V and the OFF device sits 0.3 V lower, where the sweep gives 0.113 uA. Then VSR = 19.03 / (19.03 + 0.113) = 0.994.
+**Steering ratio (VSR).** The ON device carries Iu at VG = 1.020 V, and 0.3 V lower the sweep gives 0.017 uA, so VSR = 19.03 / (19.03 + 0.017) = 0.999. The old pair needed 1.112 V and leaked 0.113 uA. The wider pair runs at a lower overdrive, which puts the OFF device deeper into weak inversion.
 
 ## Check against ngspice
 
@@ -47,28 +49,42 @@ This is short of 1.4, and no load on the template grid closes the gap. Even an i
 | Figure | Target | Hand | buffer_dc.sp, tt 1.2 V 25 C |
 |---|---|---|---|
 | Swing Y and Y_N (V) | 0.27 to 0.33 | 0.300 | 0.300 and 0.300 (the solve target) |
-| VOH / VOL (V) | | 1.200 / 0.900 | 1.199 / 0.899 |
-| Av at balance | >= 1.4 | 1.15 | 1.02 |
-| VSR | >= 0.975 | 0.994 | 0.990 |
-| VRFN (V) | | 0.530 | 0.530 |
-| VRFP (V) | >= 0.45, 0.50 preferred | 0.512 | 0.504 |
-| Load r at balance (kOhm) | | 11.85 | 10.37 |
-| Output common mode at balance (V) | | 1.106 | 1.120 |
-| Tail VDS / Vdsat at balance (V) | | 0.511 / 0.263 | 0.510 / 0.229 |
+| VOH / VOL (V) | | 1.200 / 0.900 | 1.200 / 0.900 |
+| Av at balance | >= 1.4 | 1.43 | 1.43 |
+| VSR | >= 0.975 | 0.999 | 0.998 |
+| VRFN (V) | | 0.530 | 0.527 |
+| VRFP (V) | >= 0.45, 0.50 preferred | 0.475 | 0.461 |
+| Load r at balance (kOhm) | | 12.62, or 11.07 corrected | 11.15 |
+| Output common mode at balance (V) | | 1.100 | 1.113 |
+| Tail VDS / Vdsat at balance (V) | | 0.583 / 0.263 | 0.572 / 0.228 |
 
 | buffer_ss.sp, ss 1.08 V | -40 C | 125 C |
 |---|---|---|
-| VRFP (V) | 0.334 | 0.351 |
-| VRFN (V) | 0.611 | 0.591 |
-| Av | 1.05 | 0.96 |
-| VSR | 0.998 | 0.958 |
-| Tail VDS / Vdsat at balance (V) | 0.327 / 0.202 | 0.386 / 0.298 |
+| VRFP (V) | 0.301 | 0.286 |
+| VRFN (V) | 0.608 | 0.587 |
+| Av | 1.53 | 1.29 |
+| VSR | 1.000 | 0.990 |
+| Tail VDS / Vdsat at balance (V) | 0.383 / 0.200 | 0.462 / 0.295 |
 
-The hand calculation overestimates the load resistance by 14 percent because the square law ignores the moderate-inversion rounding of the PMOS curve. With the simulated 10.37 kOhm, the hand formula gives 103.4 uS x 9.84 kOhm = 1.02, the simulated gain.
+The square law overstates the load resistance by 13 percent this time, so the correction carries over. VRFP lands 14 mV under the hand figure and 11 mV over the floor. At ss, 1.08 V, 125 C, VSR rises from 0.958 with the old pair to 0.990 and now meets 0.975, for the weak-inversion reason above. The tail margin at that corner grows from 88 mV to 167 mV.
+
+We ran `buffer_dc.sp` with the load or Iu changed in `buffer_cell.sp` to place the chosen point among its neighbours. The pair is 1.99/0.26 um in every row.
+
+| Iu (uA) | Load W/L (um) | VRFP (V) | Av |
+|---|---|---|---|
+| 19.03 | 1.73/0.39 | 0.502 | 1.317 |
+| 19.03 | 1.60/0.455 | 0.467 | 1.405 |
+| 19.03 | 1.34/0.39 | 0.456 | 1.416 |
+| 19.03 | 1.73/0.52 | 0.461 | 1.427 |
+| 19.03 | 1.665/0.52 | 0.453 | 1.443 |
+| 16.00 | 1.73/0.52 | 0.495 | 1.414 |
+| 22.63 | 1.73/0.52 | 0.422 | 1.436 |
+
+Along the load grid, Av gains about 0.026 for every 10 mV that VRFP gives up. No load within 1.73 um meets both Av >= 1.4 and the preferred 0.50 V at 19.03 uA. At 0.502 V the best gain is 1.32, 6 percent short. At 16.0 uA the chosen load gives 34 mV more VRFP at Av = 1.414, but with 16 percent less current and almost no gain margin. At 22.63 uA VRFP falls under the floor.
 
 ## Open items
 
-- Av is 1.02 at tt against a target of 1.4. Under the template limits, the gain target and the VRFP floor cannot both be met with this topology. The sizing loop should settle which one gives way, or whether the pair finger limit can be relaxed.
-- VSR is 0.958 at ss, 1.08 V, 125 C, below 0.975. It meets the target at tt and at ss -40 C.
-- VRFP at the ss corners is 0.33 to 0.35 V. About 0.12 V of that drop comes from the lower supply. Whether the replica OTA reaches this level at 1.08 V is open.
-- The tail stays in saturation at both ss temperatures, with 88 mV of margin at 125 C.
+- VRFP at tt is 0.461 V, 11 mV over the floor and 39 mV under the preferred 0.50 V. Inside the template limits the preferred VRFP and the gain target exclude each other.
+- VRFP at the ss corners is 0.29 to 0.30 V, 0.03 to 0.07 V lower than with the old sizing. Whether the replica OTA reaches this level at 1.08 V is open.
+- Av at ss, 1.08 V, 125 C is 1.29, under the 1.4 that holds at tt.
+- The pair is 2.4 times wider than before, which adds to the input load that each stage presents to the one driving it. The delay bench should confirm the stage delay with it.
