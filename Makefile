@@ -9,7 +9,10 @@ export PDK ?= ihp-sg13g2
 
 CELLS := mcml_buf_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
 
+ARRAYS := mcml_array_two_row_0 mcml_array_two_row_1 mcml_array_two_row_2
+
 GDS := $(CELLS:%=build/gds/%.gds)
+ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
@@ -32,10 +35,14 @@ $(HDL21_VENV)/.done: requirements-hdl21.txt
 	touch $@
 
 # LAYOUT
-gds: $(GDS)
+gds: $(GDS) $(ARRAY_GDS)
 
 build/gds/%.gds: cells/%/%.stick cells/unit.toml best_tail/sticks.py best_tail/rules.py $(VENV)/.done
 	$(PY) -m best_tail.sticks $* --out build/gds
+
+# Every array comes from one run, which writes its netlist beside the other schematics
+$(ARRAY_GDS) &: $(GDS) best_tail/arrays.py
+	$(PY) -m best_tail.arrays --gds build/gds --out build/gds --schematics build/cells
 
 # SCHEMATICS
 schematics: $(SCHEMATICS)

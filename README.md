@@ -1,0 +1,48 @@
+# best-tail
+
+best-tail is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every cell steers a constant tail current between two PMOS loads, so its supply current barely moves when the logic switches. The cells are meant for random-bit and PUF primitives that sit beside sensitive analog blocks.
+
+Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The sizing loop that will choose the unit branch is not built yet; the first sizing is a hand calculation (`doc/starting_sizing.md`).
+
+## Cells
+
+| cell | function | signal ports | state |
+|---|---|---|---|
+| mcml_buf_x1 | Y = A, Y_N = !A | A A_N Y Y_N | drawn, starting sizing |
+| mcml_fill_1, mcml_fill_2, mcml_fill_4 | rails, wells and taps only | none | drawn |
+
+Every cell also has VDD, VSS and the bias rails VRFN and VRFP, which join by abutment. What the plan holds and is not built yet is listed in `signoff/pending`.
+
+## Use
+
+On a fresh machine, from the repository's root:
+
+```
+make        # builds every cell from source into build/ and refreshes the committed views
+make test   # pytest, then signoff run signoff/mcml.toml
+```
+
+`.ci/run` installs what these need and calls `make test`.
+
+## Requirements
+
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout, Magic, Netgen and ngspice on the PATH.
+- Python 3.11 with `venv`. `make` creates `build/venv` for the project and `build/venv-hdl21` for Hdl21 with ihp-hdl21, from `pyproject.toml` and `requirements-hdl21.txt`.
+- `signoff`, the sign-off command. The project needs it and does not ship it. It judges what `make` has built: DRC and LVS in the kit's decks, LEF, abutment, originality and, as they are added, logic, Liberty and the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| best_tail/ | rule table, stick compiler, two-row arrays, schematic generator |
+| cells/ | `unit.toml`, and for each cell its stick diagram, sizing and schematic |
+| lef/, verilog/ | committed views |
+| flow/lef/ | Magic script that writes the LEF |
+| benches/ | ngspice decks |
+| signoff/ | sign-off configuration, limits and the pending list |
+| tests/ | pytest; `cases/` holds inputs we wrote |
+| doc/ | design notes |
+| reports/ | budget of the CI stages |
+
+Generated files are never committed, except the views named above, which are written by `make` from their generators.
