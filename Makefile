@@ -5,7 +5,7 @@ VENV := build/venv
 HDL21_VENV := build/venv-hdl21
 PY := $(VENV)/bin/python
 HDL21_PY := $(HDL21_VENV)/bin/python
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 CELLS := mcml_buf_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
 
@@ -37,12 +37,13 @@ $(HDL21_VENV)/.done: requirements-hdl21.txt
 # LAYOUT
 gds: $(GDS) $(ARRAY_GDS)
 
-build/gds/%.gds: cells/%/%.stick cells/unit.toml best_tail/sticks.py best_tail/rules.py $(VENV)/.done
+.SECONDEXPANSION:
+$(GDS): build/gds/%.gds: cells/$$*/$$*.stick cells/unit.toml $(wildcard cells/*/sizing.toml) best_tail/sticks.py best_tail/rules.py $(VENV)/.done
 	$(PY) -m best_tail.sticks $* --out build/gds
 
-# Every array comes from one run, which writes its netlist beside the other schematics
+# Every array comes from one run, which also writes its netlist
 $(ARRAY_GDS) &: $(GDS) best_tail/arrays.py
-	$(PY) -m best_tail.arrays --gds build/gds --out build/gds --schematics build/cells
+	$(PY) -m best_tail.arrays --gds build/gds --out build/gds --schematics build/arrays
 
 # SCHEMATICS
 schematics: $(SCHEMATICS)

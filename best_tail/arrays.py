@@ -104,7 +104,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-row abutment arrays")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/gds")
-    parser.add_argument("--schematics", default="build/cells")
+    parser.add_argument("--schematics", default="build/arrays")
     args = parser.parse_args(argv)
     for offset in OFFSETS:
         path, _ = build_array(args.gds, offset, args.out)

@@ -555,15 +555,15 @@ class Drawing:
                 number, datatype = self.layers(layer, purpose)
                 index[key] = layout.layer(number, datatype)
             cell.shapes(index[key]).insert(db.DBox(x0, y0, x1, y1))
+        for layer in list(index.values()):
+            region = db.Region(cell.shapes(layer))
+            cell.shapes(layer).clear()
+            cell.shapes(layer).insert(region.merged())
         for layer, text, x, y in self.labels:
             for purpose in ("pin", "text"):
                 number, datatype = self.layers(layer, purpose)
                 target = layout.layer(number, datatype)
                 cell.shapes(target).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-        for layer in list(index.values()):
-            region = db.Region(cell.shapes(layer))
-            cell.shapes(layer).clear()
-            cell.shapes(layer).insert(region.merged())
         layout.write(str(path))
 
 

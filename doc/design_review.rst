@@ -17,8 +17,8 @@ the row in ``signoff/pending`` that holds the finding until the part is built.
 
 The tree now holds the rule table, the stick compiler, the 5.04 um template,
 mcml_buf_x1 and the three fill cells with their schematics, LEF and signoff
-configuration. DR-6 and DR-12 are closed by tests, and DR-5 is closed for the
-fill cells only.
+configuration. DR-6 is closed by the sign-off of two-row arrays, DR-12 by the
+rule-table tests, and DR-5 for the fill cells only.
 
 .. list-table:: Findings DR-1 to DR-12
    :header-rows: 1
@@ -89,8 +89,10 @@ fill cells only.
      - NWell runs to both side edges and across the VDD rail. Half spacing
        is kept only for layers whose rule is below one site. The template
        is drawn this way.
-     - ``tests/test_two_row_drc.py`` (kit DRC on a two-row array with the
-       upper row flipped and boundaries offset by 0, 1 and 2 sites)
+     - ``signoff run`` drc and lvs of ``mcml_array_two_row_0``, ``_1`` and
+       ``_2`` (two rows of mcml_buf_x1 with fill, the upper row flipped and
+       its boundaries offset by 0, 1 and 2 sites, built by
+       ``best_tail/arrays.py``)
    * - DR-7
      - A full row overloads its Metal1 rail.
      - serious
