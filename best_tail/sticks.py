@@ -572,8 +572,9 @@ def _contacts_along(geometry, low, high):
     room = high - low - 2 * geometry.cont_in_active
     count = max(1, int((room + geometry.cont_space + 1e-9) // (geometry.cont + geometry.cont_space)))
     pitch = geometry.cont + geometry.cont_space
-    first = (low + high) / 2 - (count - 1) * pitch / 2
-    return [_snap(first + index * pitch) for index in range(count)]
+    # Snap once and step by the pitch, so rounding never eats into Cnt_b
+    first = _snap((low + high) / 2 - (count - 1) * pitch / 2)
+    return [_snap(first + index * _snap(pitch)) for index in range(count)]
 
 
 def draw(stick, rules=None, layers=None):
@@ -602,11 +603,11 @@ def draw(stick, rules=None, layers=None):
         d.box("Activ", 0, y - tie_half, width, y + tie_half)
         for cx in taps:
             d.box("Cont", cx - half, y - half, cx + half, y + half)
-    # A lone fill cell has too little pSD for its least area, and has no NMOS gate to keep clear of
+    # A lone narrow cell has too little pSD for its least area, so the tap's pSD grows sideways, where
+    # the nearest NFET gate of any neighbour is always farther than pSD_j
     psd_half = tie_half + g.psd_over_tie
-    if not any(row.kind == "nmos" for row in stick.rows.values()):
-        psd_half = max(psd_half, _snap_up(g.psd_area / (width + 2 * g.psd_over_tie) / 2))
-    d.box("pSD", -g.psd_over_tie, -psd_half, width + g.psd_over_tie, psd_half)
+    psd_side = max(g.psd_over_tie, _snap_up((g.psd_area / (2 * psd_half) - width) / 2))
+    d.box("pSD", -psd_side, -psd_half, width + psd_side, psd_half)
     well_top = HEIGHT_UM + tie_half + g.well_over_tie
     well_bottom = WELL_BOTTOM_UM
     d.box("NWell", -g.well_over_tie, well_bottom, width + g.well_over_tie, well_top)
