@@ -327,6 +327,8 @@ def apply_sizes(stick, unit_path, sizing_path=None):
         fold = max(fold, math.ceil(device.w_um / columns / (row.top - row.bottom) - 1e-9))
     stick.fold = fold
     if fold > 1:
+        if any("tie" in row.tokens for row in stick.rows.values()):
+            stick.error(0, f"needs folding by {fold}, but a tie column would land inside the row; narrow the fingers or widen the band")
         _fold(stick, fold)
     for device in stick.devices.values():
         row = stick.rows[_row_of(stick, device.name)]
@@ -352,10 +354,6 @@ def _fold(stick, fold):
             mapping.setdefault(copy * (width - 1) + column, source)
     for row in stick.rows.values():
         row.tokens = [row.tokens[mapping[c]] for c in sorted(mapping)]
-    for row in stick.rows.values():
-        for column in range(1, len(row.tokens) - 1):
-            if row.tokens[column] == "tie" and column not in (len(row.tokens) - 1, 0):
-                stick.error(row.tokens_line, "a cell with tie columns cannot be folded; give the bias tie its own end column and narrower fingers")
     images = {}
     for target, source in mapping.items():
         images.setdefault(source, []).append(target)
@@ -616,9 +614,7 @@ def draw(stick, rules=None, layers=None):
     # ROWS
     active_of = {}
     for row in stick.rows.values():
-        fingers = {stick.devices[t].w_um / stick.devices[t].ng for t in row.tokens if t in stick.devices}
-        strips = _strips(row.tokens)
-        for start, end in strips:
+        for start, end in _strips(row.tokens):
             widths = {round(stick.devices[t].w_um / stick.devices[t].ng, 6) for t in row.tokens[start:end + 1] if t in stick.devices}
             if len(widths) > 1:
                 stick.error(row.tokens_line, f"strip at columns {start} to {end} mixes finger widths {sorted(widths)}")
@@ -632,7 +628,6 @@ def draw(stick, rules=None, layers=None):
             if row.kind == "pmos":
                 d.box("pSD", x[start] - half - g.cont_in_active - g.psd_over_pactive, max(low - g.psd_over_pgate, well_bottom),
                       x[end] + half + g.cont_in_active + g.psd_over_pactive, HEIGHT_UM - tie_half - g.psd_to_ntie)
-        del fingers
     m1 = {}
     for row in stick.rows.values():
         for start, end in _strips(row.tokens):

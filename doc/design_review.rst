@@ -189,8 +189,10 @@ the fix column gives the rule that the part must meet once it is built.
        however, and the difference in their setup delay biases every response.
      - The chain ends in an arbiter whose two inputs drive equivalent
        devices, so that exchanging the two paths inverts the response. The
-       slice states which edge it launches. A slice bench applies skews of
-       +5 ps and -5 ps at every corner and must see opposite responses.
+       slice states which edge it launches. A slice bench applies small,
+       equal skews in both arrival orders at every corner and must see
+       opposite responses. We propose 5 ps; the specification has no such
+       limit yet.
      - ``plan:review:R2-1``
    * - R2-2
      - Nothing limits the supply current, although a steady supply current
@@ -204,9 +206,10 @@ the fix column gives the rule that the part must meet once it is built.
        passes and were not calculated. mcml_m2c_x1 is more exposed because
        of its CMOS inverter.
      - Every cell with inputs gets [[spec]] rows on the supply-current bench
-       (seed 1, 64 vectors) at every corner. The difference in mean current
-       between vectors must stay within 2 % of the mean, and the
-       peak-to-peak ripple within 10 % of it. The converters cannot meet the
+       (seed 1, 64 vectors) at every corner, limiting the difference in mean
+       current between vectors and the peak-to-peak ripple. We propose 2 %
+       and 10 % of the mean; the specification has no such limits yet. The
+       converters cannot meet the
        same limits, because their CMOS stages draw a charging pulse on every
        edge by design. Their ripple and mean difference must stay below
        those of sg13g2_buf_1 on the same bench.
@@ -244,7 +247,8 @@ the fix column gives the rule that the part must meet once it is built.
      - The architecture states the largest rail load in gates and in farads.
        mcml_bias gets rows for phase margin, settling after a load step and
        start-up, each at one gate and at the largest load and at every
-       corner. The phase margin must be at least 60 degrees.
+       corner. We propose a phase margin of at least 60 degrees; the
+       specification has no such limit yet.
      - ``plan:review:R2-4``
    * - R2-5
      - The noise-margin row can be met by the better side alone.
@@ -256,7 +260,8 @@ the fix column gives the rule that the part must meet once it is built.
        margin than reported. The case's numbers are right.
      - NM is the smaller of the two margins. It uses the larger magnitude of
        Vug and the driver swing measured at the same corner. The limit stays
-       at 0.4 of the nominal dV (0.12 V).
+       at 0.4 of the nominal dV (0.12 V). This definition is written into
+       the description of the nm row of the sign-off limits.
      - ``plan:review:R2-5``
    * - R2-6
      - Straps fixed at 50 um can overload the shared Metal1 rails.

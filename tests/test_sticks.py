@@ -142,3 +142,13 @@ def test_signal_pins_sit_on_site_centres(buffer):
     assert set(pins) >= {"A", "A_N", "Y", "Y_N"}
     for name in ("A", "A_N", "Y", "Y_N"):
         assert (pins[name] - 240) % 480 == 0, name
+
+
+def test_folding_a_cell_with_a_tie_is_refused(root, tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("drive = 1\n[pair]\nw_um = 1.99\nl_um = 0.26\n")
+    unit = tmp_path / "unit.toml"
+    unit.write_text("current_ua = 19.03\n[tail]\nw_um = 2.2\nl_um = 0.52\n[load]\nw_um = 1.73\nl_um = 0.52\n")
+    stick = parse(root / "cells" / "mcml_buf_x1" / "mcml_buf_x1.stick")
+    with pytest.raises(StickError, match="needs folding by 2, but a tie column"):
+        apply_sizes(stick, unit, sizing)

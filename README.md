@@ -2,7 +2,7 @@
 
 best-tail is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every cell steers a constant tail current between two PMOS loads, so its supply current barely moves when the logic switches. The cells are meant for random-bit and PUF primitives that sit beside sensitive analog blocks.
 
-Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The sizing loop that will choose the unit branch is not built yet; the first sizing is a hand calculation (`doc/starting_sizing.md`).
+Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The sizing loop that will choose the unit branch is not built yet. The first sizing is a hand calculation, written up in the note "Starting sizing of the unit branch and mcml_buf_x1" under doc/.
 
 ## Cells
 
