@@ -1,6 +1,6 @@
 # Stick diagrams
 
-Every cell is drawn from a text stick diagram, `cells/CELL/CELL.stick`, by the compiler in `best_tail/sticks.py`. The diagram fixes the order of diffusion contacts and gates in each device row and says how nets are tied. Device widths and lengths come from `cells/unit.toml` and `cells/CELL/sizing.toml`, so one diagram draws every point of the sizing search. All spacings are derived from the kit's rule table (`sg13g2_tech_default.json`, under its own keys such as `Cnt_f` and `M1_b`), and no rule value is typed into the compiler.
+Every cell is drawn from a text stick diagram, `cells/CELL/CELL.stick`, by the compiler in `best_tail/sticks.py`. The diagram fixes the order of diffusion contacts and gates in each device row and says how nets are tied. Device widths and lengths come from `cells/unit.toml` and `cells/CELL/sizing.toml`, so one diagram draws every point of the sizing search. All spacings are derived from the kit's rule table (`sg13g2_tech_default.json`, under its own keys such as `Cnt_f` and `M1_b`), and no rule value is typed into the compiler. Layer numbers come from the kit's KLayout layer table (`sg13g2.lyp`), because the stream map (`sg13g2.map`) names only the metal layers.
 
 ```
 make gds                                         # every cell into build/gds/
@@ -19,6 +19,8 @@ Every cell sits on the same 5.04 um template, a whole number of 0.48 um `McmlSit
 | VRFP rail | Metal3, 0.30 um | centred on y = 3.78 um |
 | NWell | NWell | from y = 3.24 um up across the VDD rail, 0.24 um past both side edges |
 | signal pins | Metal1 | on site centres (x = 0.24 um + n x 0.48 um) |
+
+Signal pins sit on site centres, which are the Metal2 tracks once a block sets its Metal2 tracks at a 0.48 um pitch with a 0.24 um offset from the row origin. The kit's technology LEF gives an offset of 0, which would put the tracks on cell edges, so a block flow must make its own tracks.
 
 All four rails and both taps run the full width of the cell and join their neighbours by abutment. The NWell edge at y = 3.24 um is the same in every cell, so abutted and flipped rows never leave a notch in the well. N+ diffusion is Activ outside pSD, as in the kit's own cells, so the ntap needs no implant layer of its own.
 
