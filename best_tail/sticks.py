@@ -15,7 +15,6 @@ SUPPLY = {"VSS": 0.0, "VDD": HEIGHT_UM}
 # Every cell shares this NWell edge, so abutted wells never leave a notch
 WELL_BOTTOM_UM = 3.24
 DEVICE_KINDS = ("nmos", "pmos")
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
 class StickError(Exception):
@@ -254,8 +253,8 @@ def _check(stick):
             stick.error(line, f"tie column {tie} of row {row_name} holds no 'tie'")
         if net in BIAS_RAILS and tie is None:
             stick.error(line, f"bar {net} needs a tie column to reach its Metal3 rail")
-        span = range(min(gates + [tie if tie is not None else gates[0]]), max(gates + [tie if tie is not None else gates[0]]) + 1)
-        for column in span:
+        reach = gates + ([tie] if tie is not None else [])
+        for column in range(min(reach), max(reach) + 1):
             token = _element(stick, row_name, column)
             if _kind_of(stick, token) == "gate" and stick.devices[token].gate != net:
                 stick.error(line, f"bar {net} crosses the gate of {token} at column {column}")
@@ -389,20 +388,26 @@ def _check_connected(stick):
             node = (row.name, column)
             find(node)
             nets.setdefault(net, []).append(node)
-            if net in SUPPLY or net in BIAS_RAILS:
+            if net in SUPPLY and _kind_of(stick, token) == "contact":
                 join(node, ("rail", net))
+    # A rail net is whole only when every piece reaches its rail
+    for net in nets:
+        if net in SUPPLY or net in BIAS_RAILS:
+            nets[net].append(("rail", net))
     for (row_name, net), (tie, _) in stick.bars.items():
         gates = [(row_name, c) for c, t in enumerate(stick.rows[row_name].tokens) if _net_of(stick, row_name, c) == net and _kind_of(stick, t) == "gate"]
         for node in gates[1:]:
             join(node, gates[0])
+        if tie is not None and net in BIAS_RAILS:
+            join(gates[0], ("rail", net))
     for strap in stick.straps:
         join(*strap.ends)
     for net, nodes in nets.items():
         groups = {find(node) for node in nodes}
         if len(groups) > 1:
-            where = ", ".join(f"{r}.{c}" for r, c in sorted(nodes))
-            line = stick.fold > 1 and f" after folding by {stick.fold}" or ""
-            stick.error(0, f"net {net} is in {len(groups)} pieces{line} ({where}); add a strap or a bar")
+            where = ", ".join("rail" if r == "rail" else f"{r}.{c}" for r, c in sorted(nodes))
+            folded = f" after folding by {stick.fold}" if stick.fold > 1 else ""
+            stick.error(0, f"net {net} is in {len(groups)} pieces{folded} ({where}); add a strap or a bar")
 
 
 def load(root, cell):

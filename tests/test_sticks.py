@@ -152,3 +152,8 @@ def test_folding_a_cell_with_a_tie_is_refused(root, tmp_path):
     stick = parse(root / "cells" / "mcml_buf_x1" / "mcml_buf_x1.stick")
     with pytest.raises(StickError, match="needs folding by 2, but a tie column"):
         apply_sizes(stick, unit, sizing)
+
+
+def test_bias_gate_with_only_a_pad_is_refused(cases):
+    with pytest.raises(StickError, match=r"net VRFN is in 2 pieces \(low.1, rail\)"):
+        sized(cases, "sticks_bias_pad.stick")
