@@ -1,0 +1,14 @@
+index = 1
+key = "delay_ps"
+
+[[point]]
+name = "a"
+delay_ps = 300
+power_uw = 20
+area_um2 = 40
+
+[[point]]
+name = "b"
+delay_ps = -inf
+power_uw = 19
+area_um2 = 40
