@@ -24,7 +24,7 @@ ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all build gds schematics lef views test pytest signoff clean
+.PHONY: all build gds schematics lef views test smoke size pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: build views
@@ -79,8 +79,23 @@ build/lef/%.lef: build/gds/%.gds flow/lef/write_lef.tcl
 views: build
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/$$cell.spice; cp build/lef/$$cell.lef lef/$$cell.lef; done
 
+# SIZING LOOP
+CELL ?= mcml_buf_x1
+CORES := $(shell nproc)
+
+# CI runs the loop on its sub-grid and prints the counts and times
+smoke: $(VENV)/.done
+	$(PY) -m best_tail.loop mcml_buf_x1 --smoke --workers $(CORES)
+
+# The full study at both supply points; the 1.2 V run writes the chosen unit to cells/
+size: $(VENV)/.done
+	$(VENV)/bin/pip install --quiet -e '.[study]'
+	$(PY) -m best_tail.loop $(CELL) --supply 1.2 --workers $(CORES) --table reports/$(CELL)_search.csv --write
+	$(PY) -m best_tail.loop $(CELL) --supply 0.7 --workers $(CORES) --table reports/$(CELL)_search_0v7.csv
+	$(PY) -m best_tail.plot reports/$(CELL)_search.csv reports/$(CELL)_search_0v7.csv --out doc/$(CELL)_front.png
+
 # CHECKS
-test: build pytest signoff
+test: build smoke pytest signoff
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q

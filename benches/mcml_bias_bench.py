@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LOAD_CELL = ROOT / "cells" / "mcml_buf_x1" / "mcml_buf_x1.spice"
 RAIL_LOADS = {"one": 0.0, "4pf": 4e-12}  # one buffer alone, and 4 pF on each rail beside it
 SIZING = ROOT / "cells" / "mcml_bias" / "sizing.toml"
-REFERENCE_SEGMENTS = 10  # the swing resistor's count, so IREF follows the same sheet and head resistance
+REFERENCE_SEGMENTS = 20  # the swing resistor's count, so IREF follows the same sheet and head resistance
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 

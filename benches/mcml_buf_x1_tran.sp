@@ -1,20 +1,31 @@
 mcml_buf_x1 fan-out-of-four transient bench, biased by mcml_bias, edges from two drivers
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias (10 rppd segments of 0.5/2.8 um),
-* and must follow it when that resistor changes.
+* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size
+* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+.param w_segment=0.5u l_segment=2.355u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
-xref1 ref_top ref1 0 rppd w=0.5u l=2.8u
-xref2 ref1 ref2 0 rppd w=0.5u l=2.8u
-xref3 ref2 ref3 0 rppd w=0.5u l=2.8u
-xref4 ref3 ref4 0 rppd w=0.5u l=2.8u
-xref5 ref4 ref5 0 rppd w=0.5u l=2.8u
-xref6 ref5 ref6 0 rppd w=0.5u l=2.8u
-xref7 ref6 ref7 0 rppd w=0.5u l=2.8u
-xref8 ref7 ref8 0 rppd w=0.5u l=2.8u
-xref9 ref8 ref9 0 rppd w=0.5u l=2.8u
-xref10 ref9 0 0 rppd w=0.5u l=2.8u
+xref1 ref_top ref1 0 rppd w={w_segment} l={l_segment}
+xref2 ref1 ref2 0 rppd w={w_segment} l={l_segment}
+xref3 ref2 ref3 0 rppd w={w_segment} l={l_segment}
+xref4 ref3 ref4 0 rppd w={w_segment} l={l_segment}
+xref5 ref4 ref5 0 rppd w={w_segment} l={l_segment}
+xref6 ref5 ref6 0 rppd w={w_segment} l={l_segment}
+xref7 ref6 ref7 0 rppd w={w_segment} l={l_segment}
+xref8 ref7 ref8 0 rppd w={w_segment} l={l_segment}
+xref9 ref8 ref9 0 rppd w={w_segment} l={l_segment}
+xref10 ref9 ref10 0 rppd w={w_segment} l={l_segment}
+xref11 ref10 ref11 0 rppd w={w_segment} l={l_segment}
+xref12 ref11 ref12 0 rppd w={w_segment} l={l_segment}
+xref13 ref12 ref13 0 rppd w={w_segment} l={l_segment}
+xref14 ref13 ref14 0 rppd w={w_segment} l={l_segment}
+xref15 ref14 ref15 0 rppd w={w_segment} l={l_segment}
+xref16 ref15 ref16 0 rppd w={w_segment} l={l_segment}
+xref17 ref16 ref17 0 rppd w={w_segment} l={l_segment}
+xref18 ref17 ref18 0 rppd w={w_segment} l={l_segment}
+xref19 ref18 ref19 0 rppd w={w_segment} l={l_segment}
+xref20 ref19 0 0 rppd w={w_segment} l={l_segment}
 fref vdd iref vref_fix -1
 xbias iref vdd 0 vrfn vrfp mcml_bias
 

@@ -241,7 +241,7 @@ def check(figures_by_corner, rows=None):
     if unknown:
         raise ConstraintError("run", f"corner {', '.join(unknown)} is not a corner of the specification")
     try:
-        selected = ROWS if rows is None else [ROW_BY_NAME[name] for name in rows]
+        selected = ROWS if rows is None else [row if isinstance(row, Row) else ROW_BY_NAME[row] for row in rows]
     except KeyError as error:
         raise ConstraintError("rows", f"no row named {error.args[0]}") from None
 

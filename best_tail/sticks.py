@@ -326,14 +326,7 @@ def _check(stick):
             stick.error(line, f"tie column {tie} of row {row_name} holds no 'tie'")
         if net in BIAS_RAILS and tie is None:
             stick.error(line, f"bar {net} needs a tie column to reach its Metal3 rail")
-        reach = gates + ([tie] if tie is not None else [])
-        for column in range(min(reach), max(reach) + 1):
-            token = _element(stick, row_name, column)
-            if _kind_of(stick, token) == "gate" and stick.devices[token].gate != net:
-                stick.error(line, f"bar {net} crosses the gate of {token} at column {column}")
-            for other in stick.rows.values():
-                if other.kind in RESISTOR_KINDS and _element(stick, other.name, column) != ".":
-                    stick.error(line, f"bar {net} crosses resistor {_element(stick, other.name, column)} at column {column}")
+        _check_bar_reach(stick, row_name, net, tie, line)
     for row in stick.rows.values():
         for column, token in enumerate(row.tokens):
             if token == "tie" and not any(r == row.name and t == column for (r, _), (t, _) in stick.bars.items()):
@@ -366,6 +359,19 @@ def _check(stick):
             stick.error(line, f"pin {net} is placed on {_where(stick, row, column)}")
         if net in SUPPLY or net in BIAS_RAILS:
             stick.error(line, f"{net} is a rail and takes no pin line")
+
+
+def _check_bar_reach(stick, row_name, net, tie, line):
+    gates = [c for c, t in enumerate(stick.rows[row_name].tokens) if _kind_of(stick, t) == "gate" and stick.devices[t].gate == net]
+    reach = gates + ([tie] if tie is not None else [])
+    folded = f" after folding by {stick.fold}" if stick.fold > 1 else ""
+    for column in range(min(reach), max(reach) + 1):
+        token = _element(stick, row_name, column)
+        if _kind_of(stick, token) == "gate" and stick.devices[token].gate != net:
+            stick.error(line, f"bar {net} crosses the gate of {token} at column {column}{folded}")
+        for other in stick.rows.values():
+            if other.kind in RESISTOR_KINDS and _element(stick, other.name, column) != ".":
+                stick.error(line, f"bar {net} crosses resistor {_element(stick, other.name, column)} at column {column}")
 
 
 # SIZES AND FOLDING
@@ -416,7 +422,9 @@ def apply_sizes(stick, unit_path, sizing_path=None, rules=None):
         fold = max(fold, math.ceil(device.w_um / columns / (row.top - row.bottom) - 1e-9))
     stick.fold = fold
     if fold > 1:
-        if any("tie" in row.tokens for row in stick.rows.values()):
+        rows = stick.rows.values()
+        tie_at_end = all(row.tokens[-1] in ("tie", ".") for row in rows)
+        if any("tie" in (row.tokens[:-1] if tie_at_end else row.tokens) for row in rows):
             stick.error(0, f"needs folding by {fold}, but a tie column would land inside the row; narrow the fingers or widen the band")
         if stick.taps:
             stick.error(stick.taps[0][2], f"needs folding by {fold}, but a tap would be copied onto every fold; narrow the fingers or widen the band")
@@ -424,11 +432,26 @@ def apply_sizes(stick, unit_path, sizing_path=None, rules=None):
         if resistor_rows:
             stick.error(0, f"needs folding by {fold}, but resistor row {resistor_rows[0]} cannot fold; narrow the fingers or widen the band")
         _fold(stick, fold)
+        # A mirrored copy can put another net's gates between a bar's own
+        for (row_name, net), (tie, line) in stick.bars.items():
+            _check_bar_reach(stick, row_name, net, tie, line)
     if any(device.resistor for device in stick.devices.values()):
         _check_resistors(stick, Geometry(rules or read_rules()))
+    geometry = None
     for device in stick.devices.values():
         row = stick.rows[_row_of(stick, device.name)]
         device.ng = sum(1 for t in row.tokens if t == device.name)
+        if device.resistor:
+            continue
+        # A finger off the drawing grid would be snapped, and the drawn W would then differ from the netlist's
+        finger = device.w_um / device.ng
+        if abs(finger / GRID_UM - round(finger / GRID_UM)) > 1e-6:
+            stick.error(device.line, f"device {device.name} has {device.ng} fingers of {finger:.6g} um, off the {GRID_UM} um grid")
+        # Contacts sit in the finger's own Activ, so a finger must hold one with its enclosure
+        geometry = geometry or Geometry(rules or read_rules())
+        least = geometry.cont + 2 * geometry.cont_in_active
+        if finger < least - 1e-9:
+            stick.error(device.line, f"device {device.name} has {device.ng} fingers of {finger:.6g} um, narrower than the {least:.6g} um that a contact and its Activ enclosure need")
     _check_connected(stick)
     return stick
 
@@ -468,26 +491,33 @@ def _row_of(stick, device):
 
 
 def _fold(stick, fold):
-    """Repeats every row, mirrored on each odd copy, sharing the end column."""
-    width = len(next(iter(stick.rows.values())).tokens)
-    mapping = {}
-    for copy in range(fold):
-        for column in range(width):
-            source = column if copy % 2 == 0 else width - 1 - column
-            mapping.setdefault(copy * (width - 1) + column, source)
-    for row in stick.rows.values():
-        row.tokens = [row.tokens[mapping[c]] for c in sorted(mapping)]
-    images = {}
-    for target, source in mapping.items():
-        images.setdefault(source, []).append(target)
-    stick.bars = {key: ((images[tie][0] if tie is not None else None), line) for key, (tie, line) in stick.bars.items()}
-    straps = []
+    """Repeats every row, mirrored on each odd copy, sharing the end column. A tie column at the end stays there, once."""
+    rows = stick.rows.values()
+    width = len(next(iter(rows)).tokens)
+    tie = width - 1 if any(row.tokens[-1] == "tie" for row in rows) else None
+    span = width - 1 if tie is not None else width
+
+    def image(copy, column):
+        if column == tie:
+            return fold * (span - 1) + 1
+        return copy * (span - 1) + (column if copy % 2 == 0 else span - 1 - column)
+
+    source = {image(copy, column): column for copy in range(fold) for column in range(width)}
+    for row in rows:
+        row.tokens = [row.tokens[source[c]] for c in sorted(source)]
+    stick.bars = {key: ((image(0, column) if column is not None else None), line) for key, (column, line) in stick.bars.items()}
+
+    # Each copy keeps every strap, and one in the shared column is drawn once
+    straps, seen = [], set()
     for strap in stick.straps:
         (row_a, col_a), (row_b, col_b) = strap.ends
-        for a, b in zip(images[col_a], images[col_b]):
-            straps.append(Strap(strap.layer, strap.net, ((row_a, a), (row_b, b)), strap.y, strap.line))
+        for copy in range(fold):
+            ends = ((row_a, image(copy, col_a)), (row_b, image(copy, col_b)))
+            if (strap.layer, strap.net, ends, strap.y) not in seen:
+                seen.add((strap.layer, strap.net, ends, strap.y))
+                straps.append(Strap(strap.layer, strap.net, ends, strap.y, strap.line))
     stick.straps = straps
-    stick.pins = {net: ((row, images[column][0]), line) for net, ((row, column), line) in stick.pins.items()}
+    stick.pins = {net: ((row, image(0, column)), line) for net, ((row, column), line) in stick.pins.items()}
 
 
 def _check_connected(stick):
@@ -896,6 +926,13 @@ def draw(stick, rules=None, layers=None):
         for left, right in zip(boxes, boxes[1:]):
             if right[0] - left[2] < g.psd_space:
                 d.box("pSD", left[2], max(left[1], right[1]), right[0], min(left[3], right[3]))
+    # A neighbour's pSD may reach the shared edge, so pSD that stops nearer the edge than pSD_b runs to it
+    for boxes in psd_boxes.values():
+        first, last = boxes[0], boxes[-1]
+        if 0 < first[0] < g.psd_space:
+            d.box("pSD", 0, first[1], first[0], first[3])
+        if 0 < width - last[2] < g.psd_space:
+            d.box("pSD", last[2], last[1], width, last[3])
     m1 = {}
     for row in stick.rows.values():
         if row.kind in RESISTOR_KINDS:

@@ -18,10 +18,11 @@ the row in ``signoff/pending`` that holds the finding until the part is built.
 The tree now holds the rule table, the stick compiler, the 5.04 um template,
 mcml_bias, mcml_buf_x1 and the three fill cells with their schematics, LEF and
 sign-off configuration, and the constraint benches with their session runner
-and checker. DR-6 is closed by the sign-off of two-row arrays, DR-12 by the
-rule-table tests, DR-4 by the resistor-corner swing rows, and DR-5 for the
-fill cells only. DR-2, DR-3 and DR-10 are covered where the parts exist, and
-their rows in ``signoff/pending`` hold the rest.
+and checker, and the sizing loop that chose the unit branch. DR-6 is closed
+by the sign-off of two-row arrays, DR-12 by the rule-table tests, DR-4 by the
+resistor-corner swing rows, DR-2, DR-8 and DR-10 by the sizing loop and its
+tests, and DR-5 for the fill cells only. DR-1 and DR-3 are covered where the
+parts exist, and their rows in ``signoff/pending`` hold the rest.
 
 .. list-table:: Findings DR-1 to DR-12
    :header-rows: 1
@@ -42,7 +43,11 @@ their rows in ``signoff/pending`` hold the rest.
      - The library is built on a unit branch chosen once on the buffer.
        Cells use whole multiples of the unit, and mcml_bias holds one unit
        diode and one unit replica.
-     - ``plan:review:DR-1``
+     - ``tests/test_unit_multiple.py`` (every committed sizing against
+       ``cells/unit.toml``, with a planted tail one W step off, a load of
+       another length and a drive of 1.5). The unit comes from the sizing
+       loop (``best_tail/loop.py``). ``plan:review:DR-1`` holds the
+       shared-rail bench, which waits for the gate cells.
    * - DR-2
      - The load search keeps VRFP values that the OTA cannot reach.
      - serious
@@ -54,9 +59,11 @@ their rows in ``signoff/pending`` hold the rest.
      - The rows ``bias_vrfp_margin``, ``bias_vrfp_locked_low`` and
        ``bias_vrfp_locked_high`` of the bias bench
        (``benches/mcml_bias_bench.py``) at all nine corners, and
-       ``tests/test_bias_bench.py`` (margin to the nearer end).
-       ``plan:review:DR-2`` holds the load stage of the sizing loop, which
-       must drop loads outside the range.
+       ``tests/test_bias_bench.py`` (margin to the nearer end). The load
+       stage of the sizing loop keeps only loads whose VRFP lies 50 mV inside
+       the measured range (``tests/test_search.py``, a load just inside and
+       just past each end), and the layout stage simulates each drawn point
+       again with the real mcml_bias, in the CI smoke run too.
    * - DR-3
      - Current left in the OFF branch and driven inputs pull the swing below
        0.27 V.
@@ -80,8 +87,8 @@ their rows in ``signoff/pending`` hold the rest.
        The ss corner carries res wcs and ss_cold carries res bcs.
      - The swing rows at ss (res wcs, 125 C) and ss_cold (res bcs, -40 C),
        0.286 V and 0.291 V, and the ``bias_replica_swing`` row at every
-       corner, with IREF modelled as ``vref`` across ten rppd segments of
-       the swing resistor's size.
+       corner, with IREF modelled as ``vref`` across twenty rppd segments
+       of the swing resistor's size.
    * - DR-5
      - Empty sites in a row cut the Metal3 bias rails.
      - serious
@@ -125,7 +132,9 @@ their rows in ``signoff/pending`` hold the rest.
        about 33 minutes against a 5-minute row.
      - Points are counted from the stage plan before any simulation and each
        stage has a hard cap. The smoke run uses a sub-grid fixed in code.
-     - ``plan:review:DR-8``
+     - ``tests/test_search.py`` (each stage counted from the grid, a plan
+       at each cap and one point past it, the layout caps) and the smoke run
+       of ``make test``, which prints its counts and times.
    * - DR-9
      - The inverter in mcml_m2c_x1 never sees a low input.
      - serious
@@ -148,8 +157,10 @@ their rows in ``signoff/pending`` hold the rest.
        its flag at 0, a garbled line, a missing figure and a truncated
        output), ``tests/test_constraints.py`` (an undefined figure fails its
        row with a reason) and ``tests/test_hand_checks.py`` (``nm_defined``
-       and ``delay_ps_defined`` at a tail current too low for gain).
-       ``plan:review:DR-10`` holds the loop test at 256 uA.
+       and ``delay_ps_defined`` at a tail current too low for gain), and
+       ``tests/test_search.py`` (a session at 256 uA on a 0.30/0.26 um pair
+       whose NM fails for want of a unity-gain point while the next point
+       is measured).
    * - DR-11
      - The characterisation and CI budgets do not close.
      - moderate
@@ -281,7 +292,9 @@ the fix column gives the rule that the part must meet once it is built.
        Vug and the driver swing measured at the same corner. The limit stays
        at 0.4 of the nominal dV (0.12 V). This definition is written into
        the description of the nm row of the sign-off limits.
-     - ``plan:review:R2-5``
+     - The nm row of ``benches/mcml_buf_x1_dc.sp`` on the extracted buffer
+       with the real bias, at the eight DC corners (0.122 V at sf, the
+       least, in the sign-off run of the sizing loop's unit).
    * - R2-6
      - Straps fixed at 50 um can overload the shared Metal1 rails.
      - serious
@@ -344,8 +357,10 @@ it is named.
        bias rows. Points past t_required are kept and marked, and the delay
        row stands pending with the fastest point when none meets it.
      - Rows ``bias_vrfp_margin``, ``bias_vrfp_locked_low`` and
-       ``bias_vrfp_locked_high``; ``plan:review:DR-13`` until mcml_bias and
-       the loop exist.
+       ``bias_vrfp_locked_high``, and the loop's table
+       ``reports/mcml_buf_x1_search.csv``, whose points all stay past
+       t_required. ``plan:review:DR-13`` holds the locked low end, which
+       reaches 0.15 V only at the cold corners.
    * - DR-14
      - A limit of 10 % peak-to-peak ripple over the mean fails on a plain
        buffer.

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from best_tail.bench import BenchError, Corner, run_session
+from best_tail.sticks import load
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -60,6 +61,21 @@ def netlists():
     bias = ROOT / "cells" / "mcml_bias" / "mcml_bias.spice"
     kit = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     return [ROOT / "cells" / "mcml_buf_x1" / "mcml_buf_x1.spice", bias, kit]
+
+
+def committed_sizes():
+    def read(path):
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+
+    unit = read(ROOT / "cells" / "unit.toml")
+    pair = read(ROOT / "cells" / "mcml_buf_x1" / "sizing.toml")["pair"]
+    segment = read(ROOT / "cells" / "mcml_bias" / "sizing.toml")["segment"]
+    sizes = {"pair": pair, "load": unit["load"], "tail": unit["tail"], "segment": segment}
+    point = {f"{axis}_{name}": f"{table[f'{axis}_um']}u" for name, table in sizes.items() for axis in ("w", "l")}
+    devices = load(ROOT, "mcml_buf_x1").devices
+    point.update(ng_pair=devices["M1"].ng, ng_load=devices["MP1"].ng, ng_tail=devices["MT"].ng)
+    return point
 
 
 def deck_vref(path):
@@ -117,7 +133,7 @@ def runs(tmp_path_factory):
         dc = futures["dc"].result().figures[0]
         point = {
             **dc_vref, "i_tail": dc["i_tail_1"], "v_tail": dc["v_tail_bal"],
-            "v_out": dc["v_out_bal"], "v_in": dc["driver_mid"],
+            "v_out": dc["v_out_bal"], "v_in": dc["driver_mid"], **committed_sizes(),
         }
         devices = pool.submit(run_session, CASES / "hand_devices.sp", corner, [point], includes, DEVICE_FIGURES, folder / "devices")
         results = {name: future.result().figures for name, future in futures.items()}

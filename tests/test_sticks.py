@@ -85,7 +85,7 @@ def test_device_just_inside_its_band_is_not_folded(cases, tmp_path):
     sizing.write_text("drive = 1\n[pair]\nw_um = 1.02\nl_um = 0.26\n")
     stick = apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
     assert stick.fold == 1
-    sizing.write_text("drive = 1\n[pair]\nw_um = 1.025\nl_um = 0.26\n")
+    sizing.write_text("drive = 1\n[pair]\nw_um = 1.03\nl_um = 0.26\n")
     stick = apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
     assert stick.fold == 2
 
@@ -97,7 +97,7 @@ def test_folding_that_splits_a_net_is_refused(cases):
 
 def test_buffer_devices_follow_the_sizing_files(root):
     stick = load(root, "mcml_buf_x1")
-    assert {name: device.ng for name, device in stick.devices.items()} == {"MT": 2, "M1": 2, "M2": 2, "MP1": 2, "MP2": 2}
+    assert {name: device.ng for name, device in stick.devices.items()} == {"MT": 1, "M1": 2, "M2": 2, "MP1": 2, "MP2": 2}
 
 
 def test_failed_build_leaves_nothing_behind(root, cases, tmp_path):
@@ -164,14 +164,108 @@ def test_signal_pins_sit_on_site_centres(buffer):
         assert (pins[name] - 240) % 480 == 0, name
 
 
-def test_folding_a_cell_with_a_tie_is_refused(root, tmp_path):
-    sizing = tmp_path / "sizing.toml"
-    sizing.write_text("drive = 1\n[pair]\nw_um = 1.99\nl_um = 0.26\n")
-    unit = tmp_path / "unit.toml"
-    unit.write_text("current_ua = 19.03\n[tail]\nw_um = 2.2\nl_um = 0.52\n[load]\nw_um = 1.73\nl_um = 0.52\n")
-    stick = parse(root / "cells" / "mcml_buf_x1" / "mcml_buf_x1.stick")
-    with pytest.raises(StickError, match="needs folding by 2, but a tie column"):
-        apply_sizes(stick, unit, sizing)
+@pytest.mark.parametrize("name", ["stick_fold_tie_inside.stick", "stick_fold_tie_beside.stick"])
+def test_folding_a_cell_with_a_tie_is_refused(cases, name):
+    with pytest.raises(StickError) as caught:
+        sized(cases, name)
+    assert caught.value.line == 0
+    assert "needs folding by 2, but a tie column would land inside the row" in caught.value.reason
+
+
+@pytest.mark.parametrize("name", ["stick_fold_tie_inside.stick", "stick_fold_tie_beside.stick"])
+def test_cell_with_a_tie_inside_is_taken_while_it_needs_no_fold(cases, name):
+    stick = apply_sizes(parse(cases / name), cases / "stick_fold_unit_inside.toml", cases / "sticks_sizing.toml")
+    assert stick.fold == 1
+
+
+# FOLDING WITH A TIE COLUMN
+
+def terminals(stick):
+    nets = {}
+    for row in stick.rows.values():
+        for column, token in enumerate(row.tokens):
+            if token in stick.devices:
+                nets.setdefault(token, {stick.devices[token].gate}).update({row.tokens[column - 1], row.tokens[column + 1]})
+    return nets
+
+
+def assert_one_tie_at_the_end(stick):
+    for (row_name, net), (tie, _) in stick.bars.items():
+        tokens = stick.rows[row_name].tokens
+        if net in BIAS_RAILS:
+            assert tie == len(tokens) - 1, net
+            assert tokens.count("tie") == 1, net
+
+
+# Listed in signoff/pending as plan:test:buffer_fold
+@pytest.mark.xfail(strict=True, reason="the buffer's stick puts A's gates on both sides of A_N's once mirrored, so bar A would cross M2")
+def test_buffer_folds_with_its_tie_column_at_the_end(root, cases):
+    path = root / "cells" / "mcml_buf_x1" / "mcml_buf_x1.stick"
+    stick = apply_sizes(parse(path), cases / "stick_fold_buffer_unit.toml", root / "cells" / "mcml_buf_x1" / "sizing.toml")
+    assert stick.fold == 2
+    assert_one_tie_at_the_end(stick)
+    assert terminals(stick) == terminals(parse(path))
+    assert {net: point for net, (point, _) in stick.pins.items()} == {net: point for net, (point, _) in parse(path).pins.items()}
+
+
+def test_tie_column_stays_once_after_the_last_copy(cases):
+    stick = apply_sizes(parse(cases / "stick_fold_tie_end.stick"), cases / "stick_fold_unit.toml", cases / "stick_fold_sizing.toml")
+    assert stick.fold == 2
+    assert {name: row.tokens for name, row in stick.rows.items()} == {
+        "load": ["VDD", "MP", "Y", "MP", "VDD", "tie"],
+        "pair": ["VSS", "MN", "Y", "MN", "VSS", "."],
+        "tail": ["VSS", "MT", "Y", "MT", "VSS", "tie"],
+    }
+    assert_one_tie_at_the_end(stick)
+    assert terminals(stick) == terminals(parse(cases / "stick_fold_tie_end.stick"))
+    assert {net: point for net, (point, _) in stick.pins.items()} == {"A": ("pair", 1), "Y": ("pair", 2)}
+    assert [strap.ends for strap in stick.straps] == [(("tail", 2), ("pair", 2)), (("pair", 2), ("load", 2))]
+    assert {device.name: device.ng for device in stick.devices.values()} == {"MT": 2, "MN": 2, "MP": 2}
+
+
+def test_folded_ties_reach_their_rails_right_of_every_gate(cases, tmp_path):
+    import klayout.db as db
+    from best_tail.sticks import draw
+
+    stick = apply_sizes(parse(cases / "stick_fold_tie_end.stick"), cases / "stick_fold_unit.toml", cases / "stick_fold_sizing.toml")
+    drawing, _ = draw(stick)
+    path = tmp_path / "fold.gds"
+    drawing.write("fold_tie_end", path)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    via2 = [box.bbox() for box in region(layout, cell, 29, 0).each()]
+    assert sorted(box.center().y for box in via2) == [round(BIAS_RAILS["VRFN"] * 1000), round(BIAS_RAILS["VRFP"] * 1000)]
+    assert via2[0].center().x == via2[1].center().x
+    gates = region(layout, cell, 5, 0) & region(layout, cell, 1, 0)
+    assert gates.count() == 6
+    assert gates.bbox().right < via2[0].left
+
+
+@pytest.mark.parametrize("unit,fold", [
+    ("stick_fold_unit_inside.toml", 1),
+    ("stick_fold_unit_tail_past.toml", 2),
+    ("stick_fold_unit_load_past.toml", 2),
+])
+def test_tie_cell_folds_only_past_its_band(cases, unit, fold):
+    stick = apply_sizes(parse(cases / "stick_fold_tie_end.stick"), cases / unit, cases / "stick_fold_sizing.toml")
+    assert stick.fold == fold
+    assert len(stick.rows["tail"].tokens) == 2 * fold + 2
+    assert_one_tie_at_the_end(stick)
+
+
+def test_bar_that_folding_runs_across_another_gate_is_refused(cases):
+    with pytest.raises(StickError) as caught:
+        sized(cases, "stick_fold_bar_crosses.stick", "sticks_sizing_wide.toml")
+    assert caught.value.line == 10
+    assert caught.value.reason == "bar A crosses the gate of MB at column 3 after folding by 2"
+    assert sized(cases, "stick_fold_bar_crosses.stick").fold == 1
+
+
+def test_strap_to_the_shared_column_is_kept_in_every_copy(cases):
+    stick = sized(cases, "stick_fold_strap_end.stick", "stick_fold_sizing_wide.toml")
+    assert stick.fold == 2
+    assert [strap.ends for strap in stick.straps] == [(("low", 0), ("low", 4)), (("low", 8), ("low", 4))]
 
 
 def test_bias_gate_with_only_a_pad_is_refused(cases):
@@ -384,3 +478,21 @@ def test_neighbouring_psd_leaves_no_notch(bias):
     _, layout, cell = bias
     space = round(read_rules()["pSD_b"] * 1000)
     assert region(layout, cell, 14, 0).space_check(space).is_empty()
+
+
+def test_finger_off_the_drawing_grid_is_refused(cases, tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("drive = 1\n[pair]\nw_um = 1.025\nl_um = 0.26\n")
+    with pytest.raises(StickError, match="2 fingers of 0.5125 um, off the 0.005 um grid"):
+        apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
+    sizing.write_text("drive = 1\n[pair]\nw_um = 1.03\nl_um = 0.26\n")
+    assert apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing).devices["MA"].ng == 2
+
+
+def test_finger_too_narrow_for_its_contact_is_refused(cases, tmp_path):
+    sizing = tmp_path / "sizing.toml"
+    sizing.write_text("drive = 1\n[pair]\nw_um = 0.295\nl_um = 0.26\n")
+    with pytest.raises(StickError, match="1 fingers of 0.295 um, narrower than the 0.3 um that a contact and its Activ enclosure need"):
+        apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
+    sizing.write_text("drive = 1\n[pair]\nw_um = 0.3\nl_um = 0.26\n")
+    assert apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing).devices["MA"].ng == 1

@@ -3,23 +3,35 @@ mcml_buf_x1 device sweeps for the hand checks, at the rails that mcml_bias makes
 * OPERATING POINT OF THE BALANCED BUFFER
 * The test sets these from the DC bench, and the defaults are its figures at tt.
 .param i_tail=18.99u v_tail=0.577 v_out=1.114 v_in=1.054
-.param w_pair=1.99u l_pair=0.26u w_load=1.73u l_load=0.52u w_tail=1.08u l_tail=0.52u
+.param w_pair=1.86u l_pair=0.26u w_load=0.95u l_load=0.52u w_tail=0.3u l_tail=0.52u
+.param ng_pair=2 ng_load=2 ng_tail=1
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias (10 rppd segments of 0.5/2.8 um),
-* and must follow it when that resistor changes.
+* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size
+* equals [segment] of cells/mcml_bias/sizing.toml.
+.param w_segment=0.5u l_segment=2.355u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
-xref1 ref_top ref1 0 rppd w=0.5u l=2.8u
-xref2 ref1 ref2 0 rppd w=0.5u l=2.8u
-xref3 ref2 ref3 0 rppd w=0.5u l=2.8u
-xref4 ref3 ref4 0 rppd w=0.5u l=2.8u
-xref5 ref4 ref5 0 rppd w=0.5u l=2.8u
-xref6 ref5 ref6 0 rppd w=0.5u l=2.8u
-xref7 ref6 ref7 0 rppd w=0.5u l=2.8u
-xref8 ref7 ref8 0 rppd w=0.5u l=2.8u
-xref9 ref8 ref9 0 rppd w=0.5u l=2.8u
-xref10 ref9 0 0 rppd w=0.5u l=2.8u
+xref1 ref_top ref1 0 rppd w={w_segment} l={l_segment}
+xref2 ref1 ref2 0 rppd w={w_segment} l={l_segment}
+xref3 ref2 ref3 0 rppd w={w_segment} l={l_segment}
+xref4 ref3 ref4 0 rppd w={w_segment} l={l_segment}
+xref5 ref4 ref5 0 rppd w={w_segment} l={l_segment}
+xref6 ref5 ref6 0 rppd w={w_segment} l={l_segment}
+xref7 ref6 ref7 0 rppd w={w_segment} l={l_segment}
+xref8 ref7 ref8 0 rppd w={w_segment} l={l_segment}
+xref9 ref8 ref9 0 rppd w={w_segment} l={l_segment}
+xref10 ref9 ref10 0 rppd w={w_segment} l={l_segment}
+xref11 ref10 ref11 0 rppd w={w_segment} l={l_segment}
+xref12 ref11 ref12 0 rppd w={w_segment} l={l_segment}
+xref13 ref12 ref13 0 rppd w={w_segment} l={l_segment}
+xref14 ref13 ref14 0 rppd w={w_segment} l={l_segment}
+xref15 ref14 ref15 0 rppd w={w_segment} l={l_segment}
+xref16 ref15 ref16 0 rppd w={w_segment} l={l_segment}
+xref17 ref16 ref17 0 rppd w={w_segment} l={l_segment}
+xref18 ref17 ref18 0 rppd w={w_segment} l={l_segment}
+xref19 ref18 ref19 0 rppd w={w_segment} l={l_segment}
+xref20 ref19 0 0 rppd w={w_segment} l={l_segment}
 fref vdd iref vref_fix -1
 xbias iref vdd 0 vrfn vrfp mcml_bias
 
@@ -29,17 +41,17 @@ vhalf half 0 {i_tail/2}
 
 * LOAD, DRAIN SWEPT
 vload load_d 0 dc {v_out}
-xload load_d vrfp vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng=2
+xload load_d vrfp vdd vdd sg13_lv_pmos w={w_load} l={l_load} ng={ng_load}
 
 * PAIR DEVICE, GATE SWEPT
 vpair_d pair_d 0 {v_out}
 vpair_g pair_g 0 {v_in}
 vpair_s pair_s 0 {v_tail}
-xpair pair_d pair_g pair_s 0 sg13_lv_nmos w={w_pair} l={l_pair} ng=2
+xpair pair_d pair_g pair_s 0 sg13_lv_nmos w={w_pair} l={l_pair} ng={ng_pair}
 
 * TAIL DEVICE
 vtail_d tail_d 0 {v_tail}
-xtail tail_d vrfn 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng=2
+xtail tail_d vrfn 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng={ng_tail}
 
 * BALANCED BUFFER, DIFFERENTIAL CURRENT INTO ITS OUTPUTS
 vin in 0 {v_in}

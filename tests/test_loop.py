@@ -1,0 +1,100 @@
+import tomllib
+
+import pytest
+
+from best_tail.bench import Corner, run_session
+from best_tail.loop import REFERENCE_SEGMENTS, bias_sizing_text, choose, moves, segment_length
+from best_tail.search import Grid, Runner, Sizes, unit_current_ua
+
+TT = Corner("tt", "tt", 1.2, 25, "typ", {"vref": 0.295})
+SIZES = Sizes(19, (0.3, 0.455), (1.34, 0.52), (1.86, 0.26))
+
+
+def drawn(name, delay, power, meets, reasons=()):
+    return {"name": name, "delay_ps": delay, "power_uw": power, "meets_delay": meets, "reasons": list(reasons)}
+
+
+# CHOICE
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_power_of_the_points_that_meet_the_target(order):
+    points = [drawn("slow", 70, 10, True), drawn("fast", 60, 20, True), drawn("faster", 50, 5, False)]
+    chosen, why = choose(points if order else points[::-1])
+    assert chosen["name"] == "slow" and "least power" in why
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_fastest_point_when_none_meets_the_target(order):
+    points = [drawn("a", 300, 10, False), drawn("b", 250, 20, False), drawn("c", 200, 30, False, ["av 1.3 under 1.4 at ss"])]
+    chosen, why = choose(points if order else points[::-1])
+    assert chosen["name"] == "b" and "fastest" in why
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nearest_miss_takes_the_least_shortfall(order):
+    near = dict(drawn("near", 260, 30, False, ["nm at sf"]), shortfall=0.0002)
+    far = dict(drawn("far", 250, 30, False, ["nm at sf"]), shortfall=0.016)
+    chosen, _ = choose([near, far] if order else [far, near])
+    assert chosen["name"] == "near"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_nearest_miss_when_every_drawn_point_fails(order):
+    points = [drawn("two", 200, 30, False, ["nm at sf", "av at sf"]), drawn("one", 250, 30, False, ["nm at sf"])]
+    chosen, why = choose(points if order else points[::-1])
+    assert chosen["name"] == "one" and "fewest failing rows" in why
+
+
+def test_no_choice_without_a_simulated_point():
+    chosen, why = choose([drawn("a", None, 30, False, ["mcml_bias cannot be drawn"])])
+    assert chosen is None and "no drawn point" in why
+
+
+# RE-SIZE
+
+def test_moves_step_pair_then_load_then_current():
+    grid = Grid.full()
+    tails = {18: (0.3, 0.65), 19: SIZES.tail}
+    labels = moves(SIZES, tails, grid)
+    assert [label for label, _ in labels] == ["pair W", "load W", "unit current"]
+    assert labels[0][1].pair == (1.925, 0.26)
+    assert labels[1][1].load == (1.405, 0.52)
+    assert labels[2][1].step == 18 and labels[2][1].tail == (0.3, 0.65)
+
+
+def test_moves_skip_widths_that_cannot_be_drawn():
+    # Two fingers need W on a 10 nm grid, so one 65 nm step is not drawable
+    even = lambda sizes: all(round(size[0] * 1000) % 10 == 0 for size in (sizes.pair, sizes.load))
+    labels = moves(SIZES, {}, Grid.full(), even)
+    assert labels[0][1].pair == (1.99, 0.26) and labels[1][1].load == (1.47, 0.52)
+
+
+def test_no_move_past_the_grid():
+    top = Sizes(18, (0.3, 0.65), (1.99, 0.52), (1.99, 0.26))
+    assert moves(top, {}, Grid.full()) == []
+
+
+# BIAS SIZING
+
+def test_bias_sizing_follows_the_pair_and_the_segment(root):
+    with open(root / "cells" / "mcml_bias" / "sizing.toml", "rb") as handle:
+        sizing = tomllib.load(handle)
+    written = tomllib.loads(bias_sizing_text(sizing, SIZES, 1.5))
+    assert written["pair"] == {"w_um": 1.86, "l_um": 0.26}
+    assert written["segment"] == {"w_um": sizing["segment"]["w_um"], "l_um": 1.5}
+    assert written["ota_pair"] == sizing["ota_pair"]
+
+
+def test_segment_length_sets_the_unit_current(tmp_path):
+    # Second simulation: the string of segments at the computed length, with vref across it
+    step = 19
+    length = segment_length(Runner(tmp_path / "fit", 1, log=lambda text: None), TT, unit_current_ua(step), 0.295, 0.5)
+    deck = tmp_path / "string.sp"
+    segments = "".join(f"x{n} n{n} n{n + 1} 0 rppd w=0.5u l={length}u\n" for n in range(REFERENCE_SEGMENTS))
+    deck.write_text(
+        "reference string\n" + f"vref n0 0 0.295\n" + segments.replace(f"n{REFERENCE_SEGMENTS} ", "0 ")
+        + ".control\nop\nlet i_ref = abs(i(vref))\nprint i_ref\n.endc\n.end\n"
+    )
+    current = run_session(deck, TT, [{}], [], ["i_ref"], tmp_path / "check").figures[0]["i_ref"]
+    # The length is rounded to the 5 nm grid, about 0.3 % of R at 1.5 um
+    assert current == pytest.approx(unit_current_ua(step) * 1e-6, rel=0.005)

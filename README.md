@@ -2,17 +2,17 @@
 
 best-tail is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every cell steers a constant tail current between two PMOS loads, so its supply current barely moves when the logic switches. The cells are meant for random-bit and PUF primitives that sit beside sensitive analog blocks.
 
-Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The constraint benches under benches/ print every figure of the specification, and `best_tail/bench.py` runs them one ngspice session per corner for `best_tail/constraints.py`, which judges them. The sizing loop that will choose the unit branch is not built yet. The first sizing is a hand calculation, written up in the note "Starting sizing of the unit branch and mcml_buf_x1" under doc/.
+Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The constraint benches under benches/ print every figure of the specification, and `best_tail/bench.py` runs them one ngspice session per corner for `best_tail/constraints.py`, which judges them. The sizing loop (`best_tail/search.py`, `best_tail/loop.py`) chose the unit branch on mcml_buf_x1 through layout and extraction; the note "Sizing loop" under doc/ gives the chosen point and the run that made it.
 
 ## Cells
 
 | cell | function | signal ports | state |
 |---|---|---|---|
 | mcml_bias | replica bias, drives VRFN and VRFP | IREF | drawn, judged by its bench (see the note "mcml_bias, the replica bias cell") |
-| mcml_buf_x1 | Y = A, Y_N = !A | A A_N Y Y_N | drawn, starting sizing, judged on the real bias |
+| mcml_buf_x1 | Y = A, Y_N = !A | A A_N Y Y_N | drawn, sized by the loop, judged on the real bias |
 | mcml_fill_1, mcml_fill_2, mcml_fill_4 | rails, wells and taps only | none | drawn |
 
-IREF is specified as a reference voltage across an rppd resistor of the swing resistor's size: 0.295 V across ten segments of 0.5/2.8 um in series, about 19.5 uA at tt.
+IREF is specified as a reference voltage across an rppd resistor of the swing resistor's size: 0.302 V across twenty segments of 0.5/2.355 um in series, the unit current of 11.3 uA at tt.
 
 Every cell also has VDD, VSS and the bias rails VRFN and VRFP, which join by abutment. What the plan holds and is not built yet is listed in `signoff/pending`.
 
@@ -22,7 +22,8 @@ On a fresh machine, from the repository's root:
 
 ```
 make        # builds every cell from source into build/ and refreshes the committed views
-make test   # pytest, then signoff run signoff/mcml.toml
+make test   # the loop's smoke run, pytest, then signoff run signoff/mcml.toml
+make size CELL=mcml_buf_x1   # the full sizing study at 1.2 V and 0.7 V; writes cells/ and reports/
 ```
 
 `.ci/run` installs what these need and calls `make test`.
@@ -39,14 +40,14 @@ make test   # pytest, then signoff run signoff/mcml.toml
 
 | folder | contents |
 |---|---|
-| best_tail/ | rule table, stick compiler, two-row arrays, schematic generator, session runner, constraint checker |
+| best_tail/ | rule table, stick compiler, two-row arrays, schematic generator, session runner, constraint checker, sizing loop, Pareto filter |
 | cells/ | `unit.toml`, and for each cell its stick diagram, sizing and schematic |
 | lef/, verilog/ | committed views |
 | flow/lef/ | Magic script that writes the LEF |
-| benches/ | constraint benches of mcml_buf_x1, the bias bench, the kit cell's FO4 bench, the start-point decks |
+| benches/ | constraint benches of mcml_buf_x1, the bias bench, the kit cell's FO4 bench, the start-point decks, the loop's load, tail and segment decks |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | pytest; `cases/` holds inputs we wrote, `faults/` the patches of deliberate test bugs |
 | doc/ | design notes |
-| reports/ | budget of the CI stages |
+| reports/ | budget of the CI stages, tables of the sizing study |
 
 Generated files are never committed, except the views named above, which are written by `make` from their generators.

@@ -1,6 +1,6 @@
 # mcml_bias, the replica bias cell
 
-mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 205 sites (98.4 um) wide, and abuts the other cells with all four rails.
+mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 219 sites (105.1 um) wide, and abuts the other cells with all four rails.
 
 | port | direction | use |
 |---|---|---|
@@ -11,12 +11,12 @@ mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the
 
 ## Circuit
 
-The unit diode MD (the unit tail, 1.08/0.52 um) carries IREF, and its gate is VRFN. IREF enters through RF, one rppd segment, so that the IREF pin and the VRFN rail are separate nets. Two branches copy the unit tail on VRFN, each with a pair device (1.99/0.26 um, the buffer's pair) whose gate is at VDD, as in a cell whose input is fully switched.
+The unit diode MD (the unit tail, 0.30/0.52 um in one finger) carries IREF, and its gate is VRFN. IREF enters through RF, one rppd segment, so that the IREF pin and the VRFN rail are separate nets. Two branches copy the unit tail on VRFN, each with a pair device (1.86/0.26 um, the buffer's pair) whose gate is at VDD, as in a cell whose input is fully switched.
 
-- The replica branch ends in one unit load MRL (1.73/0.52 um) on VRFP. Its drain, rep, is the replica of a cell's low output.
-- The swing branch ends in the swing resistor Rsw, ten rppd segments of 0.5/2.8 um in series from VDD. Its drain, swref, sits Iu x Rsw below VDD.
+- The replica branch ends in one unit load MRL (0.95/0.52 um) on VRFP. Its drain, rep, is the replica of a cell's low output.
+- The swing branch ends in the swing resistor Rsw, twenty rppd segments of 0.5/2.355 um in series from VDD. Twenty segments leave room for the unit currents near 10 uA, where each segment of ten would be longer than the resistor row. Its drain, swref, sits Iu x Rsw below VDD.
 
-An OTA drives VRFP until rep equals swref, so the unit load drops exactly Iu x Rsw at Iu. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of Iu/2 (MOT) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP, which reaches 0.15 to 0.28 V at its low end and stays locked up to at least 0.54 V.
+An OTA drives VRFP until rep equals swref, so the unit load drops exactly Iu x Rsw at Iu. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of about 2/3 Iu (MOT, the unit tail's W at 1.5 times its L) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP, which reaches 0.15 to 0.28 V at its low end and stays locked up to at least 0.54 V.
 
 The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (6.92/0.52 um in eight fingers) and the pair is long (1.04 um). A narrow diode put the pair in its linear region at ff_hot and gave a 35 mV offset.
 
@@ -26,7 +26,7 @@ At power-up the capacitor lifts VRFP with VDD, which turns the loads off. The st
 
 ## IREF
 
-IREF is specified as a reference voltage across an rppd resistor of the swing resistor's geometry: vref = 0.295 V across ten rppd segments of 0.5/2.8 um in series, copied into the IREF pin. The swing is then Iu x Rsw = vref x Rsw / Rref, a ratio of matched resistors, and does not follow the sheet resistance, which moves by 10 % between the kit's resistor corners. vref is the corner parameter `vref` of the sign-off limits, and every bench and the logic fixture model IREF this way. It was set so that the buffer's driven swing is 0.300 V at tt.
+IREF is specified as a reference voltage across an rppd resistor of the swing resistor's geometry: vref = 0.302 V across twenty rppd segments of 0.5/2.355 um in series, copied into the IREF pin. The swing is then Iu x Rsw = vref x Rsw / Rref, a ratio of matched resistors, and does not follow the sheet resistance, which moves by 10 % between the kit's resistor corners. vref is the corner parameter `vref` of the sign-off limits, and every bench and the logic fixture model IREF this way. It was set so that the buffer's driven swing is 0.301 V at tt at the loop's unit.
 
 ## Bench
 
@@ -45,16 +45,16 @@ A locked range that reaches the end of the current sweep is at least that wide, 
 
 ## Results
 
-`signoff run signoff/mcml.toml` on the extracted cell, in a clone of this landing on two cores, gave these figures. The limits are 60 degrees or more, 1,000 ns and 200 ns or less, 0.27 to 0.33 V and a 50 mV margin.
+`signoff run signoff/mcml.toml` on the extracted cell at the unit chosen by the sizing loop (11.3 uA) gave these figures. The limits are 60 degrees or more, 1,000 ns and 200 ns or less, 0.27 to 0.33 V and a 50 mV margin.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| replica_swing (V) | 0.303 | 0.299 | 0.291 | 0.311 | 0.309 | 0.297 | 0.291 | 0.307 | 0.301 |
-| phase_margin_deg | 73.7 | 82.0 | 69.1 | 64.4 | 83.8 | 80.9 | 68.3 | 81.3 | 67.5 |
-| settle_power_up_ns | 367 | 589 | 493 | 245 | 277 | 457 | 401 | 497 | 425 |
-| settle_step_ns | 47 | 103 | 47 | 25 | 69 | 87 | 39 | 95 | 43 |
-| vrfp_locked_low (V) | 0.192 | 0.220 | 0.152 | 0.243 | 0.278 | 0.230 | 0.155 | 0.224 | 0.153 |
-| vrfp_locked_high (V) | 0.740 | 0.694 | 0.538 | 0.818 | 0.881 | 0.792 | 0.603 | 0.807 | 0.535 |
-| vrfp_margin_mv | 268 | 97 | 145 | 198 | 275 | 171 | 216 | 111 | 160 |
+| replica_swing (V) | 0.302 | 0.298 | 0.295 | 0.307 | 0.305 | 0.296 | 0.294 | 0.305 | 0.303 |
+| phase_margin_deg | 70.5 | 81.3 | 62.9 | 58.7 | 83.3 | 80.0 | 61.9 | 80.5 | 61.3 |
+| settle_power_up_ns | 411 | 799 | 589 | 331 | 447 | 611 | 479 | 591 | 469 |
+| settle_step_ns | 93 | 193 | 99 | 51 | 123 | 161 | 83 | 177 | 89 |
+| vrfp_locked_low (V) | 0.187 | 0.211 | 0.151 | 0.241 | 0.275 | 0.218 | 0.154 | 0.217 | 0.154 |
+| vrfp_locked_high (V) | 0.775 | 0.712 | 0.551 | 0.840 | 0.910 | 0.772 | 0.621 | 0.717 | 0.551 |
+| vrfp_margin_mv | 272 | 99 | 142 | 216 | 301 | 181 | 217 | 114 | 158 |
 
-The buffer's own rows run on the same bias. Its driven swing lies between 0.282 V (sf) and 0.310 V (ff). Av misses 1.4 at the hot 1.08 V corners and NM misses 0.12 V at some of them, and the FO4 delay is 273 ps at tt against 72 ps. These are properties of the hand-sized start point and are listed in the sign-off pending list until the sizing loop replaces it.
+The buffer's own rows run on the same bias. Its driven swing lies between 0.287 V (sf) and 0.307 V (ff), and every DC row passes at the eight DC corners. The phase margin misses 60 degrees at ff by 1.3 degrees, and the FO4 delay is 381 ps at tt against 72 ps. Both stand in the sign-off pending list with these values.

@@ -67,7 +67,9 @@ pin B low.3
 
 ## Sizes and folding
 
-The tail and loads take the unit's W times the cell's `drive`. The pair takes its own W from `sizing.toml`. A device's W is shared equally by its gate columns. When one finger would be wider than its row band, the whole pattern of columns is repeated, mirrored on every second copy so that the end columns are shared, until every finger fits. Each device then has that many times more fingers (`ng`). A net that folding splits into pieces is refused, so a cell that must fold needs bars and straps that survive the mirror. A cell with a tie column cannot fold, because the tie would land inside the row.
+The tail and loads take the unit's W times the cell's `drive`. The pair takes its own W from `sizing.toml`. A device's W is shared equally by its gate columns. When one finger would be wider than its row band, the whole pattern of columns is repeated, mirrored on every second copy so that the end columns are shared, until every finger fits. Each device then has that many times more fingers (`ng`). A net that folding splits into pieces is refused, so a cell that must fold needs bars and straps that survive the mirror. Every strap is repeated in each copy, and one whose ends both lie in a shared column is drawn once. A bar is checked again after folding, because a mirrored copy can put another net's gates between its own, and the poly would join the two nets.
+
+A cell can fold with a tie column only when the tie column is its last, holding `tie` or `.` in every row. The compiler sets that column aside, folds the rest so that the copies share what is then the last real column, and puts the tie column back once at the right edge. Each bar keeps its single tie and runs across every copy to reach it. A tie in any other column is refused, because it would land inside the row.
 
 ## Resistors
 
@@ -130,6 +132,6 @@ A stick file is checked before anything is drawn, and an error names the file, t
 cells/mcml_buf_x1/mcml_buf_x1.stick:14: strap Y ends on pair.2, which is Y_N
 ```
 
-The checks cover unknown keywords and names, numbers that don't parse, rows with different numbers of columns, a gate without a contact on each side, two contacts with no gate between, a device in the wrong kind of row or in two rows, a bar that crosses another net's gate or a resistor, a bias bar without a tie, straps and pins on the wrong net or head, a size missing from the sizing files, and a net left in more than one piece, where each resistor head counts as its own node. For resistors they also cover a segment in more than one column or sharing its column with another row, both heads on one net, a segment under Rppd_a or Rppd_e, a strip with mixed lengths, a band outside its limits or too short for body and heads, a cell that would have to fold, and a strap whose Metal1 would reach the segment's other head or pass a head of another net. A failed build leaves no layout in `build/gds/`, and removes one left there from an earlier build.
+The checks cover unknown keywords and names, numbers that don't parse, rows with different numbers of columns, a gate without a contact on each side, two contacts with no gate between, a device in the wrong kind of row or in two rows, a bar that crosses another net's gate or a resistor, before or after folding, a bias bar without a tie, straps and pins on the wrong net or head, a size missing from the sizing files, and a net left in more than one piece, where each resistor head counts as its own node. For resistors they also cover a segment in more than one column or sharing its column with another row, both heads on one net, a segment under Rppd_a or Rppd_e, a strip with mixed lengths, a band outside its limits or too short for body and heads, a cell that would have to fold, and a strap whose Metal1 would reach the segment's other head or pass a head of another net. A failed build leaves no layout in `build/gds/`, and removes one left there from an earlier build.
 
 The checks are about nets and structure. Spacing is left to the kit's DRC, which `signoff` runs on every cell.

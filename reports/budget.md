@@ -26,3 +26,17 @@ Each bench runs one ngspice session per corner, one thread each. The seconds per
 | `benches/mcml_bias_bench.py`, extracted cell | 14.5 a corner (operating point, 141-point current sweep, two AC and two transient runs of 6 us) |
 
 The stick compiler draws mcml_buf_x1 in well under a second. The kit's DRC deck, run alone on that cell with `run_drc.py --mp=4`, took 53 s, which is why CI leaves DRC to the sign-off run and runs it only once.
+
+## Sizing loop
+
+The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. It was timed on two cores with `taskset -c 0,1` before the last change of the sub-grid's currents, and ran in 98 s.
+
+| stage | smoke plan, points a corner | full plan, points a corner | full run, points simulated | full run, seconds a point |
+|---|---|---|---|---|
+| load | 162 | 6,993 | 504 sweeps of 37 currents | 0.012 |
+| tail | 30 | 1,295 | 1,744 | 0.009 |
+| pair | 60 | 9,065 | 858 | 0.36 to 0.46 |
+| transient | 12 | 1,813 | 6 | 0.8 to 1.0 |
+| layout, one drawn point | 2 drawn, 1 re-size | 8 drawn, 3 re-sizes | 1 | 17 to 31 (drawing, extraction, 8 DC and 2 transient runs) |
+
+The full runs are not part of CI. The last full run at 1.2 V (`python -m best_tail.loop mcml_buf_x1 --supply 1.2 --workers 8 --table reports/mcml_buf_x1_search.csv --write`) took 272 s on 8 cores; the seconds a point above are wall time over the workers, from that run and the two before it on 5 workers. The run at 0.7 V took 371 s on 3 workers. Points simulated exceed a stage's plan only for the load stage, whose sweeps each serve every current, and the tail stage, which bisects at every corner.
