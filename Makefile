@@ -24,7 +24,7 @@ ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all build gds schematics lef views test smoke size pytest signoff clean
+.PHONY: all build gds schematics lef views test smoke size supply-report pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: build views
@@ -93,6 +93,11 @@ size: $(VENV)/.done
 	$(PY) -m best_tail.loop $(CELL) --supply 1.2 --workers $(CORES) --table reports/$(CELL)_search.csv --write
 	$(PY) -m best_tail.loop $(CELL) --supply 0.7 --workers $(CORES) --table reports/$(CELL)_search_0v7.csv
 	$(PY) -m best_tail.plot reports/$(CELL)_search.csv reports/$(CELL)_search_0v7.csv --out doc/$(CELL)_front.png
+
+# Supply current of the buffer beside sg13g2_buf_1, on the extracted cells
+supply-report: build $(VENV)/.done
+	signoff extract signoff/mcml.toml mcml_buf_x1 mcml_bias
+	$(PY) -m best_tail.supply_report --out reports/supply_current.md
 
 # CHECKS
 test: build smoke pytest signoff

@@ -9,7 +9,7 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 | extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 8 layouts | 5.0 s |
 | characterisation, 3 corners | 12 min | not built yet | 0 | none |
 | routed block | 4 min | not built yet | 0 | none |
-| pytest with the loop smoke run | 5 min | `make pytest` | 261 tests, among them the ngspice runs of the session runner, the bias bench and the hand checks; no loop yet | 31.0 s |
+| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (1 drawn point), then 414 tests with the ngspice runs of the session runner, the bias bench, the hand checks and the search decks | 54 s + 40 s |
 | signoff run, rows at their corners | 16 min | `taskset -c 2,3 signoff run signoff/mcml.toml` | 8 layouts through DRC, LVS and extraction, 1 abutment array, 344 logic items at 9 corners on the real mcml_bias, 4 benches for 19 spec rows, 1 fault | 307 s |
 
 The sign-off row was timed again once mcml_bias drove the logic fixture and the benches ran. Logic and the specification then took 300 s each, side by side, of the 307 s. With the real bias every logic run simulates the bias cell too, and the three two-row arrays took about 2 minutes a corner on the 64 input states of their six buffers. They now run five vectors that drive every buffer high and low beside neighbours in both states. The buffers share nothing but their rails, so the other input states would only repeat these, and logic fell from about 19 minutes to 5.
@@ -29,7 +29,7 @@ The stick compiler draws mcml_buf_x1 in well under a second. The kit's DRC deck,
 
 ## Sizing loop
 
-The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. It was timed on two cores with `taskset -c 0,1` before the last change of the sub-grid's currents, and ran in 98 s.
+The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s.
 
 | stage | smoke plan, points a corner | full plan, points a corner | full run, points simulated | full run, seconds a point |
 |---|---|---|---|---|
@@ -39,4 +39,19 @@ The loop counts each stage's points from its grid before it simulates, and stops
 | transient | 12 | 1,813 | 6 | 0.8 to 1.0 |
 | layout, one drawn point | 2 drawn, 1 re-size | 8 drawn, 3 re-sizes | 1 | 17 to 31 (drawing, extraction, 8 DC and 2 transient runs) |
 
-The full runs are not part of CI. The last full run at 1.2 V (`python -m best_tail.loop mcml_buf_x1 --supply 1.2 --workers 8 --table reports/mcml_buf_x1_search.csv --write`) took 272 s on 8 cores; the seconds a point above are wall time over the workers, from that run and the two before it on 5 workers. The run at 0.7 V took 371 s on 3 workers. Points simulated exceed a stage's plan only for the load stage, whose sweeps each serve every current, and the tail stage, which bisects at every corner.
+The full runs are not part of CI. The last full run at 1.2 V (`python -m best_tail.loop mcml_buf_x1 --supply 1.2 --workers 8 --table reports/mcml_buf_x1_search.csv --write`) took 272 s on 8 cores; the seconds a point above are wall time over the workers, from that run and the two before it on 5 workers. The run at 0.7 V took 371 s on 3 workers. Points simulated are totals over the corners of the run, and a load sweep serves every current of its load.
+
+## Rail budget
+
+A row draws its whole tail current all the time, and a Metal1 rail of 0.44 um carries 0.44 mA at the kit's 1 mA/um. The largest tail current of mcml_buf_x1 at the DC corners is 13.05 uA at ff (the sign-off run of the sizing loop's unit, bench buf_dc), over 11 sites (5.28 um). Rows flip about their rails, so each rail feeds two rows.
+
+| figure | value |
+|---|---|
+| rail current per um, two rows of buffers | 4.94 uA/um |
+| current in the rail beside a strap, straps 50 um apart | 124 uA (28 % of 0.44 mA) |
+| drop at mid-span on each of VDD and VSS, straps 50 um apart | 0.47 mV |
+| strap spacing at which the rail beside a strap reaches 0.44 mA | 178 um |
+
+These figures treat the row as a uniform load of buffers. mcml_bias draws several unit currents in 105 um, so a rail beside it carries more; `best_tail/rails.py` on the routed DEF, which places each cell's current where it sits, waits for the routed block.
+
+The row bench `benches/mcml_row.sp` (spec row `row_far_swing`) puts 32 buffers in a chain on one row fed from the mcml_bias end with no strap at all, each joined by its own rail resistance and the supply rails doubled for the row beside. A run on the extracted cells at tt and ss gave a far swing of 0.277 V and 0.280 V against 0.27 V, with a drop of 38 mV (tt) summed over VDD and VSS, which `tests/test_row_bench.py` holds to the row current times half the rail resistance.

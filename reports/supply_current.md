@@ -1,0 +1,23 @@
+# Supply current of mcml_buf_x1 beside sg13g2_buf_1
+
+Both cells run on one bench (`benches/mcml_buf_x1_supply.sp`): the same pseudo-random sequence (seed 1, 64 vectors, one every 2 ns) drives two drivers of each cell's own kind into a fan-out of four, and the supply current of the cell under test is read through its own VDD source. mcml_buf_x1 is the extracted cell on the extracted mcml_bias, and sg13g2_buf_1 is the kit's netlist. The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.
+
+Written by `python -m best_tail.supply_report --out reports/supply_current.md`.
+
+| corner | cell | mean current (uA) | peak-to-peak (uA) | peak-to-peak over mean (%) | largest step of the vector mean (%) |
+|---|---|---|---|---|---|
+| tt | mcml_buf_x1 | 11.38 | 3.81 | 33.5 | 5.27 |
+| tt | sg13g2_buf_1 | 3.57 | 255.8 | 7156 | 233 |
+| ss | mcml_buf_x1 | 9.93 | 2.54 | 25.5 | 5.13 |
+| ss | sg13g2_buf_1 | 3.09 | 141.7 | 4591 | 232 |
+| ff | mcml_buf_x1 | 13.05 | 5.01 | 38.4 | 4.98 |
+| ff | sg13g2_buf_1 | 4.13 | 419.1 | 10136 | 235 |
+| ff_hot | mcml_buf_x1 | 12.97 | 2.74 | 21.1 | 2.89 |
+| ff_hot | sg13g2_buf_1 | 4.07 | 343.3 | 8434 | 233 |
+
+| corner | peak-to-peak of mcml_buf_x1 over that of sg13g2_buf_1 (dB) |
+|---|---|
+| tt | -36.5 |
+| ss | -34.9 |
+| ff | -38.5 |
+| ff_hot | -42.0 |
