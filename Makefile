@@ -23,13 +23,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := build/extracted/mcml_buf_x1.spice build/extracted/mcml_bias.spice
+LIBS := build/lib/mcml_tt.lib build/lib/mcml_ss.lib
+VERILOG_VIEWS := build/verilog/mcml_buf_x1.v
 
-.PHONY: all build gds schematics lef views test smoke size supply-report pytest signoff clean
+.PHONY: all build gds schematics lef liberty views test smoke size supply-report pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: build views
 
-build: gds schematics lef
+build: gds schematics lef liberty
 
 # VENVS
 $(VENV)/.done: pyproject.toml
@@ -75,9 +78,26 @@ build/lef/%.lef: build/gds/%.gds flow/lef/write_lef.tcl
 	mkdir -p build/lef
 	CELL=$* GDS=$< LEF=$@ SIGNAL_PORTS='$(PORTS_$*)' magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc flow/lef/write_lef.tcl < /dev/null > build/lef/$*.magic.txt 2>&1 || (cat build/lef/$*.magic.txt; exit 1)
 
+# LIBERTY AND TIMED VERILOG
+liberty: $(LIBS) $(VERILOG_VIEWS)
+
+$(EXTRACTED) &: $(GDS) $(ARRAY_GDS) $(SCHEMATICS)
+	signoff extract -D schematics=build/cells signoff/mcml.toml
+
+# The two corners run side by side, one ngspice session each
+$(LIBS) &: $(EXTRACTED) build/lef/mcml_buf_x1.lef best_tail/characterise.py best_tail/bench.py signoff/mcml.toml signoff/mcml.limits.toml
+	$(PY) -m best_tail.characterise mcml_buf_x1 --corner tt --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_tt.lib & typical=$$!; \
+	$(PY) -m best_tail.characterise mcml_buf_x1 --corner ss --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_ss.lib & slow=$$!; \
+	wait $$typical && wait $$slow
+
+build/verilog/%.v: build/lib/mcml_tt.lib verilog/%.v best_tail/verilog.py
+	$(PY) -m best_tail.verilog $* --lib build/lib/mcml_tt.lib --model verilog/$*.v --out $@
+
 # COMMITTED VIEWS
 views: build
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/$$cell.spice; cp build/lef/$$cell.lef lef/$$cell.lef; done
+	mkdir -p lib && cp $(LIBS) lib/
+	cp $(VERILOG_VIEWS) verilog/
 
 # SIZING LOOP
 CELL ?= mcml_buf_x1
@@ -96,7 +116,6 @@ size: $(VENV)/.done
 
 # Supply current of the buffer beside sg13g2_buf_1, on the extracted cells
 supply-report: build $(VENV)/.done
-	signoff extract signoff/mcml.toml mcml_buf_x1 mcml_bias
 	$(PY) -m best_tail.supply_report --out reports/supply_current.md
 
 # CHECKS

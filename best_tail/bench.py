@@ -88,7 +88,8 @@ class Corner:
 
     @classmethod
     def from_table(cls, table):
-        known = {"name", "process", "vdd", "temp", "res", "params"}
+        # lib names the corner's Liberty files for signoff, which no bench reads
+        known = {"name", "process", "vdd", "temp", "res", "params", "lib"}
         unknown = sorted(set(table) - known)
         if unknown:
             raise ValueError(f"corner {table.get('name', '?')}: unknown keys {', '.join(unknown)}")

@@ -1,0 +1,55 @@
+mcml_buf_x1 single edge at one slew and load, thresholds given as volts
+
+* IREF FIXTURE
+.param w_segment=0.5u l_segment=2.355u
+vsupply vdd 0 {vdd}
+vref_fix ref_top 0 {vref}
+xref1 ref_top ref1 0 rppd w={w_segment} l={l_segment}
+xref2 ref1 ref2 0 rppd w={w_segment} l={l_segment}
+xref3 ref2 ref3 0 rppd w={w_segment} l={l_segment}
+xref4 ref3 ref4 0 rppd w={w_segment} l={l_segment}
+xref5 ref4 ref5 0 rppd w={w_segment} l={l_segment}
+xref6 ref5 ref6 0 rppd w={w_segment} l={l_segment}
+xref7 ref6 ref7 0 rppd w={w_segment} l={l_segment}
+xref8 ref7 ref8 0 rppd w={w_segment} l={l_segment}
+xref9 ref8 ref9 0 rppd w={w_segment} l={l_segment}
+xref10 ref9 ref10 0 rppd w={w_segment} l={l_segment}
+xref11 ref10 ref11 0 rppd w={w_segment} l={l_segment}
+xref12 ref11 ref12 0 rppd w={w_segment} l={l_segment}
+xref13 ref12 ref13 0 rppd w={w_segment} l={l_segment}
+xref14 ref13 ref14 0 rppd w={w_segment} l={l_segment}
+xref15 ref14 ref15 0 rppd w={w_segment} l={l_segment}
+xref16 ref15 ref16 0 rppd w={w_segment} l={l_segment}
+xref17 ref16 ref17 0 rppd w={w_segment} l={l_segment}
+xref18 ref17 ref18 0 rppd w={w_segment} l={l_segment}
+xref19 ref18 ref19 0 rppd w={w_segment} l={l_segment}
+xref20 ref19 0 0 rppd w={w_segment} l={l_segment}
+fref vdd iref vref_fix -1
+xbias iref vdd 0 vrfn vrfp mcml_bias
+
+* POINT
+.param ramp=1n start=0.5n a_low=0.9 a_high=1.2 input_level=1.1625 output_level=1.05 lower_level=0.96 upper_level=1.14 load=10f
+
+* CELL
+* A rises and A_N falls; each crosses input_level at the same moment
+va a 0 pwl(0 {a_low} {start} {a_low} {start + ramp} {a_high})
+va_n a_n 0 pwl(0 {a_high} {start + (2*(input_level - a_low)/(a_high - a_low) - 1)*ramp} {a_high} {start + 2*(input_level - a_low)/(a_high - a_low)*ramp} {a_low})
+xdut a a_n y y_n vdd 0 vrfn vrfp mcml_buf_x1
+cy y 0 {load}
+cy_n y_n 0 {load}
+vinput_level input_probe 0 {input_level}
+voutput_level output_probe 0 {output_level}
+vlower_level lower_probe 0 {lower_level}
+vupper_level upper_probe 0 {upper_level}
+
+.control
+tran 2p 12n 0 10p
+meas tran input_at when v(a)=v(input_probe) rise=1
+meas tran output_at when v(y)=v(output_probe) rise=1
+meas tran lower_at when v(y)=v(lower_probe) rise=1
+meas tran upper_at when v(y)=v(upper_probe) rise=1
+let delay_ps = (output_at - input_at)*1e12
+let slew_ps = (upper_at - lower_at)*1e12
+print delay_ps slew_ps
+.endc
+.end

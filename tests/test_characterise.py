@@ -1,0 +1,160 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from best_tail import characterise, verilog
+from best_tail.bench import Corner, run_session
+from best_tail.characterise import CharacteriseError, Thresholds
+
+ROOT = Path(__file__).resolve().parent.parent
+LIBRARY = ROOT / "lib" / "mcml_tt.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+TT = Corner("tt", "tt", 1.2, 25, "typ", {"vref": 0.302})
+
+# The case waves hold VOL 0.9 V and VOH 1.2 V, and Y ramps for 1 ns from 0.9 V to its top
+CASE_THRESHOLDS = Thresholds(1.2, 0.9, 1.2)
+CASE_RAMP = 0.5e-9
+
+
+def case_session():
+    return SimpleNamespace(figures=[{"ramp_s": CASE_RAMP, "i_standing": 11.3e-6}])
+
+
+def measure_case(cases, name):
+    waves = characterise.read_waves(cases / name, 1)
+    return characterise.measure("mcml_buf_x1", "tt", case_session(), waves, CASE_THRESHOLDS, (0.075,), (8.0,), {"A": 0.3, "A_N": 0.3})
+
+
+# THRESHOLDS
+
+def test_edge_just_past_the_upper_slew_level_is_measured(cases):
+    tables, _ = measure_case(cases, "characterise_edge_past.txt")
+    assert tables["delay_rise"][0, 0] == pytest.approx(1e-9 * 0.15 / 0.245, rel=0.01)
+    assert tables["slew_rise"][0, 0] == pytest.approx(1e-9 * 0.18 / 0.245, rel=0.01)
+
+
+def test_edge_five_millivolts_short_of_the_upper_slew_level_fails(cases):
+    with pytest.raises(CharacteriseError) as failure:
+        measure_case(cases, "characterise_edge_short.txt")
+    message = str(failure.value)
+    assert "tt" in message and "arc A to Y" in message and "upper slew level" in message and "1.1400 V" in message
+
+
+def test_thresholds_are_shares_of_vdd():
+    thresholds = Thresholds(1.2, 0.9, 1.2)
+    assert (thresholds.lower, thresholds.middle, thresholds.upper) == (80.0, 87.5, 95.0)
+
+
+def test_levels_that_are_no_swing_fail():
+    with pytest.raises(CharacteriseError):
+        Thresholds(1.2, 1.2, 0.9)
+
+
+# GARBLED AND MISSING INPUTS
+
+def test_waves_with_one_garbled_value_fail(cases):
+    with pytest.raises(CharacteriseError, match="garbled number"):
+        characterise.read_waves(cases / "characterise_waves_garbled.txt", 1)
+
+
+def test_liberty_table_with_one_garbled_value_fails(tmp_path):
+    text = LIBRARY.read_text()
+    first = re.search(r"cell_rise \(\w+\) \{\s*values \( \\\s*\"([^,]+),", text)
+    garbled = text[: first.start(1)] + "0.1x5" + text[first.end(1):]
+    with pytest.raises(verilog.VerilogError, match="no number"):
+        verilog.path_delays(garbled, "mcml_buf_x1")
+
+
+def test_missing_waves_fail(tmp_path):
+    with pytest.raises(CharacteriseError, match="no waves"):
+        characterise.read_waves(tmp_path / "waves.txt", 1)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    corners, settings, fixture = characterise.read_settings(ROOT / "signoff" / "mcml.toml", "mcml_buf_x1")
+    with pytest.raises(CharacteriseError, match="missing"):
+        characterise.simulate("mcml_buf_x1", TT, settings, fixture, tmp_path, tmp_path / "work")
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.read_settings(tmp_path / "mcml.toml", "mcml_buf_x1")
+
+
+def test_missing_liberty_fails_the_verilog_generator(tmp_path):
+    code = verilog.main(["mcml_buf_x1", "--lib", str(tmp_path / "none.lib"), "--model", str(ROOT / "verilog" / "mcml_buf_x1.v"), "--out", str(tmp_path / "out.v")])
+    assert code == 1 and not (tmp_path / "out.v").exists()
+
+
+# SLOWEST SIDE STATE
+
+@pytest.mark.parametrize("order", [("B=0", "B=1"), ("B=1", "B=0")])
+def test_the_slowest_side_state_is_taken_in_either_order(order):
+    fast = np.array([[100e-12, 200e-12], [300e-12, 400e-12]])
+    slow = np.array([[150e-12, 180e-12], [320e-12, 500e-12]])
+    tables = {order[0]: fast, order[1]: slow} if order[0] == "B=0" else {order[0]: slow, order[1]: fast}
+    assert np.array_equal(characterise.slowest(tables), np.array([[150e-12, 200e-12], [320e-12, 500e-12]]))
+
+
+def test_a_side_state_that_is_not_finite_fails():
+    with pytest.raises(CharacteriseError):
+        characterise.slowest({"B=0": np.array([[1.0, np.nan]]), "B=1": np.array([[1.0, 2.0]])})
+
+
+# BENDS
+
+def test_a_bend_keeps_the_point_between_base_points():
+    axis = np.arange(9.0)
+    straight = np.outer(np.ones(2), axis * 1e-10)
+    bent = straight.copy()
+    bent[:, 3] += 0.5e-10
+    slews = np.full(9, 1e-10)
+    assert characterise.kept_indices(axis, [straight], slews, 1) == [0, 2, 4, 6, 8]
+    assert characterise.kept_indices(axis, [bent], slews, 1) == [0, 2, 3, 4, 6, 8]
+
+
+# LIBERTY AGAINST A PLAIN DECK
+
+def liberty_table(text, arc_pin, related, kind):
+    pin = re.search(rf"pin \({arc_pin}\) \{{(.*?)internal_power", text, re.S)[1]
+    timing = next(block for block in pin.split("timing ()") if f'related_pin : "{related}"' in block)
+    values = re.search(rf"{kind} \(\w+\) \{{\s*values \((.*?)\);", timing, re.S)[1]
+    rows = re.findall(r'"([^"]+)"', values)
+    return np.array([[float(word) for word in row.split(",")] for row in rows])
+
+
+def liberty_axes(text):
+    template = re.search(r"lu_table_template \(\w+\) \{(.*?)\}", text, re.S)[1]
+    return [np.array([float(word) for word in re.search(rf'index_{k} \("([^"]+)"\)', template)[1].split(",")]) for k in (1, 2)]
+
+
+def liberty_percent(text, key):
+    return float(re.search(rf"{key} : ([\d.]+);", text)[1]) / 100
+
+
+@pytest.mark.skipif(not (EXTRACTED / "mcml_buf_x1.spice").is_file(), reason="needs the extracted netlists of signoff extract")
+def test_liberty_delay_and_slew_match_a_plain_transient_deck(cases, tmp_path):
+    text = LIBRARY.read_text()
+    slews, loads = liberty_axes(text)
+    row, column = 1, 1
+    slew, load = slews[row] * 1e-9, loads[column] * 1e-15
+    middle, lower, upper = (liberty_percent(text, key) for key in ("input_threshold_pct_rise", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"))
+    low, high = TT.vdd - 0.3, TT.vdd
+    point = {
+        "ramp": slew / (upper - lower), "a_low": low, "a_high": high, "load": load,
+        "input_level": low + middle * (high - low), "output_level": middle * TT.vdd,
+        "lower_level": lower * TT.vdd, "upper_level": upper * TT.vdd,
+    }
+    netlists = [EXTRACTED / "mcml_buf_x1.spice", EXTRACTED / "mcml_bias.spice"]
+    session = run_session(cases / "characterise_check_tran.sp", TT, [point], netlists, ["delay_ps", "slew_ps"], tmp_path)
+    figures = session.figures[0]
+
+    delay = liberty_table(text, "Y", "A", "cell_rise")[row, column] * 1e3
+    transition = liberty_table(text, "Y", "A", "rise_transition")[row, column] * 1e3
+    # 5 %, or 2 ps where that is more: a doubled or a swapped edge lies far outside
+    assert delay == pytest.approx(figures["delay_ps"], rel=0.05, abs=2)
+    assert transition == pytest.approx(figures["slew_ps"], rel=0.05, abs=2)
+    assert abs(liberty_table(text, "Y", "A", "cell_fall")[row, column] * 1e3 - figures["delay_ps"]) > 0.1 * figures["delay_ps"]

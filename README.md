@@ -34,7 +34,7 @@ make size CELL=mcml_buf_x1   # the full sizing study at 1.2 V and 0.7 V; writes 
 - KLayout, Magic, Netgen and ngspice on the PATH.
 - Python 3.11 or 3.12 with `venv`. `make` takes the newest of `python3.12` and `python3.11` that runs, or `python3` where neither does, and prints which one it took; `make PYTHON=...` chooses another. It creates `build/venv` for the project and `build/venv-hdl21` for Hdl21 with ihp-hdl21, from `pyproject.toml` and `requirements-hdl21.txt`.
 - Hdl21 7.0 needs Python 3.12 or older. Where it does not install, the schematics are written with jinja2 from the same cell table, and the build prints which generator wrote them. Both write the same text, and a test holds the jinja2 output to the committed schematics.
-- `signoff`, the sign-off command. The project needs it and does not ship it. It judges what `make` has built: DRC and LVS in the kit's decks, LEF, abutment, originality and, as they are added, logic, Liberty and the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- `signoff`, the sign-off command. The project needs it and does not ship it. It judges what `make` has built: DRC and LVS in the kit's decks, LEF, abutment, originality, logic, Liberty, arcs and the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -42,7 +42,7 @@ make size CELL=mcml_buf_x1   # the full sizing study at 1.2 V and 0.7 V; writes 
 |---|---|
 | best_tail/ | rule table, stick compiler, two-row arrays, schematic generator, session runner, constraint checker, sizing loop, Pareto filter |
 | cells/ | `unit.toml`, and for each cell its stick diagram, sizing and schematic |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views; the Liberty files and the Verilog delays come from `best_tail/characterise.py` on the extracted cells with the real mcml_bias |
 | flow/lef/ | Magic script that writes the LEF |
 | benches/ | constraint benches of mcml_buf_x1, the bias bench, the kit cell's FO4 bench, the start-point decks, the loop's load, tail and segment decks |
 | signoff/ | sign-off configuration, limits and the pending list |

@@ -18,7 +18,7 @@ The unit diode MD (the unit tail, 0.30/0.52 um in one finger) carries IREF, and 
 
 An OTA drives VRFP until rep equals swref, so the unit load drops exactly Iu x Rsw at Iu. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of about 2/3 Iu (MOT, the unit tail's W at 1.5 times its L) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP, which reaches 0.15 to 0.28 V at its low end and stays locked up to at least 0.54 V.
 
-The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (6.92/0.52 um in eight fingers) and the pair is long (1.04 um). A narrow diode put the pair in its linear region at ff_hot and gave a 35 mV offset.
+The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (5.2/0.39 um in eight fingers) and the pair is long (1.04 um). The diodes were 6.92/0.52 um at first. At the same W/L the shorter devices carry less gate capacitance on the mirror nodes, whose pole set the phase margin at ff. A narrow diode put the pair in its linear region at ff_hot and gave a 35 mV offset.
 
 VRFP is the dominant pole. A MOS capacitor of 115 um2 of gate sets it with the smallest rail load, and a larger load only moves it lower. The bench's two unity-gain frequencies on the extracted cell at tt, 26.5 MHz with one buffer and 7.7 MHz with 4 pF more, put it at about 1.6 pF. The capacitor is NMOS with its gate at VDD and PMOS with its gate on VRFP (MCN1, MCN2, MCP, all 6 um long), so it holds VRFP to VDD, as the loads' gates are. The replica node rep is the second pole, so its wiring is kept short.
 

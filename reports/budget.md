@@ -1,13 +1,13 @@
 # CI budget
 
-CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept in reserve. Each stage below was timed in a fresh clone of main with an empty HOME, one `make` target at a time, pinned to two cores with `taskset -c` on a machine where `nproc` gives 8.
+CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept in reserve. Each stage below was timed in a fresh clone of main with an empty HOME, one `make` target at a time, pinned to two cores with `taskset -c` on a machine where `nproc` gives 8. The characterisation row was timed in the work tree with one core a corner.
 
 | stage | budget | command | runs | measured |
 |---|---|---|---|---|
 | venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | 17.9 s + 42.1 s |
 | netlists, layouts, LEF | 2 min | `make gds schematics lef` | 5 cells and 3 arrays drawn, 5 schematics, 5 LEFs | 3.2 s + 8.5 s + 3.0 s |
 | extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 8 layouts | 5.0 s |
-| characterisation, 3 corners | 12 min | not built yet | 0 | none |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | 2 corners (tt, ss) side by side, 81 transient runs each (9 slews by 9 loads), one ngspice session a corner; ff is not characterised yet | 351 s (tt) and 346 s (ss), 4.3 s a run |
 | routed block | 4 min | not built yet | 0 | none |
 | pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (1 drawn point), then 414 tests with the ngspice runs of the session runner, the bias bench, the hand checks and the search decks | 54 s + 40 s |
 | signoff run, rows at their corners | 16 min | `taskset -c 2,3 signoff run signoff/mcml.toml` | 8 layouts through DRC, LVS and extraction, 1 abutment array, 344 logic items at 9 corners on the real mcml_bias, 4 benches for 19 spec rows, 1 fault | 307 s |
