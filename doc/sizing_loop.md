@@ -58,10 +58,10 @@ The chosen unit and pair were written by `python -m best_tail.loop mcml_buf_x1 -
 
 At 1.2 V the load stage kept 71 unit loads at 14 currents, the tail stage found a tail for 5 of those currents, and only the 11.31 uA unit had a pair that meets Av, NM and VSR at all eight DC corners, with three loads. All three miss t_required, so the fastest was drawn. Extracted, with its own mcml_bias, it met every DC row at every DC corner, and it is the chosen point. Higher currents fail Av and NM at sf, ss and fs, and the pair cannot grow past 1.99 um to win the gain back.
 
-`signoff run signoff/mcml.toml` on the rebuilt cells then gave Av 1.41 and NM 0.122 V at sf (the least), swing 0.287 to 0.307 V, CMRR 52 or more and VSR 0.99 or more. Open are the delay rows, the supply mean step (5.3 % at tt, the switching charge being a larger share of a smaller tail current) and the bias phase margin at ff (58.7 degrees). These misses are listed in `signoff/pending` with their values.
+`signoff run signoff/mcml.toml` on the rebuilt cells then gave Av 1.41 and NM 0.122 V at sf (the least), swing 0.287 to 0.307 V, CMRR 52 or more and VSR 0.99 or more. The bias phase margin was 58.7 degrees at ff, so the OTA's PMOS mirror devices were then shortened in `cells/mcml_bias/sizing.toml` from 6.92/0.52 um to 5.2/0.39 um, which gave 63.1 degrees. The loop's table predates that change. Open are the delay rows and the supply mean step (5.3 % at tt, the switching charge being a larger share of a smaller tail current), listed in `signoff/pending` with their values.
 
 The vref of the IREF fixture was moved from 0.295 V to 0.302 V so that the driven swing at tt sits at the middle of its window (0.301 V) at this unit. At 0.295 V the buffer's NM at sf was 0.1181 V.
 
 The locked VRFP range in `cells/mcml_bias/locked_range.toml` was measured on mcml_bias before the loop changed its unit. At the chosen unit the bias rows give a margin of 99 mV or more at every corner.
 
-At 0.7 V (`python -m best_tail.loop mcml_buf_x1 --supply 0.7 --table reports/mcml_buf_x1_search_0v7.csv`), with ideal bias, tails exist only at 0.59 to 1.0 uA, and no pair meets Av, NM and VSR at tt_nt and ss_nt. The best reaches Av 1.14 and NM 0.06 V. As the plan expected, the kit's threshold leaves too little overdrive at 0.7 V, and no buffer is reported there.
+At 0.7 V (`python -m best_tail.loop mcml_buf_x1 --supply 0.7 --table reports/mcml_buf_x1_search_0v7.csv`, run before vref moved, which the ideal bias does not use), with ideal bias, tails exist only at 0.59 to 1.0 uA, and no pair meets Av, NM and VSR at tt_nt and ss_nt. The best reaches Av 1.14 and NM 0.06 V. As the plan expected, the kit's threshold leaves too little overdrive at 0.7 V, and no buffer is reported there.

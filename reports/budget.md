@@ -29,7 +29,7 @@ The stick compiler draws mcml_buf_x1 in well under a second. The kit's DRC deck,
 
 ## Sizing loop
 
-The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s.
+The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s.
 
 | stage | smoke plan, points a corner | full plan, points a corner | full run, points simulated | full run, seconds a point |
 |---|---|---|---|---|
