@@ -5,7 +5,7 @@ import pytest
 from best_tail.bench import Corner, run_session
 from best_tail.constraints import ROW_BY_NAME
 from best_tail.search import (
-    CAPS, DC_DECK, DC_FIGURES, LOAD_DECK, SMOKE_CURRENT_STEPS, WIDTHS_UM, Grid, SearchError, SupplyPoint,
+    CAPS, DC_DECK, DC_FIGURES, LOAD_DECK, TAIL_DECK, SMOKE_CURRENT_STEPS, WIDTHS_UM, Grid, SearchError, SupplyPoint,
     bisect_first, bisection_depth, check_counts, judge, shortfall, locked_range_text, narrowest_inside, parametric_netlist,
     plan_counts, read_locked_range, smallest_device, tail_corners, tail_width, unit_current_ua, vrfp_windows,
     worst_first,
@@ -232,3 +232,47 @@ def test_shortfall_adds_each_failing_value_past_its_limit(nm_tt, nm_ss, expected
     figures = {"tt": {"nm": nm_tt} if nm_tt is not None else {"nm_defined": 0}, "ss": {"nm": nm_ss}}
     row = replace(ROW_BY_NAME["nm"], corners=("tt", "ss"))
     assert shortfall(figures, [row]) == pytest.approx(expected, abs=1e-4)
+
+
+# TAIL STAGE AGAINST SECOND SIMULATIONS
+
+TAIL_POINT = {"w_tail": "0.43u", "l_tail": "0.52u", "ng_tail": 1, "iu": "11.3137u"}
+
+
+@pytest.fixture(scope="module")
+def tail_figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tail")
+    figures = ["tail_ratio", "tail_vds", "cmrr"]
+    return run_session(TAIL_DECK, TT, [TAIL_POINT], [], figures, folder).figures[0], folder
+
+
+def test_tail_ratio_equals_a_copy_with_its_drain_held(tail_figures):
+    figures, folder = tail_figures
+    deck = folder / "held.sp"
+    deck.write_text(
+        "tail copy with its drain held at the bench's tail voltage\n"
+        ".param w_tail=0.43u l_tail=0.52u iu=11.3137u\n"
+        "iunit vdd vrfn {iu}\nvsupply vdd 0 {vdd}\n"
+        "xdiode vrfn vrfn 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng=1\n"
+        f"vdrain drain 0 {figures['tail_vds']}\n"
+        "xtail drain vrfn 0 0 sg13_lv_nmos w={w_tail} l={l_tail} ng=1\n"
+        ".control\nop\nlet held_ratio = abs(i(vdrain))/11.3137e-6\nprint held_ratio\n.endc\n.end\n"
+    )
+    held = run_session(deck, TT, [{}], [], ["held_ratio"], folder / "held").figures[0]["held_ratio"]
+    assert figures["tail_ratio"] == pytest.approx(held, rel=0.002)
+
+
+def test_tail_cmrr_equals_dc_gains(tail_figures):
+    # Second simulation: the bench's own circuit, with the gains taken from DC steps instead of AC
+    figures, folder = tail_figures
+    circuit = TAIL_DECK.read_text().split(".control")[0]
+    circuit = circuit.replace(".param w_tail=1u l_tail=0.26u ng_tail=1 iu=10u", ".param w_tail=0.43u l_tail=0.52u ng_tail=1 iu=11.3137u")
+    deck = folder / "dc_gains.sp"
+    deck.write_text(
+        circuit
+        + ".control\n"
+        + "dc vid -1m 1m 1m\nlet adm = abs(v(y)[2] - v(y_n)[2] - v(y)[0] + v(y_n)[0])/2m\nset adm_value = \"$&adm\"\n"
+        + "dc vcm 0.99 1.11 0.06\nlet acm = abs(v(y)[2] - v(y)[0])/0.12\nlet dc_cmrr = $adm_value/acm\nprint dc_cmrr\n.endc\n.end\n"
+    )
+    dc_cmrr = run_session(deck, TT, [{}], [], ["dc_cmrr"], folder / "dc").figures[0]["dc_cmrr"]
+    assert figures["cmrr"] == pytest.approx(dc_cmrr, rel=0.1)
