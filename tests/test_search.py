@@ -240,14 +240,14 @@ TAIL_POINT = {"w_tail": "0.43u", "l_tail": "0.52u", "ng_tail": 1, "iu": "11.3137
 
 
 @pytest.fixture(scope="module")
-def tail_figures(tmp_path_factory):
+def tail_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tail")
     figures = ["tail_ratio", "tail_vds", "cmrr"]
     return run_session(TAIL_DECK, TT, [TAIL_POINT], [], figures, folder).figures[0], folder
 
 
-def test_tail_ratio_equals_a_copy_with_its_drain_held(tail_figures):
-    figures, folder = tail_figures
+def test_tail_ratio_equals_a_copy_with_its_drain_held(tail_bench):
+    figures, folder = tail_bench
     deck = folder / "held.sp"
     deck.write_text(
         "tail copy with its drain held at the bench's tail voltage\n"
@@ -262,9 +262,9 @@ def test_tail_ratio_equals_a_copy_with_its_drain_held(tail_figures):
     assert figures["tail_ratio"] == pytest.approx(held, rel=0.002)
 
 
-def test_tail_cmrr_equals_dc_gains(tail_figures):
+def test_tail_cmrr_equals_dc_gains(tail_bench):
     # Second simulation: the bench's own circuit, with the gains taken from DC steps instead of AC
-    figures, folder = tail_figures
+    figures, folder = tail_bench
     circuit = TAIL_DECK.read_text().split(".control")[0]
     circuit = circuit.replace(".param w_tail=1u l_tail=0.26u ng_tail=1 iu=10u", ".param w_tail=0.43u l_tail=0.52u ng_tail=1 iu=11.3137u")
     deck = folder / "dc_gains.sp"
