@@ -13,7 +13,7 @@ from best_tail import netlist, pareto, search, sticks
 from best_tail.bench import BenchError, DeckError
 from best_tail.constraints import ROW_BY_NAME
 from best_tail.search import (
-    CELL, DC_DECK, DC_FIGURES, DELAY_ROWS, ROOT, TRAN_DECK, TRAN_FIGURES, Grid, Runner, Search, SearchError, Sizes,
+    CELL, DC_DECK, DC_FIGURES, DELAY_ROWS, ROOT, TRAN_DECK, TRAN_FIGURES, Grid, Runner, Search, SearchError,
     judge, microns, plan_counts, check_counts, supply_point, unit_current_ua, vrfp_windows, window_reasons,
 )
 
@@ -186,11 +186,6 @@ def move(kind, sizes, tails, grid, fits=lambda sizes: True):
             if fits(moved):
                 return moved
     return None
-
-
-def moves(sizes, tails, grid, fits=lambda sizes: True):
-    """Each kind of re-size from one point, in the order tried."""
-    return [(kind, moved) for kind in MOVES if (moved := move(kind, sizes, tails, grid, fits)) is not None]
 
 
 # CHOICE

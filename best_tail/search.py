@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import shutil
 import sys
 import tempfile
@@ -11,8 +10,8 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from best_tail import sticks
-from best_tail.bench import BenchError, Corner, DeckError, read_deck, run_session
-from best_tail.constraints import ROW_BY_NAME, ConstraintError, check, derive
+from best_tail.bench import Corner, read_deck, run_session
+from best_tail.constraints import ROW_BY_NAME, ConstraintError, check
 from best_tail.netlist import DEVICES, MODELS, PORTS
 from best_tail.rules import read_rules
 
@@ -719,3 +718,25 @@ def locked_range_text(values_csv, run):
     for corner in corners:
         lines += [f"[corner.{corner}]", f"low_v = {lows[corner]:.4f}", f"high_v = {highs[corner]:.4f}", ""]
     return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m best_tail.search")
+    commands = parser.add_subparsers(dest="command", required=True)
+    locked = commands.add_parser("locked-range", help="write the locked VRFP range of mcml_bias from the spec values of a sign-off run")
+    locked.add_argument("values", type=Path, help="spec/values.csv of the run, under build/signoff/NAME")
+    locked.add_argument("--run", required=True, help="the run that made the values, for the file's header")
+    locked.add_argument("--out", type=Path, default=LOCKED_RANGE)
+    args = parser.parse_args(argv)
+    try:
+        text = locked_range_text(args.values, args.run)
+    except (OSError, SearchError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -3,7 +3,7 @@ import tomllib
 import pytest
 
 from best_tail.bench import Corner, run_session
-from best_tail.loop import REFERENCE_SEGMENTS, bias_sizing_text, choose, moves, segment_length
+from best_tail.loop import MOVES, REFERENCE_SEGMENTS, bias_sizing_text, choose, move, segment_length
 from best_tail.search import Grid, Runner, Sizes, unit_current_ua
 
 TT = Corner("tt", "tt", 1.2, 25, "typ", {"vref": 0.295})
@@ -55,23 +55,23 @@ def test_no_choice_without_a_simulated_point():
 def test_moves_step_pair_then_load_then_current():
     grid = Grid.full()
     tails = {18: (0.3, 0.65), 19: SIZES.tail}
-    labels = moves(SIZES, tails, grid)
-    assert [label for label, _ in labels] == ["pair W", "load W", "unit current"]
-    assert labels[0][1].pair == (1.925, 0.26)
-    assert labels[1][1].load == (1.405, 0.52)
-    assert labels[2][1].step == 18 and labels[2][1].tail == (0.3, 0.65)
+    assert MOVES == ("pair W", "load W", "unit current")
+    assert move("pair W", SIZES, tails, grid).pair == (1.925, 0.26)
+    assert move("load W", SIZES, tails, grid).load == (1.405, 0.52)
+    lower = move("unit current", SIZES, tails, grid)
+    assert lower.step == 18 and lower.tail == (0.3, 0.65)
 
 
 def test_moves_skip_widths_that_cannot_be_drawn():
     # Two fingers need W on a 10 nm grid, so one 65 nm step is not drawable
     even = lambda sizes: all(round(size[0] * 1000) % 10 == 0 for size in (sizes.pair, sizes.load))
-    labels = moves(SIZES, {}, Grid.full(), even)
-    assert labels[0][1].pair == (1.99, 0.26) and labels[1][1].load == (1.47, 0.52)
+    assert move("pair W", SIZES, {}, Grid.full(), even).pair == (1.99, 0.26)
+    assert move("load W", SIZES, {}, Grid.full(), even).load == (1.47, 0.52)
 
 
 def test_no_move_past_the_grid():
     top = Sizes(18, (0.3, 0.65), (1.99, 0.52), (1.99, 0.26))
-    assert moves(top, {}, Grid.full()) == []
+    assert [move(kind, top, {}, Grid.full()) for kind in MOVES] == [None, None, None]
 
 
 # BIAS SIZING

@@ -4,6 +4,7 @@ import pytest
 
 from best_tail.bench import Corner, run_session
 from best_tail.constraints import ROW_BY_NAME
+from best_tail.search import main as search_main
 from best_tail.search import (
     CAPS, DC_DECK, DC_FIGURES, LOAD_DECK, TAIL_DECK, SMOKE_CURRENT_STEPS, WIDTHS_UM, Grid, SearchError, SupplyPoint,
     bisect_first, bisection_depth, check_counts, judge, shortfall, locked_range_text, narrowest_inside, parametric_netlist,
@@ -276,3 +277,12 @@ def test_tail_cmrr_equals_dc_gains(tail_bench):
     )
     dc_cmrr = run_session(deck, TT, [{}], [], ["dc_cmrr"], folder / "dc").figures[0]["dc_cmrr"]
     assert figures["cmrr"] == pytest.approx(dc_cmrr, rel=0.1)
+
+
+def test_locked_range_command_writes_the_table_and_fails_on_a_missing_run(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nbias_vrfp_locked_low,tt,0.19,V,layout\nbias_vrfp_locked_high,tt,0.74,V,layout\n")
+    out = tmp_path / "range.toml"
+    assert search_main(["locked-range", str(values), "--run", "test run", "--out", str(out)]) == 0
+    assert read_locked_range(out) == {"tt": (0.19, 0.74)}
+    assert search_main(["locked-range", str(tmp_path / "none.csv"), "--run", "test run", "--out", str(out)]) == 1
