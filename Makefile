@@ -24,15 +24,15 @@ ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := build/extracted/mcml_buf_x1.spice build/extracted/mcml_bias.spice
-LIBS := build/lib/mcml_tt.lib build/lib/mcml_ss.lib
+LIBS := build/lib/mcml_tt.lib build/lib/mcml_ss.lib build/lib/mcml_ff.lib
 VERILOG_VIEWS := build/verilog/mcml_buf_x1.v
 
-.PHONY: all build gds schematics lef liberty views test smoke size supply-report pytest signoff clean
+.PHONY: all build gds schematics lef liberty block views test smoke size supply-report pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: build views
 
-build: gds schematics lef liberty
+build: gds schematics lef liberty block
 
 # VENVS
 $(VENV)/.done: pyproject.toml
@@ -84,20 +84,39 @@ liberty: $(LIBS) $(VERILOG_VIEWS)
 $(EXTRACTED) &: $(GDS) $(ARRAY_GDS) $(SCHEMATICS)
 	signoff extract -D schematics=build/cells signoff/mcml.toml
 
-# The two corners run side by side, one ngspice session each
+# The three corners run side by side, one ngspice session each
 $(LIBS) &: $(EXTRACTED) build/lef/mcml_buf_x1.lef best_tail/characterise.py best_tail/bench.py signoff/mcml.toml signoff/mcml.limits.toml
 	$(PY) -m best_tail.characterise mcml_buf_x1 --corner tt --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_tt.lib & typical=$$!; \
 	$(PY) -m best_tail.characterise mcml_buf_x1 --corner ss --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_ss.lib & slow=$$!; \
-	wait $$typical && wait $$slow
+	$(PY) -m best_tail.characterise mcml_buf_x1 --corner ff --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_ff.lib & fast=$$!; \
+	wait $$typical && wait $$slow && wait $$fast
 
 build/verilog/%.v: build/lib/mcml_tt.lib verilog/%.v best_tail/verilog.py
 	$(PY) -m best_tail.verilog $* --lib build/lib/mcml_tt.lib --model verilog/$*.v --out $@
+
+# ROUTED BLOCK
+block: build/block/rails.txt
+
+build/block/rail_currents.toml: $(EXTRACTED) benches/rail_current.sp best_tail/rails.py best_tail/bench.py signoff/mcml.limits.toml
+	mkdir -p build/block
+	$(PY) -m best_tail.rails currents --netlists build/extracted --limits signoff/mcml.limits.toml --workers $(CORES) --out $@
+
+build/block/mcml_block.gds: build/block/rail_currents.toml $(GDS) $(LEFS) lef/mcml_site.lef build/lib/mcml_tt.lib $(wildcard flow/block/*)
+	PYTHON=$(PY) bash flow/block/run.sh
+
+# The rail check reads the routed DEF and fails the block past the kit's current density
+build/block/rails.txt: build/block/mcml_block.gds best_tail/rails.py
+	$(PY) -m best_tail.rails check --def build/block/mcml_block.def --currents build/block/rail_currents.toml \
+		--lef-dir lef --tech-lef $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef > $@.part
+	mv $@.part $@
+	cat $@
 
 # COMMITTED VIEWS
 views: build
 	for cell in $(CELLS); do cp build/cells/$$cell/$$cell.spice cells/$$cell/$$cell.spice; cp build/lef/$$cell.lef lef/$$cell.lef; done
 	mkdir -p lib && cp $(LIBS) lib/
 	cp $(VERILOG_VIEWS) verilog/
+	cp build/block/mcml_block.png doc/mcml_block.png
 
 # SIZING LOOP
 CELL ?= mcml_buf_x1

@@ -21,8 +21,9 @@ sign-off configuration, and the constraint benches with their session runner
 and checker, and the sizing loop that chose the unit branch. DR-6 is closed
 by the sign-off of two-row arrays, DR-12 by the rule-table tests, DR-4 by the
 resistor-corner swing rows, DR-2, DR-8 and DR-10 by the sizing loop and its
-tests, and DR-5 for the fill cells only. DR-1 and DR-3 are covered where the
-parts exist, and their rows in ``signoff/pending`` hold the rest.
+tests, and DR-5 and DR-7 by the routed block with its fill step and rail
+check. DR-1 and DR-3 are covered where the parts exist, and their rows in
+``signoff/pending`` hold the rest.
 
 .. list-table:: Findings DR-1 to DR-12
    :header-rows: 1
@@ -97,9 +98,11 @@ parts exist, and their rows in ``signoff/pending`` hold the rest.
        LVS splits both nets.
      - mcml_fill_1, _2 and _4 carry all four rails, the well and the taps.
        The block script fills every empty site before routing.
-     - ``signoff run`` on ``signoff/mcml.toml`` (drc and abutment of the
-       fill cells). Block LVS and the fill-step patch are held by
-       ``plan:review:DR-5``.
+     - ``signoff run`` on ``signoff/mcml.toml``: drc and abutment of the
+       fill cells, the routed check of the block in ``flow/block/`` (DRC,
+       and LVS with one VRFN and one VRFP net), and the fault
+       ``block_no_fill``, whose patch drops the fill step and makes block
+       LVS fail.
    * - DR-6
      - NWell kept half its spacing from the cell edge leaves a notch between
        rows.
@@ -123,7 +126,10 @@ parts exist, and their rows in ``signoff/pending`` hold the rest.
      - Metal4 straps stand at most 50 um apart and mcml_bias sits mid-row.
        Rail current and drop are recorded from the committed sizings. R2-6
        below shows that the fixed spacing is not enough.
-     - ``plan:review:DR-7``
+     - The row bench ``benches/mcml_row.sp`` (spec row ``row_far_swing``),
+       the rail figures in ``reports/budget.md``, and
+       ``best_tail/rails.py`` on the routed DEF in ``make block``, with its
+       tests in ``tests/test_rails.py``.
    * - DR-8
      - The search counts and the CI smoke run have no bound.
      - serious
@@ -312,7 +318,10 @@ the fix column gives the rule that the part must meet once it is built.
        at most 13 cells over the two rows. The block fails when any rail
        segment carries more than the kit's density allows (1 mA/um, which
        is 0.44 mA for the 0.44 um rail).
-     - ``plan:review:R2-6``
+     - ``python -m best_tail.rails spacing`` derives the pitch from the
+       cells' measured currents at the nine 1.2 V corners, and the block
+       flow writes the pitch it used to ``build/block/straps.txt``.
+       ``best_tail/rails.py check`` fails the block past 0.44 mA.
 
 Review of the revised plan
 --------------------------
@@ -415,7 +424,9 @@ it is named.
      - ``best_tail/rails.py`` places each cell's current at its position,
        solves the divider between straps and takes the largest current over
        the corners.
-     - ``plan:review:DR-18``, until rails.py and its tests exist.
+     - ``tests/test_rails.py``: a uniform and a clustered segment just
+       inside and just past 0.44 mA, the worst corner and rail picked in
+       both orders, and the divider against ngspice on a resistor ladder.
    * - DR-19
      - The fallback netlists are compared with a generator that is missing.
      - minor

@@ -1,0 +1,52 @@
+Supply currents of mcml_bias and mcml_buf_x1 for the rail-current check, each cell on its own supply sensors
+
+* IREF FIXTURE
+* The string copies the swing resistor of mcml_bias, twenty rppd segments of [segment] in
+* cells/mcml_bias/sizing.toml. The fref copy of IREF is drawn through the bias cell's own sensor,
+* because in the block the current that IREF sinks comes in on the bias cell's supply.
+.param w_segment=0.5u l_segment=2.355u
+vsupply vdd 0 {vdd}
+vref_fix ref_top 0 {vref}
+xref1 ref_top ref1 0 rppd w={w_segment} l={l_segment}
+xref2 ref1 ref2 0 rppd w={w_segment} l={l_segment}
+xref3 ref2 ref3 0 rppd w={w_segment} l={l_segment}
+xref4 ref3 ref4 0 rppd w={w_segment} l={l_segment}
+xref5 ref4 ref5 0 rppd w={w_segment} l={l_segment}
+xref6 ref5 ref6 0 rppd w={w_segment} l={l_segment}
+xref7 ref6 ref7 0 rppd w={w_segment} l={l_segment}
+xref8 ref7 ref8 0 rppd w={w_segment} l={l_segment}
+xref9 ref8 ref9 0 rppd w={w_segment} l={l_segment}
+xref10 ref9 ref10 0 rppd w={w_segment} l={l_segment}
+xref11 ref10 ref11 0 rppd w={w_segment} l={l_segment}
+xref12 ref11 ref12 0 rppd w={w_segment} l={l_segment}
+xref13 ref12 ref13 0 rppd w={w_segment} l={l_segment}
+xref14 ref13 ref14 0 rppd w={w_segment} l={l_segment}
+xref15 ref14 ref15 0 rppd w={w_segment} l={l_segment}
+xref16 ref15 ref16 0 rppd w={w_segment} l={l_segment}
+xref17 ref16 ref17 0 rppd w={w_segment} l={l_segment}
+xref18 ref17 ref18 0 rppd w={w_segment} l={l_segment}
+xref19 ref18 ref19 0 rppd w={w_segment} l={l_segment}
+xref20 ref19 0 0 rppd w={w_segment} l={l_segment}
+fref bias_vdd iref vref_fix -1
+
+* BIAS
+vbias_vdd vdd bias_vdd 0
+vbias_vss bias_vss 0 0
+xbias iref bias_vdd bias_vss vrfn vrfp mcml_bias
+
+* BUFFER, INPUTS FULLY SWITCHED
+vbuffer_vdd vdd buffer_vdd 0
+vbuffer_vss buffer_vss 0 0
+vin_a in_a 0 {vdd}
+vin_a_n in_a_n 0 {vdd-0.3}
+xbuffer in_a in_a_n y y_n buffer_vdd buffer_vss vrfn vrfp mcml_buf_x1
+
+.control
+op
+let i_bias = 1e3*i(vbias_vdd)
+let i_bias_vss = 1e3*i(vbias_vss)
+let i_buffer = 1e3*i(vbuffer_vdd)
+let i_buffer_vss = 1e3*i(vbuffer_vss)
+print i_bias i_bias_vss i_buffer i_buffer_vss
+.endc
+.end

@@ -1,0 +1,9 @@
+unit = "mA"
+
+[corner.tt]
+mcml_bias = 0.05
+mcml_buf_x1 = 0.0550
+
+[corner.ss]
+mcml_bias = 0.05
+mcml_buf_x1 = 0.0600

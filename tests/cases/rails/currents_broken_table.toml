@@ -1,0 +1,8 @@
+unit = "mA"
+
+[corner.tt]
+mcml_bias = 0.05
+mcml_buf_x1 = 0.06
+
+[corner.ss
+mcml_bias = 0.05

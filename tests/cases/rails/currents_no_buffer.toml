@@ -1,0 +1,4 @@
+unit = "mA"
+
+[corner.tt]
+mcml_bias = 0.05

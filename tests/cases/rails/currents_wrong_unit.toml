@@ -1,0 +1,5 @@
+unit = "uA"
+
+[corner.tt]
+mcml_bias = 50
+mcml_buf_x1 = 60

@@ -1,6 +1,6 @@
 # Characterisation of mcml_buf_x1
 
-`best_tail/characterise.py` writes `lib/mcml_tt.lib` and `lib/mcml_ss.lib` from ngspice runs on the netlists that `signoff extract` writes, with the `[library]` fixture of `signoff/mcml.toml` around the cell, so every arc sees the real mcml_bias and its modelled IREF. `best_tail/verilog.py` then writes the `specify` block of `verilog/mcml_buf_x1.v` from the tt tables. Both run in `make build` (target `liberty`), and sign-off compares the committed files with the rebuilt ones.
+`best_tail/characterise.py` writes `lib/mcml_tt.lib`, `lib/mcml_ss.lib` and `lib/mcml_ff.lib` (the fast corner, for hold) from ngspice runs on the netlists that `signoff extract` writes, with the `[library]` fixture of `signoff/mcml.toml` around the cell, so every arc sees the real mcml_bias and its modelled IREF. `best_tail/verilog.py` then writes the `specify` block of `verilog/mcml_buf_x1.v` from the tt tables. Both run in `make build` (target `liberty`), and sign-off compares the committed files with the rebuilt ones.
 
 ## Thresholds
 
@@ -10,7 +10,7 @@ Sign-off applies an input threshold to the input's own levels (VDD - 0.3 V to VD
 
 ## Tables
 
-Each corner runs one ngspice session of 81 points, nine input slews (30 ps to 1.2 ns) by nine loads (4 fF, one buffer input, to 33 fF, about eight). A point drives A and A_N with a straight ramp, as sign-off does, and takes one rise and one fall, the fall 15 ns after the rise's ramp ends. The tables keep every second slew and load, and the points between where linear interpolation would miss them by more than 2 %. Every slew is kept in practice, because that measure divides by the delay, which is near zero where the delays cross zero, and the loads come to six at tt and five at ss. The fall waits 15 ns because at 6 ns the heaviest loads had not settled and a delay came out 12 % short of sign-off's run, which starts each edge from the operating point.
+Each corner runs one ngspice session of 81 points, nine input slews (30 ps to 1.2 ns) by nine loads (4 fF, one buffer input, to 33 fF, about eight). A point drives A and A_N with a straight ramp, as sign-off does, and takes one rise and one fall, the fall 15 ns after the rise's ramp ends. The tables keep every second slew and load, and the points between where linear interpolation would miss them by more than 2 %. Every slew is kept in practice, because that measure divides by the delay, which is near zero where the delays cross zero, and the loads come to six at tt, five at ss and seven at ff. The fall waits 15 ns because at 6 ns the heaviest loads had not settled and a delay came out 12 % short of sign-off's run, which starts each edge from the operating point.
 
 | figure | definition |
 |---|---|
@@ -22,4 +22,4 @@ Sign-off's leakage item sums every source of its run, and the fixture feeds mcml
 
 ## Run time
 
-The last build on this machine took 351 s at tt and 346 s at ss, side by side with one core each, 4.3 s a point (`make liberty`).
+The last build on this machine took 429 s at tt, 427 s at ss and 445 s at ff, side by side with one core each, 5.3 to 5.5 s a point (`make liberty`).

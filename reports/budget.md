@@ -7,8 +7,8 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 | venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | 17.9 s + 42.1 s |
 | netlists, layouts, LEF | 2 min | `make gds schematics lef` | 5 cells and 3 arrays drawn, 5 schematics, 5 LEFs | 3.2 s + 8.5 s + 3.0 s |
 | extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 8 layouts | 5.0 s |
-| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | 2 corners (tt, ss) side by side, 81 transient runs each (9 slews by 9 loads), one ngspice session a corner; ff is not characterised yet | 351 s (tt) and 346 s (ss), 4.3 s a run |
-| routed block | 4 min | not built yet | 0 | none |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | 3 corners (tt, ss, ff) side by side, 81 transient runs each (9 slews by 9 loads), one ngspice session a corner | 429 s (tt), 427 s (ss) and 445 s (ff) in the work tree, 5.3 to 5.5 s a run |
+| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners (one operating point each), one OpenROAD run and one KLayout merge, the rail check | about 2 s for the currents, 2 s for `flow/block/run.sh`, under 1 s for the check, in the work tree |
 | pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (1 drawn point), then 414 tests with the ngspice runs of the session runner, the bias bench, the hand checks and the search decks | 54 s + 40 s |
 | signoff run, rows at their corners | 16 min | `taskset -c 2,3 signoff run signoff/mcml.toml` | 8 layouts through DRC, LVS and extraction, 1 abutment array, 344 logic items at 9 corners on the real mcml_bias, 4 benches for 19 spec rows, 1 fault | 307 s |
 
@@ -52,6 +52,6 @@ A row draws its whole tail current all the time, and a Metal1 rail of 0.44 um ca
 | drop at mid-span on each of VDD and VSS, straps 50 um apart | 0.47 mV |
 | strap spacing at which the rail beside a strap reaches 0.44 mA | 178 um |
 
-These figures treat the row as a uniform load of buffers. mcml_bias draws several unit currents in 105 um, so a rail beside it carries more; `best_tail/rails.py` on the routed DEF, which places each cell's current where it sits, waits for the routed block.
+These figures treat the row as a uniform load of buffers. mcml_bias draws 59 uA at ff over 102 um, so a rail beside it carries more. `best_tail/rails.py` places each cell's measured current where it sits in the routed DEF. On the block of `make block` (straps 49.92 um apart), the largest rail current is 0.055 mA at ff, on the VSS rail beside mcml_bias, against 0.44 mA. The note "Routed block" under doc/ gives the flow.
 
 The row bench `benches/mcml_row.sp` (spec row `row_far_swing`) puts 32 buffers in a chain on one row fed from the mcml_bias end with no strap at all, each joined by its own rail resistance and the supply rails doubled for the row beside. A run on the extracted cells at tt and ss gave a far swing of 0.277 V and 0.280 V against 0.27 V, with a drop of 38 mV (tt) summed over VDD and VSS, which `tests/test_row_bench.py` holds to the row current times half the rail resistance.
