@@ -1,5 +1,3 @@
-# OpenROAD script of the MCML test block: rows, rails, placement, fill, routing.
-
 proc fail {message} {
     puts stderr "block: $message"
     exit 1

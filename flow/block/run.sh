@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Places, routes and merges the test block into build/block; run from the project's root.
 set -euo pipefail
 
 python=${PYTHON:-build/venv/bin/python}
