@@ -32,7 +32,9 @@ LIGHT_INPUTS, HEAVY_INPUTS = (0.5, 2.0), 6.0
 
 LEAD_NS = 0.1
 SETTLE_NS = 15.0
-MAX_STEP_PS = 20
+# 50 ps halves the run time of 20 ps and moves the tt tables by 0.8 % in delay and 1.6 % in slew at most;
+# 100 ps moves the slews by up to 3 %
+MAX_STEP_PS = 50
 SLEW_SHARE_LOW, SLEW_SHARE_HIGH = 0.2, 0.8
 
 

@@ -47,14 +47,14 @@ library (mcml_ff) {
   }
   cell (mcml_buf_x1) {
     area : 26.6112;
-    cell_leakage_power : 17059.7;
+    cell_leakage_power : 17028.9;
     leakage_power () {
       when : "!A & A_N";
       value : 17227.8;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 16891.5;
+      value : 16829.9;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -68,13 +68,13 @@ library (mcml_ff) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.3379;
+      capacitance : 4.3340;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.3743;
+      capacitance : 4.3697;
     }
     pin (Y) {
       direction : output;
@@ -88,54 +88,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0988463, 0.127348, 0.155828, 0.210174, 0.260663, 0.362881, 0.478527", \
-            "0.089974, 0.117877, 0.145167, 0.199366, 0.253694, 0.359642, 0.474349", \
-            "0.0779784, 0.10673, 0.134813, 0.189242, 0.242392, 0.348187, 0.467855", \
-            "0.0532544, 0.0856487, 0.115607, 0.172717, 0.228003, 0.334632, 0.452014", \
-            "0.00802648, 0.0457959, 0.0808535, 0.144654, 0.202987, 0.314833, 0.435607", \
-            "-0.082674, -0.039243, 0.00209344, 0.078312, 0.147353, 0.270522, 0.39843", \
-            "-0.227819, -0.181967, -0.136289, -0.0486224, 0.033053, 0.179914, 0.325688", \
-            "-0.469794, -0.426118, -0.380576, -0.287361, -0.195252, -0.0220231, 0.153859", \
-            "-0.787307, -0.746755, -0.704487, -0.615186, -0.521871, -0.33439, -0.133594" \
+            "0.0987603, 0.127447, 0.156217, 0.210016, 0.260552, 0.362899, 0.478765", \
+            "0.0891173, 0.11694, 0.144601, 0.1993, 0.253876, 0.359296, 0.474001", \
+            "0.077589, 0.106286, 0.134324, 0.188886, 0.242292, 0.348206, 0.468203", \
+            "0.0536482, 0.0860967, 0.11604, 0.172919, 0.228051, 0.335021, 0.452562", \
+            "0.00855314, 0.0462885, 0.0813603, 0.145305, 0.203431, 0.315171, 0.436032", \
+            "-0.0820928, -0.0386389, 0.0026247, 0.0788314, 0.147883, 0.271039, 0.39889", \
+            "-0.227412, -0.18149, -0.13578, -0.0482931, 0.0332165, 0.180377, 0.326109", \
+            "-0.469516, -0.42578, -0.380201, -0.286894, -0.194879, -0.0220133, 0.154196", \
+            "-0.786961, -0.746488, -0.704207, -0.614813, -0.521448, -0.334227, -0.133579" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.195251, 0.227623, 0.263937, 0.339785, 0.417908, 0.576496, 0.755726", \
-            "0.212062, 0.246996, 0.285261, 0.354322, 0.429339, 0.585895, 0.765871", \
-            "0.252063, 0.276138, 0.306202, 0.376181, 0.452837, 0.6004, 0.776157", \
-            "0.344414, 0.354057, 0.373164, 0.425445, 0.48824, 0.631484, 0.801919", \
-            "0.489645, 0.489435, 0.496866, 0.526845, 0.574574, 0.691921, 0.845528", \
-            "0.77241, 0.752535, 0.743555, 0.747515, 0.767708, 0.849517, 0.971806", \
-            "1.23764, 1.19873, 1.16944, 1.13391, 1.12466, 1.15183, 1.23018", \
-            "2.05807, 1.99854, 1.94821, 1.87037, 1.81716, 1.76596, 1.77513", \
-            "3.18704, 3.11173, 3.04409, 2.9295, 2.83857, 2.71233, 2.63527" \
+            "0.195963, 0.228953, 0.265203, 0.341063, 0.418836, 0.576768, 0.756432", \
+            "0.216892, 0.250799, 0.287191, 0.356285, 0.430849, 0.586931, 0.767029", \
+            "0.256679, 0.28075, 0.309953, 0.379454, 0.454396, 0.602468, 0.777327", \
+            "0.34879, 0.357483, 0.376855, 0.429155, 0.491719, 0.634147, 0.803226", \
+            "0.493004, 0.492564, 0.499248, 0.529901, 0.577455, 0.69415, 0.847138", \
+            "0.774121, 0.754214, 0.746163, 0.7495, 0.769113, 0.851189, 0.972976", \
+            "1.23844, 1.19965, 1.17069, 1.13538, 1.12636, 1.15278, 1.2317", \
+            "2.05827, 1.9989, 1.94878, 1.87108, 1.81768, 1.76702, 1.77582", \
+            "3.18722, 3.11189, 3.04427, 2.92966, 2.83882, 2.7126, 2.6359" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.182875, 0.225422, 0.276424, 0.380093, 0.481093, 0.679949, 0.901726", \
-            "0.205035, 0.243935, 0.283699, 0.371004, 0.472178, 0.671921, 0.89415", \
-            "0.234985, 0.273612, 0.312744, 0.393266, 0.476566, 0.665113, 0.88685", \
-            "0.282763, 0.322063, 0.360944, 0.439102, 0.519176, 0.686193, 0.885094", \
-            "0.346062, 0.387332, 0.427434, 0.506024, 0.584257, 0.743927, 0.931332", \
-            "0.44822, 0.492755, 0.535624, 0.618056, 0.697916, 0.855187, 1.03376", \
-            "0.594499, 0.6423, 0.688501, 0.777073, 0.861738, 1.02425, 1.20248", \
-            "0.83215, 0.882721, 0.932027, 1.02738, 1.11894, 1.29325, 1.47996", \
-            "1.14566, 1.19786, 1.2491, 1.34918, 1.44624, 1.63242, 1.83156" \
+            "0.182704, 0.224909, 0.27604, 0.3796, 0.479901, 0.67889, 0.900313", \
+            "0.20543, 0.243606, 0.282734, 0.370089, 0.471329, 0.670828, 0.892798", \
+            "0.23535, 0.274011, 0.312771, 0.393412, 0.476063, 0.664378, 0.886233", \
+            "0.28284, 0.321981, 0.361252, 0.439617, 0.519822, 0.686404, 0.885186", \
+            "0.345828, 0.387152, 0.427226, 0.506175, 0.584559, 0.744413, 0.931688", \
+            "0.447832, 0.492393, 0.535282, 0.617784, 0.697912, 0.855383, 1.03402", \
+            "0.593971, 0.641771, 0.687971, 0.776672, 0.86152, 1.02412, 1.20252", \
+            "0.831744, 0.882268, 0.93159, 1.02702, 1.11866, 1.29296, 1.47982", \
+            "1.14542, 1.19752, 1.24876, 1.34881, 1.44588, 1.63209, 1.83131" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.603169, 0.778665, 0.951456, 1.29371, 1.63406, 2.31214, 3.07215", \
-            "0.590598, 0.768586, 0.942197, 1.28447, 1.62412, 2.30078, 3.06028", \
-            "0.585232, 0.765821, 0.94095, 1.28304, 1.62116, 2.29444, 3.05139", \
-            "0.680673, 0.796366, 0.965572, 1.30208, 1.63612, 2.30254, 3.05269", \
-            "0.873199, 0.979939, 1.09314, 1.36861, 1.69128, 2.34074, 3.08028", \
-            "1.21149, 1.31023, 1.41419, 1.63694, 1.87699, 2.47156, 3.17902", \
-            "1.72873, 1.82135, 1.91747, 2.12062, 2.33806, 2.81144, 3.43096", \
-            "2.5981, 2.68725, 2.77786, 2.96528, 3.16207, 3.58442, 4.10249", \
-            "3.75866, 3.84741, 3.93625, 4.11597, 4.30053, 4.68838, 5.15614" \
+            "0.599567, 0.774522, 0.947142, 1.28972, 1.63004, 2.30846, 3.06959", \
+            "0.586585, 0.764786, 0.938615, 1.28117, 1.62068, 2.29748, 3.05776", \
+            "0.580444, 0.762513, 0.937542, 1.2799, 1.61805, 2.29172, 3.04933", \
+            "0.679315, 0.79424, 0.962473, 1.29898, 1.63319, 2.30023, 3.05113", \
+            "0.872748, 0.978741, 1.0915, 1.36667, 1.68929, 2.33891, 3.07924", \
+            "1.21139, 1.30959, 1.41346, 1.63611, 1.87637, 2.47079, 3.17851", \
+            "1.72872, 1.82123, 1.91701, 2.12023, 2.33761, 2.81095, 3.43037", \
+            "2.59827, 2.68732, 2.7777, 2.96497, 3.16173, 3.58395, 4.10215", \
+            "3.7587, 3.84755, 3.93612, 4.11573, 4.30034, 4.68801, 5.15587" \
           );
         }
       }
@@ -145,54 +145,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0988463, 0.127348, 0.155828, 0.210174, 0.260663, 0.362881, 0.478527", \
-            "0.089974, 0.117877, 0.145167, 0.199366, 0.253694, 0.359642, 0.474349", \
-            "0.0779784, 0.10673, 0.134813, 0.189242, 0.242392, 0.348187, 0.467855", \
-            "0.0532544, 0.0856487, 0.115607, 0.172717, 0.228003, 0.334632, 0.452014", \
-            "0.00802648, 0.0457959, 0.0808535, 0.144654, 0.202987, 0.314833, 0.435607", \
-            "-0.082674, -0.039243, 0.00209344, 0.078312, 0.147353, 0.270522, 0.39843", \
-            "-0.227819, -0.181967, -0.136289, -0.0486224, 0.033053, 0.179914, 0.325688", \
-            "-0.469794, -0.426118, -0.380576, -0.287361, -0.195252, -0.0220231, 0.153859", \
-            "-0.787307, -0.746755, -0.704487, -0.615186, -0.521871, -0.33439, -0.133594" \
+            "0.0987603, 0.127447, 0.156217, 0.210016, 0.260552, 0.362899, 0.478765", \
+            "0.0891173, 0.11694, 0.144601, 0.1993, 0.253876, 0.359296, 0.474001", \
+            "0.077589, 0.106286, 0.134324, 0.188886, 0.242292, 0.348206, 0.468203", \
+            "0.0536482, 0.0860967, 0.11604, 0.172919, 0.228051, 0.335021, 0.452562", \
+            "0.00855314, 0.0462885, 0.0813603, 0.145305, 0.203431, 0.315171, 0.436032", \
+            "-0.0820928, -0.0386389, 0.0026247, 0.0788314, 0.147883, 0.271039, 0.39889", \
+            "-0.227412, -0.18149, -0.13578, -0.0482931, 0.0332165, 0.180377, 0.326109", \
+            "-0.469516, -0.42578, -0.380201, -0.286894, -0.194879, -0.0220133, 0.154196", \
+            "-0.786961, -0.746488, -0.704207, -0.614813, -0.521448, -0.334227, -0.133579" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.195251, 0.227623, 0.263937, 0.339785, 0.417908, 0.576496, 0.755726", \
-            "0.212062, 0.246996, 0.285261, 0.354322, 0.429339, 0.585895, 0.765871", \
-            "0.252063, 0.276138, 0.306202, 0.376181, 0.452837, 0.6004, 0.776157", \
-            "0.344414, 0.354057, 0.373164, 0.425445, 0.48824, 0.631484, 0.801919", \
-            "0.489645, 0.489435, 0.496866, 0.526845, 0.574574, 0.691921, 0.845528", \
-            "0.77241, 0.752535, 0.743555, 0.747515, 0.767708, 0.849517, 0.971806", \
-            "1.23764, 1.19873, 1.16944, 1.13391, 1.12466, 1.15183, 1.23018", \
-            "2.05807, 1.99854, 1.94821, 1.87037, 1.81716, 1.76596, 1.77513", \
-            "3.18704, 3.11173, 3.04409, 2.9295, 2.83857, 2.71233, 2.63527" \
+            "0.195963, 0.228953, 0.265203, 0.341063, 0.418836, 0.576768, 0.756432", \
+            "0.216892, 0.250799, 0.287191, 0.356285, 0.430849, 0.586931, 0.767029", \
+            "0.256679, 0.28075, 0.309953, 0.379454, 0.454396, 0.602468, 0.777327", \
+            "0.34879, 0.357483, 0.376855, 0.429155, 0.491719, 0.634147, 0.803226", \
+            "0.493004, 0.492564, 0.499248, 0.529901, 0.577455, 0.69415, 0.847138", \
+            "0.774121, 0.754214, 0.746163, 0.7495, 0.769113, 0.851189, 0.972976", \
+            "1.23844, 1.19965, 1.17069, 1.13538, 1.12636, 1.15278, 1.2317", \
+            "2.05827, 1.9989, 1.94878, 1.87108, 1.81768, 1.76702, 1.77582", \
+            "3.18722, 3.11189, 3.04427, 2.92966, 2.83882, 2.7126, 2.6359" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.182875, 0.225422, 0.276424, 0.380093, 0.481093, 0.679949, 0.901726", \
-            "0.205035, 0.243935, 0.283699, 0.371004, 0.472178, 0.671921, 0.89415", \
-            "0.234985, 0.273612, 0.312744, 0.393266, 0.476566, 0.665113, 0.88685", \
-            "0.282763, 0.322063, 0.360944, 0.439102, 0.519176, 0.686193, 0.885094", \
-            "0.346062, 0.387332, 0.427434, 0.506024, 0.584257, 0.743927, 0.931332", \
-            "0.44822, 0.492755, 0.535624, 0.618056, 0.697916, 0.855187, 1.03376", \
-            "0.594499, 0.6423, 0.688501, 0.777073, 0.861738, 1.02425, 1.20248", \
-            "0.83215, 0.882721, 0.932027, 1.02738, 1.11894, 1.29325, 1.47996", \
-            "1.14566, 1.19786, 1.2491, 1.34918, 1.44624, 1.63242, 1.83156" \
+            "0.182704, 0.224909, 0.27604, 0.3796, 0.479901, 0.67889, 0.900313", \
+            "0.20543, 0.243606, 0.282734, 0.370089, 0.471329, 0.670828, 0.892798", \
+            "0.23535, 0.274011, 0.312771, 0.393412, 0.476063, 0.664378, 0.886233", \
+            "0.28284, 0.321981, 0.361252, 0.439617, 0.519822, 0.686404, 0.885186", \
+            "0.345828, 0.387152, 0.427226, 0.506175, 0.584559, 0.744413, 0.931688", \
+            "0.447832, 0.492393, 0.535282, 0.617784, 0.697912, 0.855383, 1.03402", \
+            "0.593971, 0.641771, 0.687971, 0.776672, 0.86152, 1.02412, 1.20252", \
+            "0.831744, 0.882268, 0.93159, 1.02702, 1.11866, 1.29296, 1.47982", \
+            "1.14542, 1.19752, 1.24876, 1.34881, 1.44588, 1.63209, 1.83131" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.603169, 0.778665, 0.951456, 1.29371, 1.63406, 2.31214, 3.07215", \
-            "0.590598, 0.768586, 0.942197, 1.28447, 1.62412, 2.30078, 3.06028", \
-            "0.585232, 0.765821, 0.94095, 1.28304, 1.62116, 2.29444, 3.05139", \
-            "0.680673, 0.796366, 0.965572, 1.30208, 1.63612, 2.30254, 3.05269", \
-            "0.873199, 0.979939, 1.09314, 1.36861, 1.69128, 2.34074, 3.08028", \
-            "1.21149, 1.31023, 1.41419, 1.63694, 1.87699, 2.47156, 3.17902", \
-            "1.72873, 1.82135, 1.91747, 2.12062, 2.33806, 2.81144, 3.43096", \
-            "2.5981, 2.68725, 2.77786, 2.96528, 3.16207, 3.58442, 4.10249", \
-            "3.75866, 3.84741, 3.93625, 4.11597, 4.30053, 4.68838, 5.15614" \
+            "0.599567, 0.774522, 0.947142, 1.28972, 1.63004, 2.30846, 3.06959", \
+            "0.586585, 0.764786, 0.938615, 1.28117, 1.62068, 2.29748, 3.05776", \
+            "0.580444, 0.762513, 0.937542, 1.2799, 1.61805, 2.29172, 3.04933", \
+            "0.679315, 0.79424, 0.962473, 1.29898, 1.63319, 2.30023, 3.05113", \
+            "0.872748, 0.978741, 1.0915, 1.36667, 1.68929, 2.33891, 3.07924", \
+            "1.21139, 1.30959, 1.41346, 1.63611, 1.87637, 2.47079, 3.17851", \
+            "1.72872, 1.82123, 1.91701, 2.12023, 2.33761, 2.81095, 3.43037", \
+            "2.59827, 2.68732, 2.7777, 2.96497, 3.16173, 3.58395, 4.10215", \
+            "3.7587, 3.84755, 3.93612, 4.11573, 4.30034, 4.68801, 5.15587" \
           );
         }
       }
@@ -200,28 +200,28 @@ library (mcml_ff) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-3.45199, -5.19094, -6.92971, -10.4069, -13.8822, -20.8167, -28.5751", \
-            "-3.45208, -5.19053, -6.92915, -10.4063, -13.8816, -20.8163, -28.5749", \
-            "-3.44956, -5.18831, -6.927, -10.4042, -13.8797, -20.815, -28.5736", \
-            "-3.44293, -5.18246, -6.92175, -10.3994, -13.875, -20.8105, -28.5695", \
-            "-3.43319, -5.17308, -6.91277, -10.3913, -13.8673, -20.803, -28.5624", \
-            "-3.41579, -5.15611, -6.89621, -10.3756, -13.8524, -20.7886, -28.5477", \
-            "-3.38902, -5.12981, -6.87044, -10.3506, -13.828, -20.7645, -28.5225", \
-            "-3.34381, -5.08516, -6.82624, -10.3072, -13.7847, -20.7193, -28.4728", \
-            "-3.28315, -5.0248, -6.76618, -10.2473, -13.7238, -20.6526, -28.3951" \
+            "-3.45558, -5.19513, -6.93394, -10.4098, -13.8831, -20.8149, -28.5716", \
+            "-3.45476, -5.19087, -6.92854, -10.4053, -13.8805, -20.8144, -28.5717", \
+            "-3.45675, -5.19287, -6.92919, -10.4034, -13.8777, -20.8122, -28.5707", \
+            "-3.44827, -5.18768, -6.92627, -10.4022, -13.8761, -20.8095, -28.5679", \
+            "-3.43483, -5.17516, -6.9152, -10.3937, -13.8694, -20.804, -28.5626", \
+            "-3.4161, -5.15649, -6.89673, -10.3764, -13.8534, -20.79, -28.5491", \
+            "-3.38908, -5.12985, -6.87039, -10.3508, -13.8284, -20.7647, -28.5232", \
+            "-3.34365, -5.08488, -6.82597, -10.3071, -13.7845, -20.719, -28.4718", \
+            "-3.28266, -5.02437, -6.76579, -10.247, -13.7237, -20.6526, -28.3952" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-3.48307, -5.2218, -6.96094, -10.4387, -13.9164, -20.8731, -28.7021", \
-            "-3.48308, -5.2215, -6.96013, -10.4378, -13.9157, -20.8733, -28.7041", \
-            "-3.48051, -5.21929, -6.95802, -10.4358, -13.9141, -20.8731, -28.7061", \
-            "-3.47382, -5.21338, -6.95271, -10.431, -13.9096, -20.8704, -28.7075", \
-            "-3.46403, -5.20392, -6.94363, -10.4228, -13.9023, -20.8653, -28.7079", \
-            "-3.44652, -5.18681, -6.92691, -10.4071, -13.8879, -20.8553, -28.7067", \
-            "-3.41956, -5.16025, -6.90085, -10.382, -13.8643, -20.8375, -28.7007", \
-            "-3.37402, -5.11516, -6.85615, -10.3384, -13.8226, -20.8041, -28.6852", \
-            "-3.31288, -5.05422, -6.79548, -10.2788, -13.7656, -20.7583, -28.6618" \
+            "-3.48604, -5.22582, -6.9648, -10.4414, -13.9176, -20.8717, -28.6995", \
+            "-3.48589, -5.22196, -6.95963, -10.4369, -13.9148, -20.8716, -28.7015", \
+            "-3.48793, -5.22428, -6.9606, -10.4351, -13.9121, -20.8701, -28.7029", \
+            "-3.47871, -5.21823, -6.95698, -10.4336, -13.9106, -20.8692, -28.7056", \
+            "-3.46561, -5.20596, -6.94606, -10.4253, -13.9044, -20.8662, -28.7078", \
+            "-3.44681, -5.18717, -6.92742, -10.4078, -13.8888, -20.8562, -28.7068", \
+            "-3.41963, -5.1603, -6.90081, -10.3821, -13.8646, -20.8373, -28.7002", \
+            "-3.37385, -5.11488, -6.85587, -10.3383, -13.8225, -20.8042, -28.6851", \
+            "-3.31241, -5.0538, -6.7951, -10.2785, -13.7653, -20.7578, -28.6607" \
           );
         }
       }
@@ -238,54 +238,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0969483, 0.125237, 0.153837, 0.208351, 0.25846, 0.358472, 0.466775", \
-            "0.0881361, 0.115868, 0.143297, 0.197339, 0.251558, 0.355537, 0.463042", \
-            "0.0760017, 0.104764, 0.132932, 0.187366, 0.240369, 0.34404, 0.456696", \
-            "0.0509964, 0.0835789, 0.113673, 0.170835, 0.225975, 0.33088, 0.441933", \
-            "0.00543785, 0.0434046, 0.0786221, 0.142651, 0.200935, 0.311246, 0.426383", \
-            "-0.0856037, -0.0420411, -0.000547675, 0.0759446, 0.145064, 0.267157, 0.390052", \
-            "-0.23088, -0.185018, -0.139287, -0.0514235, 0.0303626, 0.1764, 0.318117", \
-            "-0.47269, -0.429164, -0.383715, -0.290502, -0.198344, -0.0256872, 0.146849", \
-            "-0.79007, -0.749625, -0.707477, -0.618374, -0.525141, -0.338092, -0.139792" \
+            "0.0968332, 0.125118, 0.153895, 0.208195, 0.258358, 0.35875, 0.46705", \
+            "0.0871197, 0.115068, 0.142492, 0.197319, 0.251678, 0.355159, 0.462642", \
+            "0.0756428, 0.104378, 0.132296, 0.187348, 0.240586, 0.344476, 0.456881", \
+            "0.0512379, 0.0840524, 0.114158, 0.171009, 0.226287, 0.33131, 0.44234", \
+            "0.00600484, 0.0438684, 0.0791516, 0.143298, 0.201385, 0.311571, 0.426719", \
+            "-0.0849922, -0.0414101, -2.78944e-05, 0.0764681, 0.145589, 0.267683, 0.39048", \
+            "-0.230429, -0.184528, -0.138759, -0.0511062, 0.0305311, 0.176864, 0.318534", \
+            "-0.472406, -0.428803, -0.383307, -0.290018, -0.197979, -0.0256755, 0.147166", \
+            "-0.789771, -0.749377, -0.707196, -0.617972, -0.524699, -0.337931, -0.13978" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.193116, 0.225382, 0.261342, 0.337095, 0.415266, 0.574065, 0.754306", \
-            "0.209421, 0.243895, 0.282882, 0.351652, 0.426612, 0.583412, 0.763933", \
-            "0.250546, 0.274341, 0.30387, 0.373496, 0.450574, 0.598274, 0.774699", \
-            "0.343714, 0.352641, 0.371552, 0.423399, 0.486037, 0.629689, 0.801725", \
-            "0.489633, 0.488854, 0.495754, 0.525229, 0.572976, 0.691271, 0.847403", \
-            "0.773533, 0.752986, 0.74346, 0.746646, 0.766854, 0.850435, 0.977761", \
-            "1.24005, 1.20038, 1.17052, 1.13412, 1.12463, 1.15508, 1.24088", \
-            "2.06189, 2.0017, 1.95077, 1.87203, 1.81858, 1.77053, 1.79208", \
-            "3.19215, 3.11631, 3.04811, 2.93262, 2.84132, 2.71824, 2.65463" \
+            "0.194256, 0.226611, 0.262735, 0.338139, 0.416318, 0.574577, 0.754955", \
+            "0.214476, 0.248202, 0.284891, 0.353738, 0.42816, 0.584563, 0.765123", \
+            "0.254608, 0.279063, 0.306591, 0.376739, 0.451943, 0.600323, 0.775921", \
+            "0.347937, 0.356272, 0.374546, 0.426185, 0.48846, 0.631709, 0.803328", \
+            "0.492992, 0.491951, 0.498268, 0.528299, 0.575915, 0.693291, 0.84919", \
+            "0.775444, 0.754783, 0.745943, 0.748509, 0.768161, 0.851988, 0.979298", \
+            "1.24069, 1.2014, 1.17169, 1.13551, 1.12623, 1.1559, 1.24198", \
+            "2.062, 2.00212, 1.95132, 1.87274, 1.81908, 1.7716, 1.79285", \
+            "3.19229, 3.11639, 3.04827, 2.93283, 2.84159, 2.71844, 2.6553" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.180424, 0.222311, 0.273545, 0.377511, 0.478803, 0.677738, 0.899426", \
-            "0.202566, 0.241522, 0.281316, 0.368257, 0.469636, 0.669583, 0.891752", \
-            "0.232409, 0.271107, 0.310278, 0.390848, 0.474191, 0.66254, 0.884226", \
-            "0.279978, 0.319392, 0.358348, 0.436646, 0.516744, 0.683664, 0.882107", \
-            "0.343126, 0.384514, 0.424708, 0.503427, 0.581724, 0.74133, 0.92838", \
-            "0.445091, 0.489735, 0.532689, 0.615235, 0.69519, 0.852484, 1.03068", \
-            "0.591186, 0.6391, 0.685355, 0.774034, 0.85879, 1.02136, 1.19931", \
-            "0.828668, 0.879278, 0.928673, 1.02411, 1.11574, 1.29014, 1.47672", \
-            "1.14207, 1.19428, 1.24561, 1.34576, 1.44287, 1.62914, 1.82828" \
+            "0.17977, 0.221973, 0.273086, 0.376609, 0.477623, 0.676678, 0.89803", \
+            "0.202877, 0.241052, 0.280385, 0.367356, 0.468506, 0.668306, 0.890407", \
+            "0.232561, 0.271592, 0.31063, 0.39061, 0.473989, 0.662077, 0.883347", \
+            "0.279831, 0.319493, 0.358801, 0.437165, 0.517118, 0.683838, 0.881953", \
+            "0.342842, 0.384236, 0.424363, 0.503614, 0.581922, 0.741786, 0.928602", \
+            "0.44469, 0.489334, 0.532292, 0.614994, 0.695178, 0.852676, 1.03089", \
+            "0.590608, 0.638503, 0.684773, 0.773659, 0.858565, 1.02124, 1.19934", \
+            "0.828315, 0.878894, 0.928263, 1.02376, 1.11546, 1.28985, 1.47659", \
+            "1.14178, 1.19394, 1.24524, 1.34537, 1.4425, 1.6288, 1.82802" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.595494, 0.770806, 0.94363, 1.28554, 1.62535, 2.30231, 3.06095", \
-            "0.58214, 0.760644, 0.934211, 1.27622, 1.6154, 2.29094, 3.04904", \
-            "0.575328, 0.757256, 0.932637, 1.2746, 1.61238, 2.28456, 3.04016", \
-            "0.674529, 0.788558, 0.956731, 1.2936, 1.62733, 2.29273, 3.04156", \
-            "0.867413, 0.973689, 1.08654, 1.35972, 1.68254, 2.33109, 3.06925", \
-            "1.20596, 1.30437, 1.40797, 1.63, 1.86965, 2.46224, 3.1685", \
-            "1.72313, 1.81562, 1.91145, 2.11402, 2.33098, 2.80347, 3.42136", \
-            "2.59222, 2.68132, 2.77182, 2.95892, 3.15538, 3.57698, 4.09457", \
-            "3.75258, 3.84138, 3.93018, 4.1098, 4.29419, 4.6816, 5.14907" \
+            "0.5919, 0.766835, 0.939532, 1.28141, 1.62123, 2.29875, 3.05842", \
+            "0.578089, 0.756626, 0.930189, 1.27281, 1.61205, 2.28748, 3.04643", \
+            "0.571167, 0.753839, 0.929352, 1.27141, 1.60923, 2.28174, 3.03802", \
+            "0.673251, 0.786009, 0.954176, 1.29035, 1.62439, 2.29023, 3.04012", \
+            "0.86683, 0.972718, 1.08479, 1.35784, 1.6806, 2.32931, 3.06825", \
+            "1.20581, 1.30382, 1.40702, 1.62911, 1.869, 2.46149, 3.16798", \
+            "1.7231, 1.8155, 1.91106, 2.1137, 2.3305, 2.80291, 3.42081", \
+            "2.59237, 2.68142, 2.77171, 2.95862, 3.15498, 3.57659, 4.09422", \
+            "3.75259, 3.84149, 3.93008, 4.10952, 4.29399, 4.68125, 5.1488" \
           );
         }
       }
@@ -295,54 +295,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0969483, 0.125237, 0.153837, 0.208351, 0.25846, 0.358472, 0.466775", \
-            "0.0881361, 0.115868, 0.143297, 0.197339, 0.251558, 0.355537, 0.463042", \
-            "0.0760017, 0.104764, 0.132932, 0.187366, 0.240369, 0.34404, 0.456696", \
-            "0.0509964, 0.0835789, 0.113673, 0.170835, 0.225975, 0.33088, 0.441933", \
-            "0.00543785, 0.0434046, 0.0786221, 0.142651, 0.200935, 0.311246, 0.426383", \
-            "-0.0856037, -0.0420411, -0.000547675, 0.0759446, 0.145064, 0.267157, 0.390052", \
-            "-0.23088, -0.185018, -0.139287, -0.0514235, 0.0303626, 0.1764, 0.318117", \
-            "-0.47269, -0.429164, -0.383715, -0.290502, -0.198344, -0.0256872, 0.146849", \
-            "-0.79007, -0.749625, -0.707477, -0.618374, -0.525141, -0.338092, -0.139792" \
+            "0.0968332, 0.125118, 0.153895, 0.208195, 0.258358, 0.35875, 0.46705", \
+            "0.0871197, 0.115068, 0.142492, 0.197319, 0.251678, 0.355159, 0.462642", \
+            "0.0756428, 0.104378, 0.132296, 0.187348, 0.240586, 0.344476, 0.456881", \
+            "0.0512379, 0.0840524, 0.114158, 0.171009, 0.226287, 0.33131, 0.44234", \
+            "0.00600484, 0.0438684, 0.0791516, 0.143298, 0.201385, 0.311571, 0.426719", \
+            "-0.0849922, -0.0414101, -2.78944e-05, 0.0764681, 0.145589, 0.267683, 0.39048", \
+            "-0.230429, -0.184528, -0.138759, -0.0511062, 0.0305311, 0.176864, 0.318534", \
+            "-0.472406, -0.428803, -0.383307, -0.290018, -0.197979, -0.0256755, 0.147166", \
+            "-0.789771, -0.749377, -0.707196, -0.617972, -0.524699, -0.337931, -0.13978" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.193116, 0.225382, 0.261342, 0.337095, 0.415266, 0.574065, 0.754306", \
-            "0.209421, 0.243895, 0.282882, 0.351652, 0.426612, 0.583412, 0.763933", \
-            "0.250546, 0.274341, 0.30387, 0.373496, 0.450574, 0.598274, 0.774699", \
-            "0.343714, 0.352641, 0.371552, 0.423399, 0.486037, 0.629689, 0.801725", \
-            "0.489633, 0.488854, 0.495754, 0.525229, 0.572976, 0.691271, 0.847403", \
-            "0.773533, 0.752986, 0.74346, 0.746646, 0.766854, 0.850435, 0.977761", \
-            "1.24005, 1.20038, 1.17052, 1.13412, 1.12463, 1.15508, 1.24088", \
-            "2.06189, 2.0017, 1.95077, 1.87203, 1.81858, 1.77053, 1.79208", \
-            "3.19215, 3.11631, 3.04811, 2.93262, 2.84132, 2.71824, 2.65463" \
+            "0.194256, 0.226611, 0.262735, 0.338139, 0.416318, 0.574577, 0.754955", \
+            "0.214476, 0.248202, 0.284891, 0.353738, 0.42816, 0.584563, 0.765123", \
+            "0.254608, 0.279063, 0.306591, 0.376739, 0.451943, 0.600323, 0.775921", \
+            "0.347937, 0.356272, 0.374546, 0.426185, 0.48846, 0.631709, 0.803328", \
+            "0.492992, 0.491951, 0.498268, 0.528299, 0.575915, 0.693291, 0.84919", \
+            "0.775444, 0.754783, 0.745943, 0.748509, 0.768161, 0.851988, 0.979298", \
+            "1.24069, 1.2014, 1.17169, 1.13551, 1.12623, 1.1559, 1.24198", \
+            "2.062, 2.00212, 1.95132, 1.87274, 1.81908, 1.7716, 1.79285", \
+            "3.19229, 3.11639, 3.04827, 2.93283, 2.84159, 2.71844, 2.6553" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.180424, 0.222311, 0.273545, 0.377511, 0.478803, 0.677738, 0.899426", \
-            "0.202566, 0.241522, 0.281316, 0.368257, 0.469636, 0.669583, 0.891752", \
-            "0.232409, 0.271107, 0.310278, 0.390848, 0.474191, 0.66254, 0.884226", \
-            "0.279978, 0.319392, 0.358348, 0.436646, 0.516744, 0.683664, 0.882107", \
-            "0.343126, 0.384514, 0.424708, 0.503427, 0.581724, 0.74133, 0.92838", \
-            "0.445091, 0.489735, 0.532689, 0.615235, 0.69519, 0.852484, 1.03068", \
-            "0.591186, 0.6391, 0.685355, 0.774034, 0.85879, 1.02136, 1.19931", \
-            "0.828668, 0.879278, 0.928673, 1.02411, 1.11574, 1.29014, 1.47672", \
-            "1.14207, 1.19428, 1.24561, 1.34576, 1.44287, 1.62914, 1.82828" \
+            "0.17977, 0.221973, 0.273086, 0.376609, 0.477623, 0.676678, 0.89803", \
+            "0.202877, 0.241052, 0.280385, 0.367356, 0.468506, 0.668306, 0.890407", \
+            "0.232561, 0.271592, 0.31063, 0.39061, 0.473989, 0.662077, 0.883347", \
+            "0.279831, 0.319493, 0.358801, 0.437165, 0.517118, 0.683838, 0.881953", \
+            "0.342842, 0.384236, 0.424363, 0.503614, 0.581922, 0.741786, 0.928602", \
+            "0.44469, 0.489334, 0.532292, 0.614994, 0.695178, 0.852676, 1.03089", \
+            "0.590608, 0.638503, 0.684773, 0.773659, 0.858565, 1.02124, 1.19934", \
+            "0.828315, 0.878894, 0.928263, 1.02376, 1.11546, 1.28985, 1.47659", \
+            "1.14178, 1.19394, 1.24524, 1.34537, 1.4425, 1.6288, 1.82802" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.595494, 0.770806, 0.94363, 1.28554, 1.62535, 2.30231, 3.06095", \
-            "0.58214, 0.760644, 0.934211, 1.27622, 1.6154, 2.29094, 3.04904", \
-            "0.575328, 0.757256, 0.932637, 1.2746, 1.61238, 2.28456, 3.04016", \
-            "0.674529, 0.788558, 0.956731, 1.2936, 1.62733, 2.29273, 3.04156", \
-            "0.867413, 0.973689, 1.08654, 1.35972, 1.68254, 2.33109, 3.06925", \
-            "1.20596, 1.30437, 1.40797, 1.63, 1.86965, 2.46224, 3.1685", \
-            "1.72313, 1.81562, 1.91145, 2.11402, 2.33098, 2.80347, 3.42136", \
-            "2.59222, 2.68132, 2.77182, 2.95892, 3.15538, 3.57698, 4.09457", \
-            "3.75258, 3.84138, 3.93018, 4.1098, 4.29419, 4.6816, 5.14907" \
+            "0.5919, 0.766835, 0.939532, 1.28141, 1.62123, 2.29875, 3.05842", \
+            "0.578089, 0.756626, 0.930189, 1.27281, 1.61205, 2.28748, 3.04643", \
+            "0.571167, 0.753839, 0.929352, 1.27141, 1.60923, 2.28174, 3.03802", \
+            "0.673251, 0.786009, 0.954176, 1.29035, 1.62439, 2.29023, 3.04012", \
+            "0.86683, 0.972718, 1.08479, 1.35784, 1.6806, 2.32931, 3.06825", \
+            "1.20581, 1.30382, 1.40702, 1.62911, 1.869, 2.46149, 3.16798", \
+            "1.7231, 1.8155, 1.91106, 2.1137, 2.3305, 2.80291, 3.42081", \
+            "2.59237, 2.68142, 2.77171, 2.95862, 3.15498, 3.57659, 4.09422", \
+            "3.75259, 3.84149, 3.93008, 4.10952, 4.29399, 4.68125, 5.1488" \
           );
         }
       }
@@ -350,28 +350,28 @@ library (mcml_ff) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-3.48307, -5.2218, -6.96094, -10.4387, -13.9164, -20.8731, -28.7021", \
-            "-3.48308, -5.2215, -6.96013, -10.4378, -13.9157, -20.8733, -28.7041", \
-            "-3.48051, -5.21929, -6.95802, -10.4358, -13.9141, -20.8731, -28.7061", \
-            "-3.47382, -5.21338, -6.95271, -10.431, -13.9096, -20.8704, -28.7075", \
-            "-3.46403, -5.20392, -6.94363, -10.4228, -13.9023, -20.8653, -28.7079", \
-            "-3.44652, -5.18681, -6.92691, -10.4071, -13.8879, -20.8553, -28.7067", \
-            "-3.41956, -5.16025, -6.90085, -10.382, -13.8643, -20.8375, -28.7007", \
-            "-3.37402, -5.11516, -6.85615, -10.3384, -13.8226, -20.8041, -28.6852", \
-            "-3.31288, -5.05422, -6.79548, -10.2788, -13.7656, -20.7583, -28.6618" \
+            "-3.48604, -5.22582, -6.9648, -10.4414, -13.9176, -20.8717, -28.6995", \
+            "-3.48589, -5.22196, -6.95963, -10.4369, -13.9148, -20.8716, -28.7015", \
+            "-3.48793, -5.22428, -6.9606, -10.4351, -13.9121, -20.8701, -28.7029", \
+            "-3.47871, -5.21823, -6.95698, -10.4336, -13.9106, -20.8692, -28.7056", \
+            "-3.46561, -5.20596, -6.94606, -10.4253, -13.9044, -20.8662, -28.7078", \
+            "-3.44681, -5.18717, -6.92742, -10.4078, -13.8888, -20.8562, -28.7068", \
+            "-3.41963, -5.1603, -6.90081, -10.3821, -13.8646, -20.8373, -28.7002", \
+            "-3.37385, -5.11488, -6.85587, -10.3383, -13.8225, -20.8042, -28.6851", \
+            "-3.31241, -5.0538, -6.7951, -10.2785, -13.7653, -20.7578, -28.6607" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-3.45199, -5.19094, -6.92971, -10.4069, -13.8822, -20.8167, -28.5751", \
-            "-3.45208, -5.19053, -6.92915, -10.4063, -13.8816, -20.8163, -28.5749", \
-            "-3.44956, -5.18831, -6.927, -10.4042, -13.8797, -20.815, -28.5736", \
-            "-3.44293, -5.18246, -6.92175, -10.3994, -13.875, -20.8105, -28.5695", \
-            "-3.43319, -5.17308, -6.91277, -10.3913, -13.8673, -20.803, -28.5624", \
-            "-3.41579, -5.15611, -6.89621, -10.3756, -13.8524, -20.7886, -28.5477", \
-            "-3.38902, -5.12981, -6.87044, -10.3506, -13.828, -20.7645, -28.5225", \
-            "-3.34381, -5.08516, -6.82624, -10.3072, -13.7847, -20.7193, -28.4728", \
-            "-3.28315, -5.0248, -6.76618, -10.2473, -13.7238, -20.6526, -28.3951" \
+            "-3.45558, -5.19513, -6.93394, -10.4098, -13.8831, -20.8149, -28.5716", \
+            "-3.45476, -5.19087, -6.92854, -10.4053, -13.8805, -20.8144, -28.5717", \
+            "-3.45675, -5.19287, -6.92919, -10.4034, -13.8777, -20.8122, -28.5707", \
+            "-3.44827, -5.18768, -6.92627, -10.4022, -13.8761, -20.8095, -28.5679", \
+            "-3.43483, -5.17516, -6.9152, -10.3937, -13.8694, -20.804, -28.5626", \
+            "-3.4161, -5.15649, -6.89673, -10.3764, -13.8534, -20.79, -28.5491", \
+            "-3.38908, -5.12985, -6.87039, -10.3508, -13.8284, -20.7647, -28.5232", \
+            "-3.34365, -5.08488, -6.82597, -10.3071, -13.7845, -20.719, -28.4718", \
+            "-3.28266, -5.02437, -6.76579, -10.247, -13.7237, -20.6526, -28.3952" \
           );
         }
       }

@@ -47,14 +47,14 @@ library (mcml_ss) {
   }
   cell (mcml_buf_x1) {
     area : 26.6112;
-    cell_leakage_power : 10636;
+    cell_leakage_power : 10623.3;
     leakage_power () {
       when : "!A & A_N";
       value : 10731.1;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 10541;
+      value : 10515.6;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -68,13 +68,13 @@ library (mcml_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.0880;
+      capacitance : 4.0850;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.1195;
+      capacitance : 4.1153;
     }
     pin (Y) {
       direction : output;
@@ -88,54 +88,54 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.157255, 0.222058, 0.355977, 0.491632, 0.644651", \
-            "0.142837, 0.21694, 0.353508, 0.487598, 0.639709", \
-            "0.130075, 0.204127, 0.346937, 0.484403, 0.634449", \
-            "0.109669, 0.186074, 0.331577, 0.471419, 0.627412", \
-            "0.075847, 0.158466, 0.3095, 0.453851, 0.610698", \
-            "0.00617908, 0.0992694, 0.264373, 0.415239, 0.580036", \
-            "-0.10653, -0.00719645, 0.178787, 0.345377, 0.517378", \
-            "-0.296709, -0.196608, 0.00316904, 0.192302, 0.389177", \
-            "-0.549968, -0.450569, -0.249175, -0.0483694, 0.169128" \
+            "0.157575, 0.222205, 0.356532, 0.492196, 0.645016", \
+            "0.142811, 0.217496, 0.353669, 0.487757, 0.639884", \
+            "0.129877, 0.204464, 0.347656, 0.484758, 0.63486", \
+            "0.110474, 0.186728, 0.332229, 0.47213, 0.62811", \
+            "0.0765966, 0.159239, 0.310089, 0.454383, 0.611221", \
+            "0.00677402, 0.099837, 0.26494, 0.41579, 0.580452", \
+            "-0.106031, -0.00674935, 0.179199, 0.345765, 0.517826", \
+            "-0.296269, -0.196196, 0.00349711, 0.192594, 0.389422", \
+            "-0.549551, -0.450233, -0.248969, -0.0482972, 0.16919" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.255577, 0.358705, 0.575092, 0.800672, 1.05886", \
-            "0.287057, 0.379433, 0.590897, 0.81119, 1.06195", \
-            "0.331895, 0.421571, 0.613973, 0.828, 1.07636", \
-            "0.427027, 0.491202, 0.671623, 0.865433, 1.10351", \
-            "0.590912, 0.624777, 0.765006, 0.946161, 1.16147", \
-            "0.898269, 0.905248, 0.982479, 1.12048, 1.30798", \
-            "1.40007, 1.36901, 1.39067, 1.46654, 1.60522", \
-            "2.29099, 2.21253, 2.15198, 2.16847, 2.23526", \
-            "3.51246, 3.40592, 3.26089, 3.20354, 3.20534" \
+            "0.257145, 0.359487, 0.575171, 0.801106, 1.05926", \
+            "0.28949, 0.381549, 0.591742, 0.811853, 1.06225", \
+            "0.335501, 0.423129, 0.615453, 0.829378, 1.07731", \
+            "0.430006, 0.493719, 0.673073, 0.866724, 1.10472", \
+            "0.592846, 0.626022, 0.767089, 0.947696, 1.16263", \
+            "0.89968, 0.906325, 0.984226, 1.12187, 1.30932", \
+            "1.40087, 1.36942, 1.39114, 1.46748, 1.60617", \
+            "2.29119, 2.21287, 2.15252, 2.16897, 2.23565", \
+            "3.5126, 3.40604, 3.26141, 3.20378, 3.20563" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.212428, 0.321932, 0.541071, 0.756901, 0.998525", \
-            "0.22814, 0.318807, 0.534195, 0.749858, 0.991365", \
-            "0.254979, 0.343227, 0.531965, 0.744771, 0.984831", \
-            "0.294376, 0.385617, 0.564816, 0.750691, 0.984064", \
-            "0.344402, 0.439914, 0.622176, 0.803014, 1.01052", \
-            "0.42356, 0.525292, 0.715507, 0.898629, 1.1031", \
-            "0.536477, 0.643798, 0.845037, 1.03555, 1.2439", \
-            "0.724323, 0.832271, 1.04487, 1.24692, 1.4653", \
-            "0.984558, 1.08299, 1.29804, 1.50984, 1.73983" \
+            "0.212648, 0.321509, 0.540529, 0.756111, 0.997705", \
+            "0.228625, 0.319287, 0.534045, 0.749116, 0.990512", \
+            "0.255285, 0.343839, 0.532232, 0.74476, 0.984656", \
+            "0.294252, 0.385998, 0.56554, 0.75132, 0.984492", \
+            "0.344313, 0.440019, 0.622546, 0.803552, 1.01101", \
+            "0.423477, 0.525209, 0.715655, 0.898879, 1.10345", \
+            "0.536371, 0.643441, 0.844881, 1.03556, 1.24392", \
+            "0.724838, 0.832167, 1.0446, 1.24674, 1.46529", \
+            "0.984566, 1.08297, 1.298, 1.50977, 1.73974" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.586447, 0.894884, 1.50786, 2.11661, 2.7952", \
-            "0.58556, 0.891577, 1.49906, 2.10649, 2.79041", \
-            "0.60056, 0.902024, 1.50104, 2.10199, 2.78083", \
-            "0.676822, 0.948531, 1.528, 2.1173, 2.78598", \
-            "0.881413, 1.06955, 1.60221, 2.16922, 2.82317", \
-            "1.2424, 1.413, 1.81573, 2.3287, 2.94211", \
-            "1.79109, 1.95207, 2.3024, 2.69614, 3.23958", \
-            "2.7143, 2.8661, 3.19161, 3.54227, 3.96583", \
-            "3.95128, 4.09694, 4.40447, 4.73223, 5.12155" \
+            "0.583317, 0.89184, 1.5047, 2.11417, 2.79342", \
+            "0.583358, 0.889044, 1.49665, 2.10454, 2.78875", \
+            "0.599099, 0.900516, 1.49926, 2.10067, 2.77951", \
+            "0.676122, 0.947759, 1.52611, 2.11604, 2.78526", \
+            "0.880933, 1.06902, 1.60139, 2.16814, 2.82259", \
+            "1.24177, 1.4128, 1.81497, 2.32835, 2.94191", \
+            "1.79058, 1.9517, 2.30226, 2.69577, 3.23932", \
+            "2.71398, 2.86582, 3.19151, 3.54186, 3.9656", \
+            "3.95108, 4.09675, 4.40433, 4.73201, 5.12141" \
           );
         }
       }
@@ -145,54 +145,54 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.157255, 0.222058, 0.355977, 0.491632, 0.644651", \
-            "0.142837, 0.21694, 0.353508, 0.487598, 0.639709", \
-            "0.130075, 0.204127, 0.346937, 0.484403, 0.634449", \
-            "0.109669, 0.186074, 0.331577, 0.471419, 0.627412", \
-            "0.075847, 0.158466, 0.3095, 0.453851, 0.610698", \
-            "0.00617908, 0.0992694, 0.264373, 0.415239, 0.580036", \
-            "-0.10653, -0.00719645, 0.178787, 0.345377, 0.517378", \
-            "-0.296709, -0.196608, 0.00316904, 0.192302, 0.389177", \
-            "-0.549968, -0.450569, -0.249175, -0.0483694, 0.169128" \
+            "0.157575, 0.222205, 0.356532, 0.492196, 0.645016", \
+            "0.142811, 0.217496, 0.353669, 0.487757, 0.639884", \
+            "0.129877, 0.204464, 0.347656, 0.484758, 0.63486", \
+            "0.110474, 0.186728, 0.332229, 0.47213, 0.62811", \
+            "0.0765966, 0.159239, 0.310089, 0.454383, 0.611221", \
+            "0.00677402, 0.099837, 0.26494, 0.41579, 0.580452", \
+            "-0.106031, -0.00674935, 0.179199, 0.345765, 0.517826", \
+            "-0.296269, -0.196196, 0.00349711, 0.192594, 0.389422", \
+            "-0.549551, -0.450233, -0.248969, -0.0482972, 0.16919" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.255577, 0.358705, 0.575092, 0.800672, 1.05886", \
-            "0.287057, 0.379433, 0.590897, 0.81119, 1.06195", \
-            "0.331895, 0.421571, 0.613973, 0.828, 1.07636", \
-            "0.427027, 0.491202, 0.671623, 0.865433, 1.10351", \
-            "0.590912, 0.624777, 0.765006, 0.946161, 1.16147", \
-            "0.898269, 0.905248, 0.982479, 1.12048, 1.30798", \
-            "1.40007, 1.36901, 1.39067, 1.46654, 1.60522", \
-            "2.29099, 2.21253, 2.15198, 2.16847, 2.23526", \
-            "3.51246, 3.40592, 3.26089, 3.20354, 3.20534" \
+            "0.257145, 0.359487, 0.575171, 0.801106, 1.05926", \
+            "0.28949, 0.381549, 0.591742, 0.811853, 1.06225", \
+            "0.335501, 0.423129, 0.615453, 0.829378, 1.07731", \
+            "0.430006, 0.493719, 0.673073, 0.866724, 1.10472", \
+            "0.592846, 0.626022, 0.767089, 0.947696, 1.16263", \
+            "0.89968, 0.906325, 0.984226, 1.12187, 1.30932", \
+            "1.40087, 1.36942, 1.39114, 1.46748, 1.60617", \
+            "2.29119, 2.21287, 2.15252, 2.16897, 2.23565", \
+            "3.5126, 3.40604, 3.26141, 3.20378, 3.20563" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.212428, 0.321932, 0.541071, 0.756901, 0.998525", \
-            "0.22814, 0.318807, 0.534195, 0.749858, 0.991365", \
-            "0.254979, 0.343227, 0.531965, 0.744771, 0.984831", \
-            "0.294376, 0.385617, 0.564816, 0.750691, 0.984064", \
-            "0.344402, 0.439914, 0.622176, 0.803014, 1.01052", \
-            "0.42356, 0.525292, 0.715507, 0.898629, 1.1031", \
-            "0.536477, 0.643798, 0.845037, 1.03555, 1.2439", \
-            "0.724323, 0.832271, 1.04487, 1.24692, 1.4653", \
-            "0.984558, 1.08299, 1.29804, 1.50984, 1.73983" \
+            "0.212648, 0.321509, 0.540529, 0.756111, 0.997705", \
+            "0.228625, 0.319287, 0.534045, 0.749116, 0.990512", \
+            "0.255285, 0.343839, 0.532232, 0.74476, 0.984656", \
+            "0.294252, 0.385998, 0.56554, 0.75132, 0.984492", \
+            "0.344313, 0.440019, 0.622546, 0.803552, 1.01101", \
+            "0.423477, 0.525209, 0.715655, 0.898879, 1.10345", \
+            "0.536371, 0.643441, 0.844881, 1.03556, 1.24392", \
+            "0.724838, 0.832167, 1.0446, 1.24674, 1.46529", \
+            "0.984566, 1.08297, 1.298, 1.50977, 1.73974" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.586447, 0.894884, 1.50786, 2.11661, 2.7952", \
-            "0.58556, 0.891577, 1.49906, 2.10649, 2.79041", \
-            "0.60056, 0.902024, 1.50104, 2.10199, 2.78083", \
-            "0.676822, 0.948531, 1.528, 2.1173, 2.78598", \
-            "0.881413, 1.06955, 1.60221, 2.16922, 2.82317", \
-            "1.2424, 1.413, 1.81573, 2.3287, 2.94211", \
-            "1.79109, 1.95207, 2.3024, 2.69614, 3.23958", \
-            "2.7143, 2.8661, 3.19161, 3.54227, 3.96583", \
-            "3.95128, 4.09694, 4.40447, 4.73223, 5.12155" \
+            "0.583317, 0.89184, 1.5047, 2.11417, 2.79342", \
+            "0.583358, 0.889044, 1.49665, 2.10454, 2.78875", \
+            "0.599099, 0.900516, 1.49926, 2.10067, 2.77951", \
+            "0.676122, 0.947759, 1.52611, 2.11604, 2.78526", \
+            "0.880933, 1.06902, 1.60139, 2.16814, 2.82259", \
+            "1.24177, 1.4128, 1.81497, 2.32835, 2.94191", \
+            "1.79058, 1.9517, 2.30226, 2.69577, 3.23932", \
+            "2.71398, 2.86582, 3.19151, 3.54186, 3.9656", \
+            "3.95108, 4.09675, 4.40433, 4.73201, 5.12141" \
           );
         }
       }
@@ -200,28 +200,28 @@ library (mcml_ss) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.29997, -4.62579, -9.2775, -13.9245, -19.1349", \
-            "-2.29818, -4.6242, -9.27601, -13.9231, -19.1338", \
-            "-2.29445, -4.62082, -9.27304, -13.9203, -19.1307", \
-            "-2.28713, -4.61426, -9.26715, -13.9147, -19.125", \
-            "-2.27578, -4.60379, -9.25775, -13.9059, -19.1167", \
-            "-2.25526, -4.58425, -9.23987, -13.8891, -19.1005", \
-            "-2.22358, -4.55346, -9.21078, -13.8611, -19.0726", \
-            "-2.16998, -4.50067, -9.15955, -13.8102, -19.02", \
-            "-2.0977, -4.42891, -9.08839, -13.7369, -18.9404" \
+            "-2.30248, -4.62654, -9.276, -13.9222, -19.1322", \
+            "-2.29939, -4.6247, -9.27507, -13.9214, -19.1312", \
+            "-2.29622, -4.62136, -9.27251, -13.9191, -19.1288", \
+            "-2.28906, -4.61511, -9.26685, -13.9141, -19.1242", \
+            "-2.27692, -4.60473, -9.25805, -13.9059, -19.1166", \
+            "-2.25561, -4.58464, -9.24019, -13.8891, -19.1002", \
+            "-2.2237, -4.55356, -9.21093, -13.8612, -19.0726", \
+            "-2.16993, -4.50057, -9.15946, -13.81, -19.0197", \
+            "-2.0977, -4.42889, -9.08839, -13.737, -18.9407" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.33134, -4.65709, -9.3091, -13.9615, -19.1971", \
-            "-2.3295, -4.65545, -9.30763, -13.9602, -19.1966", \
-            "-2.32576, -4.65209, -9.3047, -13.9577, -19.1948", \
-            "-2.31842, -4.64552, -9.29884, -13.9527, -19.1914", \
-            "-2.30708, -4.63505, -9.28952, -13.9446, -19.1857", \
-            "-2.28658, -4.61553, -9.27181, -13.929, -19.1744", \
-            "-2.25494, -4.5848, -9.24305, -13.9031, -19.1544", \
-            "-2.20141, -4.53215, -9.19263, -13.8568, -19.117", \
-            "-2.12925, -4.4606, -9.12342, -13.7935, -19.0662" \
+            "-2.33359, -4.65802, -9.30787, -13.9593, -19.1942", \
+            "-2.33069, -4.65596, -9.30652, -13.9583, -19.1937", \
+            "-2.32762, -4.65264, -9.30419, -13.9567, -19.1932", \
+            "-2.32042, -4.6465, -9.29861, -13.9521, -19.1906", \
+            "-2.3082, -4.63599, -9.28981, -13.9445, -19.1855", \
+            "-2.28692, -4.61593, -9.27216, -13.9291, -19.1747", \
+            "-2.25504, -4.58489, -9.24319, -13.9032, -19.1542", \
+            "-2.20137, -4.53205, -9.19254, -13.8568, -19.1169", \
+            "-2.12925, -4.46057, -9.12336, -13.7932, -19.0656" \
           );
         }
       }
@@ -238,54 +238,54 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.153677, 0.219136, 0.352873, 0.487623, 0.636528", \
-            "0.139462, 0.213556, 0.3505, 0.483674, 0.631728", \
-            "0.126738, 0.200896, 0.343729, 0.480643, 0.626922", \
-            "0.106234, 0.182748, 0.328415, 0.467623, 0.620041", \
-            "0.072017, 0.155058, 0.30625, 0.450137, 0.603952", \
-            "0.00198889, 0.0954096, 0.261032, 0.411511, 0.573734", \
-            "-0.11088, -0.0114337, 0.17498, 0.341558, 0.511559", \
-            "-0.301068, -0.200997, -0.00109078, 0.188046, 0.383568", \
-            "-0.554394, -0.454969, -0.25363, -0.0529083, 0.163581" \
+            "0.154213, 0.219449, 0.3533, 0.488192, 0.637087", \
+            "0.139263, 0.214413, 0.350742, 0.483956, 0.632081", \
+            "0.126532, 0.201021, 0.344292, 0.480871, 0.627403", \
+            "0.107109, 0.183364, 0.328985, 0.468342, 0.620762", \
+            "0.0727766, 0.155848, 0.306848, 0.450647, 0.604479", \
+            "0.00270266, 0.095982, 0.261613, 0.412012, 0.574071", \
+            "-0.110391, -0.0109935, 0.175393, 0.341942, 0.512012", \
+            "-0.300598, -0.200562, -0.000743218, 0.188313, 0.383789", \
+            "-0.553977, -0.454637, -0.253463, -0.0528395, 0.163631" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.251215, 0.35389, 0.570306, 0.795608, 1.05382", \
-            "0.283743, 0.375036, 0.586125, 0.806395, 1.05766", \
-            "0.327938, 0.418012, 0.609428, 0.823293, 1.07212", \
-            "0.425402, 0.487687, 0.667685, 0.861158, 1.09977", \
-            "0.589689, 0.622439, 0.76134, 0.942315, 1.15897", \
-            "0.898065, 0.903738, 0.979725, 1.11788, 1.30737", \
-            "1.40168, 1.36882, 1.38913, 1.46534, 1.60724", \
-            "2.29429, 2.21438, 2.15182, 2.16887, 2.24163", \
-            "3.51669, 3.40941, 3.26261, 3.20568, 3.21415" \
+            "0.251702, 0.353873, 0.570519, 0.795976, 1.0543", \
+            "0.285385, 0.376709, 0.586684, 0.807212, 1.05806", \
+            "0.331838, 0.419788, 0.610907, 0.824532, 1.07317", \
+            "0.428431, 0.490456, 0.669041, 0.862366, 1.10095", \
+            "0.591586, 0.623969, 0.763132, 0.94375, 1.16", \
+            "0.89948, 0.904732, 0.981144, 1.11862, 1.30833", \
+            "1.4025, 1.36906, 1.38963, 1.46613, 1.60828", \
+            "2.29443, 2.21493, 2.15229, 2.16922, 2.24207", \
+            "3.51676, 3.40952, 3.26307, 3.20593, 3.21439" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.207827, 0.317518, 0.53721, 0.753218, 0.994852", \
-            "0.224396, 0.31451, 0.530291, 0.746177, 0.987712", \
-            "0.250928, 0.339467, 0.527933, 0.740941, 0.981031", \
-            "0.290026, 0.381614, 0.561104, 0.746773, 0.980048", \
-            "0.33966, 0.435625, 0.618299, 0.799259, 1.00663", \
-            "0.418507, 0.52061, 0.711333, 0.894676, 1.09902", \
-            "0.531339, 0.638874, 0.840484, 1.03123, 1.23957", \
-            "0.719522, 0.827236, 1.03996, 1.2422, 1.46063", \
-            "0.980104, 1.07816, 1.293, 1.50488, 1.7349" \
+            "0.208147, 0.317298, 0.53665, 0.752485, 0.993905", \
+            "0.224791, 0.314712, 0.530118, 0.745425, 0.986896", \
+            "0.251368, 0.340073, 0.528422, 0.740903, 0.980848", \
+            "0.290162, 0.38215, 0.561647, 0.747463, 0.980481", \
+            "0.339512, 0.435653, 0.618737, 0.799803, 1.00713", \
+            "0.418514, 0.520616, 0.71148, 0.894775, 1.09926", \
+            "0.531454, 0.638608, 0.840352, 1.03127, 1.23962", \
+            "0.720085, 0.827198, 1.03978, 1.24205, 1.46061", \
+            "0.980119, 1.07818, 1.29294, 1.50481, 1.7348" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.576302, 0.885155, 1.49792, 2.10642, 2.78442", \
-            "0.575244, 0.881826, 1.4892, 2.09616, 2.77948", \
-            "0.589804, 0.892128, 1.49117, 2.09166, 2.76989", \
-            "0.668896, 0.938686, 1.51811, 2.10704, 2.77513", \
-            "0.874956, 1.06092, 1.59258, 2.15904, 2.81248", \
-            "1.23652, 1.4065, 1.80665, 2.3191, 2.93179", \
-            "1.78562, 1.94607, 2.29542, 2.68746, 3.23016", \
-            "2.70896, 2.86042, 3.18521, 3.53521, 3.95831", \
-            "3.94582, 4.09129, 4.39835, 4.72562, 5.11459" \
+            "0.573308, 0.881992, 1.49489, 2.10372, 2.78243", \
+            "0.573196, 0.879529, 1.48691, 2.09403, 2.77773", \
+            "0.588141, 0.890317, 1.48923, 2.09001, 2.76879", \
+            "0.668043, 0.937687, 1.51648, 2.10583, 2.77452", \
+            "0.874302, 1.06036, 1.59178, 2.15781, 2.8119", \
+            "1.23627, 1.40583, 1.80607, 2.31857, 2.93172", \
+            "1.78524, 1.94582, 2.29533, 2.68703, 3.23002", \
+            "2.70862, 2.86012, 3.18509, 3.53497, 3.95805", \
+            "3.94563, 4.0911, 4.39822, 4.72544, 5.11446" \
           );
         }
       }
@@ -295,54 +295,54 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.153677, 0.219136, 0.352873, 0.487623, 0.636528", \
-            "0.139462, 0.213556, 0.3505, 0.483674, 0.631728", \
-            "0.126738, 0.200896, 0.343729, 0.480643, 0.626922", \
-            "0.106234, 0.182748, 0.328415, 0.467623, 0.620041", \
-            "0.072017, 0.155058, 0.30625, 0.450137, 0.603952", \
-            "0.00198889, 0.0954096, 0.261032, 0.411511, 0.573734", \
-            "-0.11088, -0.0114337, 0.17498, 0.341558, 0.511559", \
-            "-0.301068, -0.200997, -0.00109078, 0.188046, 0.383568", \
-            "-0.554394, -0.454969, -0.25363, -0.0529083, 0.163581" \
+            "0.154213, 0.219449, 0.3533, 0.488192, 0.637087", \
+            "0.139263, 0.214413, 0.350742, 0.483956, 0.632081", \
+            "0.126532, 0.201021, 0.344292, 0.480871, 0.627403", \
+            "0.107109, 0.183364, 0.328985, 0.468342, 0.620762", \
+            "0.0727766, 0.155848, 0.306848, 0.450647, 0.604479", \
+            "0.00270266, 0.095982, 0.261613, 0.412012, 0.574071", \
+            "-0.110391, -0.0109935, 0.175393, 0.341942, 0.512012", \
+            "-0.300598, -0.200562, -0.000743218, 0.188313, 0.383789", \
+            "-0.553977, -0.454637, -0.253463, -0.0528395, 0.163631" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.251215, 0.35389, 0.570306, 0.795608, 1.05382", \
-            "0.283743, 0.375036, 0.586125, 0.806395, 1.05766", \
-            "0.327938, 0.418012, 0.609428, 0.823293, 1.07212", \
-            "0.425402, 0.487687, 0.667685, 0.861158, 1.09977", \
-            "0.589689, 0.622439, 0.76134, 0.942315, 1.15897", \
-            "0.898065, 0.903738, 0.979725, 1.11788, 1.30737", \
-            "1.40168, 1.36882, 1.38913, 1.46534, 1.60724", \
-            "2.29429, 2.21438, 2.15182, 2.16887, 2.24163", \
-            "3.51669, 3.40941, 3.26261, 3.20568, 3.21415" \
+            "0.251702, 0.353873, 0.570519, 0.795976, 1.0543", \
+            "0.285385, 0.376709, 0.586684, 0.807212, 1.05806", \
+            "0.331838, 0.419788, 0.610907, 0.824532, 1.07317", \
+            "0.428431, 0.490456, 0.669041, 0.862366, 1.10095", \
+            "0.591586, 0.623969, 0.763132, 0.94375, 1.16", \
+            "0.89948, 0.904732, 0.981144, 1.11862, 1.30833", \
+            "1.4025, 1.36906, 1.38963, 1.46613, 1.60828", \
+            "2.29443, 2.21493, 2.15229, 2.16922, 2.24207", \
+            "3.51676, 3.40952, 3.26307, 3.20593, 3.21439" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.207827, 0.317518, 0.53721, 0.753218, 0.994852", \
-            "0.224396, 0.31451, 0.530291, 0.746177, 0.987712", \
-            "0.250928, 0.339467, 0.527933, 0.740941, 0.981031", \
-            "0.290026, 0.381614, 0.561104, 0.746773, 0.980048", \
-            "0.33966, 0.435625, 0.618299, 0.799259, 1.00663", \
-            "0.418507, 0.52061, 0.711333, 0.894676, 1.09902", \
-            "0.531339, 0.638874, 0.840484, 1.03123, 1.23957", \
-            "0.719522, 0.827236, 1.03996, 1.2422, 1.46063", \
-            "0.980104, 1.07816, 1.293, 1.50488, 1.7349" \
+            "0.208147, 0.317298, 0.53665, 0.752485, 0.993905", \
+            "0.224791, 0.314712, 0.530118, 0.745425, 0.986896", \
+            "0.251368, 0.340073, 0.528422, 0.740903, 0.980848", \
+            "0.290162, 0.38215, 0.561647, 0.747463, 0.980481", \
+            "0.339512, 0.435653, 0.618737, 0.799803, 1.00713", \
+            "0.418514, 0.520616, 0.71148, 0.894775, 1.09926", \
+            "0.531454, 0.638608, 0.840352, 1.03127, 1.23962", \
+            "0.720085, 0.827198, 1.03978, 1.24205, 1.46061", \
+            "0.980119, 1.07818, 1.29294, 1.50481, 1.7348" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.576302, 0.885155, 1.49792, 2.10642, 2.78442", \
-            "0.575244, 0.881826, 1.4892, 2.09616, 2.77948", \
-            "0.589804, 0.892128, 1.49117, 2.09166, 2.76989", \
-            "0.668896, 0.938686, 1.51811, 2.10704, 2.77513", \
-            "0.874956, 1.06092, 1.59258, 2.15904, 2.81248", \
-            "1.23652, 1.4065, 1.80665, 2.3191, 2.93179", \
-            "1.78562, 1.94607, 2.29542, 2.68746, 3.23016", \
-            "2.70896, 2.86042, 3.18521, 3.53521, 3.95831", \
-            "3.94582, 4.09129, 4.39835, 4.72562, 5.11459" \
+            "0.573308, 0.881992, 1.49489, 2.10372, 2.78243", \
+            "0.573196, 0.879529, 1.48691, 2.09403, 2.77773", \
+            "0.588141, 0.890317, 1.48923, 2.09001, 2.76879", \
+            "0.668043, 0.937687, 1.51648, 2.10583, 2.77452", \
+            "0.874302, 1.06036, 1.59178, 2.15781, 2.8119", \
+            "1.23627, 1.40583, 1.80607, 2.31857, 2.93172", \
+            "1.78524, 1.94582, 2.29533, 2.68703, 3.23002", \
+            "2.70862, 2.86012, 3.18509, 3.53497, 3.95805", \
+            "3.94563, 4.0911, 4.39822, 4.72544, 5.11446" \
           );
         }
       }
@@ -350,28 +350,28 @@ library (mcml_ss) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.33134, -4.65709, -9.3091, -13.9615, -19.1971", \
-            "-2.3295, -4.65545, -9.30763, -13.9602, -19.1966", \
-            "-2.32576, -4.65209, -9.3047, -13.9577, -19.1948", \
-            "-2.31842, -4.64552, -9.29884, -13.9527, -19.1914", \
-            "-2.30708, -4.63505, -9.28952, -13.9446, -19.1857", \
-            "-2.28658, -4.61553, -9.27181, -13.929, -19.1744", \
-            "-2.25494, -4.5848, -9.24305, -13.9031, -19.1544", \
-            "-2.20141, -4.53215, -9.19263, -13.8568, -19.117", \
-            "-2.12925, -4.4606, -9.12342, -13.7935, -19.0662" \
+            "-2.33359, -4.65802, -9.30787, -13.9593, -19.1942", \
+            "-2.33069, -4.65596, -9.30652, -13.9583, -19.1937", \
+            "-2.32762, -4.65264, -9.30419, -13.9567, -19.1932", \
+            "-2.32042, -4.6465, -9.29861, -13.9521, -19.1906", \
+            "-2.3082, -4.63599, -9.28981, -13.9445, -19.1855", \
+            "-2.28692, -4.61593, -9.27216, -13.9291, -19.1747", \
+            "-2.25504, -4.58489, -9.24319, -13.9032, -19.1542", \
+            "-2.20137, -4.53205, -9.19254, -13.8568, -19.1169", \
+            "-2.12925, -4.46057, -9.12336, -13.7932, -19.0656" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.29997, -4.62579, -9.2775, -13.9245, -19.1349", \
-            "-2.29818, -4.6242, -9.27601, -13.9231, -19.1338", \
-            "-2.29445, -4.62082, -9.27304, -13.9203, -19.1307", \
-            "-2.28713, -4.61426, -9.26715, -13.9147, -19.125", \
-            "-2.27578, -4.60379, -9.25775, -13.9059, -19.1167", \
-            "-2.25526, -4.58425, -9.23987, -13.8891, -19.1005", \
-            "-2.22358, -4.55346, -9.21078, -13.8611, -19.0726", \
-            "-2.16998, -4.50067, -9.15955, -13.8102, -19.02", \
-            "-2.0977, -4.42891, -9.08839, -13.7369, -18.9404" \
+            "-2.30248, -4.62654, -9.276, -13.9222, -19.1322", \
+            "-2.29939, -4.6247, -9.27507, -13.9214, -19.1312", \
+            "-2.29622, -4.62136, -9.27251, -13.9191, -19.1288", \
+            "-2.28906, -4.61511, -9.26685, -13.9141, -19.1242", \
+            "-2.27692, -4.60473, -9.25805, -13.9059, -19.1166", \
+            "-2.25561, -4.58464, -9.24019, -13.8891, -19.1002", \
+            "-2.2237, -4.55356, -9.21093, -13.8612, -19.0726", \
+            "-2.16993, -4.50057, -9.15946, -13.81, -19.0197", \
+            "-2.0977, -4.42889, -9.08839, -13.737, -18.9407" \
           );
         }
       }

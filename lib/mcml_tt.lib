@@ -47,14 +47,14 @@ library (mcml_tt) {
   }
   cell (mcml_buf_x1) {
     area : 26.6112;
-    cell_leakage_power : 13539.1;
+    cell_leakage_power : 13487.4;
     leakage_power () {
       when : "!A & A_N";
       value : 13662.4;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 13415.8;
+      value : 13312.3;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -68,13 +68,13 @@ library (mcml_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.1795;
+      capacitance : 4.1756;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.2139;
+      capacitance : 4.2099;
     }
     pin (Y) {
       direction : output;
@@ -88,54 +88,54 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.121759, 0.186516, 0.243692, 0.3019, 0.419272, 0.551932", \
-            "0.111107, 0.174508, 0.237567, 0.299907, 0.41562, 0.5474", \
-            "0.0992371, 0.163388, 0.225352, 0.286467, 0.40883, 0.54237", \
-            "0.0776526, 0.14523, 0.209537, 0.271929, 0.39323, 0.528012", \
-            "0.0384066, 0.115253, 0.183643, 0.248733, 0.3747, 0.511371", \
-            "-0.0416518, 0.0467182, 0.126886, 0.200191, 0.33376, 0.47767", \
-            "-0.170929, -0.0756158, 0.0156214, 0.101, 0.256008, 0.411913", \
-            "-0.388013, -0.293199, -0.196238, -0.100789, 0.0794659, 0.264181", \
-            "-0.674716, -0.583588, -0.488619, -0.391222, -0.197107, 0.0112826" \
+            "0.122364, 0.186758, 0.244052, 0.302359, 0.419621, 0.552424", \
+            "0.110452, 0.174402, 0.237776, 0.299932, 0.41578, 0.54712", \
+            "0.0989772, 0.163185, 0.225612, 0.286908, 0.409329, 0.542381", \
+            "0.0782156, 0.14555, 0.209588, 0.272347, 0.393707, 0.528587", \
+            "0.0389829, 0.11596, 0.184206, 0.249335, 0.375017, 0.511842", \
+            "-0.0409604, 0.0472566, 0.12742, 0.200735, 0.334288, 0.478005", \
+            "-0.170469, -0.0751535, 0.0161091, 0.101345, 0.256386, 0.4123", \
+            "-0.387487, -0.29272, -0.195769, -0.100528, 0.0796525, 0.264378", \
+            "-0.674203, -0.583179, -0.488261, -0.39088, -0.196981, 0.0112857" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.219889, 0.304416, 0.394455, 0.486212, 0.671315, 0.885998", \
-            "0.246437, 0.323875, 0.408881, 0.498627, 0.683254, 0.894185", \
-            "0.280807, 0.35332, 0.438154, 0.519829, 0.697629, 0.905538", \
-            "0.371779, 0.416125, 0.484091, 0.562829, 0.733006, 0.929749", \
-            "0.519041, 0.537918, 0.583882, 0.645831, 0.792754, 0.981284", \
-            "0.803395, 0.790349, 0.806558, 0.83957, 0.948937, 1.10182", \
-            "1.27656, 1.21847, 1.19858, 1.20357, 1.25375, 1.36312", \
-            "2.11189, 2.01243, 1.94368, 1.90085, 1.88068, 1.91742", \
-            "3.25888, 3.12882, 3.02444, 2.94261, 2.83395, 2.79022" \
+            "0.220859, 0.306175, 0.394765, 0.486864, 0.671459, 0.886609", \
+            "0.249929, 0.325927, 0.410498, 0.499423, 0.684373, 0.894702", \
+            "0.284821, 0.356261, 0.440556, 0.521978, 0.69906, 0.906456", \
+            "0.374521, 0.418615, 0.48718, 0.565151, 0.734522, 0.931145", \
+            "0.521578, 0.540002, 0.586233, 0.648123, 0.794464, 0.982554", \
+            "0.805169, 0.792222, 0.807969, 0.841229, 0.950706, 1.10349", \
+            "1.27755, 1.21973, 1.20006, 1.20479, 1.25475, 1.36407", \
+            "2.11219, 2.01291, 1.94415, 1.90145, 1.8811, 1.91782", \
+            "3.25896, 3.12904, 3.02468, 2.94288, 2.83452, 2.79046" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.195312, 0.300646, 0.408771, 0.514809, 0.724208, 0.958285", \
-            "0.215737, 0.299149, 0.400321, 0.506744, 0.716573, 0.950881", \
-            "0.243799, 0.327418, 0.413265, 0.503502, 0.710246, 0.943742", \
-            "0.287292, 0.37217, 0.456655, 0.542665, 0.720434, 0.941621", \
-            "0.344107, 0.432311, 0.517698, 0.602587, 0.774756, 0.975236", \
-            "0.435085, 0.529353, 0.618576, 0.705343, 0.876232, 1.06963", \
-            "0.56483, 0.66555, 0.760794, 0.852202, 1.02846, 1.22228", \
-            "0.776294, 0.881749, 0.983514, 1.08165, 1.26926, 1.47133", \
-            "1.05916, 1.1641, 1.26915, 1.37225, 1.57139, 1.78546" \
+            "0.194768, 0.300421, 0.408472, 0.514035, 0.722964, 0.95728", \
+            "0.216237, 0.298436, 0.399888, 0.506168, 0.715791, 0.949742", \
+            "0.244213, 0.327465, 0.413573, 0.5032, 0.710085, 0.94325", \
+            "0.28747, 0.372703, 0.457099, 0.543048, 0.720551, 0.941855", \
+            "0.34401, 0.432333, 0.517866, 0.603022, 0.775043, 0.975517", \
+            "0.434771, 0.529049, 0.618453, 0.705421, 0.876346, 1.06985", \
+            "0.56474, 0.66536, 0.760618, 0.852071, 1.02841, 1.22237", \
+            "0.776446, 0.881447, 0.983171, 1.08135, 1.26909, 1.47126", \
+            "1.05955, 1.16397, 1.26889, 1.37195, 1.57115, 1.78529" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.607391, 0.943752, 1.27647, 1.60784, 2.26877, 3.00545", \
-            "0.599708, 0.937044, 1.2684, 1.59823, 2.25664, 2.9964", \
-            "0.602986, 0.940215, 1.26947, 1.59668, 2.2506, 2.98697", \
-            "0.678173, 0.972233, 1.29282, 1.61514, 2.26023, 2.98873", \
-            "0.872485, 1.08221, 1.36752, 1.67475, 2.30115, 3.01772", \
-            "1.21358, 1.40739, 1.61919, 1.85391, 2.43682, 3.11841", \
-            "1.73411, 1.91541, 2.10949, 2.31616, 2.76536, 3.37772", \
-            "2.61038, 2.78185, 2.96161, 3.15001, 3.55205, 4.04297", \
-            "3.78274, 3.94995, 4.12108, 4.29776, 4.66911, 5.11476" \
+            "0.603777, 0.939764, 1.27248, 1.60408, 2.26599, 3.00323", \
+            "0.596783, 0.933912, 1.2651, 1.59531, 2.25414, 2.99455", \
+            "0.600264, 0.937615, 1.2668, 1.59414, 2.24862, 2.98533", \
+            "0.676747, 0.970496, 1.29026, 1.61271, 2.25873, 2.98776", \
+            "0.872034, 1.08092, 1.36656, 1.67318, 2.29993, 3.01687", \
+            "1.21318, 1.40651, 1.61855, 1.85319, 2.43633, 3.11783", \
+            "1.73353, 1.91516, 2.10911, 2.31555, 2.76499, 3.37711", \
+            "2.61023, 2.78168, 2.96135, 3.14958, 3.55171, 4.04249", \
+            "3.78275, 3.94993, 4.12093, 4.29755, 4.66876, 5.11445" \
           );
         }
       }
@@ -145,54 +145,54 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.121759, 0.186516, 0.243692, 0.3019, 0.419272, 0.551932", \
-            "0.111107, 0.174508, 0.237567, 0.299907, 0.41562, 0.5474", \
-            "0.0992371, 0.163388, 0.225352, 0.286467, 0.40883, 0.54237", \
-            "0.0776526, 0.14523, 0.209537, 0.271929, 0.39323, 0.528012", \
-            "0.0384066, 0.115253, 0.183643, 0.248733, 0.3747, 0.511371", \
-            "-0.0416518, 0.0467182, 0.126886, 0.200191, 0.33376, 0.47767", \
-            "-0.170929, -0.0756158, 0.0156214, 0.101, 0.256008, 0.411913", \
-            "-0.388013, -0.293199, -0.196238, -0.100789, 0.0794659, 0.264181", \
-            "-0.674716, -0.583588, -0.488619, -0.391222, -0.197107, 0.0112826" \
+            "0.122364, 0.186758, 0.244052, 0.302359, 0.419621, 0.552424", \
+            "0.110452, 0.174402, 0.237776, 0.299932, 0.41578, 0.54712", \
+            "0.0989772, 0.163185, 0.225612, 0.286908, 0.409329, 0.542381", \
+            "0.0782156, 0.14555, 0.209588, 0.272347, 0.393707, 0.528587", \
+            "0.0389829, 0.11596, 0.184206, 0.249335, 0.375017, 0.511842", \
+            "-0.0409604, 0.0472566, 0.12742, 0.200735, 0.334288, 0.478005", \
+            "-0.170469, -0.0751535, 0.0161091, 0.101345, 0.256386, 0.4123", \
+            "-0.387487, -0.29272, -0.195769, -0.100528, 0.0796525, 0.264378", \
+            "-0.674203, -0.583179, -0.488261, -0.39088, -0.196981, 0.0112857" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.219889, 0.304416, 0.394455, 0.486212, 0.671315, 0.885998", \
-            "0.246437, 0.323875, 0.408881, 0.498627, 0.683254, 0.894185", \
-            "0.280807, 0.35332, 0.438154, 0.519829, 0.697629, 0.905538", \
-            "0.371779, 0.416125, 0.484091, 0.562829, 0.733006, 0.929749", \
-            "0.519041, 0.537918, 0.583882, 0.645831, 0.792754, 0.981284", \
-            "0.803395, 0.790349, 0.806558, 0.83957, 0.948937, 1.10182", \
-            "1.27656, 1.21847, 1.19858, 1.20357, 1.25375, 1.36312", \
-            "2.11189, 2.01243, 1.94368, 1.90085, 1.88068, 1.91742", \
-            "3.25888, 3.12882, 3.02444, 2.94261, 2.83395, 2.79022" \
+            "0.220859, 0.306175, 0.394765, 0.486864, 0.671459, 0.886609", \
+            "0.249929, 0.325927, 0.410498, 0.499423, 0.684373, 0.894702", \
+            "0.284821, 0.356261, 0.440556, 0.521978, 0.69906, 0.906456", \
+            "0.374521, 0.418615, 0.48718, 0.565151, 0.734522, 0.931145", \
+            "0.521578, 0.540002, 0.586233, 0.648123, 0.794464, 0.982554", \
+            "0.805169, 0.792222, 0.807969, 0.841229, 0.950706, 1.10349", \
+            "1.27755, 1.21973, 1.20006, 1.20479, 1.25475, 1.36407", \
+            "2.11219, 2.01291, 1.94415, 1.90145, 1.8811, 1.91782", \
+            "3.25896, 3.12904, 3.02468, 2.94288, 2.83452, 2.79046" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.195312, 0.300646, 0.408771, 0.514809, 0.724208, 0.958285", \
-            "0.215737, 0.299149, 0.400321, 0.506744, 0.716573, 0.950881", \
-            "0.243799, 0.327418, 0.413265, 0.503502, 0.710246, 0.943742", \
-            "0.287292, 0.37217, 0.456655, 0.542665, 0.720434, 0.941621", \
-            "0.344107, 0.432311, 0.517698, 0.602587, 0.774756, 0.975236", \
-            "0.435085, 0.529353, 0.618576, 0.705343, 0.876232, 1.06963", \
-            "0.56483, 0.66555, 0.760794, 0.852202, 1.02846, 1.22228", \
-            "0.776294, 0.881749, 0.983514, 1.08165, 1.26926, 1.47133", \
-            "1.05916, 1.1641, 1.26915, 1.37225, 1.57139, 1.78546" \
+            "0.194768, 0.300421, 0.408472, 0.514035, 0.722964, 0.95728", \
+            "0.216237, 0.298436, 0.399888, 0.506168, 0.715791, 0.949742", \
+            "0.244213, 0.327465, 0.413573, 0.5032, 0.710085, 0.94325", \
+            "0.28747, 0.372703, 0.457099, 0.543048, 0.720551, 0.941855", \
+            "0.34401, 0.432333, 0.517866, 0.603022, 0.775043, 0.975517", \
+            "0.434771, 0.529049, 0.618453, 0.705421, 0.876346, 1.06985", \
+            "0.56474, 0.66536, 0.760618, 0.852071, 1.02841, 1.22237", \
+            "0.776446, 0.881447, 0.983171, 1.08135, 1.26909, 1.47126", \
+            "1.05955, 1.16397, 1.26889, 1.37195, 1.57115, 1.78529" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.607391, 0.943752, 1.27647, 1.60784, 2.26877, 3.00545", \
-            "0.599708, 0.937044, 1.2684, 1.59823, 2.25664, 2.9964", \
-            "0.602986, 0.940215, 1.26947, 1.59668, 2.2506, 2.98697", \
-            "0.678173, 0.972233, 1.29282, 1.61514, 2.26023, 2.98873", \
-            "0.872485, 1.08221, 1.36752, 1.67475, 2.30115, 3.01772", \
-            "1.21358, 1.40739, 1.61919, 1.85391, 2.43682, 3.11841", \
-            "1.73411, 1.91541, 2.10949, 2.31616, 2.76536, 3.37772", \
-            "2.61038, 2.78185, 2.96161, 3.15001, 3.55205, 4.04297", \
-            "3.78274, 3.94995, 4.12108, 4.29776, 4.66911, 5.11476" \
+            "0.603777, 0.939764, 1.27248, 1.60408, 2.26599, 3.00323", \
+            "0.596783, 0.933912, 1.2651, 1.59531, 2.25414, 2.99455", \
+            "0.600264, 0.937615, 1.2668, 1.59414, 2.24862, 2.98533", \
+            "0.676747, 0.970496, 1.29026, 1.61271, 2.25873, 2.98776", \
+            "0.872034, 1.08092, 1.36656, 1.67318, 2.29993, 3.01687", \
+            "1.21318, 1.40651, 1.61855, 1.85319, 2.43633, 3.11783", \
+            "1.73353, 1.91516, 2.10911, 2.31555, 2.76499, 3.37711", \
+            "2.61023, 2.78168, 2.96135, 3.14958, 3.55171, 4.04249", \
+            "3.78275, 3.94993, 4.12093, 4.29755, 4.66876, 5.11445" \
           );
         }
       }
@@ -200,28 +200,28 @@ library (mcml_tt) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.84833, -5.72132, -8.59421, -11.466, -17.1992, -23.6158", \
-            "-2.84725, -5.72025, -8.59323, -11.4651, -17.198, -23.6148", \
-            "-2.84457, -5.71792, -8.59107, -11.4631, -17.1964, -23.6132", \
-            "-2.83841, -5.71273, -8.58628, -11.4585, -17.1919, -23.6085", \
-            "-2.82888, -5.70392, -8.5781, -11.4508, -17.1847, -23.6018", \
-            "-2.81165, -5.68758, -8.56259, -11.4359, -17.1706, -23.5882", \
-            "-2.78508, -5.66188, -8.53771, -11.4117, -17.1468, -23.5639", \
-            "-2.74019, -5.61796, -8.49453, -11.3688, -17.1027, -23.5162", \
-            "-2.6795, -5.5577, -8.4345, -11.3082, -17.0378, -23.4424" \
+            "-2.851, -5.72337, -8.59469, -11.4652, -17.1966, -23.6124", \
+            "-2.84837, -5.72044, -8.59299, -11.4643, -17.1963, -23.6127", \
+            "-2.84823, -5.71849, -8.59045, -11.4619, -17.1946, -23.6112", \
+            "-2.84214, -5.71503, -8.58727, -11.4586, -17.1911, -23.6077", \
+            "-2.83043, -5.70574, -8.57963, -11.4517, -17.1849, -23.602", \
+            "-2.81203, -5.68815, -8.56332, -11.4367, -17.1713, -23.5887", \
+            "-2.78516, -5.66195, -8.5378, -11.4119, -17.147, -23.5641", \
+            "-2.73997, -5.61756, -8.49413, -11.3684, -17.1025, -23.5161", \
+            "-2.6792, -5.55741, -8.43424, -11.3079, -17.0374, -23.4416" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.87947, -5.75243, -8.62564, -11.4988, -17.2464, -23.7143", \
-            "-2.87845, -5.75142, -8.62463, -11.498, -17.2458, -23.7151", \
-            "-2.87569, -5.74902, -8.62242, -11.496, -17.2448, -23.7155", \
-            "-2.86951, -5.74382, -8.61766, -11.4917, -17.2417, -23.7155", \
-            "-2.85996, -5.73502, -8.60954, -11.4841, -17.2361, -23.7136", \
-            "-2.84274, -5.71869, -8.59413, -11.4698, -17.2249, -23.7094", \
-            "-2.81616, -5.693, -8.56945, -11.4463, -17.2058, -23.6995", \
-            "-2.77127, -5.64914, -8.52673, -11.4053, -17.1713, -23.679", \
-            "-2.71057, -5.58902, -8.46776, -11.3486, -17.1237, -23.6495" \
+            "-2.88264, -5.75474, -8.62646, -11.4984, -17.244, -23.711", \
+            "-2.87971, -5.75207, -8.62483, -11.4972, -17.244, -23.7123", \
+            "-2.87966, -5.74977, -8.62208, -11.4949, -17.243, -23.7135", \
+            "-2.87327, -5.7463, -8.61874, -11.4918, -17.241, -23.7146", \
+            "-2.86148, -5.73684, -8.6111, -11.4852, -17.2363, -23.7136", \
+            "-2.84311, -5.71922, -8.59485, -11.4705, -17.2256, -23.7097", \
+            "-2.81625, -5.69307, -8.56953, -11.4466, -17.2061, -23.6996", \
+            "-2.77105, -5.64873, -8.52631, -11.4049, -17.171, -23.6785", \
+            "-2.71027, -5.58873, -8.46752, -11.3484, -17.1236, -23.6495" \
           );
         }
       }
@@ -238,54 +238,54 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.119227, 0.184335, 0.241441, 0.299437, 0.414909, 0.540735", \
-            "0.10856, 0.171894, 0.234982, 0.297491, 0.411379, 0.536573", \
-            "0.0967143, 0.160989, 0.222987, 0.283954, 0.404545, 0.53217", \
-            "0.074932, 0.14274, 0.20712, 0.269438, 0.389291, 0.518187", \
-            "0.0353184, 0.112565, 0.181162, 0.246205, 0.370939, 0.502478", \
-            "-0.0450981, 0.0435994, 0.124046, 0.197475, 0.330147, 0.469553", \
-            "-0.174511, -0.0791044, 0.0123462, 0.097885, 0.252308, 0.404742", \
-            "-0.391496, -0.296813, -0.199849, -0.104331, 0.0755308, 0.25743", \
-            "-0.678155, -0.587124, -0.492271, -0.394938, -0.201143, 0.00513452" \
+            "0.119633, 0.184533, 0.241645, 0.299681, 0.415141, 0.541032", \
+            "0.107744, 0.17139, 0.234794, 0.297367, 0.411344, 0.536195", \
+            "0.0963432, 0.160753, 0.223147, 0.283925, 0.404998, 0.532245", \
+            "0.07549, 0.143085, 0.207196, 0.269848, 0.389869, 0.518839", \
+            "0.0359025, 0.113292, 0.181749, 0.246815, 0.371238, 0.502957", \
+            "-0.0444292, 0.0441221, 0.124583, 0.198016, 0.330622, 0.469866", \
+            "-0.17403, -0.07863, 0.0128438, 0.0982049, 0.252675, 0.40513", \
+            "-0.390936, -0.296372, -0.199394, -0.10407, 0.0757198, 0.257637", \
+            "-0.677636, -0.58674, -0.491924, -0.394596, -0.201045, 0.0051232" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.216752, 0.301176, 0.390952, 0.482672, 0.667953, 0.882204", \
-            "0.242404, 0.320696, 0.40561, 0.495151, 0.679837, 0.891407", \
-            "0.278192, 0.350272, 0.435108, 0.516691, 0.694478, 0.902943", \
-            "0.370523, 0.41356, 0.481014, 0.559738, 0.730514, 0.928219", \
-            "0.518605, 0.536526, 0.581614, 0.643337, 0.790886, 0.981216", \
-            "0.804172, 0.789619, 0.805275, 0.837819, 0.948426, 1.10525", \
-            "1.27876, 1.21921, 1.19821, 1.20296, 1.25523, 1.37058", \
-            "2.1154, 2.01468, 1.94507, 1.90164, 1.88378, 1.93123", \
-            "3.26334, 3.13231, 3.02713, 2.94498, 2.83882, 2.80677" \
+            "0.21796, 0.302847, 0.391635, 0.483278, 0.668041, 0.882415", \
+            "0.245879, 0.322878, 0.406952, 0.496028, 0.681137, 0.892226", \
+            "0.282587, 0.35369, 0.436488, 0.518673, 0.696058, 0.904097", \
+            "0.373587, 0.416422, 0.483968, 0.562146, 0.732283, 0.929149", \
+            "0.521249, 0.53861, 0.583795, 0.645379, 0.792643, 0.982506", \
+            "0.805962, 0.791526, 0.806873, 0.839426, 0.950295, 1.10695", \
+            "1.27972, 1.22031, 1.19971, 1.20419, 1.25611, 1.37166", \
+            "2.11567, 2.01518, 1.94561, 1.90239, 1.88437, 1.93192", \
+            "3.26343, 3.1325, 3.02741, 2.94523, 2.8394, 2.80718" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.191861, 0.297099, 0.405501, 0.511799, 0.721388, 0.955404", \
-            "0.212697, 0.296074, 0.397013, 0.503538, 0.713674, 0.947918", \
-            "0.240641, 0.32445, 0.410278, 0.500261, 0.707156, 0.940583", \
-            "0.283851, 0.369022, 0.453651, 0.539645, 0.717399, 0.93813", \
-            "0.34042, 0.428948, 0.514471, 0.599472, 0.771667, 0.971817", \
-            "0.431219, 0.5257, 0.615107, 0.701999, 0.872983, 1.06605", \
-            "0.560826, 0.6617, 0.757065, 0.848574, 1.02496, 1.21855", \
-            "0.77224, 0.877681, 0.979546, 1.07776, 1.2655, 1.46745", \
-            "1.05519, 1.16001, 1.2651, 1.36823, 1.56745, 1.7815" \
+            "0.191679, 0.296521, 0.405347, 0.511258, 0.720362, 0.954449", \
+            "0.213163, 0.295447, 0.39647, 0.502942, 0.712901, 0.946696", \
+            "0.241139, 0.324385, 0.410122, 0.49992, 0.707055, 0.940097", \
+            "0.284078, 0.369402, 0.453879, 0.540239, 0.717729, 0.938319", \
+            "0.340224, 0.428783, 0.514764, 0.599916, 0.772006, 0.97213", \
+            "0.43079, 0.525324, 0.615024, 0.702092, 0.87306, 1.06632", \
+            "0.560715, 0.661494, 0.756878, 0.848434, 1.02494, 1.21865", \
+            "0.772423, 0.87746, 0.979254, 1.0775, 1.26532, 1.46738", \
+            "1.05566, 1.15993, 1.26487, 1.36796, 1.56722, 1.78131" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.598276, 0.934911, 1.26741, 1.59849, 2.25853, 2.99429", \
-            "0.590377, 0.928195, 1.25935, 1.58884, 2.24642, 2.98516", \
-            "0.592711, 0.931003, 1.26037, 1.58731, 2.24039, 2.97573", \
-            "0.671414, 0.962932, 1.28353, 1.60572, 2.25011, 2.97759", \
-            "0.866308, 1.07521, 1.35829, 1.66546, 2.29109, 3.00671", \
-            "1.20777, 1.40089, 1.61199, 1.84498, 2.42726, 3.10785", \
-            "1.72849, 1.90932, 2.10288, 2.309, 2.7574, 3.3681", \
-            "2.60468, 2.77592, 2.95534, 3.14339, 3.54471, 4.03515", \
-            "3.77678, 3.9439, 4.11486, 4.29134, 4.66225, 5.10758" \
+            "0.594912, 0.931378, 1.26363, 1.59471, 2.25573, 2.99212", \
+            "0.586956, 0.924863, 1.25631, 1.5859, 2.24375, 2.98306", \
+            "0.589979, 0.928629, 1.25761, 1.58497, 2.23827, 2.97414", \
+            "0.669785, 0.960876, 1.28118, 1.60323, 2.2483, 2.97648", \
+            "0.865572, 1.07378, 1.35711, 1.66407, 2.28986, 3.00585", \
+            "1.20723, 1.40006, 1.6115, 1.84445, 2.42685, 3.10733", \
+            "1.72808, 1.90907, 2.1025, 2.30848, 2.75694, 3.36757", \
+            "2.60457, 2.77568, 2.95508, 3.14291, 3.5444, 4.03465", \
+            "3.77676, 3.94389, 4.11477, 4.2911, 4.66188, 5.10733" \
           );
         }
       }
@@ -295,54 +295,54 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.119227, 0.184335, 0.241441, 0.299437, 0.414909, 0.540735", \
-            "0.10856, 0.171894, 0.234982, 0.297491, 0.411379, 0.536573", \
-            "0.0967143, 0.160989, 0.222987, 0.283954, 0.404545, 0.53217", \
-            "0.074932, 0.14274, 0.20712, 0.269438, 0.389291, 0.518187", \
-            "0.0353184, 0.112565, 0.181162, 0.246205, 0.370939, 0.502478", \
-            "-0.0450981, 0.0435994, 0.124046, 0.197475, 0.330147, 0.469553", \
-            "-0.174511, -0.0791044, 0.0123462, 0.097885, 0.252308, 0.404742", \
-            "-0.391496, -0.296813, -0.199849, -0.104331, 0.0755308, 0.25743", \
-            "-0.678155, -0.587124, -0.492271, -0.394938, -0.201143, 0.00513452" \
+            "0.119633, 0.184533, 0.241645, 0.299681, 0.415141, 0.541032", \
+            "0.107744, 0.17139, 0.234794, 0.297367, 0.411344, 0.536195", \
+            "0.0963432, 0.160753, 0.223147, 0.283925, 0.404998, 0.532245", \
+            "0.07549, 0.143085, 0.207196, 0.269848, 0.389869, 0.518839", \
+            "0.0359025, 0.113292, 0.181749, 0.246815, 0.371238, 0.502957", \
+            "-0.0444292, 0.0441221, 0.124583, 0.198016, 0.330622, 0.469866", \
+            "-0.17403, -0.07863, 0.0128438, 0.0982049, 0.252675, 0.40513", \
+            "-0.390936, -0.296372, -0.199394, -0.10407, 0.0757198, 0.257637", \
+            "-0.677636, -0.58674, -0.491924, -0.394596, -0.201045, 0.0051232" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.216752, 0.301176, 0.390952, 0.482672, 0.667953, 0.882204", \
-            "0.242404, 0.320696, 0.40561, 0.495151, 0.679837, 0.891407", \
-            "0.278192, 0.350272, 0.435108, 0.516691, 0.694478, 0.902943", \
-            "0.370523, 0.41356, 0.481014, 0.559738, 0.730514, 0.928219", \
-            "0.518605, 0.536526, 0.581614, 0.643337, 0.790886, 0.981216", \
-            "0.804172, 0.789619, 0.805275, 0.837819, 0.948426, 1.10525", \
-            "1.27876, 1.21921, 1.19821, 1.20296, 1.25523, 1.37058", \
-            "2.1154, 2.01468, 1.94507, 1.90164, 1.88378, 1.93123", \
-            "3.26334, 3.13231, 3.02713, 2.94498, 2.83882, 2.80677" \
+            "0.21796, 0.302847, 0.391635, 0.483278, 0.668041, 0.882415", \
+            "0.245879, 0.322878, 0.406952, 0.496028, 0.681137, 0.892226", \
+            "0.282587, 0.35369, 0.436488, 0.518673, 0.696058, 0.904097", \
+            "0.373587, 0.416422, 0.483968, 0.562146, 0.732283, 0.929149", \
+            "0.521249, 0.53861, 0.583795, 0.645379, 0.792643, 0.982506", \
+            "0.805962, 0.791526, 0.806873, 0.839426, 0.950295, 1.10695", \
+            "1.27972, 1.22031, 1.19971, 1.20419, 1.25611, 1.37166", \
+            "2.11567, 2.01518, 1.94561, 1.90239, 1.88437, 1.93192", \
+            "3.26343, 3.1325, 3.02741, 2.94523, 2.8394, 2.80718" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.191861, 0.297099, 0.405501, 0.511799, 0.721388, 0.955404", \
-            "0.212697, 0.296074, 0.397013, 0.503538, 0.713674, 0.947918", \
-            "0.240641, 0.32445, 0.410278, 0.500261, 0.707156, 0.940583", \
-            "0.283851, 0.369022, 0.453651, 0.539645, 0.717399, 0.93813", \
-            "0.34042, 0.428948, 0.514471, 0.599472, 0.771667, 0.971817", \
-            "0.431219, 0.5257, 0.615107, 0.701999, 0.872983, 1.06605", \
-            "0.560826, 0.6617, 0.757065, 0.848574, 1.02496, 1.21855", \
-            "0.77224, 0.877681, 0.979546, 1.07776, 1.2655, 1.46745", \
-            "1.05519, 1.16001, 1.2651, 1.36823, 1.56745, 1.7815" \
+            "0.191679, 0.296521, 0.405347, 0.511258, 0.720362, 0.954449", \
+            "0.213163, 0.295447, 0.39647, 0.502942, 0.712901, 0.946696", \
+            "0.241139, 0.324385, 0.410122, 0.49992, 0.707055, 0.940097", \
+            "0.284078, 0.369402, 0.453879, 0.540239, 0.717729, 0.938319", \
+            "0.340224, 0.428783, 0.514764, 0.599916, 0.772006, 0.97213", \
+            "0.43079, 0.525324, 0.615024, 0.702092, 0.87306, 1.06632", \
+            "0.560715, 0.661494, 0.756878, 0.848434, 1.02494, 1.21865", \
+            "0.772423, 0.87746, 0.979254, 1.0775, 1.26532, 1.46738", \
+            "1.05566, 1.15993, 1.26487, 1.36796, 1.56722, 1.78131" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.598276, 0.934911, 1.26741, 1.59849, 2.25853, 2.99429", \
-            "0.590377, 0.928195, 1.25935, 1.58884, 2.24642, 2.98516", \
-            "0.592711, 0.931003, 1.26037, 1.58731, 2.24039, 2.97573", \
-            "0.671414, 0.962932, 1.28353, 1.60572, 2.25011, 2.97759", \
-            "0.866308, 1.07521, 1.35829, 1.66546, 2.29109, 3.00671", \
-            "1.20777, 1.40089, 1.61199, 1.84498, 2.42726, 3.10785", \
-            "1.72849, 1.90932, 2.10288, 2.309, 2.7574, 3.3681", \
-            "2.60468, 2.77592, 2.95534, 3.14339, 3.54471, 4.03515", \
-            "3.77678, 3.9439, 4.11486, 4.29134, 4.66225, 5.10758" \
+            "0.594912, 0.931378, 1.26363, 1.59471, 2.25573, 2.99212", \
+            "0.586956, 0.924863, 1.25631, 1.5859, 2.24375, 2.98306", \
+            "0.589979, 0.928629, 1.25761, 1.58497, 2.23827, 2.97414", \
+            "0.669785, 0.960876, 1.28118, 1.60323, 2.2483, 2.97648", \
+            "0.865572, 1.07378, 1.35711, 1.66407, 2.28986, 3.00585", \
+            "1.20723, 1.40006, 1.6115, 1.84445, 2.42685, 3.10733", \
+            "1.72808, 1.90907, 2.1025, 2.30848, 2.75694, 3.36757", \
+            "2.60457, 2.77568, 2.95508, 3.14291, 3.5444, 4.03465", \
+            "3.77676, 3.94389, 4.11477, 4.2911, 4.66188, 5.10733" \
           );
         }
       }
@@ -350,28 +350,28 @@ library (mcml_tt) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.87947, -5.75243, -8.62564, -11.4988, -17.2464, -23.7143", \
-            "-2.87845, -5.75142, -8.62463, -11.498, -17.2458, -23.7151", \
-            "-2.87569, -5.74902, -8.62242, -11.496, -17.2448, -23.7155", \
-            "-2.86951, -5.74382, -8.61766, -11.4917, -17.2417, -23.7155", \
-            "-2.85996, -5.73502, -8.60954, -11.4841, -17.2361, -23.7136", \
-            "-2.84274, -5.71869, -8.59413, -11.4698, -17.2249, -23.7094", \
-            "-2.81616, -5.693, -8.56945, -11.4463, -17.2058, -23.6995", \
-            "-2.77127, -5.64914, -8.52673, -11.4053, -17.1713, -23.679", \
-            "-2.71057, -5.58902, -8.46776, -11.3486, -17.1237, -23.6495" \
+            "-2.88264, -5.75474, -8.62646, -11.4984, -17.244, -23.711", \
+            "-2.87971, -5.75207, -8.62483, -11.4972, -17.244, -23.7123", \
+            "-2.87966, -5.74977, -8.62208, -11.4949, -17.243, -23.7135", \
+            "-2.87327, -5.7463, -8.61874, -11.4918, -17.241, -23.7146", \
+            "-2.86148, -5.73684, -8.6111, -11.4852, -17.2363, -23.7136", \
+            "-2.84311, -5.71922, -8.59485, -11.4705, -17.2256, -23.7097", \
+            "-2.81625, -5.69307, -8.56953, -11.4466, -17.2061, -23.6996", \
+            "-2.77105, -5.64873, -8.52631, -11.4049, -17.171, -23.6785", \
+            "-2.71027, -5.58873, -8.46752, -11.3484, -17.1236, -23.6495" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.84833, -5.72132, -8.59421, -11.466, -17.1992, -23.6158", \
-            "-2.84725, -5.72025, -8.59323, -11.4651, -17.198, -23.6148", \
-            "-2.84457, -5.71792, -8.59107, -11.4631, -17.1964, -23.6132", \
-            "-2.83841, -5.71273, -8.58628, -11.4585, -17.1919, -23.6085", \
-            "-2.82888, -5.70392, -8.5781, -11.4508, -17.1847, -23.6018", \
-            "-2.81165, -5.68758, -8.56259, -11.4359, -17.1706, -23.5882", \
-            "-2.78508, -5.66188, -8.53771, -11.4117, -17.1468, -23.5639", \
-            "-2.74019, -5.61796, -8.49453, -11.3688, -17.1027, -23.5162", \
-            "-2.6795, -5.5577, -8.4345, -11.3082, -17.0378, -23.4424" \
+            "-2.851, -5.72337, -8.59469, -11.4652, -17.1966, -23.6124", \
+            "-2.84837, -5.72044, -8.59299, -11.4643, -17.1963, -23.6127", \
+            "-2.84823, -5.71849, -8.59045, -11.4619, -17.1946, -23.6112", \
+            "-2.84214, -5.71503, -8.58727, -11.4586, -17.1911, -23.6077", \
+            "-2.83043, -5.70574, -8.57963, -11.4517, -17.1849, -23.602", \
+            "-2.81203, -5.68815, -8.56332, -11.4367, -17.1713, -23.5887", \
+            "-2.78516, -5.66195, -8.5378, -11.4119, -17.147, -23.5641", \
+            "-2.73997, -5.61756, -8.49413, -11.3684, -17.1025, -23.5161", \
+            "-2.6792, -5.55741, -8.43424, -11.3079, -17.0374, -23.4416" \
           );
         }
       }

@@ -10,8 +10,8 @@ module mcml_buf_x1 (A, A_N, Y, Y_N);
 
   specify
     (A => Y) = (0.249, 0.603);
-    (A => Y_N) = (0.246, 0.599);
+    (A => Y_N) = (0.247, 0.600);
     (A_N => Y) = (0.249, 0.603);
-    (A_N => Y_N) = (0.246, 0.599);
+    (A_N => Y_N) = (0.247, 0.600);
   endspecify
 endmodule

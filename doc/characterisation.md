@@ -22,4 +22,6 @@ Sign-off's leakage item sums every source of its run, and the fixture feeds mcml
 
 ## Run time
 
-The last build on this machine took 429 s at tt, 427 s at ss and 445 s at ff, side by side with one core each, 5.3 to 5.5 s a point (`make liberty`).
+The transient runs take steps of 50 ps at most. On a build of this library, 20 ps took twice as long, and the tables it gave differ from the 50 ps ones by 1.2 % in delay and 2.4 % in slew at most, at the lightest load, over the three corners. 100 ps moved the slews at tt by up to 3 %.
+
+The last build on this machine took 177 s at tt, 183 s at ss and 178 s at ff, side by side with one core each, 2.2 s a point (`make liberty`). In CI on two cores, with a 20 ps step, the three corners took 743 s side by side, over the 12 minutes of their budget row, which is what moved the step to 50 ps.
