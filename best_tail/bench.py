@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -104,6 +105,24 @@ class Corner:
         ]
         lines += [f".param {key}={_spice_value(value, key)}" for key, value in self.params.items()]
         return lines
+
+
+def read_corners(path):
+    """The [[corner]] tables of a limits file, in their order."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: garbled: {error}") from None
+    try:
+        corners = [Corner.from_table(entry) for entry in table.get("corner", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: garbled corner: {error}") from None
+    if not corners:
+        raise ValueError(f"{path}: no [[corner]] entries")
+    return corners
 
 
 @dataclass

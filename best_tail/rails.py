@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from best_tail.bench import BenchError, Corner, DeckError, run_corners
+from best_tail.bench import BenchError, DeckError, read_corners as bench_corners, run_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "rail_current.sp"
@@ -211,19 +211,9 @@ def read_technology(path):
 
 def read_corners(limits):
     try:
-        with open(limits, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise RailError(f"{limits}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RailError(f"{limits}: garbled: {error}") from None
-    try:
-        corners = [Corner.from_table(entry) for entry in table.get("corner", [])]
-    except (KeyError, TypeError, ValueError) as error:
-        raise RailError(f"{limits}: garbled corner: {error}") from None
-    if not corners:
-        raise RailError(f"{limits}: no [[corner]] entries")
-    return corners
+        return bench_corners(limits)
+    except ValueError as error:
+        raise RailError(str(error)) from None
 
 
 def read_currents(path, corners):
@@ -872,11 +862,13 @@ def command_currents(args):
     return 0
 
 
+def _inputs(args):
+    currents = read_currents(args.currents, read_corners(args.limits))
+    return currents, read_library(args.lef_dir), read_technology(args.tech_lef)
+
+
 def command_spacing(args):
-    corners = read_corners(args.limits)
-    currents = read_currents(args.currents, corners)
-    library = read_library(args.lef_dir)
-    technology = read_technology(args.tech_lef)
+    currents, library, technology = _inputs(args)
     cells = sorted({cell for values in currents.values() for cell in values})
     per_um, cell, corner = densest(currents, library)
     limit = technology.density * rail_width(library, cells)
@@ -890,10 +882,7 @@ def command_spacing(args):
 
 
 def command_check(args):
-    corners = read_corners(args.limits)
-    currents = read_currents(args.currents, corners)
-    library = read_library(args.lef_dir)
-    technology = read_technology(args.tech_lef)
+    currents, library, technology = _inputs(args)
     design = read_def(args.def_file)
     rails = build_rails(design, library, technology)
     findings = check_corners(rails, currents, technology.density)

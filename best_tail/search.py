@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from best_tail import sticks
-from best_tail.bench import Corner, read_deck, run_session
+from best_tail.bench import Corner, read_corners, read_deck, run_session
 from best_tail.constraints import ROW_BY_NAME, ConstraintError, check
 from best_tail.netlist import DEVICES, MODELS, PORTS
 from best_tail.rules import read_rules
@@ -124,9 +124,7 @@ def check_counts(counts):
 # CORNERS AND THE VRFP WINDOW
 
 def spec_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    return {entry["name"]: Corner.from_table(entry) for entry in table.get("corner", [])}
+    return {corner.name: corner for corner in read_corners(path)}
 
 
 @dataclass(frozen=True)

@@ -167,3 +167,27 @@ def test_points_must_set_the_same_names(cases, tmp_path):
 def test_corner_faults(table):
     with pytest.raises(ValueError):
         Corner.from_table(table)
+
+
+# CORNERS OF A LIMITS FILE
+
+def test_limits_corners_keep_their_order(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.08\ntemp = 125\nres = "wcs"\n\n'
+                    '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n')
+    assert [corner.name for corner in bench.read_corners(path)] == ["ss", "tt"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "cannot read"),
+    ('[[corner]\nname = "tt"\n', "garbled"),
+    ('[[corner]]\nname = "tt"\nprocess = "nokit"\nvdd = 1.2\ntemp = 25\n', "garbled corner"),
+    ('[[corner]]\nname = "tt"\nvdd = 1.2\ntemp = 25\n', "garbled corner"),
+    ('kind = "cells"\n', "no [[corner]] entries"),
+])
+def test_bad_limits_corners_fail(tmp_path, text, reason):
+    path = tmp_path / "limits.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=reason.replace("[", r"\[").replace("]", r"\]")):
+        bench.read_corners(path)

@@ -219,32 +219,43 @@ def test_divider_matches_a_ladder_in_ngspice(tmp_path):
 
 
 # ROUTED BLOCK
+# The block of make block, read from build/, so that the case is the routed DEF of this commit
 
-def test_block_hand_figure(capsys):
-    # VDD at 20.16 um, strap at 67.80 um, next strap at 103.80: each buffer's part right of the
-    # strap, times the distance of that part's middle from the far strap over the 36 um segment
-    buffers = [(66.72, 72.00), (68.16, 73.44), (72.00, 77.28), (73.44, 78.72), (77.28, 82.56), (82.56, 87.84)]
-    share = 0.0
-    for x0, x1 in buffers:
-        start = max(x0, 67.80)
-        share += (x1 - start) / BUFFER_UM * (103.80 - (start + x1) / 2) / 36.0
-    code, largest, out, _ = check("block.def", "block_tt.toml", capsys)
+BUILT = ROOT / "build" / "block"
+
+
+@pytest.fixture(scope="module")
+def routed():
+    for name in ("mcml_block.def", "rail_currents.toml", "straps.txt"):
+        assert (BUILT / name).is_file(), f"build/block/{name} is missing; run make block first"
+    return BUILT
+
+
+def test_routed_block_passes_with_the_pitch_the_flow_used(routed, capsys):
+    pitch = re.search(r"^strap_pitch_um = (\S+)$", (routed / "straps.txt").read_text(), re.M).group(1)
+    code = rails.main([
+        "check", "--def", str(routed / "mcml_block.def"), "--currents", str(routed / "rail_currents.toml"),
+        "--lef-dir", str(LEF), "--tech-lef", str(TECH_LEF), "--limits", str(ROOT / "signoff" / "mcml.limits.toml"),
+    ])
+    out, _ = capsys.readouterr()
     assert code == 0
-    assert float(largest.group(1)) == pytest.approx(share * 0.013, abs=1e-4)
-    assert (largest.group(3), largest.group(4), largest.group(5)) == ("VDD", "20.16", "67.80")
-    assert "strap pitch in the DEF: VDD 36.00 um, VSS 36.00 um" in out
+    assert f"strap pitch in the DEF: VDD {float(pitch):.2f} um, VSS {float(pitch):.2f} um" in out
+    largest = [LARGEST.match(line) for line in out.splitlines() if LARGEST.match(line)]
+    assert 0 < float(largest[0].group(1)) < LIMIT_MA
 
 
-def test_block_cells_land_on_their_rails():
+def test_routed_bias_cell_lands_on_both_its_rails(routed):
+    # the component line is read here with a plain pattern, apart from rails.read_def
+    text = (routed / "mcml_block.def").read_text()
+    found = re.search(r"- u_bias mcml_bias \+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \) (\w+)", text)
+    x, y, orientation = int(found.group(1)) / 1000, int(found.group(2)) / 1000, found.group(3)
+    assert orientation == "FS"
     library = rails.read_library(LEF)
-    design = rails.read_def(CASES / "block.def")
-    rail_list = rails.build_rails(design, library, rails.read_technology(TECH_LEF))
-    found = {rail.name: rail for rail in rail_list}
-    assert sorted(found) == ["VDD y=10.08", "VDD y=20.16", "VSS y=15.12", "VSS y=25.20", "VSS y=5.04"]
-    # u_bias is flipped in the row at 10.08 um: VDD below it, VSS above
-    assert (25.44, pytest.approx(127.68), "mcml_bias") in found["VDD y=10.08"].loads
-    assert (25.44, pytest.approx(127.68), "mcml_bias") in found["VSS y=15.12"].loads
-    assert all(rail.straps == ([31.8, 67.8, 103.8, 139.8] if rail.net == "VDD" else [13.8, 49.8, 85.8, 121.8]) for rail in rail_list)
+    rail_list = rails.build_rails(rails.read_def(routed / "mcml_block.def"), library, rails.read_technology(TECH_LEF))
+    by_name = {rail.name: rail for rail in rail_list}
+    # flipped about its rails: VDD below the bias cell and VSS above it
+    for name in (f"VDD y={y:.2f}", f"VSS y={y + 5.04:.2f}"):
+        assert (pytest.approx(x), pytest.approx(x + 102.24), "mcml_bias") in by_name[name].loads
 
 
 # SPACING

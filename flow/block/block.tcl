@@ -74,7 +74,7 @@ proc connect_rails {} {
 connect_rails
 
 # BIAS CELL
-# mcml_bias is placed by hand in the middle of its row
+# mcml_bias goes to a fixed place in the middle of its row, ahead of global placement
 set bias [$block findInst u_bias]
 set bias_width [expr {[[$bias getMaster] getWidth] / double([$tech getDbUnitsPerMicron])}]
 set bias_sites [expr {round($bias_width / $site_width)}]

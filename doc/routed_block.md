@@ -10,7 +10,7 @@ The test block in `flow/block/` places the row cells in OpenROAD and routes them
 |---|---|
 | core | 300 sites by 4 rows, 144.00 x 20.16 um, rows flipped in turn |
 | die | core plus 4.80 um at the sides and 5.04 um at the top and bottom |
-| mcml_bias | placed by hand in the middle of row 1 |
+| mcml_bias | fixed by the script (`place_inst`) in the middle of row 1 |
 | signal pins | `place_pins` on Metal2 and Metal3 at the die edge |
 | signal routing | Metal2 to Metal5 |
 | tracks | horizontal on the template's 0.42 um grid, vertical through the middle of each site, where the cells put their pins |
