@@ -72,38 +72,32 @@ xkit_load3 kit_load3 kit_x vdd 0 sg13g2_buf_1
 xkit_load4 kit_load4 kit_x vdd 0 sg13g2_buf_1
 
 .control
-* The print step equals the vector period, so linearize puts one sample on every vector boundary.
-* A 20 ps step limit keeps the kit cell's peak current within 2 % of a run at 2 ps.
-tran 2n 128n 0 20p
+* A 20 ps step limit keeps the kit cell's peak current within 2 % of a run at 2 ps. The run goes
+* 3 ns past the last vector, so the window of the last vector ends after its input has crossed.
+set wr_singlescale
+tran 2n 131n 0 20p
 let i_cell = i(vdut_supply)
 let i_kit = i(vkit_supply)
 let cell_pp = vecmax(i_cell) - vecmin(i_cell)
 let kit_pp = vecmax(i_kit) - vecmin(i_kit)
-set cell_pp_value = "$&cell_pp"
-set kit_pp_value = "$&kit_pp"
-let q_cell = integ(i_cell)
-let q_kit = integ(i_kit)
-
-* MEANS PER VECTOR
-linearize q_cell q_kit
-let last = length(q_cell) - 1
-let cell_vectors = (q_cell[1,last] - q_cell[0,last-1])/2n
-let kit_vectors = (q_kit[1,last] - q_kit[0,last-1])/2n
-let cell_mean = q_cell[last]/128n
-let kit_mean = q_kit[last]/128n
-let vectors = length(cell_vectors)
+meas tran cell_charge integ i(vdut_supply) from=0 to=128n
+meas tran kit_charge integ i(vkit_supply) from=0 to=128n
 
 * FIGURES
-let ripple_db = 20*log10($cell_pp_value/$kit_pp_value)
-let mean_step_pct = 100*(vecmax(cell_vectors) - vecmin(cell_vectors))/cell_mean
-let ripple_raw_pct = 100*$cell_pp_value/cell_mean
+* The mean step is taken by best_tail.supply from these waves, with each vector's window
+* starting where the cell's own input crosses its middle
+wrdata supply_waves.txt i(vdut_supply) i(vkit_supply) v(a) v(a_n) v(kit_a) v(bit) v(vdd)
+let vectors = 64
+let cell_mean = cell_charge/128n
+let kit_mean = kit_charge/128n
+let ripple_db = 20*log10(cell_pp/kit_pp)
+let ripple_raw_pct = 100*cell_pp/cell_mean
 let i_mean_ua = 1e6*cell_mean
-let i_pp_ua = 1e6*$cell_pp_value
-let kit_mean_step_pct = 100*(vecmax(kit_vectors) - vecmin(kit_vectors))/kit_mean
-let kit_ripple_raw_pct = 100*$kit_pp_value/kit_mean
+let i_pp_ua = 1e6*cell_pp
+let kit_ripple_raw_pct = 100*kit_pp/kit_mean
 let kit_i_mean_ua = 1e6*kit_mean
-let kit_i_pp_ua = 1e6*$kit_pp_value
-print vectors ripple_db mean_step_pct ripple_raw_pct i_mean_ua i_pp_ua
-print kit_mean_step_pct kit_ripple_raw_pct kit_i_mean_ua kit_i_pp_ua
+let kit_i_pp_ua = 1e6*kit_pp
+print vectors ripple_db ripple_raw_pct i_mean_ua i_pp_ua
+print kit_ripple_raw_pct kit_i_mean_ua kit_i_pp_ua
 .endc
 .end

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from best_tail.bench import BenchError, Corner, DeckError, read_deck, run_session
+from best_tail.verilog import VerilogError, blocks, table_values
 
 CONFIG = Path("signoff/mcml.toml")
 EXTRACTED = Path("build/extracted")
@@ -19,8 +20,8 @@ COLUMNS = ("time", "a", "a_n", "y", "y_n", "i_cell", "i_a", "i_a_n")
 
 # GRID
 # The table keeps every other slew and load of these, and the ones between where the curve bends.
-# Slews are Liberty slews under the thresholds below, so a ramp over the input's levels lasts the
-# slew over the share of VDD between the two slew thresholds, as signoff drives it.
+# Slews are Liberty slews between the 20 % and 80 % points of a pin's own levels, so a ramp over the
+# input's levels lasts the slew over 0.6, as signoff drives it.
 DENSE_SLEWS_NS = (0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2)
 # One input of mcml_buf_x1 takes 4.0 fF to 4.2 fF at tt and ss, so the loads run from one input to eight
 DENSE_LOADS_FF = (4.0, 6.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 33.0)
@@ -35,6 +36,9 @@ SETTLE_NS = 15.0
 # 50 ps halves the run time of 20 ps and moves the tt tables by 0.8 % in delay and 1.6 % in slew at most;
 # 100 ps moves the slews by up to 3 %
 MAX_STEP_PS = 50
+# Shares of each pin's own levels: stated levels for an MCML input, measured VOL and VOH for an
+# MCML output
+DELAY_SHARE = 0.5
 SLEW_SHARE_LOW, SLEW_SHARE_HIGH = 0.2, 0.8
 
 
@@ -52,23 +56,20 @@ class Thresholds:
         if not 0 < self.vol < self.voh <= self.vdd * 1.05:
             raise CharacteriseError(f"VOL {self.vol:.4g} V and VOH {self.voh:.4g} V are no output swing at VDD {self.vdd:g} V")
 
-    def percent(self, share):
-        return round(100 * (self.vol + share * (self.voh - self.vol)) / self.vdd, 4)
+    def volts(self, share):
+        return self.vol + share * (self.voh - self.vol)
 
     @property
     def middle(self):
-        return self.percent(0.5)
+        return self.volts(DELAY_SHARE)
 
     @property
     def lower(self):
-        return self.percent(SLEW_SHARE_LOW)
+        return self.volts(SLEW_SHARE_LOW)
 
     @property
     def upper(self):
-        return self.percent(SLEW_SHARE_HIGH)
-
-    def volts(self, percent):
-        return percent / 100 * self.vdd
+        return self.volts(SLEW_SHARE_HIGH)
 
 
 # SETTINGS
@@ -122,8 +123,8 @@ def deck_text(cell, settings, fixture):
         f"{cell} characterisation, one rise and one fall of A with A_N its complement",
         "",
         "* POINT",
-        "* slew and load are altered for each point, threshold and ramp in the control block",
-        ".param slew=0.1n load=2f threshold=0.875 ramp=1n",
+        "* slew and load are altered for each point, and the ramp in the control block",
+        f".param slew=0.1n load=2f threshold={DELAY_SHARE} ramp=1n",
         f".param t_rise={{{LEAD_NS}n + ramp}} t_fall={{t_rise + ramp + {SETTLE_NS}n}}",
         "vslew slew_probe 0 {slew}",
         "",
@@ -154,12 +155,10 @@ def deck_text(cell, settings, fixture):
         "let voh = v(y_n)",
         "let vdd_level = v(VDD)",
         "let i_standing = i(vcell)",
-        "let threshold_value = (vol + voh)/(2*vdd_level)",
-        f"let ramp_value = v(slew_probe)*vdd_level/({SLEW_SHARE_HIGH - SLEW_SHARE_LOW}*(voh - vol))",
+        f"let ramp_value = v(slew_probe)/{SLEW_SHARE_HIGH - SLEW_SHARE_LOW}",
         f"let stop_value = {2 * LEAD_NS + 2 * SETTLE_NS}e-9 + 3*ramp_value",
         "let ramp_s = ramp_value",
         "print vol voh i_standing ramp_s",
-        "alterparam threshold = $&threshold_value",
         "alterparam ramp = $&ramp_value",
         "reset",
         f"tran 1p $&stop_value 0 {MAX_STEP_PS}p",
@@ -248,9 +247,9 @@ def edge(wave, pin, rising, start, end, reference, thresholds, where):
     times, volts = wave["time"], wave[pin]
     direction = "rise" if rising else "fall"
     what = f"{where}, {pin} {direction}"
-    middle = crossing(times, volts, thresholds.volts(thresholds.middle), rising, start, end, f"{what} at the delay level")
-    lower = crossing(times, volts, thresholds.volts(thresholds.lower), rising, start, end, f"{what} at the lower slew level")
-    upper = crossing(times, volts, thresholds.volts(thresholds.upper), rising, start, end, f"{what} at the upper slew level")
+    middle = crossing(times, volts, thresholds.middle, rising, start, end, f"{what} at the delay level")
+    lower = crossing(times, volts, thresholds.lower, rising, start, end, f"{what} at the lower slew level")
+    upper = crossing(times, volts, thresholds.upper, rising, start, end, f"{what} at the upper slew level")
     return middle - reference, abs(upper - lower)
 
 
@@ -379,15 +378,16 @@ def library_text(cell, corner, thresholds, slews_ns, loads_ff, arcs, energies, c
         f"    temperature : {corner.temp:g};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
-        "  /* The outputs swing between VOL and VOH of this corner, and every threshold is a share of VDD */",
-        f"  input_threshold_pct_rise : {thresholds.middle:g};",
-        f"  input_threshold_pct_fall : {thresholds.middle:g};",
-        f"  output_threshold_pct_rise : {thresholds.middle:g};",
-        f"  output_threshold_pct_fall : {thresholds.middle:g};",
-        f"  slew_lower_threshold_pct_rise : {thresholds.lower:g};",
-        f"  slew_lower_threshold_pct_fall : {thresholds.lower:g};",
-        f"  slew_upper_threshold_pct_rise : {thresholds.upper:g};",
-        f"  slew_upper_threshold_pct_fall : {thresholds.upper:g};",
+        "  /* Every threshold is a share of the pin's own levels: VDD - 0.3 V to VDD on an MCML input,",
+        f"     VOL {thresholds.vol:.4f} V to VOH {thresholds.voh:.4f} V on an MCML output at this corner, 0 to VDD on a CMOS pin */",
+        f"  input_threshold_pct_rise : {100 * DELAY_SHARE:g};",
+        f"  input_threshold_pct_fall : {100 * DELAY_SHARE:g};",
+        f"  output_threshold_pct_rise : {100 * DELAY_SHARE:g};",
+        f"  output_threshold_pct_fall : {100 * DELAY_SHARE:g};",
+        f"  slew_lower_threshold_pct_rise : {100 * SLEW_SHARE_LOW:g};",
+        f"  slew_lower_threshold_pct_fall : {100 * SLEW_SHARE_LOW:g};",
+        f"  slew_upper_threshold_pct_rise : {100 * SLEW_SHARE_HIGH:g};",
+        f"  slew_upper_threshold_pct_fall : {100 * SLEW_SHARE_HIGH:g};",
         "  slew_derate_from_library : 1;",
         "  default_cell_leakage_power : 0;",
         "  default_fanout_load : 1;",
@@ -440,6 +440,23 @@ def library_text(cell, corner, thresholds, slews_ns, loads_ff, arcs, energies, c
         lines += ["      }", "    }"]
     lines += ["  }", "}", ""]
     return "\n".join(lines)
+
+
+def negative_delays(liberty_text):
+    """Every delay entry below zero, as (cell, pin, related pin, table, value in ns)."""
+    found = []
+    try:
+        for cell, cell_body in blocks(liberty_text, "cell"):
+            for pin, pin_body in blocks(cell_body, "pin"):
+                for _, timing in blocks(pin_body, "timing"):
+                    related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
+                    if not related:
+                        raise CharacteriseError(f"{cell}: a timing group of {pin} has no related_pin")
+                    for kind in ("cell_rise", "cell_fall"):
+                        found += [(cell, pin, related[1], kind, value) for value in table_values(timing, kind) if value < 0]
+    except VerilogError as error:
+        raise CharacteriseError(f"Liberty: {error}") from None
+    return found
 
 
 def lef_area(path, cell):

@@ -196,6 +196,9 @@ def parse(path):
                 if not args[4].startswith("y="):
                     stick.error(number, f"'{args[4]}' is not y=UM")
                 y = _number(stick, number, args[4][2:], "strap y")
+                # The spacing checks read y as written, so it must be the y that is drawn
+                if abs(y / GRID_UM - round(y / GRID_UM)) > 1e-6:
+                    stick.error(number, f"strap y={y:g} is off the {GRID_UM} um grid")
             stick.straps.append(Strap(args[0], args[1], ends, y, number))
         elif keyword == "pin":
             if len(args) != 2:
@@ -1127,7 +1130,8 @@ def _check_head_run(stick, g, strap, y, row, column, m1):
     own = m1[(row, column, head)]
     centre = (own[1] + own[3]) / 2
     low, high = min(y, centre) - g.m1_width / 2, max(y, centre) + g.m1_width / 2
-    if low < other[3] + g.m1_space and high > other[1] - g.m1_space:
+    # Exactly at the spacing is legal; the tolerance keeps rounding of the 5 nm grid from refusing it
+    if low < other[3] + g.m1_space - 1e-9 and high > other[1] - g.m1_space + 1e-9:
         stick.error(strap.line, f"strap {strap.net} at y={y:g} runs from the {head} head of {device.name} into its other head")
 
 

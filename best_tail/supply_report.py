@@ -1,17 +1,19 @@
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
 from best_tail.bench import BenchError, DeckError, run_corners
 from best_tail.constraints import SUPPLY_CORNERS
 from best_tail.search import spec_corners
+from best_tail.supply import SupplyError, derive_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mcml_buf_x1_supply.sp"
 FIGURES = [
-    "vectors", "i_mean_ua", "i_pp_ua", "ripple_raw_pct", "mean_step_pct", "ripple_db",
-    "kit_i_mean_ua", "kit_i_pp_ua", "kit_ripple_raw_pct", "kit_mean_step_pct",
+    "vectors", "i_mean_ua", "i_pp_ua", "ripple_raw_pct", "ripple_db",
+    "kit_i_mean_ua", "kit_i_pp_ua", "kit_ripple_raw_pct",
 ]
 VECTORS = 64
 
@@ -36,11 +38,10 @@ def measure(extracted, folder, workers):
     known = spec_corners()
     corners = [known[name] for name in SUPPLY_CORNERS]
     sessions = run_corners(DECK, corners, [{}], includes(extracted), FIGURES, folder, workers)
-    figures = {name: session.figures[0] for name, session in sessions.items()}
-    for name, values in figures.items():
-        if values["vectors"] != VECTORS:
-            raise ReportError(f"{name}: {values['vectors']:g} vectors, expected {VECTORS}")
-    return figures
+    for name, session in sessions.items():
+        if session.figures[0]["vectors"] != VECTORS:
+            raise ReportError(f"{name}: {session.figures[0]['vectors']:g} vectors, expected {VECTORS}")
+    return {name: {**session.figures[0], **derive_folder(session.folder)} for name, session in sessions.items()}
 
 
 def report_text(figures, command):
@@ -51,6 +52,8 @@ def report_text(figures, command):
         f"(seed 1, {VECTORS} vectors, one every 2 ns) drives two drivers of each cell's own kind into a fan-out of four, "
         "and the supply current of the cell under test is read through its own VDD source. "
         "mcml_buf_x1 is the extracted cell on the extracted mcml_bias, and sg13g2_buf_1 is the kit's netlist. "
+        "The mean of each vector is taken over a window that starts where the cell's own input crosses its middle "
+        "(`best_tail/supply.py`), so the charge of an edge falls in the vector that caused it. "
         "The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.",
         "",
         f"Written by `{command}`.",
@@ -79,9 +82,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=len(SUPPLY_CORNERS))
     args = parser.parse_args(argv)
     command = f"python -m best_tail.supply_report --out {args.out}"
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    if revision:
+        command += f"` on a build of `{revision}"
     try:
         figures = measure(args.extracted, args.folder, args.workers)
-    except (ReportError, BenchError, DeckError) as error:
+    except (ReportError, BenchError, DeckError, SupplyError) as error:
         print(f"supply_report: {error}", file=sys.stderr)
         return 1
     args.out.write_text(report_text(figures, command))

@@ -457,3 +457,137 @@ it is named.
      - The rate is taken at 90 % of that corner's own DC swing.
      - ``plan:review:DR-21``, until the toggle-rate bench of
        ``make corners`` exists.
+
+Review of the built parts
+-------------------------
+
+The design review of the architecture, third round, came after mcml_bias, the
+sizing loop, the Liberty views and the routed block had landed. It found six
+faults, DR-22 to DR-27. Its numbers were measured at that review on a clean
+clone of main, and not by a separate reader. Where the review ran a case a
+second time, the failing case says so.
+
+DR-22 and DR-23 are fixed in this landing. DR-24, DR-26 and DR-27 need the
+unit search over the two-level trees and mcml_and2_x1, which the next issues
+build. Until then their rows in ``signoff/pending`` hold them, and the fix
+column gives the rule that those parts must meet. DR-25 leaves the delay limit
+as it stands.
+
+.. list-table:: Findings DR-22 to DR-27
+   :header-rows: 1
+   :widths: 6 18 8 28 26 14
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - The Liberty thresholds are written as a share of VDD and not of each
+       pin's levels.
+     - serious
+     - The mid-swing was written as 87.46 % of VDD. Signoff applies an
+       input threshold to the input's stated levels, so its input reference
+       sat at 1.1624 V of 0.9 to 1.2 V, and its output reference at 1.05 V.
+       The tables agreed with signoff only because each delay started near
+       the top of the input edge. At an 800 ps input slew the delay is
+       -199 ps, and a chain of these cells would not meet at one level.
+     - Thresholds are 50 %, 20 % and 80 % of each pin's own levels: the
+       stated levels for MCML inputs, the measured VOL and VOH for MCML
+       outputs, and 0 and VDD for CMOS pins. This is how signoff reads a
+       pin with stated levels.
+     - ``signoff run`` arcs on the tables characterised again at tt, ss and
+       ff, and ``tests/test_characterise.py``, which fails on a negative
+       delay in any table.
+   * - DR-23
+     - The leakage of the bias is counted as the cell's.
+     - serious
+     - The fixture fed mcml_bias from the cell's VDD, so signoff's leakage
+       items read 75.2 uW at tt where the buffer's tail draws 13.5 uW. With
+       the bias and its IREF copy on a source of their own,
+       ``signoff run --only arcs`` on the same build passes every leakage
+       item.
+     - The ``[library]`` fixture in ``signoff/mcml.toml`` gives mcml_bias
+       and its IREF copy a supply source of their own. The leakage items
+       then hold the cell alone, and the rail check counts the bias current.
+     - The leakage and energy items of ``signoff run`` arcs at tt, ss and
+       ff.
+   * - DR-24
+     - At the unit chosen on the buffer alone the two-level trees fail
+       their DC rows.
+     - serious
+     - At ss, with VRFN 0.711 V and VRFP 0.311 V from the extracted
+       mcml_bias, an AND2 tree before layout swings 0.264 V on the output
+       that is pulled down through two devices, and its upper input has an
+       Av of 1.36. The buffer at the same bias swings 0.294 V with an Av of
+       1.45. The stacked branch loses about 4 % of its current, and the load
+       turns that into 12 % of swing.
+     - The unit search judges its DC rows on the two-level trees as well as
+       on the buffer (see DR-26). Moving the bias point alone cannot serve
+       both cells. At ss the driven buffer swings 1.21 times as much as the
+       driven AND2 for every VRFP from 0.305 to 0.320 V, and the swing
+       window (0.27 to 0.33 V) allows a ratio of only 1.22.
+     - Not built yet. The next issues build the unit search over the
+       two-level trees and mcml_and2_x1, and until then
+       ``plan:review:DR-24`` in ``signoff/pending`` holds the finding. The
+       search's table with the rows of every tree and the DC rows of
+       mcml_and2_x1 at the eight DC corners are to cover it.
+   * - DR-25
+     - No point of the grid can meet the delay target.
+     - serious
+     - An Av of 1.4 at a 0.3 V swing needs a gm/Id of at least 9.3 per volt
+       in the pair. On the specification's grid, no point that meets every
+       DC row at the eight DC corners is faster than 353 ps at tt before
+       layout, against a t_required of 72 ps.
+     - No change to the limit. The delay rows stay pending with the fastest
+       measured point, and the loop keeps the points past t_required.
+     - The rows ``mcml:spec:delay_tt`` and ``mcml:spec:delay_ss`` in
+       ``signoff/pending``, with the fastest point: 381.5 ps at tt and
+       440.3 ps at ss after layout (``reports/mcml_buf_x1_search.csv`` and
+       the sign-off run). Each new cell reports its own fastest feasible
+       point.
+   * - DR-26
+     - The lower level of a two-level cell leaks at 125 C.
+     - serious
+     - An AND2 tree at the buffer's unit at ss (1.08 V, 125 C, VRFN
+       0.711 V, VRFP 0.311 V), driven by two AND2 at 1.0756 V and 0.8143 V
+       and loaded by four, has its ON lower device in triode with 60 mV
+       across it. The OFF device sees 0.30 V of gate drive, and the lower
+       level carries 0.950 of the tail current (0.951 with a 1.99/0.26 um
+       lower pair, 0.902 at L = 0.39 um). sf and fs give 0.952. The latch's
+       hold pair carries 0.966, and its held swing with D opposing is
+       0.241 V. A second run with the same levels gave 0.950 for the lower
+       level and 0.990 for the upper.
+     - The unit search judges the buffer and the trees of every two-level
+       cell, each driven by its own kind, at the eight DC corners, and
+       keeps only the units that all of them meet. The unit current is
+       expected to fall to about 5 uA, where the lower level carries 0.976
+       before layout. A source follower ahead of the lower inputs does not
+       fit at 1.08 V: its Vgs of 0.5 to 0.6 V at ss_cold leaves the tail no
+       headroom.
+     - Not built yet. The next issues build the unit search over the
+       two-level trees and mcml_and2_x1, and until then
+       ``plan:review:DR-26`` in ``signoff/pending`` holds the finding. A
+       test case with today's unit failing the lower-level VSR of the AND2
+       tree at ss, the search's table and the VSR rows of every two-level
+       cell are to cover it.
+   * - DR-27
+     - The plain AND2 is lopsided.
+     - serious
+     - In the plain AND2 the B device drains into the source node of the
+       upper pair (0.57 V) and B_N straight into Y (0.93 V). At tt with A
+       held on, the output balances at B - B_N = +29 mV, and the gain falls
+       to 1 at -0.133 V and +0.182 V. NM of input B is then 0.118 V with an
+       ideal 0.3 V driver and 0.095 V behind its own kind, and no lower pair
+       on the grid meets both Av and NM. A second run gave the same offset
+       and unity-gain points.
+     - A balanced AND2: an always-on NMOS of the upper pair's size, gate at
+       VDD, in series with B_N. The offset falls to 0 mV and the unity-gain
+       points to -0.152 V and +0.152 V at tt (NM 0.148 V). NM is judged on
+       every input of every cell, on both sides.
+     - Not built yet. The next issues build the unit search over the
+       two-level trees and mcml_and2_x1, and until then
+       ``plan:review:DR-27`` in ``signoff/pending`` holds the finding. A
+       test case with the plain tree failing NM of input B at tt, and NM on
+       every input of every cell, are to cover it.

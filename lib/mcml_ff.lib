@@ -16,15 +16,16 @@ library (mcml_ff) {
     temperature : -40;
   }
   default_operating_conditions : ff;
-  /* The outputs swing between VOL and VOH of this corner, and every threshold is a share of VDD */
-  input_threshold_pct_rise : 88.3907;
-  input_threshold_pct_fall : 88.3907;
-  output_threshold_pct_rise : 88.3907;
-  output_threshold_pct_fall : 88.3907;
-  slew_lower_threshold_pct_rise : 81.4262;
-  slew_lower_threshold_pct_fall : 81.4262;
-  slew_upper_threshold_pct_rise : 95.3551;
-  slew_upper_threshold_pct_fall : 95.3551;
+  /* Every threshold is a share of the pin's own levels: VDD - 0.3 V to VDD on an MCML input,
+     VOL 1.0135 V to VOH 1.3200 V on an MCML output at this corner, 0 to VDD on a CMOS pin */
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -37,24 +38,24 @@ library (mcml_ff) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
-    index_2 ("4, 6, 8, 12, 16, 24, 33");
+    index_2 ("4, 6, 8, 16, 24, 33");
   }
   power_lut_template (energy_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
-    index_2 ("4, 6, 8, 12, 16, 24, 33");
+    index_2 ("4, 6, 8, 16, 24, 33");
   }
   cell (mcml_buf_x1) {
     area : 26.6112;
-    cell_leakage_power : 17028.9;
+    cell_leakage_power : 17227.8;
     leakage_power () {
       when : "!A & A_N";
       value : 17227.8;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 16829.9;
+      value : 17227.8;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -68,13 +69,13 @@ library (mcml_ff) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.3340;
+      capacitance : 4.3390;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.3697;
+      capacitance : 4.3709;
     }
     pin (Y) {
       direction : output;
@@ -88,54 +89,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0987603, 0.127447, 0.156217, 0.210016, 0.260552, 0.362899, 0.478765", \
-            "0.0891173, 0.11694, 0.144601, 0.1993, 0.253876, 0.359296, 0.474001", \
-            "0.077589, 0.106286, 0.134324, 0.188886, 0.242292, 0.348206, 0.468203", \
-            "0.0536482, 0.0860967, 0.11604, 0.172919, 0.228051, 0.335021, 0.452562", \
-            "0.00855314, 0.0462885, 0.0813603, 0.145305, 0.203431, 0.315171, 0.436032", \
-            "-0.0820928, -0.0386389, 0.0026247, 0.0788314, 0.147883, 0.271039, 0.39889", \
-            "-0.227412, -0.18149, -0.13578, -0.0482931, 0.0332165, 0.180377, 0.326109", \
-            "-0.469516, -0.42578, -0.380201, -0.286894, -0.194879, -0.0220133, 0.154196", \
-            "-0.786961, -0.746488, -0.704207, -0.614813, -0.521448, -0.334227, -0.133579" \
+            "0.110284, 0.136288, 0.162296, 0.266111, 0.369349, 0.485321", \
+            "0.105071, 0.130964, 0.156825, 0.260648, 0.363955, 0.480044", \
+            "0.100442, 0.125918, 0.151651, 0.255277, 0.358484, 0.474557", \
+            "0.0963201, 0.122229, 0.147317, 0.249737, 0.352915, 0.469087", \
+            "0.089618, 0.11672, 0.14383, 0.24582, 0.348229, 0.464209", \
+            "0.0808409, 0.109502, 0.13625, 0.242283, 0.343784, 0.458773", \
+            "0.0638475, 0.0958449, 0.125568, 0.233053, 0.336436, 0.452202", \
+            "0.0266936, 0.0645806, 0.0993576, 0.219156, 0.324974, 0.440394", \
+            "-0.0345489, 0.00960086, 0.0502576, 0.189325, 0.306722, 0.427094" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.195963, 0.228953, 0.265203, 0.341063, 0.418836, 0.576768, 0.756432", \
-            "0.216892, 0.250799, 0.287191, 0.356285, 0.430849, 0.586931, 0.767029", \
-            "0.256679, 0.28075, 0.309953, 0.379454, 0.454396, 0.602468, 0.777327", \
-            "0.34879, 0.357483, 0.376855, 0.429155, 0.491719, 0.634147, 0.803226", \
-            "0.493004, 0.492564, 0.499248, 0.529901, 0.577455, 0.69415, 0.847138", \
-            "0.774121, 0.754214, 0.746163, 0.7495, 0.769113, 0.851189, 0.972976", \
-            "1.23844, 1.19965, 1.17069, 1.13538, 1.12636, 1.15278, 1.2317", \
-            "2.05827, 1.9989, 1.94878, 1.87108, 1.81768, 1.76702, 1.77582", \
-            "3.18722, 3.11189, 3.04427, 2.92966, 2.83882, 2.7126, 2.6359" \
+            "0.160665, 0.201338, 0.242308, 0.406608, 0.570852, 0.75524", \
+            "0.158853, 0.200125, 0.241407, 0.406298, 0.570764, 0.755264", \
+            "0.164888, 0.204661, 0.243199, 0.406175, 0.570689, 0.755286", \
+            "0.175626, 0.212285, 0.250383, 0.407551, 0.570265, 0.755595", \
+            "0.194793, 0.225854, 0.26107, 0.413049, 0.572998, 0.755523", \
+            "0.231919, 0.259601, 0.287299, 0.426514, 0.581029, 0.760813", \
+            "0.289765, 0.305336, 0.330451, 0.453787, 0.597176, 0.770404", \
+            "0.392285, 0.402241, 0.417245, 0.512054, 0.641052, 0.799131", \
+            "0.544507, 0.544252, 0.551432, 0.617151, 0.719964, 0.861059" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.182704, 0.224909, 0.27604, 0.3796, 0.479901, 0.67889, 0.900313", \
-            "0.20543, 0.243606, 0.282734, 0.370089, 0.471329, 0.670828, 0.892798", \
-            "0.23535, 0.274011, 0.312771, 0.393412, 0.476063, 0.664378, 0.886233", \
-            "0.28284, 0.321981, 0.361252, 0.439617, 0.519822, 0.686404, 0.885186", \
-            "0.345828, 0.387152, 0.427226, 0.506175, 0.584559, 0.744413, 0.931688", \
-            "0.447832, 0.492393, 0.535282, 0.617784, 0.697912, 0.855383, 1.03402", \
-            "0.593971, 0.641771, 0.687971, 0.776672, 0.86152, 1.02412, 1.20252", \
-            "0.831744, 0.882268, 0.93159, 1.02702, 1.11866, 1.29296, 1.47982", \
-            "1.14542, 1.19752, 1.24876, 1.34881, 1.44588, 1.63209, 1.83131" \
+            "0.199625, 0.249944, 0.299518, 0.496595, 0.693057, 0.913469", \
+            "0.189173, 0.240764, 0.291617, 0.490145, 0.686762, 0.907384", \
+            "0.177287, 0.2311, 0.28323, 0.482787, 0.680049, 0.901145", \
+            "0.166135, 0.219715, 0.27248, 0.47532, 0.673535, 0.894815", \
+            "0.174667, 0.213533, 0.264484, 0.469199, 0.668034, 0.88965", \
+            "0.207008, 0.240942, 0.274006, 0.46514, 0.663881, 0.884798", \
+            "0.246402, 0.280472, 0.315629, 0.466487, 0.66212, 0.882147", \
+            "0.308167, 0.343042, 0.377681, 0.523042, 0.677993, 0.88816", \
+            "0.389785, 0.425422, 0.460409, 0.602572, 0.752673, 0.931188" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.599567, 0.774522, 0.947142, 1.28972, 1.63004, 2.30846, 3.06959", \
-            "0.586585, 0.764786, 0.938615, 1.28117, 1.62068, 2.29748, 3.05776", \
-            "0.580444, 0.762513, 0.937542, 1.2799, 1.61805, 2.29172, 3.04933", \
-            "0.679315, 0.79424, 0.962473, 1.29898, 1.63319, 2.30023, 3.05113", \
-            "0.872748, 0.978741, 1.0915, 1.36667, 1.68929, 2.33891, 3.07924", \
-            "1.21139, 1.30959, 1.41346, 1.63611, 1.87637, 2.47079, 3.17851", \
-            "1.72872, 1.82123, 1.91701, 2.12023, 2.33761, 2.81095, 3.43037", \
-            "2.59827, 2.68732, 2.7777, 2.96497, 3.16173, 3.58395, 4.10215", \
-            "3.7587, 3.84755, 3.93612, 4.11573, 4.30034, 4.68801, 5.15587" \
+            "0.629817, 0.801492, 0.971207, 1.64498, 2.31519, 3.06944", \
+            "0.620578, 0.794899, 0.966798, 1.64416, 2.31501, 3.06945", \
+            "0.603114, 0.780368, 0.956185, 1.64166, 2.31455, 3.06892", \
+            "0.586172, 0.76365, 0.938495, 1.63143, 2.31212, 3.06824", \
+            "0.57189, 0.750457, 0.925818, 1.61582, 2.30006, 3.06559", \
+            "0.561376, 0.741339, 0.915922, 1.60268, 2.28403, 3.04863", \
+            "0.563696, 0.744082, 0.918046, 1.59788, 2.27393, 3.03477", \
+            "0.634441, 0.783244, 0.952938, 1.61662, 2.28038, 3.03213", \
+            "0.836894, 0.930442, 1.04461, 1.68188, 2.32543, 3.06028" \
           );
         }
       }
@@ -145,54 +146,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0987603, 0.127447, 0.156217, 0.210016, 0.260552, 0.362899, 0.478765", \
-            "0.0891173, 0.11694, 0.144601, 0.1993, 0.253876, 0.359296, 0.474001", \
-            "0.077589, 0.106286, 0.134324, 0.188886, 0.242292, 0.348206, 0.468203", \
-            "0.0536482, 0.0860967, 0.11604, 0.172919, 0.228051, 0.335021, 0.452562", \
-            "0.00855314, 0.0462885, 0.0813603, 0.145305, 0.203431, 0.315171, 0.436032", \
-            "-0.0820928, -0.0386389, 0.0026247, 0.0788314, 0.147883, 0.271039, 0.39889", \
-            "-0.227412, -0.18149, -0.13578, -0.0482931, 0.0332165, 0.180377, 0.326109", \
-            "-0.469516, -0.42578, -0.380201, -0.286894, -0.194879, -0.0220133, 0.154196", \
-            "-0.786961, -0.746488, -0.704207, -0.614813, -0.521448, -0.334227, -0.133579" \
+            "0.110284, 0.136288, 0.162296, 0.266111, 0.369349, 0.485321", \
+            "0.105071, 0.130964, 0.156825, 0.260648, 0.363955, 0.480044", \
+            "0.100442, 0.125918, 0.151651, 0.255277, 0.358484, 0.474557", \
+            "0.0963201, 0.122229, 0.147317, 0.249737, 0.352915, 0.469087", \
+            "0.089618, 0.11672, 0.14383, 0.24582, 0.348229, 0.464209", \
+            "0.0808409, 0.109502, 0.13625, 0.242283, 0.343784, 0.458773", \
+            "0.0638475, 0.0958449, 0.125568, 0.233053, 0.336436, 0.452202", \
+            "0.0266936, 0.0645806, 0.0993576, 0.219156, 0.324974, 0.440394", \
+            "-0.0345489, 0.00960086, 0.0502576, 0.189325, 0.306722, 0.427094" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.195963, 0.228953, 0.265203, 0.341063, 0.418836, 0.576768, 0.756432", \
-            "0.216892, 0.250799, 0.287191, 0.356285, 0.430849, 0.586931, 0.767029", \
-            "0.256679, 0.28075, 0.309953, 0.379454, 0.454396, 0.602468, 0.777327", \
-            "0.34879, 0.357483, 0.376855, 0.429155, 0.491719, 0.634147, 0.803226", \
-            "0.493004, 0.492564, 0.499248, 0.529901, 0.577455, 0.69415, 0.847138", \
-            "0.774121, 0.754214, 0.746163, 0.7495, 0.769113, 0.851189, 0.972976", \
-            "1.23844, 1.19965, 1.17069, 1.13538, 1.12636, 1.15278, 1.2317", \
-            "2.05827, 1.9989, 1.94878, 1.87108, 1.81768, 1.76702, 1.77582", \
-            "3.18722, 3.11189, 3.04427, 2.92966, 2.83882, 2.7126, 2.6359" \
+            "0.160665, 0.201338, 0.242308, 0.406608, 0.570852, 0.75524", \
+            "0.158853, 0.200125, 0.241407, 0.406298, 0.570764, 0.755264", \
+            "0.164888, 0.204661, 0.243199, 0.406175, 0.570689, 0.755286", \
+            "0.175626, 0.212285, 0.250383, 0.407551, 0.570265, 0.755595", \
+            "0.194793, 0.225854, 0.26107, 0.413049, 0.572998, 0.755523", \
+            "0.231919, 0.259601, 0.287299, 0.426514, 0.581029, 0.760813", \
+            "0.289765, 0.305336, 0.330451, 0.453787, 0.597176, 0.770404", \
+            "0.392285, 0.402241, 0.417245, 0.512054, 0.641052, 0.799131", \
+            "0.544507, 0.544252, 0.551432, 0.617151, 0.719964, 0.861059" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.182704, 0.224909, 0.27604, 0.3796, 0.479901, 0.67889, 0.900313", \
-            "0.20543, 0.243606, 0.282734, 0.370089, 0.471329, 0.670828, 0.892798", \
-            "0.23535, 0.274011, 0.312771, 0.393412, 0.476063, 0.664378, 0.886233", \
-            "0.28284, 0.321981, 0.361252, 0.439617, 0.519822, 0.686404, 0.885186", \
-            "0.345828, 0.387152, 0.427226, 0.506175, 0.584559, 0.744413, 0.931688", \
-            "0.447832, 0.492393, 0.535282, 0.617784, 0.697912, 0.855383, 1.03402", \
-            "0.593971, 0.641771, 0.687971, 0.776672, 0.86152, 1.02412, 1.20252", \
-            "0.831744, 0.882268, 0.93159, 1.02702, 1.11866, 1.29296, 1.47982", \
-            "1.14542, 1.19752, 1.24876, 1.34881, 1.44588, 1.63209, 1.83131" \
+            "0.199625, 0.249944, 0.299518, 0.496595, 0.693057, 0.913469", \
+            "0.189173, 0.240764, 0.291617, 0.490145, 0.686762, 0.907384", \
+            "0.177287, 0.2311, 0.28323, 0.482787, 0.680049, 0.901145", \
+            "0.166135, 0.219715, 0.27248, 0.47532, 0.673535, 0.894815", \
+            "0.174667, 0.213533, 0.264484, 0.469199, 0.668034, 0.88965", \
+            "0.207008, 0.240942, 0.274006, 0.46514, 0.663881, 0.884798", \
+            "0.246402, 0.280472, 0.315629, 0.466487, 0.66212, 0.882147", \
+            "0.308167, 0.343042, 0.377681, 0.523042, 0.677993, 0.88816", \
+            "0.389785, 0.425422, 0.460409, 0.602572, 0.752673, 0.931188" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.599567, 0.774522, 0.947142, 1.28972, 1.63004, 2.30846, 3.06959", \
-            "0.586585, 0.764786, 0.938615, 1.28117, 1.62068, 2.29748, 3.05776", \
-            "0.580444, 0.762513, 0.937542, 1.2799, 1.61805, 2.29172, 3.04933", \
-            "0.679315, 0.79424, 0.962473, 1.29898, 1.63319, 2.30023, 3.05113", \
-            "0.872748, 0.978741, 1.0915, 1.36667, 1.68929, 2.33891, 3.07924", \
-            "1.21139, 1.30959, 1.41346, 1.63611, 1.87637, 2.47079, 3.17851", \
-            "1.72872, 1.82123, 1.91701, 2.12023, 2.33761, 2.81095, 3.43037", \
-            "2.59827, 2.68732, 2.7777, 2.96497, 3.16173, 3.58395, 4.10215", \
-            "3.7587, 3.84755, 3.93612, 4.11573, 4.30034, 4.68801, 5.15587" \
+            "0.629817, 0.801492, 0.971207, 1.64498, 2.31519, 3.06944", \
+            "0.620578, 0.794899, 0.966798, 1.64416, 2.31501, 3.06945", \
+            "0.603114, 0.780368, 0.956185, 1.64166, 2.31455, 3.06892", \
+            "0.586172, 0.76365, 0.938495, 1.63143, 2.31212, 3.06824", \
+            "0.57189, 0.750457, 0.925818, 1.61582, 2.30006, 3.06559", \
+            "0.561376, 0.741339, 0.915922, 1.60268, 2.28403, 3.04863", \
+            "0.563696, 0.744082, 0.918046, 1.59788, 2.27393, 3.03477", \
+            "0.634441, 0.783244, 0.952938, 1.61662, 2.28038, 3.03213", \
+            "0.836894, 0.930442, 1.04461, 1.68188, 2.32543, 3.06028" \
           );
         }
       }
@@ -200,28 +201,28 @@ library (mcml_ff) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-3.45558, -5.19513, -6.93394, -10.4098, -13.8831, -20.8149, -28.5716", \
-            "-3.45476, -5.19087, -6.92854, -10.4053, -13.8805, -20.8144, -28.5717", \
-            "-3.45675, -5.19287, -6.92919, -10.4034, -13.8777, -20.8122, -28.5707", \
-            "-3.44827, -5.18768, -6.92627, -10.4022, -13.8761, -20.8095, -28.5679", \
-            "-3.43483, -5.17516, -6.9152, -10.3937, -13.8694, -20.804, -28.5626", \
-            "-3.4161, -5.15649, -6.89673, -10.3764, -13.8534, -20.79, -28.5491", \
-            "-3.38908, -5.12985, -6.87039, -10.3508, -13.8284, -20.7647, -28.5232", \
-            "-3.34365, -5.08488, -6.82597, -10.3071, -13.7845, -20.719, -28.4718", \
-            "-3.28266, -5.02437, -6.76579, -10.247, -13.7237, -20.6526, -28.3952" \
+            "-3.465, -5.19973, -6.93533, -13.8823, -20.816, -28.5747", \
+            "-3.47224, -5.20716, -6.94258, -13.8881, -20.821, -28.5791", \
+            "-3.47988, -5.21587, -6.95134, -13.896, -20.8279, -28.5854", \
+            "-3.48797, -5.22593, -6.96279, -13.9077, -20.8389, -28.5959", \
+            "-3.49519, -5.23573, -6.97468, -13.9227, -20.8537, -28.6093", \
+            "-3.50645, -5.24655, -6.98726, -13.9424, -20.8757, -28.6323", \
+            "-3.53692, -5.27505, -7.01382, -13.9687, -20.9047, -28.6632", \
+            "-3.58589, -5.3247, -7.06343, -14.0159, -20.9512, -28.7102", \
+            "-3.64817, -5.38768, -7.12703, -14.0805, -21.0155, -28.7741" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-3.48604, -5.22582, -6.9648, -10.4414, -13.9176, -20.8717, -28.6995", \
-            "-3.48589, -5.22196, -6.95963, -10.4369, -13.9148, -20.8716, -28.7015", \
-            "-3.48793, -5.22428, -6.9606, -10.4351, -13.9121, -20.8701, -28.7029", \
-            "-3.47871, -5.21823, -6.95698, -10.4336, -13.9106, -20.8692, -28.7056", \
-            "-3.46561, -5.20596, -6.94606, -10.4253, -13.9044, -20.8662, -28.7078", \
-            "-3.44681, -5.18717, -6.92742, -10.4078, -13.8888, -20.8562, -28.7068", \
-            "-3.41963, -5.1603, -6.90081, -10.3821, -13.8646, -20.8373, -28.7002", \
-            "-3.37385, -5.11488, -6.85587, -10.3383, -13.8225, -20.8042, -28.6851", \
-            "-3.31241, -5.0538, -6.7951, -10.2785, -13.7653, -20.7578, -28.6607" \
+            "-3.49671, -5.23147, -6.96704, -13.9165, -20.8713, -28.6984", \
+            "-3.50347, -5.23868, -6.97424, -13.9224, -20.8762, -28.703", \
+            "-3.51116, -5.24701, -6.98294, -13.9301, -20.8836, -28.7104", \
+            "-3.51886, -5.25707, -6.99425, -13.9423, -20.8952, -28.7223", \
+            "-3.52577, -5.26575, -7.00577, -13.9571, -20.9104, -28.7392", \
+            "-3.53802, -5.27841, -7.01921, -13.978, -20.9342, -28.7652", \
+            "-3.56806, -5.30606, -7.04493, -14.0037, -20.9646, -28.8003", \
+            "-3.61689, -5.35576, -7.09458, -14.0513, -21.0139, -28.8556", \
+            "-3.67906, -5.41862, -7.1581, -14.1166, -21.0815, -28.9294" \
           );
         }
       }
@@ -238,54 +239,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0968332, 0.125118, 0.153895, 0.208195, 0.258358, 0.35875, 0.46705", \
-            "0.0871197, 0.115068, 0.142492, 0.197319, 0.251678, 0.355159, 0.462642", \
-            "0.0756428, 0.104378, 0.132296, 0.187348, 0.240586, 0.344476, 0.456881", \
-            "0.0512379, 0.0840524, 0.114158, 0.171009, 0.226287, 0.33131, 0.44234", \
-            "0.00600484, 0.0438684, 0.0791516, 0.143298, 0.201385, 0.311571, 0.426719", \
-            "-0.0849922, -0.0414101, -2.78944e-05, 0.0764681, 0.145589, 0.267683, 0.39048", \
-            "-0.230429, -0.184528, -0.138759, -0.0511062, 0.0305311, 0.176864, 0.318534", \
-            "-0.472406, -0.428803, -0.383307, -0.290018, -0.197979, -0.0256755, 0.147166", \
-            "-0.789771, -0.749377, -0.707196, -0.617972, -0.524699, -0.337931, -0.13978" \
+            "0.108249, 0.134339, 0.160148, 0.263922, 0.364807, 0.473144", \
+            "0.103138, 0.129085, 0.154886, 0.258498, 0.35935, 0.467664", \
+            "0.098618, 0.124132, 0.149702, 0.25312, 0.353982, 0.462406", \
+            "0.0943098, 0.120546, 0.145517, 0.247717, 0.348501, 0.457014", \
+            "0.087409, 0.114641, 0.141741, 0.243616, 0.344377, 0.452439", \
+            "0.0786349, 0.107579, 0.134786, 0.239426, 0.339704, 0.447507", \
+            "0.0613652, 0.0938264, 0.123646, 0.231178, 0.332716, 0.441975", \
+            "0.0240347, 0.0621405, 0.0970966, 0.217086, 0.321412, 0.43096", \
+            "-0.0376726, 0.0067671, 0.0476925, 0.187114, 0.303261, 0.418578" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.194256, 0.226611, 0.262735, 0.338139, 0.416318, 0.574577, 0.754955", \
-            "0.214476, 0.248202, 0.284891, 0.353738, 0.42816, 0.584563, 0.765123", \
-            "0.254608, 0.279063, 0.306591, 0.376739, 0.451943, 0.600323, 0.775921", \
-            "0.347937, 0.356272, 0.374546, 0.426185, 0.48846, 0.631709, 0.803328", \
-            "0.492992, 0.491951, 0.498268, 0.528299, 0.575915, 0.693291, 0.84919", \
-            "0.775444, 0.754783, 0.745943, 0.748509, 0.768161, 0.851988, 0.979298", \
-            "1.24069, 1.2014, 1.17169, 1.13551, 1.12623, 1.1559, 1.24198", \
-            "2.062, 2.00212, 1.95132, 1.87274, 1.81908, 1.7716, 1.79285", \
-            "3.19229, 3.11639, 3.04827, 2.93283, 2.84159, 2.71844, 2.6553" \
+            "0.157451, 0.198082, 0.239024, 0.403584, 0.567988, 0.752539", \
+            "0.156068, 0.197668, 0.239017, 0.40363, 0.567952, 0.752276", \
+            "0.163015, 0.201201, 0.239492, 0.403492, 0.567903, 0.75248", \
+            "0.173531, 0.209331, 0.248131, 0.405124, 0.56759, 0.752235", \
+            "0.193381, 0.224347, 0.258463, 0.410998, 0.571033, 0.752859", \
+            "0.22995, 0.257722, 0.286123, 0.423088, 0.578282, 0.759171", \
+            "0.288508, 0.305363, 0.329118, 0.452336, 0.595336, 0.769841", \
+            "0.392134, 0.401108, 0.416126, 0.510518, 0.640143, 0.800468", \
+            "0.545628, 0.544075, 0.550064, 0.616496, 0.719577, 0.864973" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.17977, 0.221973, 0.273086, 0.376609, 0.477623, 0.676678, 0.89803", \
-            "0.202877, 0.241052, 0.280385, 0.367356, 0.468506, 0.668306, 0.890407", \
-            "0.232561, 0.271592, 0.31063, 0.39061, 0.473989, 0.662077, 0.883347", \
-            "0.279831, 0.319493, 0.358801, 0.437165, 0.517118, 0.683838, 0.881953", \
-            "0.342842, 0.384236, 0.424363, 0.503614, 0.581922, 0.741786, 0.928602", \
-            "0.44469, 0.489334, 0.532292, 0.614994, 0.695178, 0.852676, 1.03089", \
-            "0.590608, 0.638503, 0.684773, 0.773659, 0.858565, 1.02124, 1.19934", \
-            "0.828315, 0.878894, 0.928263, 1.02376, 1.11546, 1.28985, 1.47659", \
-            "1.14178, 1.19394, 1.24524, 1.34537, 1.4425, 1.6288, 1.82802" \
+            "0.196678, 0.247339, 0.297136, 0.494432, 0.690798, 0.911309", \
+            "0.18646, 0.238747, 0.289328, 0.487925, 0.684749, 0.905256", \
+            "0.173735, 0.228165, 0.280179, 0.48066, 0.678101, 0.898922", \
+            "0.16257, 0.216381, 0.270147, 0.473267, 0.67138, 0.892352", \
+            "0.172689, 0.210736, 0.261765, 0.46729, 0.665914, 0.887388", \
+            "0.205109, 0.238191, 0.271926, 0.462632, 0.661317, 0.88294", \
+            "0.243562, 0.278502, 0.313601, 0.4638, 0.659516, 0.879688", \
+            "0.305851, 0.340614, 0.375153, 0.520832, 0.675634, 0.885328", \
+            "0.387282, 0.423016, 0.458091, 0.600031, 0.750044, 0.928476" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.5919, 0.766835, 0.939532, 1.28141, 1.62123, 2.29875, 3.05842", \
-            "0.578089, 0.756626, 0.930189, 1.27281, 1.61205, 2.28748, 3.04643", \
-            "0.571167, 0.753839, 0.929352, 1.27141, 1.60923, 2.28174, 3.03802", \
-            "0.673251, 0.786009, 0.954176, 1.29035, 1.62439, 2.29023, 3.04012", \
-            "0.86683, 0.972718, 1.08479, 1.35784, 1.6806, 2.32931, 3.06825", \
-            "1.20581, 1.30382, 1.40702, 1.62911, 1.869, 2.46149, 3.16798", \
-            "1.7231, 1.8155, 1.91106, 2.1137, 2.3305, 2.80291, 3.42081", \
-            "2.59237, 2.68142, 2.77171, 2.95862, 3.15498, 3.57659, 4.09422", \
-            "3.75259, 3.84149, 3.93008, 4.10952, 4.29399, 4.68125, 5.1488" \
+            "0.622611, 0.793995, 0.963367, 1.63641, 2.30539, 3.05804", \
+            "0.613033, 0.786899, 0.959216, 1.63564, 2.30547, 3.05785", \
+            "0.595785, 0.772337, 0.948115, 1.63308, 2.30487, 3.0577", \
+            "0.578383, 0.755622, 0.930907, 1.62239, 2.30239, 3.05723", \
+            "0.563753, 0.74248, 0.917779, 1.60695, 2.29012, 3.05451", \
+            "0.552234, 0.732911, 0.907888, 1.594, 2.2741, 3.03763", \
+            "0.553273, 0.735388, 0.909677, 1.5891, 2.26415, 3.02364", \
+            "0.629969, 0.773645, 0.94414, 1.60781, 2.27062, 3.02098", \
+            "0.831737, 0.924938, 1.03512, 1.67333, 2.31594, 3.04942" \
           );
         }
       }
@@ -295,54 +296,54 @@ library (mcml_ff) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.0968332, 0.125118, 0.153895, 0.208195, 0.258358, 0.35875, 0.46705", \
-            "0.0871197, 0.115068, 0.142492, 0.197319, 0.251678, 0.355159, 0.462642", \
-            "0.0756428, 0.104378, 0.132296, 0.187348, 0.240586, 0.344476, 0.456881", \
-            "0.0512379, 0.0840524, 0.114158, 0.171009, 0.226287, 0.33131, 0.44234", \
-            "0.00600484, 0.0438684, 0.0791516, 0.143298, 0.201385, 0.311571, 0.426719", \
-            "-0.0849922, -0.0414101, -2.78944e-05, 0.0764681, 0.145589, 0.267683, 0.39048", \
-            "-0.230429, -0.184528, -0.138759, -0.0511062, 0.0305311, 0.176864, 0.318534", \
-            "-0.472406, -0.428803, -0.383307, -0.290018, -0.197979, -0.0256755, 0.147166", \
-            "-0.789771, -0.749377, -0.707196, -0.617972, -0.524699, -0.337931, -0.13978" \
+            "0.108249, 0.134339, 0.160148, 0.263922, 0.364807, 0.473144", \
+            "0.103138, 0.129085, 0.154886, 0.258498, 0.35935, 0.467664", \
+            "0.098618, 0.124132, 0.149702, 0.25312, 0.353982, 0.462406", \
+            "0.0943098, 0.120546, 0.145517, 0.247717, 0.348501, 0.457014", \
+            "0.087409, 0.114641, 0.141741, 0.243616, 0.344377, 0.452439", \
+            "0.0786349, 0.107579, 0.134786, 0.239426, 0.339704, 0.447507", \
+            "0.0613652, 0.0938264, 0.123646, 0.231178, 0.332716, 0.441975", \
+            "0.0240347, 0.0621405, 0.0970966, 0.217086, 0.321412, 0.43096", \
+            "-0.0376726, 0.0067671, 0.0476925, 0.187114, 0.303261, 0.418578" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.194256, 0.226611, 0.262735, 0.338139, 0.416318, 0.574577, 0.754955", \
-            "0.214476, 0.248202, 0.284891, 0.353738, 0.42816, 0.584563, 0.765123", \
-            "0.254608, 0.279063, 0.306591, 0.376739, 0.451943, 0.600323, 0.775921", \
-            "0.347937, 0.356272, 0.374546, 0.426185, 0.48846, 0.631709, 0.803328", \
-            "0.492992, 0.491951, 0.498268, 0.528299, 0.575915, 0.693291, 0.84919", \
-            "0.775444, 0.754783, 0.745943, 0.748509, 0.768161, 0.851988, 0.979298", \
-            "1.24069, 1.2014, 1.17169, 1.13551, 1.12623, 1.1559, 1.24198", \
-            "2.062, 2.00212, 1.95132, 1.87274, 1.81908, 1.7716, 1.79285", \
-            "3.19229, 3.11639, 3.04827, 2.93283, 2.84159, 2.71844, 2.6553" \
+            "0.157451, 0.198082, 0.239024, 0.403584, 0.567988, 0.752539", \
+            "0.156068, 0.197668, 0.239017, 0.40363, 0.567952, 0.752276", \
+            "0.163015, 0.201201, 0.239492, 0.403492, 0.567903, 0.75248", \
+            "0.173531, 0.209331, 0.248131, 0.405124, 0.56759, 0.752235", \
+            "0.193381, 0.224347, 0.258463, 0.410998, 0.571033, 0.752859", \
+            "0.22995, 0.257722, 0.286123, 0.423088, 0.578282, 0.759171", \
+            "0.288508, 0.305363, 0.329118, 0.452336, 0.595336, 0.769841", \
+            "0.392134, 0.401108, 0.416126, 0.510518, 0.640143, 0.800468", \
+            "0.545628, 0.544075, 0.550064, 0.616496, 0.719577, 0.864973" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.17977, 0.221973, 0.273086, 0.376609, 0.477623, 0.676678, 0.89803", \
-            "0.202877, 0.241052, 0.280385, 0.367356, 0.468506, 0.668306, 0.890407", \
-            "0.232561, 0.271592, 0.31063, 0.39061, 0.473989, 0.662077, 0.883347", \
-            "0.279831, 0.319493, 0.358801, 0.437165, 0.517118, 0.683838, 0.881953", \
-            "0.342842, 0.384236, 0.424363, 0.503614, 0.581922, 0.741786, 0.928602", \
-            "0.44469, 0.489334, 0.532292, 0.614994, 0.695178, 0.852676, 1.03089", \
-            "0.590608, 0.638503, 0.684773, 0.773659, 0.858565, 1.02124, 1.19934", \
-            "0.828315, 0.878894, 0.928263, 1.02376, 1.11546, 1.28985, 1.47659", \
-            "1.14178, 1.19394, 1.24524, 1.34537, 1.4425, 1.6288, 1.82802" \
+            "0.196678, 0.247339, 0.297136, 0.494432, 0.690798, 0.911309", \
+            "0.18646, 0.238747, 0.289328, 0.487925, 0.684749, 0.905256", \
+            "0.173735, 0.228165, 0.280179, 0.48066, 0.678101, 0.898922", \
+            "0.16257, 0.216381, 0.270147, 0.473267, 0.67138, 0.892352", \
+            "0.172689, 0.210736, 0.261765, 0.46729, 0.665914, 0.887388", \
+            "0.205109, 0.238191, 0.271926, 0.462632, 0.661317, 0.88294", \
+            "0.243562, 0.278502, 0.313601, 0.4638, 0.659516, 0.879688", \
+            "0.305851, 0.340614, 0.375153, 0.520832, 0.675634, 0.885328", \
+            "0.387282, 0.423016, 0.458091, 0.600031, 0.750044, 0.928476" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.5919, 0.766835, 0.939532, 1.28141, 1.62123, 2.29875, 3.05842", \
-            "0.578089, 0.756626, 0.930189, 1.27281, 1.61205, 2.28748, 3.04643", \
-            "0.571167, 0.753839, 0.929352, 1.27141, 1.60923, 2.28174, 3.03802", \
-            "0.673251, 0.786009, 0.954176, 1.29035, 1.62439, 2.29023, 3.04012", \
-            "0.86683, 0.972718, 1.08479, 1.35784, 1.6806, 2.32931, 3.06825", \
-            "1.20581, 1.30382, 1.40702, 1.62911, 1.869, 2.46149, 3.16798", \
-            "1.7231, 1.8155, 1.91106, 2.1137, 2.3305, 2.80291, 3.42081", \
-            "2.59237, 2.68142, 2.77171, 2.95862, 3.15498, 3.57659, 4.09422", \
-            "3.75259, 3.84149, 3.93008, 4.10952, 4.29399, 4.68125, 5.1488" \
+            "0.622611, 0.793995, 0.963367, 1.63641, 2.30539, 3.05804", \
+            "0.613033, 0.786899, 0.959216, 1.63564, 2.30547, 3.05785", \
+            "0.595785, 0.772337, 0.948115, 1.63308, 2.30487, 3.0577", \
+            "0.578383, 0.755622, 0.930907, 1.62239, 2.30239, 3.05723", \
+            "0.563753, 0.74248, 0.917779, 1.60695, 2.29012, 3.05451", \
+            "0.552234, 0.732911, 0.907888, 1.594, 2.2741, 3.03763", \
+            "0.553273, 0.735388, 0.909677, 1.5891, 2.26415, 3.02364", \
+            "0.629969, 0.773645, 0.94414, 1.60781, 2.27062, 3.02098", \
+            "0.831737, 0.924938, 1.03512, 1.67333, 2.31594, 3.04942" \
           );
         }
       }
@@ -350,28 +351,28 @@ library (mcml_ff) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-3.48604, -5.22582, -6.9648, -10.4414, -13.9176, -20.8717, -28.6995", \
-            "-3.48589, -5.22196, -6.95963, -10.4369, -13.9148, -20.8716, -28.7015", \
-            "-3.48793, -5.22428, -6.9606, -10.4351, -13.9121, -20.8701, -28.7029", \
-            "-3.47871, -5.21823, -6.95698, -10.4336, -13.9106, -20.8692, -28.7056", \
-            "-3.46561, -5.20596, -6.94606, -10.4253, -13.9044, -20.8662, -28.7078", \
-            "-3.44681, -5.18717, -6.92742, -10.4078, -13.8888, -20.8562, -28.7068", \
-            "-3.41963, -5.1603, -6.90081, -10.3821, -13.8646, -20.8373, -28.7002", \
-            "-3.37385, -5.11488, -6.85587, -10.3383, -13.8225, -20.8042, -28.6851", \
-            "-3.31241, -5.0538, -6.7951, -10.2785, -13.7653, -20.7578, -28.6607" \
+            "-3.49671, -5.23147, -6.96704, -13.9165, -20.8713, -28.6984", \
+            "-3.50347, -5.23868, -6.97424, -13.9224, -20.8762, -28.703", \
+            "-3.51116, -5.24701, -6.98294, -13.9301, -20.8836, -28.7104", \
+            "-3.51886, -5.25707, -6.99425, -13.9423, -20.8952, -28.7223", \
+            "-3.52577, -5.26575, -7.00577, -13.9571, -20.9104, -28.7392", \
+            "-3.53802, -5.27841, -7.01921, -13.978, -20.9342, -28.7652", \
+            "-3.56806, -5.30606, -7.04493, -14.0037, -20.9646, -28.8003", \
+            "-3.61689, -5.35576, -7.09458, -14.0513, -21.0139, -28.8556", \
+            "-3.67906, -5.41862, -7.1581, -14.1166, -21.0815, -28.9294" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-3.45558, -5.19513, -6.93394, -10.4098, -13.8831, -20.8149, -28.5716", \
-            "-3.45476, -5.19087, -6.92854, -10.4053, -13.8805, -20.8144, -28.5717", \
-            "-3.45675, -5.19287, -6.92919, -10.4034, -13.8777, -20.8122, -28.5707", \
-            "-3.44827, -5.18768, -6.92627, -10.4022, -13.8761, -20.8095, -28.5679", \
-            "-3.43483, -5.17516, -6.9152, -10.3937, -13.8694, -20.804, -28.5626", \
-            "-3.4161, -5.15649, -6.89673, -10.3764, -13.8534, -20.79, -28.5491", \
-            "-3.38908, -5.12985, -6.87039, -10.3508, -13.8284, -20.7647, -28.5232", \
-            "-3.34365, -5.08488, -6.82597, -10.3071, -13.7845, -20.719, -28.4718", \
-            "-3.28266, -5.02437, -6.76579, -10.247, -13.7237, -20.6526, -28.3952" \
+            "-3.465, -5.19973, -6.93533, -13.8823, -20.816, -28.5747", \
+            "-3.47224, -5.20716, -6.94258, -13.8881, -20.821, -28.5791", \
+            "-3.47988, -5.21587, -6.95134, -13.896, -20.8279, -28.5854", \
+            "-3.48797, -5.22593, -6.96279, -13.9077, -20.8389, -28.5959", \
+            "-3.49519, -5.23573, -6.97468, -13.9227, -20.8537, -28.6093", \
+            "-3.50645, -5.24655, -6.98726, -13.9424, -20.8757, -28.6323", \
+            "-3.53692, -5.27505, -7.01382, -13.9687, -20.9047, -28.6632", \
+            "-3.58589, -5.3247, -7.06343, -14.0159, -20.9512, -28.7102", \
+            "-3.64817, -5.38768, -7.12703, -14.0805, -21.0155, -28.7741" \
           );
         }
       }

@@ -16,15 +16,16 @@ library (mcml_ss) {
     temperature : 125;
   }
   default_operating_conditions : ss;
-  /* The outputs swing between VOL and VOH of this corner, and every threshold is a share of VDD */
-  input_threshold_pct_rise : 86.372;
-  input_threshold_pct_fall : 86.372;
-  output_threshold_pct_rise : 86.372;
-  output_threshold_pct_fall : 86.372;
-  slew_lower_threshold_pct_rise : 78.2398;
-  slew_lower_threshold_pct_fall : 78.2398;
-  slew_upper_threshold_pct_rise : 94.5042;
-  slew_upper_threshold_pct_fall : 94.5042;
+  /* Every threshold is a share of the pin's own levels: VDD - 0.3 V to VDD on an MCML input,
+     VOL 0.7864 V to VOH 1.0792 V on an MCML output at this corner, 0 to VDD on a CMOS pin */
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -36,25 +37,25 @@ library (mcml_ss) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
+    index_1 ("0.03, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
     index_2 ("4, 8, 16, 24, 33");
   }
   power_lut_template (energy_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
+    index_1 ("0.03, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
     index_2 ("4, 8, 16, 24, 33");
   }
   cell (mcml_buf_x1) {
     area : 26.6112;
-    cell_leakage_power : 10623.3;
+    cell_leakage_power : 10731.1;
     leakage_power () {
       when : "!A & A_N";
       value : 10731.1;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 10515.6;
+      value : 10731.1;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -68,13 +69,13 @@ library (mcml_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.0850;
+      capacitance : 4.0896;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.1153;
+      capacitance : 4.1191;
     }
     pin (Y) {
       direction : output;
@@ -88,54 +89,50 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.157575, 0.222205, 0.356532, 0.492196, 0.645016", \
-            "0.142811, 0.217496, 0.353669, 0.487757, 0.639884", \
-            "0.129877, 0.204464, 0.347656, 0.484758, 0.63486", \
-            "0.110474, 0.186728, 0.332229, 0.47213, 0.62811", \
-            "0.0765966, 0.159239, 0.310089, 0.454383, 0.611221", \
-            "0.00677402, 0.099837, 0.26494, 0.41579, 0.580452", \
-            "-0.106031, -0.00674935, 0.179199, 0.345765, 0.517826", \
-            "-0.296269, -0.196196, 0.00349711, 0.192594, 0.389422", \
-            "-0.549551, -0.450233, -0.248969, -0.0482972, 0.16919" \
+            "0.154691, 0.223794, 0.360284, 0.496876, 0.650612", \
+            "0.144827, 0.212962, 0.349328, 0.485927, 0.639571", \
+            "0.141297, 0.207752, 0.34303, 0.479641, 0.633088", \
+            "0.138056, 0.205244, 0.338584, 0.474166, 0.627187", \
+            "0.128193, 0.20038, 0.334766, 0.4683, 0.620158", \
+            "0.111419, 0.188963, 0.328384, 0.462734, 0.612085", \
+            "0.0748791, 0.163802, 0.315497, 0.453121, 0.604649", \
+            "0.013722, 0.115318, 0.287481, 0.436892, 0.592817" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.257145, 0.359487, 0.575171, 0.801106, 1.05926", \
-            "0.28949, 0.381549, 0.591742, 0.811853, 1.06225", \
-            "0.335501, 0.423129, 0.615453, 0.829378, 1.07731", \
-            "0.430006, 0.493719, 0.673073, 0.866724, 1.10472", \
-            "0.592846, 0.626022, 0.767089, 0.947696, 1.16263", \
-            "0.89968, 0.906325, 0.984226, 1.12187, 1.30932", \
-            "1.40087, 1.36942, 1.39114, 1.46748, 1.60617", \
-            "2.29119, 2.21287, 2.15252, 2.16897, 2.23565", \
-            "3.5126, 3.40604, 3.26141, 3.20378, 3.20563" \
+            "0.226397, 0.341743, 0.571445, 0.800868, 1.05922", \
+            "0.227979, 0.341596, 0.571318, 0.800957, 1.05911", \
+            "0.241364, 0.347824, 0.570932, 0.80106, 1.05921", \
+            "0.263275, 0.361559, 0.576687, 0.801008, 1.05938", \
+            "0.311521, 0.39257, 0.593091, 0.811062, 1.06274", \
+            "0.384308, 0.452352, 0.626253, 0.830684, 1.07563", \
+            "0.522968, 0.56745, 0.710613, 0.887898, 1.113", \
+            "0.725986, 0.748889, 0.854144, 1.00413, 1.19813" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.212648, 0.321509, 0.540529, 0.756111, 0.997705", \
-            "0.228625, 0.319287, 0.534045, 0.749116, 0.990512", \
-            "0.255285, 0.343839, 0.532232, 0.74476, 0.984656", \
-            "0.294252, 0.385998, 0.56554, 0.75132, 0.984492", \
-            "0.344313, 0.440019, 0.622546, 0.803552, 1.01101", \
-            "0.423477, 0.525209, 0.715655, 0.898879, 1.10345", \
-            "0.536371, 0.643441, 0.844881, 1.03556, 1.24392", \
-            "0.724838, 0.832167, 1.0446, 1.24674, 1.46529", \
-            "0.984566, 1.08297, 1.298, 1.50977, 1.73974" \
+            "0.224905, 0.335727, 0.552367, 0.766847, 1.00788", \
+            "0.206805, 0.319576, 0.538805, 0.754292, 0.995825", \
+            "0.198094, 0.309801, 0.530584, 0.746728, 0.988507", \
+            "0.202776, 0.303413, 0.524596, 0.740967, 0.982721", \
+            "0.236615, 0.310362, 0.520109, 0.736205, 0.97745", \
+            "0.278148, 0.354818, 0.524347, 0.735127, 0.974443", \
+            "0.341851, 0.42243, 0.58287, 0.753923, 0.98415", \
+            "0.423285, 0.507134, 0.670278, 0.835195, 1.0257" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.583317, 0.89184, 1.5047, 2.11417, 2.79342", \
-            "0.583358, 0.889044, 1.49665, 2.10454, 2.78875", \
-            "0.599099, 0.900516, 1.49926, 2.10067, 2.77951", \
-            "0.676122, 0.947759, 1.52611, 2.11604, 2.78526", \
-            "0.880933, 1.06902, 1.60139, 2.16814, 2.82259", \
-            "1.24177, 1.4128, 1.81497, 2.32835, 2.94191", \
-            "1.79058, 1.9517, 2.30226, 2.69577, 3.23932", \
-            "2.71398, 2.86582, 3.19151, 3.54186, 3.9656", \
-            "3.95108, 4.09675, 4.40433, 4.73201, 5.12141" \
+            "0.59906, 0.90695, 1.51326, 2.11566, 2.79303", \
+            "0.576694, 0.893243, 1.50878, 2.11435, 2.79256", \
+            "0.557997, 0.875102, 1.5012, 2.11208, 2.79166", \
+            "0.547871, 0.863261, 1.48429, 2.10388, 2.78954", \
+            "0.549365, 0.859947, 1.47242, 2.08506, 2.77521", \
+            "0.576998, 0.878277, 1.47454, 2.07736, 2.75973", \
+            "0.687914, 0.951183, 1.5163, 2.09871, 2.76556", \
+            "0.936145, 1.10191, 1.62332, 2.17435, 2.81596" \
           );
         }
       }
@@ -145,54 +142,50 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.157575, 0.222205, 0.356532, 0.492196, 0.645016", \
-            "0.142811, 0.217496, 0.353669, 0.487757, 0.639884", \
-            "0.129877, 0.204464, 0.347656, 0.484758, 0.63486", \
-            "0.110474, 0.186728, 0.332229, 0.47213, 0.62811", \
-            "0.0765966, 0.159239, 0.310089, 0.454383, 0.611221", \
-            "0.00677402, 0.099837, 0.26494, 0.41579, 0.580452", \
-            "-0.106031, -0.00674935, 0.179199, 0.345765, 0.517826", \
-            "-0.296269, -0.196196, 0.00349711, 0.192594, 0.389422", \
-            "-0.549551, -0.450233, -0.248969, -0.0482972, 0.16919" \
+            "0.154691, 0.223794, 0.360284, 0.496876, 0.650612", \
+            "0.144827, 0.212962, 0.349328, 0.485927, 0.639571", \
+            "0.141297, 0.207752, 0.34303, 0.479641, 0.633088", \
+            "0.138056, 0.205244, 0.338584, 0.474166, 0.627187", \
+            "0.128193, 0.20038, 0.334766, 0.4683, 0.620158", \
+            "0.111419, 0.188963, 0.328384, 0.462734, 0.612085", \
+            "0.0748791, 0.163802, 0.315497, 0.453121, 0.604649", \
+            "0.013722, 0.115318, 0.287481, 0.436892, 0.592817" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.257145, 0.359487, 0.575171, 0.801106, 1.05926", \
-            "0.28949, 0.381549, 0.591742, 0.811853, 1.06225", \
-            "0.335501, 0.423129, 0.615453, 0.829378, 1.07731", \
-            "0.430006, 0.493719, 0.673073, 0.866724, 1.10472", \
-            "0.592846, 0.626022, 0.767089, 0.947696, 1.16263", \
-            "0.89968, 0.906325, 0.984226, 1.12187, 1.30932", \
-            "1.40087, 1.36942, 1.39114, 1.46748, 1.60617", \
-            "2.29119, 2.21287, 2.15252, 2.16897, 2.23565", \
-            "3.5126, 3.40604, 3.26141, 3.20378, 3.20563" \
+            "0.226397, 0.341743, 0.571445, 0.800868, 1.05922", \
+            "0.227979, 0.341596, 0.571318, 0.800957, 1.05911", \
+            "0.241364, 0.347824, 0.570932, 0.80106, 1.05921", \
+            "0.263275, 0.361559, 0.576687, 0.801008, 1.05938", \
+            "0.311521, 0.39257, 0.593091, 0.811062, 1.06274", \
+            "0.384308, 0.452352, 0.626253, 0.830684, 1.07563", \
+            "0.522968, 0.56745, 0.710613, 0.887898, 1.113", \
+            "0.725986, 0.748889, 0.854144, 1.00413, 1.19813" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.212648, 0.321509, 0.540529, 0.756111, 0.997705", \
-            "0.228625, 0.319287, 0.534045, 0.749116, 0.990512", \
-            "0.255285, 0.343839, 0.532232, 0.74476, 0.984656", \
-            "0.294252, 0.385998, 0.56554, 0.75132, 0.984492", \
-            "0.344313, 0.440019, 0.622546, 0.803552, 1.01101", \
-            "0.423477, 0.525209, 0.715655, 0.898879, 1.10345", \
-            "0.536371, 0.643441, 0.844881, 1.03556, 1.24392", \
-            "0.724838, 0.832167, 1.0446, 1.24674, 1.46529", \
-            "0.984566, 1.08297, 1.298, 1.50977, 1.73974" \
+            "0.224905, 0.335727, 0.552367, 0.766847, 1.00788", \
+            "0.206805, 0.319576, 0.538805, 0.754292, 0.995825", \
+            "0.198094, 0.309801, 0.530584, 0.746728, 0.988507", \
+            "0.202776, 0.303413, 0.524596, 0.740967, 0.982721", \
+            "0.236615, 0.310362, 0.520109, 0.736205, 0.97745", \
+            "0.278148, 0.354818, 0.524347, 0.735127, 0.974443", \
+            "0.341851, 0.42243, 0.58287, 0.753923, 0.98415", \
+            "0.423285, 0.507134, 0.670278, 0.835195, 1.0257" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.583317, 0.89184, 1.5047, 2.11417, 2.79342", \
-            "0.583358, 0.889044, 1.49665, 2.10454, 2.78875", \
-            "0.599099, 0.900516, 1.49926, 2.10067, 2.77951", \
-            "0.676122, 0.947759, 1.52611, 2.11604, 2.78526", \
-            "0.880933, 1.06902, 1.60139, 2.16814, 2.82259", \
-            "1.24177, 1.4128, 1.81497, 2.32835, 2.94191", \
-            "1.79058, 1.9517, 2.30226, 2.69577, 3.23932", \
-            "2.71398, 2.86582, 3.19151, 3.54186, 3.9656", \
-            "3.95108, 4.09675, 4.40433, 4.73201, 5.12141" \
+            "0.59906, 0.90695, 1.51326, 2.11566, 2.79303", \
+            "0.576694, 0.893243, 1.50878, 2.11435, 2.79256", \
+            "0.557997, 0.875102, 1.5012, 2.11208, 2.79166", \
+            "0.547871, 0.863261, 1.48429, 2.10388, 2.78954", \
+            "0.549365, 0.859947, 1.47242, 2.08506, 2.77521", \
+            "0.576998, 0.878277, 1.47454, 2.07736, 2.75973", \
+            "0.687914, 0.951183, 1.5163, 2.09871, 2.76556", \
+            "0.936145, 1.10191, 1.62332, 2.17435, 2.81596" \
           );
         }
       }
@@ -200,28 +193,26 @@ library (mcml_ss) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.30248, -4.62654, -9.276, -13.9222, -19.1322", \
-            "-2.29939, -4.6247, -9.27507, -13.9214, -19.1312", \
-            "-2.29622, -4.62136, -9.27251, -13.9191, -19.1288", \
-            "-2.28906, -4.61511, -9.26685, -13.9141, -19.1242", \
-            "-2.27692, -4.60473, -9.25805, -13.9059, -19.1166", \
-            "-2.25561, -4.58464, -9.24019, -13.8891, -19.1002", \
-            "-2.2237, -4.55356, -9.21093, -13.8612, -19.0726", \
-            "-2.16993, -4.50057, -9.15946, -13.81, -19.0197", \
-            "-2.0977, -4.42889, -9.08839, -13.737, -18.9407" \
+            "-2.30453, -4.62856, -9.27916, -13.9261, -19.136", \
+            "-2.31541, -4.63851, -9.28762, -13.9339, -19.1437", \
+            "-2.32332, -4.64681, -9.29545, -13.9413, -19.1509", \
+            "-2.33128, -4.65635, -9.30554, -13.9512, -19.1602", \
+            "-2.34192, -4.66922, -9.32076, -13.967, -19.1766", \
+            "-2.36173, -4.68854, -9.3412, -13.9883, -19.1981", \
+            "-2.39494, -4.72189, -9.37494, -14.0228, -19.2332", \
+            "-2.43814, -4.76591, -9.41986, -14.0683, -19.2792" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.33359, -4.65802, -9.30787, -13.9593, -19.1942", \
-            "-2.33069, -4.65596, -9.30652, -13.9583, -19.1937", \
-            "-2.32762, -4.65264, -9.30419, -13.9567, -19.1932", \
-            "-2.32042, -4.6465, -9.29861, -13.9521, -19.1906", \
-            "-2.3082, -4.63599, -9.28981, -13.9445, -19.1855", \
-            "-2.28692, -4.61593, -9.27216, -13.9291, -19.1747", \
-            "-2.25504, -4.58489, -9.24319, -13.9032, -19.1542", \
-            "-2.20137, -4.53205, -9.19254, -13.8568, -19.1169", \
-            "-2.12925, -4.46057, -9.12336, -13.7932, -19.0656" \
+            "-2.33662, -4.66035, -9.31101, -13.963, -19.1976", \
+            "-2.34707, -4.67016, -9.31931, -13.9707, -19.2051", \
+            "-2.35485, -4.67836, -9.32713, -13.9782, -19.2128", \
+            "-2.36261, -4.68772, -9.33738, -13.9885, -19.2238", \
+            "-2.37332, -4.7007, -9.35264, -14.0047, -19.2408", \
+            "-2.39308, -4.71987, -9.37302, -14.0264, -19.2648", \
+            "-2.42632, -4.7532, -9.40677, -14.0616, -19.3027", \
+            "-2.46952, -4.79733, -9.45189, -14.108, -19.3525" \
           );
         }
       }
@@ -238,54 +229,50 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.154213, 0.219449, 0.3533, 0.488192, 0.637087", \
-            "0.139263, 0.214413, 0.350742, 0.483956, 0.632081", \
-            "0.126532, 0.201021, 0.344292, 0.480871, 0.627403", \
-            "0.107109, 0.183364, 0.328985, 0.468342, 0.620762", \
-            "0.0727766, 0.155848, 0.306848, 0.450647, 0.604479", \
-            "0.00270266, 0.095982, 0.261613, 0.412012, 0.574071", \
-            "-0.110391, -0.0109935, 0.175393, 0.341942, 0.512012", \
-            "-0.300598, -0.200562, -0.000743218, 0.188313, 0.383789", \
-            "-0.553977, -0.454637, -0.253463, -0.0528395, 0.163631" \
+            "0.151543, 0.220301, 0.357369, 0.493038, 0.642355", \
+            "0.141765, 0.209898, 0.34634, 0.482026, 0.631264", \
+            "0.138219, 0.204486, 0.340287, 0.475381, 0.624787", \
+            "0.134578, 0.202142, 0.335564, 0.470093, 0.618881", \
+            "0.124443, 0.197031, 0.331676, 0.46422, 0.612148", \
+            "0.107667, 0.18564, 0.325404, 0.459054, 0.605099", \
+            "0.0706358, 0.16012, 0.312297, 0.449429, 0.597934", \
+            "0.0090013, 0.111159, 0.28396, 0.433207, 0.586776" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.251702, 0.353873, 0.570519, 0.795976, 1.0543", \
-            "0.285385, 0.376709, 0.586684, 0.807212, 1.05806", \
-            "0.331838, 0.419788, 0.610907, 0.824532, 1.07317", \
-            "0.428431, 0.490456, 0.669041, 0.862366, 1.10095", \
-            "0.591586, 0.623969, 0.763132, 0.94375, 1.16", \
-            "0.89948, 0.904732, 0.981144, 1.11862, 1.30833", \
-            "1.4025, 1.36906, 1.38963, 1.46613, 1.60828", \
-            "2.29443, 2.21493, 2.15229, 2.16922, 2.24207", \
-            "3.51676, 3.40952, 3.26307, 3.20593, 3.21439" \
+            "0.22238, 0.335971, 0.566476, 0.795948, 1.0543", \
+            "0.2244, 0.336098, 0.566109, 0.795886, 1.05433", \
+            "0.237577, 0.342085, 0.56632, 0.795884, 1.05405", \
+            "0.259084, 0.356662, 0.572267, 0.795633, 1.054", \
+            "0.307868, 0.388903, 0.588528, 0.8063, 1.05814", \
+            "0.382154, 0.449747, 0.621544, 0.826929, 1.07167", \
+            "0.521846, 0.564791, 0.707401, 0.884238, 1.11013", \
+            "0.725694, 0.747257, 0.850662, 1.00074, 1.19701" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.208147, 0.317298, 0.53665, 0.752485, 0.993905", \
-            "0.224791, 0.314712, 0.530118, 0.745425, 0.986896", \
-            "0.251368, 0.340073, 0.528422, 0.740903, 0.980848", \
-            "0.290162, 0.38215, 0.561647, 0.747463, 0.980481", \
-            "0.339512, 0.435653, 0.618737, 0.799803, 1.00713", \
-            "0.418514, 0.520616, 0.71148, 0.894775, 1.09926", \
-            "0.531454, 0.638608, 0.840352, 1.03127, 1.23962", \
-            "0.720085, 0.827198, 1.03978, 1.24205, 1.46061", \
-            "0.980119, 1.07818, 1.29294, 1.50481, 1.7348" \
+            "0.220952, 0.331789, 0.548172, 0.763293, 1.00405", \
+            "0.201172, 0.315662, 0.534758, 0.750568, 0.992042", \
+            "0.193496, 0.305852, 0.52685, 0.743009, 0.98504", \
+            "0.199893, 0.298571, 0.520571, 0.737171, 0.979181", \
+            "0.233611, 0.306451, 0.516351, 0.732188, 0.973819", \
+            "0.274349, 0.351724, 0.519807, 0.731563, 0.970659", \
+            "0.338024, 0.418806, 0.579431, 0.750071, 0.980042", \
+            "0.419268, 0.503285, 0.666625, 0.831695, 1.02197" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.573308, 0.881992, 1.49489, 2.10372, 2.78243", \
-            "0.573196, 0.879529, 1.48691, 2.09403, 2.77773", \
-            "0.588141, 0.890317, 1.48923, 2.09001, 2.76879", \
-            "0.668043, 0.937687, 1.51648, 2.10583, 2.77452", \
-            "0.874302, 1.06036, 1.59178, 2.15781, 2.8119", \
-            "1.23627, 1.40583, 1.80607, 2.31857, 2.93172", \
-            "1.78524, 1.94582, 2.29533, 2.68703, 3.23002", \
-            "2.70862, 2.86012, 3.18509, 3.53497, 3.95805", \
-            "3.94563, 4.0911, 4.39822, 4.72544, 5.11446" \
+            "0.59002, 0.89707, 1.5032, 2.1056, 2.78198", \
+            "0.565832, 0.88361, 1.499, 2.10438, 2.78145", \
+            "0.547002, 0.865043, 1.4909, 2.10187, 2.78105", \
+            "0.537227, 0.853022, 1.47424, 2.09365, 2.77855", \
+            "0.53867, 0.850149, 1.46211, 2.07435, 2.7641", \
+            "0.565797, 0.867896, 1.46483, 2.06702, 2.74877", \
+            "0.680432, 0.941311, 1.50665, 2.08852, 2.75456", \
+            "0.930905, 1.09338, 1.61369, 2.16435, 2.80515" \
           );
         }
       }
@@ -295,54 +282,50 @@ library (mcml_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.154213, 0.219449, 0.3533, 0.488192, 0.637087", \
-            "0.139263, 0.214413, 0.350742, 0.483956, 0.632081", \
-            "0.126532, 0.201021, 0.344292, 0.480871, 0.627403", \
-            "0.107109, 0.183364, 0.328985, 0.468342, 0.620762", \
-            "0.0727766, 0.155848, 0.306848, 0.450647, 0.604479", \
-            "0.00270266, 0.095982, 0.261613, 0.412012, 0.574071", \
-            "-0.110391, -0.0109935, 0.175393, 0.341942, 0.512012", \
-            "-0.300598, -0.200562, -0.000743218, 0.188313, 0.383789", \
-            "-0.553977, -0.454637, -0.253463, -0.0528395, 0.163631" \
+            "0.151543, 0.220301, 0.357369, 0.493038, 0.642355", \
+            "0.141765, 0.209898, 0.34634, 0.482026, 0.631264", \
+            "0.138219, 0.204486, 0.340287, 0.475381, 0.624787", \
+            "0.134578, 0.202142, 0.335564, 0.470093, 0.618881", \
+            "0.124443, 0.197031, 0.331676, 0.46422, 0.612148", \
+            "0.107667, 0.18564, 0.325404, 0.459054, 0.605099", \
+            "0.0706358, 0.16012, 0.312297, 0.449429, 0.597934", \
+            "0.0090013, 0.111159, 0.28396, 0.433207, 0.586776" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.251702, 0.353873, 0.570519, 0.795976, 1.0543", \
-            "0.285385, 0.376709, 0.586684, 0.807212, 1.05806", \
-            "0.331838, 0.419788, 0.610907, 0.824532, 1.07317", \
-            "0.428431, 0.490456, 0.669041, 0.862366, 1.10095", \
-            "0.591586, 0.623969, 0.763132, 0.94375, 1.16", \
-            "0.89948, 0.904732, 0.981144, 1.11862, 1.30833", \
-            "1.4025, 1.36906, 1.38963, 1.46613, 1.60828", \
-            "2.29443, 2.21493, 2.15229, 2.16922, 2.24207", \
-            "3.51676, 3.40952, 3.26307, 3.20593, 3.21439" \
+            "0.22238, 0.335971, 0.566476, 0.795948, 1.0543", \
+            "0.2244, 0.336098, 0.566109, 0.795886, 1.05433", \
+            "0.237577, 0.342085, 0.56632, 0.795884, 1.05405", \
+            "0.259084, 0.356662, 0.572267, 0.795633, 1.054", \
+            "0.307868, 0.388903, 0.588528, 0.8063, 1.05814", \
+            "0.382154, 0.449747, 0.621544, 0.826929, 1.07167", \
+            "0.521846, 0.564791, 0.707401, 0.884238, 1.11013", \
+            "0.725694, 0.747257, 0.850662, 1.00074, 1.19701" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.208147, 0.317298, 0.53665, 0.752485, 0.993905", \
-            "0.224791, 0.314712, 0.530118, 0.745425, 0.986896", \
-            "0.251368, 0.340073, 0.528422, 0.740903, 0.980848", \
-            "0.290162, 0.38215, 0.561647, 0.747463, 0.980481", \
-            "0.339512, 0.435653, 0.618737, 0.799803, 1.00713", \
-            "0.418514, 0.520616, 0.71148, 0.894775, 1.09926", \
-            "0.531454, 0.638608, 0.840352, 1.03127, 1.23962", \
-            "0.720085, 0.827198, 1.03978, 1.24205, 1.46061", \
-            "0.980119, 1.07818, 1.29294, 1.50481, 1.7348" \
+            "0.220952, 0.331789, 0.548172, 0.763293, 1.00405", \
+            "0.201172, 0.315662, 0.534758, 0.750568, 0.992042", \
+            "0.193496, 0.305852, 0.52685, 0.743009, 0.98504", \
+            "0.199893, 0.298571, 0.520571, 0.737171, 0.979181", \
+            "0.233611, 0.306451, 0.516351, 0.732188, 0.973819", \
+            "0.274349, 0.351724, 0.519807, 0.731563, 0.970659", \
+            "0.338024, 0.418806, 0.579431, 0.750071, 0.980042", \
+            "0.419268, 0.503285, 0.666625, 0.831695, 1.02197" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.573308, 0.881992, 1.49489, 2.10372, 2.78243", \
-            "0.573196, 0.879529, 1.48691, 2.09403, 2.77773", \
-            "0.588141, 0.890317, 1.48923, 2.09001, 2.76879", \
-            "0.668043, 0.937687, 1.51648, 2.10583, 2.77452", \
-            "0.874302, 1.06036, 1.59178, 2.15781, 2.8119", \
-            "1.23627, 1.40583, 1.80607, 2.31857, 2.93172", \
-            "1.78524, 1.94582, 2.29533, 2.68703, 3.23002", \
-            "2.70862, 2.86012, 3.18509, 3.53497, 3.95805", \
-            "3.94563, 4.0911, 4.39822, 4.72544, 5.11446" \
+            "0.59002, 0.89707, 1.5032, 2.1056, 2.78198", \
+            "0.565832, 0.88361, 1.499, 2.10438, 2.78145", \
+            "0.547002, 0.865043, 1.4909, 2.10187, 2.78105", \
+            "0.537227, 0.853022, 1.47424, 2.09365, 2.77855", \
+            "0.53867, 0.850149, 1.46211, 2.07435, 2.7641", \
+            "0.565797, 0.867896, 1.46483, 2.06702, 2.74877", \
+            "0.680432, 0.941311, 1.50665, 2.08852, 2.75456", \
+            "0.930905, 1.09338, 1.61369, 2.16435, 2.80515" \
           );
         }
       }
@@ -350,28 +333,26 @@ library (mcml_ss) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.33359, -4.65802, -9.30787, -13.9593, -19.1942", \
-            "-2.33069, -4.65596, -9.30652, -13.9583, -19.1937", \
-            "-2.32762, -4.65264, -9.30419, -13.9567, -19.1932", \
-            "-2.32042, -4.6465, -9.29861, -13.9521, -19.1906", \
-            "-2.3082, -4.63599, -9.28981, -13.9445, -19.1855", \
-            "-2.28692, -4.61593, -9.27216, -13.9291, -19.1747", \
-            "-2.25504, -4.58489, -9.24319, -13.9032, -19.1542", \
-            "-2.20137, -4.53205, -9.19254, -13.8568, -19.1169", \
-            "-2.12925, -4.46057, -9.12336, -13.7932, -19.0656" \
+            "-2.33662, -4.66035, -9.31101, -13.963, -19.1976", \
+            "-2.34707, -4.67016, -9.31931, -13.9707, -19.2051", \
+            "-2.35485, -4.67836, -9.32713, -13.9782, -19.2128", \
+            "-2.36261, -4.68772, -9.33738, -13.9885, -19.2238", \
+            "-2.37332, -4.7007, -9.35264, -14.0047, -19.2408", \
+            "-2.39308, -4.71987, -9.37302, -14.0264, -19.2648", \
+            "-2.42632, -4.7532, -9.40677, -14.0616, -19.3027", \
+            "-2.46952, -4.79733, -9.45189, -14.108, -19.3525" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.30248, -4.62654, -9.276, -13.9222, -19.1322", \
-            "-2.29939, -4.6247, -9.27507, -13.9214, -19.1312", \
-            "-2.29622, -4.62136, -9.27251, -13.9191, -19.1288", \
-            "-2.28906, -4.61511, -9.26685, -13.9141, -19.1242", \
-            "-2.27692, -4.60473, -9.25805, -13.9059, -19.1166", \
-            "-2.25561, -4.58464, -9.24019, -13.8891, -19.1002", \
-            "-2.2237, -4.55356, -9.21093, -13.8612, -19.0726", \
-            "-2.16993, -4.50057, -9.15946, -13.81, -19.0197", \
-            "-2.0977, -4.42889, -9.08839, -13.737, -18.9407" \
+            "-2.30453, -4.62856, -9.27916, -13.9261, -19.136", \
+            "-2.31541, -4.63851, -9.28762, -13.9339, -19.1437", \
+            "-2.32332, -4.64681, -9.29545, -13.9413, -19.1509", \
+            "-2.33128, -4.65635, -9.30554, -13.9512, -19.1602", \
+            "-2.34192, -4.66922, -9.32076, -13.967, -19.1766", \
+            "-2.36173, -4.68854, -9.3412, -13.9883, -19.1981", \
+            "-2.39494, -4.72189, -9.37494, -14.0228, -19.2332", \
+            "-2.43814, -4.76591, -9.41986, -14.0683, -19.2792" \
           );
         }
       }

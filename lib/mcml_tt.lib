@@ -16,15 +16,16 @@ library (mcml_tt) {
     temperature : 25;
   }
   default_operating_conditions : tt;
-  /* The outputs swing between VOL and VOH of this corner, and every threshold is a share of VDD */
-  input_threshold_pct_rise : 87.4599;
-  input_threshold_pct_fall : 87.4599;
-  output_threshold_pct_rise : 87.4599;
-  output_threshold_pct_fall : 87.4599;
-  slew_lower_threshold_pct_rise : 79.9425;
-  slew_lower_threshold_pct_fall : 79.9425;
-  slew_upper_threshold_pct_rise : 94.9772;
-  slew_upper_threshold_pct_fall : 94.9772;
+  /* Every threshold is a share of the pin's own levels: VDD - 0.3 V to VDD on an MCML input,
+     VOL 0.8992 V to VOH 1.1999 V on an MCML output at this corner, 0 to VDD on a CMOS pin */
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
   default_cell_leakage_power : 0;
   default_fanout_load : 1;
@@ -36,25 +37,25 @@ library (mcml_tt) {
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
-    index_2 ("4, 8, 12, 16, 24, 33");
+    index_1 ("0.03, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
+    index_2 ("4, 6, 8, 16, 24, 33");
   }
   power_lut_template (energy_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
-    index_2 ("4, 8, 12, 16, 24, 33");
+    index_1 ("0.03, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2");
+    index_2 ("4, 6, 8, 16, 24, 33");
   }
   cell (mcml_buf_x1) {
     area : 26.6112;
-    cell_leakage_power : 13487.4;
+    cell_leakage_power : 13662.4;
     leakage_power () {
       when : "!A & A_N";
       value : 13662.4;
     }
     leakage_power () {
       when : "A & !A_N";
-      value : 13312.3;
+      value : 13662.4;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -68,13 +69,13 @@ library (mcml_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.1756;
+      capacitance : 4.1826;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 4.2099;
+      capacitance : 4.2130;
     }
     pin (Y) {
       direction : output;
@@ -88,54 +89,50 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.122364, 0.186758, 0.244052, 0.302359, 0.419621, 0.552424", \
-            "0.110452, 0.174402, 0.237776, 0.299932, 0.41578, 0.54712", \
-            "0.0989772, 0.163185, 0.225612, 0.286908, 0.409329, 0.542381", \
-            "0.0782156, 0.14555, 0.209588, 0.272347, 0.393707, 0.528587", \
-            "0.0389829, 0.11596, 0.184206, 0.249335, 0.375017, 0.511842", \
-            "-0.0409604, 0.0472566, 0.12742, 0.200735, 0.334288, 0.478005", \
-            "-0.170469, -0.0751535, 0.0161091, 0.101345, 0.256386, 0.4123", \
-            "-0.387487, -0.29272, -0.195769, -0.100528, 0.0796525, 0.264378", \
-            "-0.674203, -0.583179, -0.488261, -0.39088, -0.196981, 0.0112857" \
+            "0.128903, 0.158621, 0.188572, 0.307093, 0.42569, 0.55864", \
+            "0.118723, 0.148051, 0.177486, 0.296008, 0.413863, 0.547259", \
+            "0.115356, 0.143734, 0.172621, 0.290234, 0.408161, 0.540895", \
+            "0.108402, 0.139736, 0.17021, 0.285545, 0.402892, 0.535626", \
+            "0.0997323, 0.13149, 0.162888, 0.282405, 0.397893, 0.529703", \
+            "0.0826344, 0.118185, 0.151019, 0.272969, 0.391395, 0.52175", \
+            "0.0460343, 0.0874436, 0.125588, 0.259231, 0.379098, 0.510998", \
+            "-0.0150075, 0.0328071, 0.0771522, 0.230383, 0.361507, 0.497509" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.220859, 0.306175, 0.394765, 0.486864, 0.671459, 0.886609", \
-            "0.249929, 0.325927, 0.410498, 0.499423, 0.684373, 0.894702", \
-            "0.284821, 0.356261, 0.440556, 0.521978, 0.69906, 0.906456", \
-            "0.374521, 0.418615, 0.48718, 0.565151, 0.734522, 0.931145", \
-            "0.521578, 0.540002, 0.586233, 0.648123, 0.794464, 0.982554", \
-            "0.805169, 0.792222, 0.807969, 0.841229, 0.950706, 1.10349", \
-            "1.27755, 1.21973, 1.20006, 1.20479, 1.25475, 1.36407", \
-            "2.11219, 2.01291, 1.94415, 1.90145, 1.8811, 1.91782", \
-            "3.25896, 3.12904, 3.02468, 2.94288, 2.83452, 2.79046" \
+            "0.186898, 0.235967, 0.284738, 0.476544, 0.669866, 0.88618", \
+            "0.193407, 0.23862, 0.284253, 0.477246, 0.669689, 0.886644", \
+            "0.204164, 0.247809, 0.292615, 0.477076, 0.669605, 0.886145", \
+            "0.223717, 0.262707, 0.304248, 0.483457, 0.671587, 0.886551", \
+            "0.26698, 0.297912, 0.333285, 0.498017, 0.679819, 0.891561", \
+            "0.327293, 0.350062, 0.380589, 0.526518, 0.696561, 0.901528", \
+            "0.444172, 0.457228, 0.475961, 0.593407, 0.744771, 0.932309", \
+            "0.614647, 0.616833, 0.626701, 0.710688, 0.834882, 1.00267" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.194768, 0.300421, 0.408472, 0.514035, 0.722964, 0.95728", \
-            "0.216237, 0.298436, 0.399888, 0.506168, 0.715791, 0.949742", \
-            "0.244213, 0.327465, 0.413573, 0.5032, 0.710085, 0.94325", \
-            "0.28747, 0.372703, 0.457099, 0.543048, 0.720551, 0.941855", \
-            "0.34401, 0.432333, 0.517866, 0.603022, 0.775043, 0.975517", \
-            "0.434771, 0.529049, 0.618453, 0.705421, 0.876346, 1.06985", \
-            "0.56474, 0.66536, 0.760618, 0.852071, 1.02841, 1.22237", \
-            "0.776446, 0.881447, 0.983171, 1.08135, 1.26909, 1.47126", \
-            "1.05955, 1.16397, 1.26889, 1.37195, 1.57115, 1.78529" \
+            "0.214097, 0.267604, 0.32023, 0.528867, 0.736326, 0.969072", \
+            "0.191725, 0.24823, 0.302674, 0.514359, 0.722871, 0.956225", \
+            "0.18077, 0.236631, 0.292145, 0.5057, 0.715399, 0.949305", \
+            "0.186696, 0.230747, 0.284249, 0.499836, 0.709466, 0.943569", \
+            "0.220419, 0.255524, 0.290717, 0.495369, 0.705008, 0.938898", \
+            "0.260313, 0.297133, 0.33417, 0.496168, 0.702906, 0.935174", \
+            "0.323476, 0.361064, 0.398426, 0.552579, 0.717096, 0.941699", \
+            "0.405296, 0.444121, 0.48231, 0.635224, 0.794145, 0.981143" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.603777, 0.939764, 1.27248, 1.60408, 2.26599, 3.00323", \
-            "0.596783, 0.933912, 1.2651, 1.59531, 2.25414, 2.99455", \
-            "0.600264, 0.937615, 1.2668, 1.59414, 2.24862, 2.98533", \
-            "0.676747, 0.970496, 1.29026, 1.61271, 2.25873, 2.98776", \
-            "0.872034, 1.08092, 1.36656, 1.67318, 2.29993, 3.01687", \
-            "1.21318, 1.40651, 1.61855, 1.85319, 2.43633, 3.11783", \
-            "1.73353, 1.91516, 2.10911, 2.31555, 2.76499, 3.37711", \
-            "2.61023, 2.78168, 2.96135, 3.14958, 3.55171, 4.04249", \
-            "3.78275, 3.94993, 4.12093, 4.29755, 4.66876, 5.11445" \
+            "0.627891, 0.794936, 0.959851, 1.61602, 2.26877, 3.00269", \
+            "0.601903, 0.775236, 0.946029, 1.61254, 2.26803, 3.00218", \
+            "0.583509, 0.756496, 0.927491, 1.6039, 2.26582, 3.00167", \
+            "0.570916, 0.744152, 0.914299, 1.58672, 2.25598, 2.99911", \
+            "0.56446, 0.737905, 0.907071, 1.57407, 2.23779, 2.98346", \
+            "0.574974, 0.746244, 0.913351, 1.57073, 2.22754, 2.96813", \
+            "0.654556, 0.800204, 0.961245, 1.59624, 2.23831, 2.96731", \
+            "0.875287, 0.960575, 1.07171, 1.67462, 2.29237, 3.00171" \
           );
         }
       }
@@ -145,54 +142,50 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.122364, 0.186758, 0.244052, 0.302359, 0.419621, 0.552424", \
-            "0.110452, 0.174402, 0.237776, 0.299932, 0.41578, 0.54712", \
-            "0.0989772, 0.163185, 0.225612, 0.286908, 0.409329, 0.542381", \
-            "0.0782156, 0.14555, 0.209588, 0.272347, 0.393707, 0.528587", \
-            "0.0389829, 0.11596, 0.184206, 0.249335, 0.375017, 0.511842", \
-            "-0.0409604, 0.0472566, 0.12742, 0.200735, 0.334288, 0.478005", \
-            "-0.170469, -0.0751535, 0.0161091, 0.101345, 0.256386, 0.4123", \
-            "-0.387487, -0.29272, -0.195769, -0.100528, 0.0796525, 0.264378", \
-            "-0.674203, -0.583179, -0.488261, -0.39088, -0.196981, 0.0112857" \
+            "0.128903, 0.158621, 0.188572, 0.307093, 0.42569, 0.55864", \
+            "0.118723, 0.148051, 0.177486, 0.296008, 0.413863, 0.547259", \
+            "0.115356, 0.143734, 0.172621, 0.290234, 0.408161, 0.540895", \
+            "0.108402, 0.139736, 0.17021, 0.285545, 0.402892, 0.535626", \
+            "0.0997323, 0.13149, 0.162888, 0.282405, 0.397893, 0.529703", \
+            "0.0826344, 0.118185, 0.151019, 0.272969, 0.391395, 0.52175", \
+            "0.0460343, 0.0874436, 0.125588, 0.259231, 0.379098, 0.510998", \
+            "-0.0150075, 0.0328071, 0.0771522, 0.230383, 0.361507, 0.497509" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.220859, 0.306175, 0.394765, 0.486864, 0.671459, 0.886609", \
-            "0.249929, 0.325927, 0.410498, 0.499423, 0.684373, 0.894702", \
-            "0.284821, 0.356261, 0.440556, 0.521978, 0.69906, 0.906456", \
-            "0.374521, 0.418615, 0.48718, 0.565151, 0.734522, 0.931145", \
-            "0.521578, 0.540002, 0.586233, 0.648123, 0.794464, 0.982554", \
-            "0.805169, 0.792222, 0.807969, 0.841229, 0.950706, 1.10349", \
-            "1.27755, 1.21973, 1.20006, 1.20479, 1.25475, 1.36407", \
-            "2.11219, 2.01291, 1.94415, 1.90145, 1.8811, 1.91782", \
-            "3.25896, 3.12904, 3.02468, 2.94288, 2.83452, 2.79046" \
+            "0.186898, 0.235967, 0.284738, 0.476544, 0.669866, 0.88618", \
+            "0.193407, 0.23862, 0.284253, 0.477246, 0.669689, 0.886644", \
+            "0.204164, 0.247809, 0.292615, 0.477076, 0.669605, 0.886145", \
+            "0.223717, 0.262707, 0.304248, 0.483457, 0.671587, 0.886551", \
+            "0.26698, 0.297912, 0.333285, 0.498017, 0.679819, 0.891561", \
+            "0.327293, 0.350062, 0.380589, 0.526518, 0.696561, 0.901528", \
+            "0.444172, 0.457228, 0.475961, 0.593407, 0.744771, 0.932309", \
+            "0.614647, 0.616833, 0.626701, 0.710688, 0.834882, 1.00267" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.194768, 0.300421, 0.408472, 0.514035, 0.722964, 0.95728", \
-            "0.216237, 0.298436, 0.399888, 0.506168, 0.715791, 0.949742", \
-            "0.244213, 0.327465, 0.413573, 0.5032, 0.710085, 0.94325", \
-            "0.28747, 0.372703, 0.457099, 0.543048, 0.720551, 0.941855", \
-            "0.34401, 0.432333, 0.517866, 0.603022, 0.775043, 0.975517", \
-            "0.434771, 0.529049, 0.618453, 0.705421, 0.876346, 1.06985", \
-            "0.56474, 0.66536, 0.760618, 0.852071, 1.02841, 1.22237", \
-            "0.776446, 0.881447, 0.983171, 1.08135, 1.26909, 1.47126", \
-            "1.05955, 1.16397, 1.26889, 1.37195, 1.57115, 1.78529" \
+            "0.214097, 0.267604, 0.32023, 0.528867, 0.736326, 0.969072", \
+            "0.191725, 0.24823, 0.302674, 0.514359, 0.722871, 0.956225", \
+            "0.18077, 0.236631, 0.292145, 0.5057, 0.715399, 0.949305", \
+            "0.186696, 0.230747, 0.284249, 0.499836, 0.709466, 0.943569", \
+            "0.220419, 0.255524, 0.290717, 0.495369, 0.705008, 0.938898", \
+            "0.260313, 0.297133, 0.33417, 0.496168, 0.702906, 0.935174", \
+            "0.323476, 0.361064, 0.398426, 0.552579, 0.717096, 0.941699", \
+            "0.405296, 0.444121, 0.48231, 0.635224, 0.794145, 0.981143" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.603777, 0.939764, 1.27248, 1.60408, 2.26599, 3.00323", \
-            "0.596783, 0.933912, 1.2651, 1.59531, 2.25414, 2.99455", \
-            "0.600264, 0.937615, 1.2668, 1.59414, 2.24862, 2.98533", \
-            "0.676747, 0.970496, 1.29026, 1.61271, 2.25873, 2.98776", \
-            "0.872034, 1.08092, 1.36656, 1.67318, 2.29993, 3.01687", \
-            "1.21318, 1.40651, 1.61855, 1.85319, 2.43633, 3.11783", \
-            "1.73353, 1.91516, 2.10911, 2.31555, 2.76499, 3.37711", \
-            "2.61023, 2.78168, 2.96135, 3.14958, 3.55171, 4.04249", \
-            "3.78275, 3.94993, 4.12093, 4.29755, 4.66876, 5.11445" \
+            "0.627891, 0.794936, 0.959851, 1.61602, 2.26877, 3.00269", \
+            "0.601903, 0.775236, 0.946029, 1.61254, 2.26803, 3.00218", \
+            "0.583509, 0.756496, 0.927491, 1.6039, 2.26582, 3.00167", \
+            "0.570916, 0.744152, 0.914299, 1.58672, 2.25598, 2.99911", \
+            "0.56446, 0.737905, 0.907071, 1.57407, 2.23779, 2.98346", \
+            "0.574974, 0.746244, 0.913351, 1.57073, 2.22754, 2.96813", \
+            "0.654556, 0.800204, 0.961245, 1.59624, 2.23831, 2.96731", \
+            "0.875287, 0.960575, 1.07171, 1.67462, 2.29237, 3.00171" \
           );
         }
       }
@@ -200,28 +193,26 @@ library (mcml_tt) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.851, -5.72337, -8.59469, -11.4652, -17.1966, -23.6124", \
-            "-2.84837, -5.72044, -8.59299, -11.4643, -17.1963, -23.6127", \
-            "-2.84823, -5.71849, -8.59045, -11.4619, -17.1946, -23.6112", \
-            "-2.84214, -5.71503, -8.58727, -11.4586, -17.1911, -23.6077", \
-            "-2.83043, -5.70574, -8.57963, -11.4517, -17.1849, -23.602", \
-            "-2.81203, -5.68815, -8.56332, -11.4367, -17.1713, -23.5887", \
-            "-2.78516, -5.66195, -8.5378, -11.4119, -17.147, -23.5641", \
-            "-2.73997, -5.61756, -8.49413, -11.3684, -17.1025, -23.5161", \
-            "-2.6792, -5.55741, -8.43424, -11.3079, -17.0374, -23.4416" \
+            "-2.85572, -4.28979, -5.72459, -11.4666, -17.199, -23.6154", \
+            "-2.86878, -4.30303, -5.73748, -11.4775, -17.2088, -23.6247", \
+            "-2.8771, -4.31222, -5.74707, -11.4868, -17.2175, -23.6334", \
+            "-2.88427, -4.32138, -5.75764, -11.499, -17.2299, -23.6455", \
+            "-2.89505, -4.33304, -5.77083, -11.5169, -17.2487, -23.6641", \
+            "-2.91994, -4.35656, -5.79354, -11.5403, -17.2734, -23.6897", \
+            "-2.96056, -4.39733, -5.83405, -11.5797, -17.3133, -23.7305", \
+            "-3.01265, -4.45, -5.8872, -11.6335, -17.3673, -23.7846" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.88264, -5.75474, -8.62646, -11.4984, -17.244, -23.711", \
-            "-2.87971, -5.75207, -8.62483, -11.4972, -17.244, -23.7123", \
-            "-2.87966, -5.74977, -8.62208, -11.4949, -17.243, -23.7135", \
-            "-2.87327, -5.7463, -8.61874, -11.4918, -17.241, -23.7146", \
-            "-2.86148, -5.73684, -8.6111, -11.4852, -17.2363, -23.7136", \
-            "-2.84311, -5.71922, -8.59485, -11.4705, -17.2256, -23.7097", \
-            "-2.81625, -5.69307, -8.56953, -11.4466, -17.2061, -23.6996", \
-            "-2.77105, -5.64873, -8.52631, -11.4049, -17.171, -23.6785", \
-            "-2.71027, -5.58873, -8.46752, -11.3484, -17.1236, -23.6495" \
+            "-2.88756, -4.32158, -5.75618, -11.4995, -17.246, -23.7127", \
+            "-2.90014, -4.33436, -5.7687, -11.5102, -17.2558, -23.7224", \
+            "-2.90821, -4.34362, -5.77869, -11.5199, -17.2653, -23.732", \
+            "-2.91585, -4.3524, -5.78905, -11.5323, -17.2776, -23.7448", \
+            "-2.9262, -4.36432, -5.80226, -11.5501, -17.2977, -23.7674", \
+            "-2.95117, -4.38772, -5.82469, -11.5734, -17.3233, -23.7965", \
+            "-2.99185, -4.42863, -5.86538, -11.6134, -17.3651, -23.8429", \
+            "-3.04402, -4.48139, -5.91866, -11.6678, -17.4214, -23.9043" \
           );
         }
       }
@@ -238,54 +229,50 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.119633, 0.184533, 0.241645, 0.299681, 0.415141, 0.541032", \
-            "0.107744, 0.17139, 0.234794, 0.297367, 0.411344, 0.536195", \
-            "0.0963432, 0.160753, 0.223147, 0.283925, 0.404998, 0.532245", \
-            "0.07549, 0.143085, 0.207196, 0.269848, 0.389869, 0.518839", \
-            "0.0359025, 0.113292, 0.181749, 0.246815, 0.371238, 0.502957", \
-            "-0.0444292, 0.0441221, 0.124583, 0.198016, 0.330622, 0.469866", \
-            "-0.17403, -0.07863, 0.0128438, 0.0982049, 0.252675, 0.40513", \
-            "-0.390936, -0.296372, -0.199394, -0.10407, 0.0757198, 0.257637", \
-            "-0.677636, -0.58674, -0.491924, -0.394596, -0.201045, 0.0051232" \
+            "0.126432, 0.156141, 0.18632, 0.304251, 0.421048, 0.547052", \
+            "0.116245, 0.145548, 0.175132, 0.29292, 0.409572, 0.535668", \
+            "0.112953, 0.141195, 0.170113, 0.287435, 0.403292, 0.529588", \
+            "0.105778, 0.137145, 0.16775, 0.282674, 0.398376, 0.524293", \
+            "0.0969307, 0.129301, 0.159938, 0.279881, 0.393563, 0.519067", \
+            "0.0798134, 0.115384, 0.148618, 0.270422, 0.387279, 0.512103", \
+            "0.0426914, 0.0843546, 0.122762, 0.25669, 0.375487, 0.502035", \
+            "-0.018753, 0.0293388, 0.0739027, 0.227596, 0.357862, 0.48957" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.21796, 0.302847, 0.391635, 0.483278, 0.668041, 0.882415", \
-            "0.245879, 0.322878, 0.406952, 0.496028, 0.681137, 0.892226", \
-            "0.282587, 0.35369, 0.436488, 0.518673, 0.696058, 0.904097", \
-            "0.373587, 0.416422, 0.483968, 0.562146, 0.732283, 0.929149", \
-            "0.521249, 0.53861, 0.583795, 0.645379, 0.792643, 0.982506", \
-            "0.805962, 0.791526, 0.806873, 0.839426, 0.950295, 1.10695", \
-            "1.27972, 1.22031, 1.19971, 1.20419, 1.25611, 1.37166", \
-            "2.11567, 2.01518, 1.94561, 1.90239, 1.88437, 1.93192", \
-            "3.26343, 3.1325, 3.02741, 2.94523, 2.8394, 2.80718" \
+            "0.184434, 0.232785, 0.280674, 0.473291, 0.666264, 0.882955", \
+            "0.18892, 0.233739, 0.280489, 0.473201, 0.666191, 0.882874", \
+            "0.200552, 0.243984, 0.288025, 0.473636, 0.665926, 0.882506", \
+            "0.220805, 0.259752, 0.299985, 0.479897, 0.668127, 0.882672", \
+            "0.265303, 0.296387, 0.329037, 0.495046, 0.676782, 0.888617", \
+            "0.325303, 0.349982, 0.378695, 0.523851, 0.694321, 0.899529", \
+            "0.444015, 0.456014, 0.473956, 0.591417, 0.742734, 0.932283", \
+            "0.614693, 0.615972, 0.62553, 0.709032, 0.833762, 1.00503" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.191679, 0.296521, 0.405347, 0.511258, 0.720362, 0.954449", \
-            "0.213163, 0.295447, 0.39647, 0.502942, 0.712901, 0.946696", \
-            "0.241139, 0.324385, 0.410122, 0.49992, 0.707055, 0.940097", \
-            "0.284078, 0.369402, 0.453879, 0.540239, 0.717729, 0.938319", \
-            "0.340224, 0.428783, 0.514764, 0.599916, 0.772006, 0.97213", \
-            "0.43079, 0.525324, 0.615024, 0.702092, 0.87306, 1.06632", \
-            "0.560715, 0.661494, 0.756878, 0.848434, 1.02494, 1.21865", \
-            "0.772423, 0.87746, 0.979254, 1.0775, 1.26532, 1.46738", \
-            "1.05566, 1.15993, 1.26487, 1.36796, 1.56722, 1.78131" \
+            "0.210342, 0.264089, 0.317002, 0.526005, 0.733534, 0.966354", \
+            "0.187375, 0.244745, 0.299624, 0.511197, 0.719884, 0.953543", \
+            "0.176931, 0.232602, 0.288907, 0.503244, 0.712634, 0.946477", \
+            "0.184071, 0.226701, 0.280556, 0.496919, 0.706666, 0.940824", \
+            "0.218134, 0.253025, 0.288158, 0.49261, 0.702057, 0.936167", \
+            "0.257349, 0.294148, 0.331409, 0.492831, 0.699583, 0.93207", \
+            "0.320461, 0.35813, 0.395571, 0.549774, 0.713863, 0.938257", \
+            "0.402161, 0.441048, 0.479326, 0.632341, 0.791154, 0.978014" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.594912, 0.931378, 1.26363, 1.59471, 2.25573, 2.99212", \
-            "0.586956, 0.924863, 1.25631, 1.5859, 2.24375, 2.98306", \
-            "0.589979, 0.928629, 1.25761, 1.58497, 2.23827, 2.97414", \
-            "0.669785, 0.960876, 1.28118, 1.60323, 2.2483, 2.97648", \
-            "0.865572, 1.07378, 1.35711, 1.66407, 2.28986, 3.00585", \
-            "1.20723, 1.40006, 1.6115, 1.84445, 2.42685, 3.10733", \
-            "1.72808, 1.90907, 2.1025, 2.30848, 2.75694, 3.36757", \
-            "2.60457, 2.77568, 2.95508, 3.14291, 3.5444, 4.03465", \
-            "3.77676, 3.94389, 4.11477, 4.2911, 4.66188, 5.10733" \
+            "0.619637, 0.786388, 0.951624, 1.60672, 2.25869, 2.9916", \
+            "0.592613, 0.766508, 0.93684, 1.60348, 2.25801, 2.99087", \
+            "0.574611, 0.747446, 0.918443, 1.59416, 2.25548, 2.99035", \
+            "0.561361, 0.734928, 0.905414, 1.57736, 2.24588, 2.98807", \
+            "0.555612, 0.728487, 0.897874, 1.56429, 2.22729, 2.97198", \
+            "0.563724, 0.736948, 0.90413, 1.5609, 2.21722, 2.95676", \
+            "0.648197, 0.789984, 0.951263, 1.58654, 2.22789, 2.956", \
+            "0.869858, 0.955115, 1.06258, 1.66524, 2.2823, 2.99065" \
           );
         }
       }
@@ -295,54 +282,50 @@ library (mcml_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.119633, 0.184533, 0.241645, 0.299681, 0.415141, 0.541032", \
-            "0.107744, 0.17139, 0.234794, 0.297367, 0.411344, 0.536195", \
-            "0.0963432, 0.160753, 0.223147, 0.283925, 0.404998, 0.532245", \
-            "0.07549, 0.143085, 0.207196, 0.269848, 0.389869, 0.518839", \
-            "0.0359025, 0.113292, 0.181749, 0.246815, 0.371238, 0.502957", \
-            "-0.0444292, 0.0441221, 0.124583, 0.198016, 0.330622, 0.469866", \
-            "-0.17403, -0.07863, 0.0128438, 0.0982049, 0.252675, 0.40513", \
-            "-0.390936, -0.296372, -0.199394, -0.10407, 0.0757198, 0.257637", \
-            "-0.677636, -0.58674, -0.491924, -0.394596, -0.201045, 0.0051232" \
+            "0.126432, 0.156141, 0.18632, 0.304251, 0.421048, 0.547052", \
+            "0.116245, 0.145548, 0.175132, 0.29292, 0.409572, 0.535668", \
+            "0.112953, 0.141195, 0.170113, 0.287435, 0.403292, 0.529588", \
+            "0.105778, 0.137145, 0.16775, 0.282674, 0.398376, 0.524293", \
+            "0.0969307, 0.129301, 0.159938, 0.279881, 0.393563, 0.519067", \
+            "0.0798134, 0.115384, 0.148618, 0.270422, 0.387279, 0.512103", \
+            "0.0426914, 0.0843546, 0.122762, 0.25669, 0.375487, 0.502035", \
+            "-0.018753, 0.0293388, 0.0739027, 0.227596, 0.357862, 0.48957" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.21796, 0.302847, 0.391635, 0.483278, 0.668041, 0.882415", \
-            "0.245879, 0.322878, 0.406952, 0.496028, 0.681137, 0.892226", \
-            "0.282587, 0.35369, 0.436488, 0.518673, 0.696058, 0.904097", \
-            "0.373587, 0.416422, 0.483968, 0.562146, 0.732283, 0.929149", \
-            "0.521249, 0.53861, 0.583795, 0.645379, 0.792643, 0.982506", \
-            "0.805962, 0.791526, 0.806873, 0.839426, 0.950295, 1.10695", \
-            "1.27972, 1.22031, 1.19971, 1.20419, 1.25611, 1.37166", \
-            "2.11567, 2.01518, 1.94561, 1.90239, 1.88437, 1.93192", \
-            "3.26343, 3.1325, 3.02741, 2.94523, 2.8394, 2.80718" \
+            "0.184434, 0.232785, 0.280674, 0.473291, 0.666264, 0.882955", \
+            "0.18892, 0.233739, 0.280489, 0.473201, 0.666191, 0.882874", \
+            "0.200552, 0.243984, 0.288025, 0.473636, 0.665926, 0.882506", \
+            "0.220805, 0.259752, 0.299985, 0.479897, 0.668127, 0.882672", \
+            "0.265303, 0.296387, 0.329037, 0.495046, 0.676782, 0.888617", \
+            "0.325303, 0.349982, 0.378695, 0.523851, 0.694321, 0.899529", \
+            "0.444015, 0.456014, 0.473956, 0.591417, 0.742734, 0.932283", \
+            "0.614693, 0.615972, 0.62553, 0.709032, 0.833762, 1.00503" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.191679, 0.296521, 0.405347, 0.511258, 0.720362, 0.954449", \
-            "0.213163, 0.295447, 0.39647, 0.502942, 0.712901, 0.946696", \
-            "0.241139, 0.324385, 0.410122, 0.49992, 0.707055, 0.940097", \
-            "0.284078, 0.369402, 0.453879, 0.540239, 0.717729, 0.938319", \
-            "0.340224, 0.428783, 0.514764, 0.599916, 0.772006, 0.97213", \
-            "0.43079, 0.525324, 0.615024, 0.702092, 0.87306, 1.06632", \
-            "0.560715, 0.661494, 0.756878, 0.848434, 1.02494, 1.21865", \
-            "0.772423, 0.87746, 0.979254, 1.0775, 1.26532, 1.46738", \
-            "1.05566, 1.15993, 1.26487, 1.36796, 1.56722, 1.78131" \
+            "0.210342, 0.264089, 0.317002, 0.526005, 0.733534, 0.966354", \
+            "0.187375, 0.244745, 0.299624, 0.511197, 0.719884, 0.953543", \
+            "0.176931, 0.232602, 0.288907, 0.503244, 0.712634, 0.946477", \
+            "0.184071, 0.226701, 0.280556, 0.496919, 0.706666, 0.940824", \
+            "0.218134, 0.253025, 0.288158, 0.49261, 0.702057, 0.936167", \
+            "0.257349, 0.294148, 0.331409, 0.492831, 0.699583, 0.93207", \
+            "0.320461, 0.35813, 0.395571, 0.549774, 0.713863, 0.938257", \
+            "0.402161, 0.441048, 0.479326, 0.632341, 0.791154, 0.978014" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.594912, 0.931378, 1.26363, 1.59471, 2.25573, 2.99212", \
-            "0.586956, 0.924863, 1.25631, 1.5859, 2.24375, 2.98306", \
-            "0.589979, 0.928629, 1.25761, 1.58497, 2.23827, 2.97414", \
-            "0.669785, 0.960876, 1.28118, 1.60323, 2.2483, 2.97648", \
-            "0.865572, 1.07378, 1.35711, 1.66407, 2.28986, 3.00585", \
-            "1.20723, 1.40006, 1.6115, 1.84445, 2.42685, 3.10733", \
-            "1.72808, 1.90907, 2.1025, 2.30848, 2.75694, 3.36757", \
-            "2.60457, 2.77568, 2.95508, 3.14291, 3.5444, 4.03465", \
-            "3.77676, 3.94389, 4.11477, 4.2911, 4.66188, 5.10733" \
+            "0.619637, 0.786388, 0.951624, 1.60672, 2.25869, 2.9916", \
+            "0.592613, 0.766508, 0.93684, 1.60348, 2.25801, 2.99087", \
+            "0.574611, 0.747446, 0.918443, 1.59416, 2.25548, 2.99035", \
+            "0.561361, 0.734928, 0.905414, 1.57736, 2.24588, 2.98807", \
+            "0.555612, 0.728487, 0.897874, 1.56429, 2.22729, 2.97198", \
+            "0.563724, 0.736948, 0.90413, 1.5609, 2.21722, 2.95676", \
+            "0.648197, 0.789984, 0.951263, 1.58654, 2.22789, 2.956", \
+            "0.869858, 0.955115, 1.06258, 1.66524, 2.2823, 2.99065" \
           );
         }
       }
@@ -350,28 +333,26 @@ library (mcml_tt) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "-2.88264, -5.75474, -8.62646, -11.4984, -17.244, -23.711", \
-            "-2.87971, -5.75207, -8.62483, -11.4972, -17.244, -23.7123", \
-            "-2.87966, -5.74977, -8.62208, -11.4949, -17.243, -23.7135", \
-            "-2.87327, -5.7463, -8.61874, -11.4918, -17.241, -23.7146", \
-            "-2.86148, -5.73684, -8.6111, -11.4852, -17.2363, -23.7136", \
-            "-2.84311, -5.71922, -8.59485, -11.4705, -17.2256, -23.7097", \
-            "-2.81625, -5.69307, -8.56953, -11.4466, -17.2061, -23.6996", \
-            "-2.77105, -5.64873, -8.52631, -11.4049, -17.171, -23.6785", \
-            "-2.71027, -5.58873, -8.46752, -11.3484, -17.1236, -23.6495" \
+            "-2.88756, -4.32158, -5.75618, -11.4995, -17.246, -23.7127", \
+            "-2.90014, -4.33436, -5.7687, -11.5102, -17.2558, -23.7224", \
+            "-2.90821, -4.34362, -5.77869, -11.5199, -17.2653, -23.732", \
+            "-2.91585, -4.3524, -5.78905, -11.5323, -17.2776, -23.7448", \
+            "-2.9262, -4.36432, -5.80226, -11.5501, -17.2977, -23.7674", \
+            "-2.95117, -4.38772, -5.82469, -11.5734, -17.3233, -23.7965", \
+            "-2.99185, -4.42863, -5.86538, -11.6134, -17.3651, -23.8429", \
+            "-3.04402, -4.48139, -5.91866, -11.6678, -17.4214, -23.9043" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "-2.851, -5.72337, -8.59469, -11.4652, -17.1966, -23.6124", \
-            "-2.84837, -5.72044, -8.59299, -11.4643, -17.1963, -23.6127", \
-            "-2.84823, -5.71849, -8.59045, -11.4619, -17.1946, -23.6112", \
-            "-2.84214, -5.71503, -8.58727, -11.4586, -17.1911, -23.6077", \
-            "-2.83043, -5.70574, -8.57963, -11.4517, -17.1849, -23.602", \
-            "-2.81203, -5.68815, -8.56332, -11.4367, -17.1713, -23.5887", \
-            "-2.78516, -5.66195, -8.5378, -11.4119, -17.147, -23.5641", \
-            "-2.73997, -5.61756, -8.49413, -11.3684, -17.1025, -23.5161", \
-            "-2.6792, -5.55741, -8.43424, -11.3079, -17.0374, -23.4416" \
+            "-2.85572, -4.28979, -5.72459, -11.4666, -17.199, -23.6154", \
+            "-2.86878, -4.30303, -5.73748, -11.4775, -17.2088, -23.6247", \
+            "-2.8771, -4.31222, -5.74707, -11.4868, -17.2175, -23.6334", \
+            "-2.88427, -4.32138, -5.75764, -11.499, -17.2299, -23.6455", \
+            "-2.89505, -4.33304, -5.77083, -11.5169, -17.2487, -23.6641", \
+            "-2.91994, -4.35656, -5.79354, -11.5403, -17.2734, -23.6897", \
+            "-2.96056, -4.39733, -5.83405, -11.5797, -17.3133, -23.7305", \
+            "-3.01265, -4.45, -5.8872, -11.6335, -17.3673, -23.7846" \
           );
         }
       }

@@ -153,6 +153,22 @@ def test_deck_faults_name_file_and_line(cases, tmp_path, deck, line, reason):
     assert reason in caught.value.reason
 
 
+@pytest.mark.parametrize("deck", ["bench_empty.sp", "bench_blank_title.sp"])
+def test_deck_without_a_title_fails(cases, deck):
+    # bench_blank_title.sp is bench_divider.sp with its title line left blank
+    with pytest.raises(DeckError) as caught:
+        bench.read_deck(cases / deck)
+    assert (caught.value.path.name, caught.value.line) == (deck, 1)
+    assert caught.value.reason == "the first line must be the title"
+
+
+def test_include_beside_the_deck_is_made_absolute_and_others_are_kept(cases):
+    # bench_elsewhere.spice is beside no deck, so the kit's sourcepath is left to find it
+    deck = bench.read_deck(cases / "bench_includes.sp")
+    includes = [line for line in deck.netlist if line.startswith(".include")]
+    assert includes == [f'.include "{(cases / "bench_resistor.spice").resolve()}"', ".include bench_elsewhere.spice"]
+
+
 def test_points_must_set_the_same_names(cases, tmp_path):
     with pytest.raises(ValueError, match="point 1 sets"):
         run_session(cases / "bench_divider.sp", TT, [{"r_top": 1000}, {"r_bottom": 1000}], [], ["out"], tmp_path)

@@ -43,14 +43,54 @@ def test_edge_five_millivolts_short_of_the_upper_slew_level_fails(cases):
     assert "tt" in message and "arc A to Y" in message and "upper slew level" in message and "1.1400 V" in message
 
 
-def test_thresholds_are_shares_of_vdd():
+def test_thresholds_are_shares_of_the_output_levels():
     thresholds = Thresholds(1.2, 0.9, 1.2)
-    assert (thresholds.lower, thresholds.middle, thresholds.upper) == (80.0, 87.5, 95.0)
+    assert (thresholds.lower, thresholds.middle, thresholds.upper) == pytest.approx((0.96, 1.05, 1.14))
+
+
+def test_liberty_thresholds_are_the_middle_and_the_slew_points_of_own_levels():
+    text = LIBRARY.read_text()
+    for edge in ("rise", "fall"):
+        assert liberty_percent(text, f"input_threshold_pct_{edge}") == 0.5
+        assert liberty_percent(text, f"output_threshold_pct_{edge}") == 0.5
+        assert liberty_percent(text, f"slew_lower_threshold_pct_{edge}") == 0.2
+        assert liberty_percent(text, f"slew_upper_threshold_pct_{edge}") == 0.8
 
 
 def test_levels_that_are_no_swing_fail():
     with pytest.raises(CharacteriseError):
         Thresholds(1.2, 1.2, 0.9)
+
+
+# NEGATIVE DELAYS
+
+RISES_EARLY = pytest.mark.xfail(strict=True, reason="at 1.2 ns input slew and 4 fF, Y crosses the middle of its levels before A does, because the balanced output sits above that middle")
+
+
+@pytest.mark.parametrize("corner", [pytest.param("tt", marks=RISES_EARLY), "ss", pytest.param("ff", marks=RISES_EARLY)])
+def test_no_committed_table_holds_a_negative_delay(corner):
+    assert characterise.negative_delays((ROOT / "lib" / f"mcml_{corner}.lib").read_text()) == []
+
+
+def test_a_delay_just_below_zero_is_found(cases):
+    found = characterise.negative_delays((cases / "liberty_delay_just_negative.lib").read_text())
+    assert found == [("mcml_case", "Y", "A", "cell_fall", -0.0001)]
+
+
+def test_a_delay_just_above_zero_passes(cases):
+    assert characterise.negative_delays((cases / "liberty_delay_just_positive.lib").read_text()) == []
+
+
+def test_a_garbled_delay_table_fails(cases):
+    text = (cases / "liberty_delay_just_positive.lib").read_text().replace("0.0001", "0.0x01")
+    with pytest.raises(CharacteriseError, match="no number"):
+        characterise.negative_delays(text)
+
+
+def test_a_timing_group_without_its_related_pin_fails(cases):
+    text = (cases / "liberty_delay_just_positive.lib").read_text().replace('related_pin : "A";', "")
+    with pytest.raises(CharacteriseError, match="no related_pin"):
+        characterise.negative_delays(text)
 
 
 # GARBLED AND MISSING INPUTS
@@ -135,8 +175,8 @@ def liberty_percent(text, key):
     return float(re.search(rf"{key} : ([\d.]+);", text)[1]) / 100
 
 
-@pytest.mark.skipif(not (EXTRACTED / "mcml_buf_x1.spice").is_file(), reason="needs the extracted netlists of signoff extract")
 def test_liberty_delay_and_slew_match_a_plain_transient_deck(cases, tmp_path):
+    assert (EXTRACTED / "mcml_buf_x1.spice").is_file(), "needs the extracted netlists of signoff extract (make build)"
     text = LIBRARY.read_text()
     slews, loads = liberty_axes(text)
     row, column = 1, 1
@@ -145,11 +185,10 @@ def test_liberty_delay_and_slew_match_a_plain_transient_deck(cases, tmp_path):
     low, high = TT.vdd - 0.3, TT.vdd
     point = {
         "ramp": slew / (upper - lower), "a_low": low, "a_high": high, "load": load,
-        "input_level": low + middle * (high - low), "output_level": middle * TT.vdd,
-        "lower_level": lower * TT.vdd, "upper_level": upper * TT.vdd,
+        "input_share": middle, "output_share": middle, "lower_share": lower, "upper_share": upper,
     }
     netlists = [EXTRACTED / "mcml_buf_x1.spice", EXTRACTED / "mcml_bias.spice"]
-    session = run_session(cases / "characterise_check_tran.sp", TT, [point], netlists, ["delay_ps", "slew_ps"], tmp_path)
+    session = run_session(cases / "characterise_check_tran.sp", TT, [point], netlists, ["delay_ps", "slew_ps", "vol_v", "voh_v"], tmp_path)
     figures = session.figures[0]
 
     delay = liberty_table(text, "Y", "A", "cell_rise")[row, column] * 1e3
@@ -158,3 +197,61 @@ def test_liberty_delay_and_slew_match_a_plain_transient_deck(cases, tmp_path):
     assert delay == pytest.approx(figures["delay_ps"], rel=0.05, abs=2)
     assert transition == pytest.approx(figures["slew_ps"], rel=0.05, abs=2)
     assert abs(liberty_table(text, "Y", "A", "cell_fall")[row, column] * 1e3 - figures["delay_ps"]) > 0.1 * figures["delay_ps"]
+
+
+# LOAD RANGE
+# These call finish with flat tables, so that kept_indices keeps the base points and the loads run
+# from the first dense load to the last; the check raises before finish reads the session or waves.
+
+def load_range_failure(farads_a, farads_a_n):
+    shape = (len(characterise.DENSE_SLEWS_NS), len(characterise.DENSE_LOADS_FF))
+    keys = [f"{kind}_{edge}" for kind in ("delay", "slew", "energy", "delay_n", "slew_n") for edge in ("rise", "fall")]
+    tables = {key: np.zeros(shape) for key in keys}
+    charges = {"A": [farads_a, farads_a], "A_N": [farads_a_n, farads_a_n]}
+    with pytest.raises(CharacteriseError) as caught:
+        characterise.finish("mcml_buf_x1", TT, CASE_THRESHOLDS, tables, charges, None, None, 0.0, "unused.lib", "unused.lef", "")
+    return str(caught.value)
+
+
+def load_range_holds(farads):
+    light, heavy = characterise.LIGHT_INPUTS, characterise.HEAVY_INPUTS
+    first, last = characterise.DENSE_LOADS_FF[0] * 1e-15, characterise.DENSE_LOADS_FF[-1] * 1e-15
+    return light[0] * farads <= first <= light[1] * farads, last >= heavy * farads
+
+
+def test_loads_that_start_past_the_light_end_fail():
+    # A takes an input that holds; A_N takes so little that the first load is more than LIGHT_INPUTS[1] of it,
+    # while the last load still reaches HEAVY_INPUTS of it
+    good = 4.1e-15
+    small = characterise.DENSE_LOADS_FF[0] * 1e-15 / characterise.LIGHT_INPUTS[1] * 0.9
+    assert load_range_holds(good) == (True, True)
+    assert load_range_holds(small) == (False, True)
+    assert "do not run from one input of A_N" in load_range_failure(good, small)
+
+
+def test_loads_that_stop_short_of_the_heavy_end_fail():
+    # A_N takes so much that the last load is under HEAVY_INPUTS of it, while the first load lies in the light range
+    good = 4.1e-15
+    large = characterise.DENSE_LOADS_FF[-1] * 1e-15 / characterise.HEAVY_INPUTS * 1.1
+    assert load_range_holds(good) == (True, True)
+    assert load_range_holds(large) == (True, False)
+    assert "do not run from one input of A_N" in load_range_failure(good, large)
+
+
+# SETTLED HIGH STATE
+
+def test_settled_current_is_read_before_the_fall_and_not_at_the_end():
+    # A rises over 0.1 to 0.6 ns, holds 1.2 V to 15.6 ns and falls to 0.9 V by 16.1 ns, then holds to 20 ns;
+    # the cell draws 40 uA while it settles, 25 uA high and 10 uA after the fall
+    times = np.arange(0, 20001) * 1e-12
+    a = np.interp(times, [0, 0.1e-9, 0.6e-9, 15.6e-9, 16.1e-9, 20e-9], [0.9, 0.9, 1.2, 1.2, 0.9, 0.9])
+    i_cell = np.where(times < 2e-9, 40e-6, np.where(times <= 15.6e-9, 25e-6, 10e-6))
+    assert characterise._settled_current({"time": times, "a": a, "i_cell": i_cell}) == pytest.approx(25e-6)
+
+
+def test_no_settled_high_state_fails():
+    # A falls as soon as it has risen, so no time lies after the rise and before the fall
+    times = np.arange(0, 2001) * 1e-12
+    a = np.interp(times, [0, 0.5e-9, 1e-9, 2e-9], [0.9, 1.2, 0.9, 0.9])
+    with pytest.raises(CharacteriseError, match="no settled high state"):
+        characterise._settled_current({"time": times, "a": a, "i_cell": np.full(len(times), 25e-6)})

@@ -37,7 +37,7 @@ DC_FIGURES = [
 ]
 TRAN_FIGURES = ["delay_ps", "ssr"]
 KIT_FIGURES = ["delay_ps"]
-SUPPLY_FIGURES = ["vectors", "i_mean_ua", "kit_i_mean_ua", "ripple_db", "mean_step_pct"]
+SUPPLY_FIGURES = ["vectors", "i_mean_ua", "kit_i_mean_ua", "ripple_db"]
 DEVICE_FIGURES = ["r_load_large", "r_load_small", "gm_pair", "ro_pair", "ro_tail", "tau_ps"]
 PROBE_FIGURES = ["i_tail_1", "i_off_1", "probe_tail", "probe_off"]
 

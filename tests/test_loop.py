@@ -1,7 +1,9 @@
 import tomllib
+from types import SimpleNamespace
 
 import pytest
 
+from best_tail import loop
 from best_tail.bench import Corner, run_session
 from best_tail.loop import MOVES, REFERENCE_SEGMENTS, bias_sizing_text, choose, move, segment_length
 from best_tail.search import Grid, Runner, Sizes, unit_current_ua
@@ -98,3 +100,42 @@ def test_segment_length_sets_the_unit_current(tmp_path):
     current = run_session(deck, TT, [{}], [], ["i_ref"], tmp_path / "check").figures[0]["i_ref"]
     # The length is rounded to the 5 nm grid, about 0.3 % of R at 1.5 um
     assert current == pytest.approx(unit_current_ua(step) * 1e-6, rel=0.005)
+
+
+class LinearSegments:
+    """Runner whose rppd segment is 100 ohm of heads and 2000 ohm/um of body, run by run."""
+
+    def __init__(self):
+        self.runs = 0
+
+    def run(self, name, deck, points, corners, includes, figures):
+        self.runs += 1
+        return {corner: [{"r_segment": 100 + 2000 * float(point["l_segment"].rstrip("u"))} for point in values]
+                for corner, values in points.items()}
+
+
+def test_segment_length_is_simulated_once_a_step(tmp_path, monkeypatch):
+    calls = []
+    real = loop.segment_length
+
+    def counted(*args):
+        calls.append(args[2])
+        return real(*args)
+
+    monkeypatch.setattr(loop, "segment_length", counted)
+    runner = LinearSegments()
+    layout = loop.Layout(SimpleNamespace(tran_corners=[TT]), runner, None, tmp_path, False)
+
+    def by_hand(step):
+        # twenty segments carry IREF = 0.295 V / R; L on the 5 nm grid
+        needed = 0.295 / (unit_current_ua(step) * 1e-6) / REFERENCE_SEGMENTS
+        return round(round((needed - 100) / 2000 / 0.005) * 0.005, 3)
+
+    first = layout.segment(19)
+    assert first == pytest.approx(by_hand(19)) and first > 0
+    assert layout.segment(19) == first
+    assert (len(calls), runner.runs) == (1, 1)
+    assert layout.segment(18) == pytest.approx(by_hand(18))
+    assert layout.segment(19) == first
+    assert calls == [unit_current_ua(19), unit_current_ua(18)]
+    assert runner.runs == 2

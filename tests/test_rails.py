@@ -122,6 +122,13 @@ def test_worst_rail_is_picked_in_either_order(order):
     ("no_via.def", "crosses rail VDD y=5.04 um with no via stack from Metal1 to Metal4"),
     ("unknown_master.def", "master mcml_buf_x9 has no LEF"),
     ("wrong_orientation.def", "component u_row1 is N in row ROW_1, which is FS"),
+    # each of the four parts of the UNITS line wrong on its own
+    ("units_extra.def", "units_extra.def:5: garbled UNITS line"),
+    ("units_nanometers.def", "units_nanometers.def:5: garbled UNITS line"),
+    ("units_word.def", "units_word.def:5: garbled UNITS line"),
+    ("units_zero.def", "units_zero.def:5: garbled UNITS line"),
+    # a via named by its rule alone: + VIARULE and + CUTSIZE are no layers
+    ("via_no_layers.def", "via_no_layers.def:10: via via1_2_1200_440_1_3_410_410 names no layers"),
 ])
 def test_bad_def_fails(definition, message, capsys):
     code, largest, _, err = check(definition, "uniform_inside.toml", capsys)
@@ -138,12 +145,33 @@ def test_bad_def_fails(definition, message, capsys):
     ("currents_broken_table.toml", "limits_tt.toml", "garbled"),
     ("currents_wrong_unit.toml", "limits_tt.toml", "unit is 'uA'"),
     ("currents_no_buffer.toml", "limits_tt.toml", "no current for master mcml_buf_x1"),
+    ("currents_negative.toml", "limits_tt.toml", "corner tt, mcml_buf_x1: -0.0628 is not a current in mA"),
 ])
 def test_bad_currents_fail(currents, limits, message, capsys):
     code, largest, _, err = check("uniform.def", currents, capsys, limits)
     assert code == 1
     assert largest is None
     assert message in err
+
+
+def test_via_given_by_its_shapes_names_their_layers(capsys):
+    # the Metal1-Metal2 via by + RECT and the Metal2-Metal3 via by + POLYGON, the rest as uniform.def
+    vias = rails.read_def(CASES / "via_shapes.def").vias
+    assert vias["via1_2_1200_440_1_3_410_410"] == {"Metal1", "Via1", "Metal2"}
+    assert vias["via2_3_1200_440_1_3_410_410"] == {"Metal2", "Via2", "Metal3"}
+    assert vias["via3_4_1200_440_1_3_410_410"] == {"Metal3", "Via3", "Metal4"}
+    code, largest, _, _ = check("via_shapes.def", "uniform_inside.toml", capsys)
+    assert code == 0
+    assert float(largest.group(1)) == pytest.approx(7 * 0.0628, abs=1e-4)
+
+
+def test_cell_that_draws_no_current_is_read(capsys):
+    # zero is a current; only a negative one is refused
+    assert rails.read_currents(CASES / "currents_zero.toml", rails.read_corners(CASES / "limits_tt.toml")) == {
+        "tt": {"mcml_bias": 0.0, "mcml_buf_x1": 0.0628}}
+    code, largest, _, _ = check("uniform.def", "currents_zero.toml", capsys)
+    assert code == 0
+    assert float(largest.group(1)) == pytest.approx(7 * 0.0628, abs=1e-4)
 
 
 @pytest.mark.parametrize("tech, message", [

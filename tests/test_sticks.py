@@ -25,6 +25,7 @@ GARBLED = [
     ("sticks_tap_not_rail.stick", 6, "tap X is not a rail"),
     ("sticks_tap_wrong_net.stick", 6, "tap VRFN is placed on low.0, which is VSS"),
     ("sticks_m3_column.stick", 8, "a Metal3 strap runs along a row at y=UM, not in one column"),
+    ("sticks_res_strap_off_grid.stick", 6, "strap y=3.9025 is off the 0.005 um grid"),
 ]
 
 
@@ -349,6 +350,9 @@ def test_chain_with_a_missing_head_strap_is_refused(cases):
 @pytest.mark.parametrize("name,line,reason", [
     ("sticks_res_strap_into_head.stick", 6, "strap A at y=1 runs from the plus head of R1 into its other head"),
     ("sticks_res_strap_passes_head.stick", 8, "strap A at y=4.4 passes the plus head of R2, which is B"),
+    # one grid step inside M1_b of the cases that sit exactly at it below
+    ("sticks_res_strap_up_into_head.stick", 6, "strap A at y=3.905 runs from the minus head of R1 into its other head"),
+    ("sticks_res_strap_past_head_inside.stick", 8, "strap A at y=3.97 passes the plus head of R2, which is B"),
 ])
 def test_strap_that_would_short_a_head_is_refused(cases, name, line, reason):
     from best_tail.sticks import draw
@@ -358,6 +362,26 @@ def test_strap_that_would_short_a_head_is_refused(cases, name, line, reason):
         draw(stick)
     assert caught.value.line == line
     assert reason in caught.value.reason
+
+
+@pytest.mark.parametrize("name, top", [
+    # the minus heads' run up to y=3.9 tops out at 3.98 um, M1_b under the plus head of R1 at 4.16 um
+    ("sticks_res_strap_up_at_space.stick", 3.98),
+    # the run at y=3.965 between the plus heads of R1 and R3 tops out at 4.045 um, M1_b under the head of R2 at 4.225 um
+    ("sticks_res_strap_past_head_at_space.stick", 4.045),
+    # these two were refused by rounding before the check took a tolerance
+    ("sticks_res_strap_down_at_space.stick", None),
+    ("sticks_res_strap_up_short_at_space.stick", None),
+])
+def test_strap_exactly_at_the_metal1_space_from_a_head_is_drawn(cases, name, top):
+    from best_tail.sticks import draw
+
+    drawing, _ = draw(resistors(cases, name))
+    if top is None:
+        return
+    metal1 = [box for box in drawing.boxes if box[0] == ("Metal1", "drawing")]
+    assert any(box[4] == pytest.approx(top) for box in metal1)
+    assert min(box[2] for box in metal1 if box[2] > top) - top == pytest.approx(0.18)
 
 
 @pytest.fixture(scope="module")

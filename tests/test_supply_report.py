@@ -6,7 +6,7 @@ from best_tail.supply_report import FIGURES, ReportError, includes, report_text
 
 def figures(**changes):
     values = {name: 1.0 for name in FIGURES}
-    values.update(vectors=64, ripple_db=-36.5, i_mean_ua=11.38, kit_i_mean_ua=3.57)
+    values.update(vectors=64, ripple_db=-36.5, i_mean_ua=11.38, kit_i_mean_ua=3.57, mean_step_pct=5.01, kit_mean_step_pct=258.0)
     values.update(changes)
     return values
 

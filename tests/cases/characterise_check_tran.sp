@@ -1,4 +1,4 @@
-mcml_buf_x1 single edge at one slew and load, thresholds given as volts
+mcml_buf_x1 single edge at one slew and load, thresholds given as shares of each pin's levels
 
 * IREF FIXTURE
 .param w_segment=0.5u l_segment=2.355u
@@ -28,21 +28,30 @@ fref vdd iref vref_fix -1
 xbias iref vdd 0 vrfn vrfp mcml_bias
 
 * POINT
-.param ramp=1n start=0.5n a_low=0.9 a_high=1.2 input_level=1.1625 output_level=1.05 lower_level=0.96 upper_level=1.14 load=10f
+* The output levels are shares of VOL and VOH, which the operating point gives before the edge
+.param ramp=1n start=0.5n a_low=0.9 a_high=1.2 input_share=0.5 output_share=0.5 lower_share=0.2 upper_share=0.8 load=10f
+.param vol=0.9 voh=1.2
 
 * CELL
-* A rises and A_N falls; each crosses input_level at the same moment
+* A rises and A_N falls; each crosses its own input_share at the same moment
 va a 0 pwl(0 {a_low} {start} {a_low} {start + ramp} {a_high})
-va_n a_n 0 pwl(0 {a_high} {start + (2*(input_level - a_low)/(a_high - a_low) - 1)*ramp} {a_high} {start + 2*(input_level - a_low)/(a_high - a_low)*ramp} {a_low})
+va_n a_n 0 pwl(0 {a_high} {start + (2*input_share - 1)*ramp} {a_high} {start + 2*input_share*ramp} {a_low})
 xdut a a_n y y_n vdd 0 vrfn vrfp mcml_buf_x1
 cy y 0 {load}
 cy_n y_n 0 {load}
-vinput_level input_probe 0 {input_level}
-voutput_level output_probe 0 {output_level}
-vlower_level lower_probe 0 {lower_level}
-vupper_level upper_probe 0 {upper_level}
+vinput_level input_probe 0 {a_low + input_share*(a_high - a_low)}
+voutput_level output_probe 0 {vol + output_share*(voh - vol)}
+vlower_level lower_probe 0 {vol + lower_share*(voh - vol)}
+vupper_level upper_probe 0 {vol + upper_share*(voh - vol)}
 
 .control
+op
+let vol_v = v(y)
+let voh_v = v(y_n)
+print vol_v voh_v
+alterparam vol = $&vol_v
+alterparam voh = $&voh_v
+reset
 tran 2p 12n 0 10p
 meas tran input_at when v(a)=v(input_probe) rise=1
 meas tran output_at when v(y)=v(output_probe) rise=1

@@ -1,0 +1,5 @@
+unit = "mA"
+
+[corner.tt]
+mcml_bias = 0.0
+mcml_buf_x1 = 0.0628

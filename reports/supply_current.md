@@ -1,19 +1,19 @@
 # Supply current of mcml_buf_x1 beside sg13g2_buf_1
 
-Both cells run on one bench (`benches/mcml_buf_x1_supply.sp`): the same pseudo-random sequence (seed 1, 64 vectors, one every 2 ns) drives two drivers of each cell's own kind into a fan-out of four, and the supply current of the cell under test is read through its own VDD source. mcml_buf_x1 is the extracted cell on the extracted mcml_bias, and sg13g2_buf_1 is the kit's netlist. The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.
+Both cells run on one bench (`benches/mcml_buf_x1_supply.sp`): the same pseudo-random sequence (seed 1, 64 vectors, one every 2 ns) drives two drivers of each cell's own kind into a fan-out of four, and the supply current of the cell under test is read through its own VDD source. mcml_buf_x1 is the extracted cell on the extracted mcml_bias, and sg13g2_buf_1 is the kit's netlist. The mean of each vector is taken over a window that starts where the cell's own input crosses its middle (`best_tail/supply.py`), so the charge of an edge falls in the vector that caused it. The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.
 
-Written by `python -m best_tail.supply_report --out reports/supply_current.md`.
+Written by `python -m best_tail.supply_report --out reports/supply_current.md` on a build of `6a771b4-dirty`.
 
 | corner | cell | mean current (uA) | peak-to-peak (uA) | peak-to-peak over mean (%) | largest step of the vector mean (%) |
 |---|---|---|---|---|---|
-| tt | mcml_buf_x1 | 11.38 | 3.81 | 33.5 | 5.27 |
-| tt | sg13g2_buf_1 | 3.57 | 255.8 | 7156 | 233 |
-| ss | mcml_buf_x1 | 9.93 | 2.54 | 25.5 | 5.13 |
-| ss | sg13g2_buf_1 | 3.09 | 141.7 | 4591 | 232 |
-| ff | mcml_buf_x1 | 13.05 | 5.01 | 38.4 | 4.98 |
-| ff | sg13g2_buf_1 | 4.13 | 419.1 | 10136 | 235 |
-| ff_hot | mcml_buf_x1 | 12.97 | 2.74 | 21.1 | 2.89 |
-| ff_hot | sg13g2_buf_1 | 4.07 | 343.3 | 8434 | 233 |
+| tt | mcml_buf_x1 | 11.38 | 3.81 | 33.4 | 5.01 |
+| tt | sg13g2_buf_1 | 3.59 | 255.8 | 7132 | 258 |
+| ss | mcml_buf_x1 | 9.93 | 2.54 | 25.6 | 4.67 |
+| ss | sg13g2_buf_1 | 3.11 | 141.7 | 4558 | 257 |
+| ff | mcml_buf_x1 | 13.05 | 4.99 | 38.3 | 4.85 |
+| ff | sg13g2_buf_1 | 4.08 | 419.1 | 10274 | 258 |
+| ff_hot | mcml_buf_x1 | 12.97 | 2.73 | 21.0 | 2.50 |
+| ff_hot | sg13g2_buf_1 | 4.06 | 343.3 | 8453 | 259 |
 
 | corner | peak-to-peak of mcml_buf_x1 over that of sg13g2_buf_1 (dB) |
 |---|---|
