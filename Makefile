@@ -130,7 +130,7 @@ smoke: $(VENV)/.done
 size: $(VENV)/.done
 	$(VENV)/bin/pip install --quiet -e '.[study]'
 	$(PY) -m best_tail.loop $(CELL) --supply 1.2 --workers $(CORES) --table reports/$(CELL)_search.csv --write
-	$(PY) -m best_tail.loop $(CELL) --supply 0.7 --workers $(CORES) --table reports/$(CELL)_search_0v7.csv
+	$(PY) -m best_tail.loop $(CELL) --supply 0.7 --workers $(CORES) --table reports/$(CELL)_search_0v7.csv --study
 	$(PY) -m best_tail.plot reports/$(CELL)_search.csv reports/$(CELL)_search_0v7.csv --out doc/$(CELL)_front.png
 
 # Supply current of the buffer beside sg13g2_buf_1, on the extracted cells

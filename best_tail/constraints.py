@@ -38,6 +38,10 @@ class Row:
 ROWS = (
     Row("swing_y", "swing_y", DC_CORNERS, low=0.27, high=0.33, unit="V"),
     Row("swing_y_n", "swing_y_n", DC_CORNERS, low=0.27, high=0.33, unit="V"),
+    # A two-level cell's output swings between several levels, so the smallest swing above and the
+    # largest below must both lie in the window
+    Row("swing_y_max", "swing_y_max", DC_CORNERS, high=0.33, unit="V", levels=2),
+    Row("swing_y_n_max", "swing_y_n_max", DC_CORNERS, high=0.33, unit="V", levels=2),
 
     # Hu and Zou, "Near-threshold Computing and Performance Optimization of MOS Current Mode
     # Logic Circuits", section "Analysis modeling of MCML circuits": the pseudo-code of the figure

@@ -191,8 +191,11 @@ def move(kind, sizes, tails, grid, fits=lambda sizes: True):
 # CHOICE
 
 def choose(records):
-    """Least power among the points that meet t_required, else the fastest point."""
+    """Least power among the points that meet t_required, else the fastest point, of the units that fail fewest tree rows."""
     timed = [record for record in records if record.get("delay_ps") is not None]
+    if timed:
+        fewest = min(len(record.get("tree_reasons", [])) for record in timed)
+        timed = [record for record in timed if len(record.get("tree_reasons", [])) == fewest]
     drawn = [record for record in timed if not record["reasons"]]
     if not drawn:
         if not timed:
@@ -262,9 +265,22 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
         record["pre_area_um2"] = round(fit["sites"] * SITE_UM * HEIGHT_UM, 3)
         record["pre_delay_ps"] = record["tran"][point.tran_corners[0].name]["delay_ps"]
 
+    # Units that a re-size reaches are judged on the trees too, before they are drawn
+    tree_reasons = {unit_key(record["sizes"]): record.get("tree_reasons", []) for record in records}
+
+    def trees_of(sizes):
+        key = unit_key(sizes)
+        if key not in tree_reasons:
+            probe = {"sizes": sizes, "reasons": []}
+            finder.tree_stage([probe])
+            tree_reasons[key] = probe["tree_reasons"]
+        return tree_reasons[key]
+
     rows = []
     for record in records:
         row = table_row(supply, record, "transient")
+        if record.get("tree_reasons"):
+            row["reason"] = "nearest miss of the trees, carried on: " + "; ".join(record["tree_reasons"])
         row.update(
             pre_delay_tt_ps=delay_at(record["tran"], ("tt", "tt_nt")), pre_delay_ss_ps=delay_at(record["tran"], ("ss", "ss_nt")),
             pre_av_min=minimum(record["dc"], "av"), pre_nm_min_v=minimum(record["dc"], "nm"),
@@ -293,6 +309,7 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
             record = layout.evaluate(sizes)
             layout_seconds += time.monotonic() - started
             layout_points += 1
+            record["tree_reasons"] = trees_of(sizes)
             record["power_uw"] = round(vdd * sizes.current_ua, 4)
             record["trail"] = list(trail)
             drawn_records.append(record)
@@ -321,7 +338,9 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
 
     for index, record in enumerate(drawn_records):
         row = table_row(supply, record, "layout")
-        row.update(drawn="yes", power_uw=record["power_uw"], reason="; ".join(record["trail"] and [f"re-sized by {', '.join(record['trail'])}"] + record["reasons"] or record["reasons"]))
+        reasons = ([f"re-sized by {', '.join(record['trail'])}"] if record["trail"] else []) + record["reasons"]
+        reasons += [f"trees: {reason}" for reason in record["tree_reasons"]]
+        row.update(drawn="yes", power_uw=record["power_uw"], reason="; ".join(reasons))
         if "dc" in record:
             row.update(
                 post_delay_tt_ps=delay_at(record["tran"], ("tt", "tt_nt")), post_delay_ss_ps=delay_at(record["tran"], ("ss", "ss_nt")),
@@ -342,6 +361,10 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
     }
     template.close()
     return summary
+
+
+def unit_key(sizes):
+    return (sizes.step, sizes.tail, sizes.load)
 
 
 def row_of_dropped(supply, row):
@@ -386,6 +409,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/size"))
     parser.add_argument("--table", type=Path, help="CSV of every point")
     parser.add_argument("--write", action="store_true", help="write the chosen point to cells/")
+    parser.add_argument("--study", action="store_true", help="a run whose table is its result, so no chosen point is no error")
     args = parser.parse_args(argv)
 
     drawn, resizes = (2, 1) if args.smoke else (search.DRAWN_CAP, search.RESIZE_CAP)
@@ -411,7 +435,7 @@ def main(argv=None):
     chosen = summary["chosen"]
     if chosen is None:
         print(f"loop: {summary['why']}", file=sys.stderr)
-        return 1
+        return 0 if args.study and not args.write else 1
     print(f"chosen: {describe(chosen['sizes'])}, delay {chosen['delay_ps']:.1f} ps at {summary['layout'].corner_tt.name}, {summary['why']}")
     if args.write:
         write_sizing(chosen, summary["layout"], source)

@@ -24,6 +24,10 @@ PORTS = {
     "mcml_fill_2": SUPPLY_PORTS,
     "mcml_fill_4": SUPPLY_PORTS,
     "mcml_bias": ["IREF"] + SUPPLY_PORTS,
+    "mcml_and2_x1": ["A", "A_N", "B", "B_N", "Y", "Y_N"] + SUPPLY_PORTS,
+    "mcml_xor2_x1": ["A", "A_N", "B", "B_N", "Y", "Y_N"] + SUPPLY_PORTS,
+    "mcml_mux2_x1": ["A0", "A0_N", "A1", "A1_N", "S", "S_N", "Y", "Y_N"] + SUPPLY_PORTS,
+    "mcml_latch_x1": ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N"] + SUPPLY_PORTS,
 }
 
 # name, kind, size, drain, gate, source, bulk
@@ -35,6 +39,52 @@ DEVICES = {
         ("M2", "nmos", "pair", "Y", "A_N", "tail", "VSS"),
         ("MP1", "pmos", "load", "Y_N", "VRFP", "VDD", "VDD"),
         ("MP2", "pmos", "load", "Y", "VRFP", "VDD", "VDD"),
+    ],
+    # Two-level trees: "pair" sizes the upper pairs and "lower" the lower pair
+    "mcml_and2_x1": [
+        # balanced: B_N reaches Y through an always-on device of the upper pair's size
+        ("MT", "nmos", "tail", "tail", "VRFN", "VSS", "VSS"),
+        ("MB", "nmos", "lower", "up", "B", "tail", "VSS"),
+        ("MBN", "nmos", "lower", "nb", "B_N", "tail", "VSS"),
+        ("MA", "nmos", "pair", "Y_N", "A", "up", "VSS"),
+        ("MAN", "nmos", "pair", "Y", "A_N", "up", "VSS"),
+        ("MON", "nmos", "pair", "Y", "VDD", "nb", "VSS"),
+        ("MP1", "pmos", "load", "Y_N", "VRFP", "VDD", "VDD"),
+        ("MP2", "pmos", "load", "Y", "VRFP", "VDD", "VDD"),
+    ],
+    "mcml_xor2_x1": [
+        ("MT", "nmos", "tail", "tail", "VRFN", "VSS", "VSS"),
+        ("MB", "nmos", "lower", "s1", "B", "tail", "VSS"),
+        ("MBN", "nmos", "lower", "s0", "B_N", "tail", "VSS"),
+        ("MA1", "nmos", "pair", "Y", "A", "s1", "VSS"),
+        ("MAN1", "nmos", "pair", "Y_N", "A_N", "s1", "VSS"),
+        ("MA0", "nmos", "pair", "Y_N", "A", "s0", "VSS"),
+        ("MAN0", "nmos", "pair", "Y", "A_N", "s0", "VSS"),
+        ("MP1", "pmos", "load", "Y_N", "VRFP", "VDD", "VDD"),
+        ("MP2", "pmos", "load", "Y", "VRFP", "VDD", "VDD"),
+    ],
+    "mcml_mux2_x1": [
+        ("MT", "nmos", "tail", "tail", "VRFN", "VSS", "VSS"),
+        ("MS", "nmos", "lower", "s1", "S", "tail", "VSS"),
+        ("MSN", "nmos", "lower", "s0", "S_N", "tail", "VSS"),
+        ("M1", "nmos", "pair", "Y_N", "A1", "s1", "VSS"),
+        ("M1N", "nmos", "pair", "Y", "A1_N", "s1", "VSS"),
+        ("M0", "nmos", "pair", "Y_N", "A0", "s0", "VSS"),
+        ("M0N", "nmos", "pair", "Y", "A0_N", "s0", "VSS"),
+        ("MP1", "pmos", "load", "Y_N", "VRFP", "VDD", "VDD"),
+        ("MP2", "pmos", "load", "Y", "VRFP", "VDD", "VDD"),
+    ],
+    "mcml_latch_x1": [
+        # CLK high passes D; CLK low hands the tail to the cross-coupled hold pair
+        ("MT", "nmos", "tail", "tail", "VRFN", "VSS", "VSS"),
+        ("MC", "nmos", "lower", "s1", "CLK", "tail", "VSS"),
+        ("MCN", "nmos", "lower", "s0", "CLK_N", "tail", "VSS"),
+        ("MD", "nmos", "pair", "Q_N", "D", "s1", "VSS"),
+        ("MDN", "nmos", "pair", "Q", "D_N", "s1", "VSS"),
+        ("MH", "nmos", "pair", "Q_N", "Q", "s0", "VSS"),
+        ("MHN", "nmos", "pair", "Q", "Q_N", "s0", "VSS"),
+        ("MP1", "pmos", "load", "Q_N", "VRFP", "VDD", "VDD"),
+        ("MP2", "pmos", "load", "Q", "VRFP", "VDD", "VDD"),
     ],
     "mcml_bias": [
         # reference diode, IREF filter, replica ON branch and swing branch

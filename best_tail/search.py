@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from best_tail import sticks
+from best_tail import sticks, trees
 from best_tail.bench import Corner, read_corners, read_deck, run_session
 from best_tail.constraints import ROW_BY_NAME, ConstraintError, check
 from best_tail.netlist import DEVICES, MODELS, PORTS
@@ -20,6 +20,7 @@ BENCHES = ROOT / "benches"
 LOAD_DECK = BENCHES / "search" / "load_stage.sp"
 TAIL_DECK = BENCHES / "search" / "tail_stage.sp"
 DC_DECK = BENCHES / "mcml_buf_x1_dc.sp"
+TREE_DECKS = {cell: BENCHES / f"{cell}_dc.sp" for cell in trees.TREES}
 TRAN_DECK = BENCHES / "mcml_buf_x1_tran.sp"
 LIMITS = ROOT / "signoff" / "mcml.limits.toml"
 LOCKED_RANGE = ROOT / "cells" / "mcml_bias" / "locked_range.toml"
@@ -38,6 +39,8 @@ SMOKE_LOAD_LENGTHS_UM = (0.26, 0.52)
 SMOKE_PAIR_LENGTHS_UM = (0.26, 0.52)
 
 # CAPS, POINTS PER CORNER
+# The trees stage runs each tree once for every point that reaches the transient stage, so the
+# transient cap bounds it too
 CAPS = {"load": 8000, "tail": 1400, "pair": 20000, "transient": 2000}
 DRAWN_CAP = 8
 RESIZE_CAP = 3
@@ -50,6 +53,9 @@ TAIL_MATCH = 0.01
 CMRR_LOW = ROW_BY_NAME["cmrr"].low
 SSR_HIGH = ROW_BY_NAME["ssr"].high
 PAIR_ROWS = ("av", "nm", "vsr_1", "vsr")
+TREE_ROWS = ("swing_y", "swing_y_n", "swing_y_max", "swing_y_n_max", "av", "nm", "cmrr", "vsr_1", "vsr_2", "vsr")
+# The trees are judged at the widest pair of the grid, at its shortest length
+TREE_PAIR_UM = (WIDTHS_UM[-1], LENGTHS_UM[0])
 DC_FIGURES = ["swing_y", "swing_y_n", "av", "nm", "cmrr", "i_on_1", "i_off_1", "i_tail_1", "vrfn_bias", "vrfp_bias"]
 TRAN_FIGURES = ["delay_ps", "ssr"]
 
@@ -105,6 +111,7 @@ def plan_counts(grid, drawn, resizes):
         "load": len(grid.currents) * len(grid.load_widths) * len(grid.load_lengths),
         "tail": len(grid.currents) * len(grid.tail_lengths) * bisection_depth(len(grid.tail_widths)),
         "pair": units * len(grid.pair_lengths) * bisection_depth(len(grid.pair_widths)),
+        "trees": units * len(grid.pair_lengths),
         "transient": units * len(grid.pair_lengths),
         "drawn": drawn,
         "resize": resizes,
@@ -545,6 +552,48 @@ class Search:
         self.log(f"pair: {len(survivors)} of {len(keys)} units and pair lengths have a pair")
         return survivors
 
+    # TREES
+    def tree_stage(self, candidates):
+        """Candidates whose unit carries every two-level tree through its DC rows at every DC corner."""
+        if not candidates:
+            return []
+        corners = self.point.dc_corners
+        includes = self._includes() + [self._tree_netlist()]
+        fingers = self._fingers("pair", *TREE_PAIR_UM)
+        reasons = [[] for _ in candidates]
+        for cell, tree in trees.TREES.items():
+            points = []
+            for record in candidates:
+                fit, _ = self.template.fit(record["sizes"])
+                points.append(tree_point(record["sizes"], fit, fingers))
+            results = self.runner.run(f"tree_{cell}", TREE_DECKS[cell], {corner.name: points for corner in corners}, corners, includes, trees.raw_figures(tree))
+            for index, record in enumerate(candidates):
+                figures = {}
+                for corner in corners:
+                    try:
+                        figures[corner.name] = trees.derive(tree, results[corner.name][index], f"{cell} at {corner.name}")
+                    except trees.TreeError as error:
+                        raise SearchError(str(error)) from None
+                record.setdefault("trees", {})[cell] = figures
+                reasons[index] += tree_reasons(tree, figures)
+        kept = []
+        for record, found in zip(candidates, reasons):
+            record["tree_reasons"] = found
+            record["tree_shortfall"] = sum(tree_shortfall(record["trees"][cell]) for cell in trees.TREES)
+            if found:
+                self.rows.append(row_of(record["sizes"], "trees", "; ".join(found)))
+            else:
+                kept.append(record)
+        self.log(f"trees: {len(kept)} of {len(candidates)} units carry every tree")
+        return kept
+
+    def _tree_netlist(self):
+        path = self.runner.folder / "trees.spice"
+        if not path.exists():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("\n".join(trees.parametric_subcircuit(tree) for tree in trees.TREES.values()))
+        return path
+
     # TRANSIENT
     def transient_stage(self, candidates):
         corners = self.point.tran_corners
@@ -592,7 +641,12 @@ class Search:
                 continue
             units.append((Sizes(step, tails[step], (width, length), (None, None)), VrfpTable(vrfp)))
         survivors = self.pair_stage(units)
-        return self.transient_stage(survivors)
+        kept = self.tree_stage(survivors)
+        if survivors and not kept:
+            # The library still needs a unit, so the nearest misses go on and their tree rows stand pending
+            kept = nearest_misses(survivors)
+            self.log(f"trees: no unit carries every tree; {len(kept)} nearest misses go on")
+        return self.transient_stage(kept)
 
 
 class VrfpTable(dict):
@@ -603,6 +657,54 @@ class VrfpTable(dict):
 
 
 # JUDGING
+
+def tree_point(sizes, fit, fingers):
+    """A tree's DC point: the unit and the buffer's pair for the replica, and the widest pairs of the grid."""
+    point = size_point(sizes, fit)
+    for level in ("upper", "lower"):
+        point.update({f"w_{level}": microns(TREE_PAIR_UM[0]), f"l_{level}": microns(TREE_PAIR_UM[1]), f"ng_{level}": fingers})
+    return point
+
+
+def tree_reasons(tree, figures_by_corner):
+    """Reasons a tree fails its DC rows, each naming the cell, the row, the corner and, where it is one input's, the input."""
+    reasons = []
+    for corner, figures in figures_by_corner.items():
+        if figures["logic_errors"]:
+            reasons.append(f"{tree.cell} logic: {figures['logic_errors']:g} vectors with the wrong output at {corner}")
+    rows = [replace(ROW_BY_NAME[name], corners=tuple(figures_by_corner)) for name in TREE_ROWS]
+    for reason in judge(figures_by_corner, rows):
+        name, _, rest = reason.partition(" ")
+        corner = reason.rsplit(" at ", 1)[-1]
+        worst = worst_input(tree, figures_by_corner.get(corner, {}), name)
+        reasons.append(f"{tree.cell} {name}{f' of {worst}' if worst else ''} {rest}")
+    return reasons
+
+
+def tree_shortfall(figures_by_corner):
+    rows = [replace(ROW_BY_NAME[name], corners=tuple(figures_by_corner)) for name in TREE_ROWS]
+    return shortfall(figures_by_corner, rows) + sum(figures["logic_errors"] for figures in figures_by_corner.values())
+
+
+def nearest_misses(records):
+    """The records with the fewest failing tree rows, and of those the least summed shortfall."""
+    if not records:
+        return []
+    fewest = min(len(record["tree_reasons"]) for record in records)
+    tied = [record for record in records if len(record["tree_reasons"]) == fewest]
+    least = min(record["tree_shortfall"] for record in tied)
+    return [record for record in tied if record["tree_shortfall"] <= least + 1e-12]
+
+
+def worst_input(tree, figures, row):
+    if row not in ("av", "nm", "cmrr"):
+        return ""
+    values = {pin: figures.get(f"{row}_{pin.lower()}") for pin in tree.inputs if f"{row}_{pin.lower()}" in figures}
+    undefined = [pin for pin, value in values.items() if value is None]
+    if undefined:
+        return undefined[0]
+    return min(values, key=values.get) if values else ""
+
 
 def shortfall(figures_by_corner, rows):
     """Sum of each failing value's distance past its limit, as a share of the limit; undefined figures count 1."""

@@ -467,11 +467,11 @@ faults, DR-22 to DR-27. Its numbers were measured at that review on a clean
 clone of main, and not by a separate reader. Where the review ran a case a
 second time, the failing case says so.
 
-DR-22 and DR-23 are fixed in this landing. DR-24, DR-26 and DR-27 need the
-unit search over the two-level trees and mcml_and2_x1, which the next issues
-build. Until then their rows in ``signoff/pending`` hold them, and the fix
-column gives the rule that those parts must meet. DR-25 leaves the delay limit
-as it stands.
+DR-22 and DR-23 were fixed first. The unit search over the two-level trees
+came next: DR-27 is covered by it, and DR-24 and DR-26 are judged by it, but
+no unit that the tail stage allows meets every tree, so their rows in
+``signoff/pending`` stay with the measured values. DR-25 leaves the delay
+limit as it stands.
 
 .. list-table:: Findings DR-22 to DR-27
    :header-rows: 1
@@ -528,11 +528,11 @@ as it stands.
        both cells. At ss the driven buffer swings 1.21 times as much as the
        driven AND2 for every VRFP from 0.305 to 0.320 V, and the swing
        window (0.27 to 0.33 V) allows a ratio of only 1.22.
-     - Not built yet. The next issues build the unit search over the
-       two-level trees and mcml_and2_x1, and until then
-       ``plan:review:DR-24`` in ``signoff/pending`` holds the finding. The
-       search's table with the rows of every tree and the DC rows of
-       mcml_and2_x1 at the eight DC corners are to cover it.
+     - The unit search's table, ``reports/mcml_buf_x1_search.csv``, with
+       every tree's rows at the eight DC corners. No unit that the tail
+       stage allows meets them, and ``plan:review:DR-24`` and the
+       ``plan:unit`` rows in ``signoff/pending`` hold the values. The DC rows
+       of mcml_and2_x1 as a drawn cell wait for it.
    * - DR-25
      - No point of the grid can meet the delay target.
      - serious
@@ -566,12 +566,12 @@ as it stands.
        before layout. A source follower ahead of the lower inputs does not
        fit at 1.08 V: its Vgs of 0.5 to 0.6 V at ss_cold leaves the tail no
        headroom.
-     - Not built yet. The next issues build the unit search over the
-       two-level trees and mcml_and2_x1, and until then
-       ``plan:review:DR-26`` in ``signoff/pending`` holds the finding. A
-       test case with today's unit failing the lower-level VSR of the AND2
-       tree at ss, the search's table and the VSR rows of every two-level
-       cell are to cover it.
+     - ``tests/test_trees.py`` drops today's unit for the lower-level VSR
+       of the AND2 tree at ss, and the search's table holds every tree's
+       VSR. The unit cannot fall to 5 uA, because the tail stage finds no
+       tail below 11.31 uA that copies the diode within 1 %, so
+       ``plan:review:DR-26`` stays in ``signoff/pending``. The VSR rows of
+       the two-level cells wait for the cells.
    * - DR-27
      - The plain AND2 is lopsided.
      - serious
@@ -586,8 +586,7 @@ as it stands.
        VDD, in series with B_N. The offset falls to 0 mV and the unity-gain
        points to -0.152 V and +0.152 V at tt (NM 0.148 V). NM is judged on
        every input of every cell, on both sides.
-     - Not built yet. The next issues build the unit search over the
-       two-level trees and mcml_and2_x1, and until then
-       ``plan:review:DR-27`` in ``signoff/pending`` holds the finding. A
-       test case with the plain tree failing NM of input B at tt, and NM on
-       every input of every cell, are to cover it.
+     - The balanced tree is the AND2 of the cell table, and the unit search
+       judges NM on every input of every tree on both sides.
+       ``tests/test_trees.py`` holds the plain tree failing NM of input B at
+       tt (0.0997 V with its own kind) and the balanced one meeting it.

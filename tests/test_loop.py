@@ -33,6 +33,14 @@ def test_fastest_point_when_none_meets_the_target(order):
 
 
 @pytest.mark.parametrize("order", [0, 1])
+def test_the_unit_that_fails_fewer_tree_rows_wins_over_a_faster_one(order):
+    steady = dict(drawn("steady", 400, 14, False), tree_reasons=["mcml_latch_x1 nm of CLK 0.1 V under 0.12 V at ss"])
+    quick = dict(drawn("quick", 380, 14, False), tree_reasons=["mcml_latch_x1 nm of CLK 0.1 V under 0.12 V at ss", "mcml_and2_x1 vsr_1 0.97 under 0.975 at ss"])
+    chosen, why = choose([steady, quick] if order else [quick, steady])
+    assert chosen["name"] == "steady" and "fastest" in why
+
+
+@pytest.mark.parametrize("order", [0, 1])
 def test_nearest_miss_takes_the_least_shortfall(order):
     near = dict(drawn("near", 260, 30, False, ["nm at sf"]), shortfall=0.0002)
     far = dict(drawn("far", 250, 30, False, ["nm at sf"]), shortfall=0.016)
@@ -139,3 +147,12 @@ def test_segment_length_is_simulated_once_a_step(tmp_path, monkeypatch):
     assert layout.segment(19) == first
     assert calls == [unit_current_ua(19), unit_current_ua(18)]
     assert runner.runs == 2
+
+
+@pytest.mark.parametrize("flags, code", [(["--study"], 0), ([], 1), (["--study", "--write"], 1)])
+def test_a_study_without_a_chosen_point_still_ends_cleanly(monkeypatch, tmp_path, flags, code):
+    summary = {"counts": {}, "times": {}, "seconds": 0.0, "chosen": None, "why": "no drawn point was simulated", "rows": [], "layout": None}
+    monkeypatch.setattr(loop, "run", lambda *args: summary)
+    table = tmp_path / "table.csv"
+    assert loop.main(["mcml_buf_x1", "--supply", "0.7", "--out", str(tmp_path / "out"), "--table", str(table), *flags]) == code
+    assert table.read_text().startswith("# Written by python -m best_tail.loop mcml_buf_x1 --supply 0.7")

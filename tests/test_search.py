@@ -62,7 +62,7 @@ def test_layout_stage_past_its_caps_stops(drawn, resizes, message):
 def test_counts_come_from_the_plan_alone():
     # The pair stage counts the bisection of every unit the load stage could keep
     counts = plan_counts(Grid.full(), 8, 3)
-    assert counts == {"load": 6993, "tail": 37 * 7 * 5, "pair": 37 * 7 * 7 * 5, "transient": 37 * 7 * 7, "drawn": 8, "resize": 3}
+    assert counts == {"load": 6993, "tail": 37 * 7 * 5, "pair": 37 * 7 * 7 * 5, "trees": 37 * 7 * 7, "transient": 37 * 7 * 7, "drawn": 8, "resize": 3}
 
 
 # BISECTION

@@ -1,0 +1,262 @@
+import dataclasses
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from best_tail import search, trees
+from best_tail.bench import run_session
+from best_tail.constraints import ROW_BY_NAME, check
+from best_tail.search import Grid, Runner, Search, SearchError, Sizes, SupplyPoint, nearest_misses, spec_corners, tree_reasons
+from best_tail.trees import TREES, TreeError, derive, read_raw
+
+AND2 = TREES["mcml_and2_x1"]
+
+
+def case_unit(name):
+    table = tomllib.loads((search.ROOT / "tests" / "cases" / name).read_text())
+    return Sizes(table["step"], tuple(table["tail"]), tuple(table["load"]), tuple(table["pair"]))
+
+
+TODAY = case_unit("unit_buffer_alone.toml")
+
+
+def raw_case(cases, **changes):
+    raw = read_raw(cases / "tree_and2_tt.txt", AND2)
+    raw.update(changes)
+    return raw
+
+
+def judged(figures, *names):
+    rows = [dataclasses.replace(ROW_BY_NAME[name], corners=("tt",)) for name in names]
+    return check({"tt": figures}, rows)
+
+
+# COMMITTED DECKS
+
+@pytest.mark.parametrize("cell", sorted(TREES))
+def test_committed_deck_is_the_generated_one(root, cell):
+    path = root / "benches" / f"{cell}_dc.sp"
+    assert path.read_text() == trees.deck_text(TREES[cell], f"python -m best_tail.trees deck {cell} --out benches/{cell}_dc.sp")
+
+
+def test_every_tree_device_is_in_the_cell_table():
+    from best_tail.netlist import DEVICES
+
+    for cell, tree in TREES.items():
+        assert list(tree.devices) == DEVICES[cell]
+        for name in trees._pair_devices(tree):
+            assert any(device[0] == name for device in tree.devices)
+
+
+# FIGURES FROM ONE RUN
+
+# tree_and2_tt.txt holds the figure lines of one run of the AND2 deck at tt, at the buffer's unit
+# with 1.99/0.26 um pairs
+
+def test_a_run_at_tt_gives_every_row(cases):
+    figures = derive(AND2, raw_case(cases))
+    assert figures["logic_errors"] == 0
+    assert 0.27 < figures["swing_y"] <= figures["swing_y_max"] < 0.33
+    assert figures["av"] == min(figures["av_a"], figures["av_b"])
+    assert figures["nm"] == min(figures["nm_a"], figures["nm_b"])
+    assert figures["vsr_1_vector"] == 3 and figures["vsr_2_vector"] == 3
+    assert judged(figures, "swing_y", "swing_y_n", "swing_y_max", "swing_y_n_max", "av", "nm", "cmrr", "vsr_1", "vsr_2", "vsr").passed
+
+
+@pytest.mark.parametrize("off, passed", [(0.2499e-6, True), (0.2501e-6, False)])
+def test_lower_level_just_inside_and_just_past_its_limit(cases, off, passed):
+    # 10 uA of tail current: 0.2499 uA OFF gives 0.97501 and 0.2501 uA gives 0.97499
+    figures = derive(AND2, raw_case(cases, tail_2=10e-6, off_lower_2=off))
+    assert figures["vsr_1_vector"] == 2
+    assert figures["i_on_1"] / figures["i_tail_1"] == pytest.approx(1 - off / 10e-6)
+    assert judged(figures, "vsr_1").passed == passed
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-6, 0.2e-6), (0.2e-6, 0.3e-6)])
+def test_the_worst_vector_is_taken_in_either_order(cases, first, second):
+    figures = derive(AND2, raw_case(cases, tail_1=10e-6, off_lower_1=first, tail_3=10e-6, off_lower_3=second))
+    assert figures["vsr_1_vector"] == (1 if first > second else 3)
+    assert figures["i_off_1"] == 0.3e-6
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_swing_takes_the_lowest_high_and_the_highest_low(cases, low_first):
+    # Y is low at vectors 0, 1 and 2 and high at 3
+    lows = (0.90, 0.93) if low_first else (0.93, 0.90)
+    figures = derive(AND2, raw_case(cases, out_y_0=lows[0], out_y_1=lows[1], out_y_2=0.91, out_y_3=1.19))
+    assert figures["swing_y"] == pytest.approx(1.19 - 0.93)
+    assert figures["swing_y_max"] == pytest.approx(1.19 - 0.90)
+
+
+def test_an_output_that_does_not_follow_its_function_is_a_logic_error(cases):
+    raw = raw_case(cases)
+    raw["out_y_3"], raw["out_y_n_3"] = raw["out_y_n_3"], raw["out_y_3"]
+    figures = derive(AND2, raw)
+    assert figures["logic_errors"] == 1
+    assert "mcml_and2_x1 logic: 1 vectors with the wrong output at tt" in tree_reasons(AND2, {"tt": figures})
+
+
+def test_a_gain_curve_with_no_unity_gain_point_has_no_noise_margin(cases):
+    figures = derive(AND2, raw_case(cases, vug_pos_b=None, vug_neg_b=None))
+    assert figures["nm_b"] is None and figures["nm"] is None
+    assert any(reason.startswith("mcml_and2_x1 nm of B") and "no unity-gain point" in reason for reason in tree_reasons(AND2, {"tt": figures}))
+
+
+def test_the_noise_margin_takes_the_drivers_swing_less_the_larger_point(cases):
+    figures = derive(AND2, raw_case(cases, vug_pos_a=0.10, vug_neg_a=-0.16))
+    assert figures["nm_a"] == pytest.approx(figures["driver_swing_a"] - 0.16)
+
+
+# GARBLED AND MISSING INPUT
+
+def test_a_missing_figure_fails(cases):
+    raw = raw_case(cases)
+    del raw["off_lower_2"]
+    with pytest.raises(TreeError, match="off_lower_2 is missing"):
+        derive(AND2, raw)
+
+
+def test_a_garbled_line_fails(cases, tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text((cases / "tree_and2_tt.txt").read_text().replace("tail_2 = 1.128094e-05", "tail_2 = 1.12O094e-05"))
+    with pytest.raises(TreeError, match="garbled line"):
+        read_raw(path, AND2)
+
+
+def test_a_figure_printed_twice_fails(cases, tmp_path):
+    path = tmp_path / "run.log"
+    text = (cases / "tree_and2_tt.txt").read_text()
+    path.write_text(text + "tail_0 = 1.1e-05\n")
+    with pytest.raises(TreeError, match="tail_0 is printed twice"):
+        read_raw(path, AND2)
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(TreeError, match="cannot read"):
+        read_raw(tmp_path / "run.log", AND2)
+    assert trees.main(["derive", "mcml_and2_x1", str(tmp_path / "run.log")]) == 1
+
+
+def test_a_tail_that_carries_nothing_fails(cases):
+    with pytest.raises(TreeError, match="vector 1 has no tail current"):
+        derive(AND2, raw_case(cases, tail_1=0.0))
+
+
+# REASONS AND THE NEAREST MISS
+
+def fake_figures(cases, **changes):
+    return derive(AND2, raw_case(cases, **changes))
+
+
+def test_reasons_name_the_cell_row_input_and_corner(cases):
+    failing = fake_figures(cases, av_a=1.3)
+    reasons = tree_reasons(AND2, {"tt": fake_figures(cases), "ss": failing})
+    assert reasons == ["mcml_and2_x1 av of A 1.3 under 1.4 at ss"]
+
+
+@pytest.mark.parametrize("order", [("mcml_and2_x1", "mcml_xor2_x1"), ("mcml_xor2_x1", "mcml_and2_x1")])
+def test_two_trees_that_bind_at_different_corners_both_drop_the_unit(cases, order):
+    # AND2 fails Av at ss and XOR2 fails VSR at sf; the XOR2's figures are the AND2 case's, which
+    # share every name but the tree's own
+    passing = fake_figures(cases)
+    bound = {
+        "mcml_and2_x1": {"tt": passing, "ss": fake_figures(cases, av_a=1.3), "sf": passing},
+        "mcml_xor2_x1": {"tt": passing, "ss": passing, "sf": fake_figures(cases, tail_3=10e-6, off_lower_3=0.3e-6)},
+    }
+    reasons = [reason for cell in order for reason in tree_reasons(dataclasses.replace(AND2, cell=cell), bound[cell])]
+    assert sorted(reasons) == ["mcml_and2_x1 av of A 1.3 under 1.4 at ss", "mcml_xor2_x1 vsr_1 0.97 under 0.975 at sf"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_nearest_miss_fails_fewest_rows_then_least_shortfall(swap):
+    one = {"sizes": "one", "tree_reasons": ["a"], "tree_shortfall": 0.02}
+    two = {"sizes": "two", "tree_reasons": ["a", "b"], "tree_shortfall": 0.001}
+    three = {"sizes": "three", "tree_reasons": ["c"], "tree_shortfall": 0.01}
+    records = [one, two, three][::-1] if swap else [one, two, three]
+    assert nearest_misses(records) == [three]
+
+
+# SIMULATED CASES
+
+# The copies are read against the devices themselves, which only the schematic can probe: at
+# vector 3 of the AND2 (A and B high) MBN is the OFF lower device and MAN the OFF upper one
+PROBE = """
+* DEVICE PROBES
+alter vvec dc = 3
+op
+let probe_tail = @n.xdut.xmt.nsg13_lv_nmos[ids]
+let probe_off_lower = @n.xdut.xmbn.nsg13_lv_nmos[ids]
+let probe_off_upper = @n.xdut.xman.nsg13_lv_nmos[ids]
+print probe_tail probe_off_lower probe_off_upper
+.endc"""
+PROBE_FIGURES = ["probe_tail", "probe_off_lower", "probe_off_upper"]
+
+
+def simulate_tree(tree, corner, sizes, folder, probe=False):
+    template = search.Template()
+    try:
+        fit, _ = template.fit(sizes)
+        finder = Search(SupplyPoint("1.2", (corner,), (corner,), False), Grid.smoke(), Runner(folder, 1, log=lambda text: None), {}, template)
+        fingers = finder._fingers("pair", *search.TREE_PAIR_UM)
+    finally:
+        template.close()
+    deck = folder / f"{tree.cell}_dc.sp"
+    text = trees.deck_text(tree, "tests/test_trees.py")
+    deck.write_text(text.replace("\n.endc", PROBE) if probe else text)
+    netlist = folder / "netlist.spice"
+    netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(tree))
+    figures = trees.raw_figures(tree) + (PROBE_FIGURES if probe else [])
+    session = run_session(deck, corner, [search.tree_point(sizes, fit, fingers)], [netlist], figures, folder / "run")
+    raw = session.figures[0]
+    return {**derive(tree, raw, f"{tree.cell} at {corner.name}"), **{name: raw[name] for name in figures if name.startswith("probe")}, "raw": raw}
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    corners = spec_corners()
+    plain = tomllib.loads((search.ROOT / "tests" / "cases" / "tree_plain_and2.toml").read_text())
+    plain_tree = dataclasses.replace(AND2, cell=plain["cell"], devices=tuple(tuple(device) for device in plain["devices"]))
+    jobs = {
+        "and2_ss": (AND2, corners["ss"]),
+        "plain_tt": (plain_tree, corners["tt"]),
+        "and2_tt": (AND2, corners["tt"]),
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(simulate_tree, tree, corner, TODAY, tmp_path_factory.mktemp(name), name == "and2_ss") for name, (tree, corner) in jobs.items()}
+    return {name: (jobs[name][0], future.result()) for name, future in futures.items()}
+
+
+def test_the_search_drops_todays_unit_for_the_lower_level_of_the_and2_at_ss(tmp_path):
+    corner = spec_corners()["ss"]
+    template = search.Template()
+    try:
+        finder = Search(SupplyPoint("1.2", (corner,), (corner,), False), Grid.smoke(), Runner(tmp_path, 2, log=lambda text: None), {}, template)
+        assert finder.tree_stage([{"sizes": TODAY, "reasons": []}]) == []
+    finally:
+        template.close()
+    (row,) = finder.rows
+    assert row["stage"] == "trees" and row["current_ua"] == pytest.approx(11.3137, abs=1e-4)
+    reasons = row["reason"].split("; ")
+    assert any(reason.startswith("mcml_and2_x1 vsr_1 ") and reason.endswith(" under 0.975 at ss") for reason in reasons), reasons
+
+
+def test_the_plain_and2_fails_the_noise_margin_of_b_at_tt(simulated):
+    tree, figures = simulated["plain_tt"]
+    reasons = tree_reasons(tree, {"tt": figures})
+    assert any(reason.startswith("mcml_plain_and2 nm of B ") for reason in reasons), reasons
+    assert figures["nm_a"] >= 0.12
+
+
+def test_the_balanced_and2_meets_the_noise_margin_of_b_at_tt(simulated):
+    _, figures = simulated["and2_tt"]
+    assert figures["nm_b"] >= 0.12 and figures["nm_a"] >= 0.12
+
+
+def test_off_copies_read_the_off_devices(simulated):
+    _, figures = simulated["and2_ss"]
+    raw = figures["raw"]
+    assert raw["tail_3"] == pytest.approx(figures["probe_tail"], rel=0.01)
+    assert raw["off_lower_3"] == pytest.approx(figures["probe_off_lower"], rel=0.01)
+    assert raw["off_upper_3"] == pytest.approx(figures["probe_off_upper"], rel=0.01)
+    assert raw["off_upper_3"] < raw["off_lower_3"] < 0.05 * raw["tail_3"]

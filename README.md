@@ -2,7 +2,7 @@
 
 best-tail is a library of MOS current-mode logic (MCML) cells for IHP SG13G2. Every cell steers a constant tail current between two PMOS loads, so its supply current barely moves when the logic switches. The cells are meant for random-bit and PUF primitives that sit beside sensitive analog blocks.
 
-Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The constraint benches under benches/ print every figure of the specification, and `best_tail/bench.py` runs them one ngspice session per corner for `best_tail/constraints.py`, which judges them. The sizing loop (`best_tail/search.py`, `best_tail/loop.py`) chose the unit branch on mcml_buf_x1 through layout and extraction; the note "Sizing loop" under doc/ gives the chosen point and the run that made it.
+Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sticks.py`), its schematic is written with Hdl21, and its LEF is written by Magic from the layout. The constraint benches under benches/ print every figure of the specification, and `best_tail/bench.py` runs them one ngspice session per corner for `best_tail/constraints.py`, which judges them. The sizing loop (`best_tail/search.py`, `best_tail/loop.py`) chose the unit branch on mcml_buf_x1 through layout and extraction, judging each unit on the DC benches of the four two-level trees (`best_tail/trees.py`) beside the buffer; the note "Sizing loop" under doc/ gives the chosen point, the rows that bind each tree and the run that made them.
 
 ## Cells
 
@@ -40,12 +40,12 @@ make size CELL=mcml_buf_x1   # the full sizing study at 1.2 V and 0.7 V; writes 
 
 | folder | contents |
 |---|---|
-| best_tail/ | rule table, stick compiler, two-row arrays, schematic generator, session runner, constraint checker, sizing loop, Pareto filter, characteriser, rail-current check |
+| best_tail/ | rule table, stick compiler, two-row arrays, schematic generator, session runner, constraint checker, tree benches, sizing loop, Pareto filter, characteriser, supply windows, rail-current check |
 | cells/ | `unit.toml`, and for each cell its stick diagram, sizing and schematic |
 | lef/, lib/, verilog/ | committed views; the Liberty files and the Verilog delays come from `best_tail/characterise.py` on the extracted cells with the real mcml_bias |
 | flow/lef/ | Magic script that writes the LEF |
 | flow/block/ | netlist, OpenROAD script and GDS merge of the routed test block |
-| benches/ | constraint benches of mcml_buf_x1, the bias bench, the kit cell's FO4 bench, the start-point decks, the loop's load, tail and segment decks |
+| benches/ | constraint benches of mcml_buf_x1, the DC benches of the AND2, XOR2, MUX2 and latch trees (written by `python -m best_tail.trees deck`), the bias bench, the kit cell's FO4 bench, the start-point decks, the loop's load, tail and segment decks |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | pytest; `cases/` holds inputs we wrote, `faults/` the patches of deliberate test bugs |
 | doc/ | design notes |
