@@ -11,21 +11,25 @@ PY := $(VENV)/bin/python
 HDL21_PY := $(HDL21_VENV)/bin/python
 export PDK := ihp-sg13g2
 
-CELLS := mcml_bias mcml_buf_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
+CELLS := mcml_bias mcml_buf_x1 mcml_and2_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
 
 # Signal ports of each cell for its LEF, NAME:DIRECTION in schematic order
 PORTS_mcml_bias := IREF:input
 PORTS_mcml_buf_x1 := A:input A_N:input Y:output Y_N:output
+PORTS_mcml_and2_x1 := A:input A_N:input B:input B_N:input Y:output Y_N:output
 
 ARRAYS := mcml_array_two_row_0 mcml_array_two_row_1 mcml_array_two_row_2
 
+STICKS := best_tail/stick_file.py best_tail/stick_check.py best_tail/stick_draw.py best_tail/sticks.py
 GDS := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := build/extracted/mcml_buf_x1.spice build/extracted/mcml_bias.spice
+EXTRACTED := build/extracted/mcml_buf_x1.spice build/extracted/mcml_and2_x1.spice build/extracted/mcml_bias.spice
 LIBS := build/lib/mcml_tt.lib build/lib/mcml_ss.lib build/lib/mcml_ff.lib
-VERILOG_VIEWS := build/verilog/mcml_buf_x1.v
+# Cells with Liberty views, characterised on their extracted netlists
+LIB_CELLS := mcml_buf_x1 mcml_and2_x1
+VERILOG_VIEWS := $(LIB_CELLS:%=build/verilog/%.v)
 
 .PHONY: all build gds schematics lef liberty block views test smoke size supply-report pytest signoff clean
 .DELETE_ON_ERROR:
@@ -55,7 +59,7 @@ $(HDL21_VENV)/.done: requirements-hdl21.txt
 gds: $(GDS) $(ARRAY_GDS)
 
 .SECONDEXPANSION:
-$(GDS): build/gds/%.gds: cells/$$*/$$*.stick cells/unit.toml $(wildcard cells/*/sizing.toml) best_tail/sticks.py best_tail/rules.py $(VENV)/.done
+$(GDS): build/gds/%.gds: cells/$$*/$$*.stick cells/unit.toml $(wildcard cells/*/sizing.toml) $(STICKS) best_tail/rules.py $(VENV)/.done
 	$(PY) -m best_tail.sticks $* --out build/gds
 
 # Every array comes from one run, which also writes its netlist
@@ -66,7 +70,7 @@ $(ARRAY_GDS) &: $(GDS) best_tail/arrays.py
 schematics: $(SCHEMATICS)
 
 # The stem is CELL/CELL, so cells/%.stick is the cell's own stick diagram
-build/cells/%.spice: cells/%.stick cells/unit.toml $(wildcard cells/*/sizing.toml) best_tail/netlist.py best_tail/sticks.py $(HDL21_VENV)/.done $(VENV)/.done
+build/cells/%.spice: cells/%.stick cells/unit.toml $(wildcard cells/*/sizing.toml) best_tail/netlist.py $(STICKS) $(HDL21_VENV)/.done $(VENV)/.done
 	generator=$$(cat $(HDL21_VENV)/.done); \
 	if [ "$$generator" = hdl21 ]; then python=$(HDL21_PY); else python=$(PY); fi; \
 	PYTHONPATH=. $$python -m best_tail.netlist $(notdir $*) --out build/cells/$(notdir $*) --generator $$generator
@@ -84,11 +88,11 @@ liberty: $(LIBS) $(VERILOG_VIEWS)
 $(EXTRACTED) &: $(GDS) $(ARRAY_GDS) $(SCHEMATICS)
 	signoff extract -D schematics=build/cells signoff/mcml.toml
 
-# The three corners run side by side, one ngspice session each
-$(LIBS) &: $(EXTRACTED) build/lef/mcml_buf_x1.lef best_tail/characterise.py best_tail/bench.py signoff/mcml.toml signoff/mcml.limits.toml
-	$(PY) -m best_tail.characterise mcml_buf_x1 --corner tt --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_tt.lib & typical=$$!; \
-	$(PY) -m best_tail.characterise mcml_buf_x1 --corner ss --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_ss.lib & slow=$$!; \
-	$(PY) -m best_tail.characterise mcml_buf_x1 --corner ff --lef build/lef/mcml_buf_x1.lef --out build/lib/mcml_ff.lib & fast=$$!; \
+# The three corners run side by side, one ngspice session at a time each
+$(LIBS) &: $(EXTRACTED) $(LIB_CELLS:%=build/lef/%.lef) best_tail/characterise.py best_tail/bench.py signoff/mcml.toml signoff/mcml.limits.toml
+	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner tt --lef-dir build/lef --out build/lib/mcml_tt.lib & typical=$$!; \
+	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner ss --lef-dir build/lef --out build/lib/mcml_ss.lib & slow=$$!; \
+	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner ff --lef-dir build/lef --out build/lib/mcml_ff.lib & fast=$$!; \
 	wait $$typical && wait $$slow && wait $$fast
 
 build/verilog/%.v: build/lib/mcml_tt.lib verilog/%.v best_tail/verilog.py

@@ -3,8 +3,8 @@ mcml_and2_x1 DC and small-signal bench, biased by mcml_bias, each input driven b
 * Written by python -m best_tail.trees deck mcml_and2_x1 --out benches/mcml_and2_x1_dc.sp
 
 * PAIR DEVICE COPY SIZES
-* The sizing loop alters these with the cell's own *_upper and *_lower sizes
-.param w_upper=1.99u l_upper=0.26u ng_upper=2 w_lower=1.99u l_lower=0.26u ng_lower=2
+* The defaults are the drawn cell's; the sizing loop alters them with each point's
+.param w_upper=1.99u l_upper=0.325u ng_upper=1 w_lower=1.99u l_lower=0.26u ng_lower=1
 
 * IREF FIXTURE
 * The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size

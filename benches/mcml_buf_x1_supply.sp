@@ -86,7 +86,8 @@ meas tran kit_charge integ i(vkit_supply) from=0 to=128n
 * FIGURES
 * The mean step is taken by best_tail.supply from these waves, with each vector's window
 * starting where the cell's own input crosses its middle
-wrdata supply_waves.txt i(vdut_supply) i(vkit_supply) v(a) v(a_n) v(kit_a) v(bit) v(vdd)
+let input_a = v(a) - v(a_n)
+wrdata supply_waves.txt i(vdut_supply) i(vkit_supply) v(vdd) v(bit) input_a v(kit_a)
 let vectors = 64
 let cell_mean = cell_charge/128n
 let kit_mean = kit_charge/128n

@@ -3,7 +3,7 @@ mcml_mux2_x1 DC and small-signal bench, biased by mcml_bias, each input driven b
 * Written by python -m best_tail.trees deck mcml_mux2_x1 --out benches/mcml_mux2_x1_dc.sp
 
 * PAIR DEVICE COPY SIZES
-* The sizing loop alters these with the cell's own *_upper and *_lower sizes
+* The defaults are the drawn cell's; the sizing loop alters them with each point's
 .param w_upper=1.99u l_upper=0.26u ng_upper=2 w_lower=1.99u l_lower=0.26u ng_lower=2
 
 * IREF FIXTURE

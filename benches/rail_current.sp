@@ -1,4 +1,4 @@
-Supply currents of mcml_bias and mcml_buf_x1 for the rail-current check, each cell on its own supply sensors
+Supply currents of mcml_bias and of each row cell for the rail-current check, each cell on its own supply sensors
 
 * IREF FIXTURE
 * The string copies the swing resistor of mcml_bias, twenty rppd segments of [segment] in
@@ -41,12 +41,20 @@ vin_a in_a 0 {vdd}
 vin_a_n in_a_n 0 {vdd-0.3}
 xbuffer in_a in_a_n y y_n buffer_vdd buffer_vss vrfn vrfp mcml_buf_x1
 
+* AND2, BOTH INPUTS HIGH
+vand2_vdd vdd and2_vdd 0
+vand2_vss and2_vss 0 0
+xand2 in_a in_a_n in_a in_a_n z z_n and2_vdd and2_vss vrfn vrfp mcml_and2_x1
+
 .control
 op
 let i_bias = 1e3*i(vbias_vdd)
 let i_bias_vss = 1e3*i(vbias_vss)
 let i_buffer = 1e3*i(vbuffer_vdd)
 let i_buffer_vss = 1e3*i(vbuffer_vss)
+let i_and2 = 1e3*i(vand2_vdd)
+let i_and2_vss = 1e3*i(vand2_vss)
 print i_bias i_bias_vss i_buffer i_buffer_vss
+print i_and2 i_and2_vss
 .endc
 .end

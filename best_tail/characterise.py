@@ -1,14 +1,18 @@
 import argparse
+import itertools
 import re
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from best_tail.bench import BenchError, Corner, DeckError, read_deck, run_session
+from best_tail.netlist import PORTS
+from best_tail.trees import TREES
 from best_tail.verilog import VerilogError, blocks, table_values
 
 CONFIG = Path("signoff/mcml.toml")
@@ -32,7 +36,10 @@ BEND_SHARE = 0.02
 LIGHT_INPUTS, HEAVY_INPUTS = (0.5, 2.0), 6.0
 
 LEAD_NS = 0.1
-SETTLE_NS = 15.0
+# 12 ns lets the slowest output (3 ns of fall transition at 33 fF) settle before the second edge, and
+# keeps three corners of two cells near their CI row. Sign-off's arcs agreed within 3.5 % at 12 ns and
+# 3.3 % at 15 ns; at 10 ns the ss tables moved by up to 2.8 % from 15 ns.
+SETTLE_NS = 12.0
 # 50 ps halves the run time of 20 ps and moves the tt tables by 0.8 % in delay and 1.6 % in slew at most;
 # 100 ps moves the slews by up to 3 %
 MAX_STEP_PS = 50
@@ -70,6 +77,66 @@ class Thresholds:
     @property
     def upper(self):
         return self.volts(SLEW_SHARE_HIGH)
+
+
+# LOGIC AND ARC PLANS
+
+@dataclass(frozen=True)
+class Logic:
+    inputs: tuple
+    outputs: tuple  # true output, complement
+    function: str  # Liberty function of the true output
+    table: dict  # (input levels in the order of inputs): level of the true output
+
+    def value(self, state):
+        return self.table[tuple(state[pin] for pin in self.inputs)]
+
+
+FUNCTIONS = {
+    "mcml_buf_x1": "A",
+    "mcml_and2_x1": "(A & B)",
+    "mcml_xor2_x1": "(A ^ B)",
+    "mcml_mux2_x1": "((S & A1) | (!S & A0))",
+}
+
+
+def cell_logic(cell):
+    if cell == "mcml_buf_x1":
+        return Logic(("A",), ("Y", "Y_N"), FUNCTIONS[cell], {(0,): 0, (1,): 1})
+    tree = TREES.get(cell)
+    if tree is None or cell not in FUNCTIONS:
+        raise CharacteriseError(f"{cell} is no combinational cell that the characteriser knows")
+    return Logic(tree.inputs, tree.outputs, FUNCTIONS[cell], {tuple(state[pin] for pin in tree.inputs): expected for state, expected in tree.vectors})
+
+
+@dataclass(frozen=True)
+class Plan:
+    pin: str  # the input that switches
+    side: tuple  # (input, level) of the inputs that hold
+    sense: int  # +1 where the true output follows the pin, -1 where it inverts
+
+    @property
+    def name(self):
+        return "_".join([self.pin] + [f"{pin}{level}" for pin, level in self.side]).lower()
+
+    @property
+    def when(self):
+        return " & ".join(f"{pin} & !{pin}_N" if level else f"!{pin} & {pin}_N" for pin, level in self.side)
+
+
+def plans_of(logic):
+    """Every input with every level of the others at which it switches the output."""
+    found = []
+    for pin in logic.inputs:
+        others = [other for other in logic.inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = tuple(zip(others, levels))
+            low, high = (logic.value({pin: level, **dict(side)}) for level in (0, 1))
+            if low != high:
+                found.append(Plan(pin, side, 1 if high else -1))
+    if not found:
+        raise CharacteriseError(f"no input of {logic.function} switches the output")
+    return found
 
 
 # SETTINGS
@@ -111,16 +178,36 @@ def corner_named(corners, name):
 
 # DECK
 
-def deck_text(cell, settings, fixture):
-    levels = settings.get("levels", {})
-    low, high = (_spice_expression(level) for level in levels.get("A", ["vdd - 0.3", "vdd"]))
-    low_n, high_n = (_spice_expression(level) for level in levels.get("A_N", ["vdd - 0.3", "vdd"]))
+def _levels(settings, pin):
+    low, high = settings.get("levels", {}).get(pin, ["vdd - 0.3", "vdd"])
+    return _spice_expression(low), _spice_expression(high)
+
+
+def deck_text(cell, settings, fixture, plan=None, logic=None):
+    logic = logic or cell_logic(cell)
+    plan = plan or plans_of(logic)[0]
+    pin, node = plan.pin, plan.pin.lower()
+    true_out, complement = (port.lower() for port in logic.outputs)
+    low, high = _levels(settings, pin)
+    low_n, high_n = _levels(settings, f"{pin}_N")
     rise_a = f"{{t_rise - threshold*ramp}}"
     fall_a = f"{{t_fall - (1 - threshold)*ramp}}"
     fall_a_n = f"{{t_rise - (1 - threshold)*ramp}}"
     rise_a_n = f"{{t_fall - threshold*ramp}}"
+    held = []
+    for other, level in plan.side:
+        other_low, other_high = _levels(settings, other)
+        complement_low, complement_high = _levels(settings, f"{other}_N")
+        held += [
+            f"vheld_{other.lower()} {other.lower()} 0 {other_high if level else other_low}",
+            f"vheld_{other.lower()}_n {other.lower()}_n 0 {complement_low if level else complement_high}",
+        ]
+    ports = [port.lower() for port in PORTS[cell][:-4]]
+    # Before the first edge the pin is low, so the true output is low where it follows the pin
+    first_low, first_high = (true_out, complement) if plan.sense > 0 else (complement, true_out)
+    side_text = ", ".join(f"{other}={level}" for other, level in plan.side) or "no other input"
     lines = [
-        f"{cell} characterisation, one rise and one fall of A with A_N its complement",
+        f"{cell} characterisation, one rise and one fall of {pin} with {pin}_N its complement, {side_text}",
         "",
         "* POINT",
         "* slew and load are altered for each point, and the ramp in the control block",
@@ -136,14 +223,18 @@ def deck_text(cell, settings, fixture):
         "* CELL",
         "* The cell's own supply runs through vcell, so its current is read apart from the bias cell's",
         "vcell VDD vdd_cell 0",
-        f"xdut a a_n y y_n vdd_cell VSS VRFN VRFP {cell}",
-        "cload_y y 0 {load}",
-        "cload_y_n y_n 0 {load}",
+        f"xdut {' '.join(ports)} vdd_cell VSS VRFN VRFP {cell}",
+        f"cload_y {true_out} 0 {{load}}",
+        f"cload_y_n {complement} 0 {{load}}",
         "",
         "* INPUT PAIR",
         "* Each pin crosses the input threshold of its own levels at t_rise and t_fall",
-        f"va a 0 pwl(0 {low} {rise_a} {low} {{t_rise + (1 - threshold)*ramp}} {high} {fall_a} {high} {{t_fall + threshold*ramp}} {low})",
-        f"va_n a_n 0 pwl(0 {high_n} {fall_a_n} {high_n} {{t_rise + threshold*ramp}} {low_n} {rise_a_n} {low_n} {{t_fall + (1 - threshold)*ramp}} {high_n})",
+        f"va {node} 0 pwl(0 {low} {rise_a} {low} {{t_rise + (1 - threshold)*ramp}} {high} {fall_a} {high} {{t_fall + threshold*ramp}} {low})",
+        f"va_n {node}_n 0 pwl(0 {high_n} {fall_a_n} {high_n} {{t_rise + threshold*ramp}} {low_n} {rise_a_n} {low_n} {{t_fall + (1 - threshold)*ramp}} {high_n})",
+    ]
+    if held:
+        lines += ["", "* HELD INPUTS", *held]
+    lines += [
         "",
         ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12",
         "",
@@ -151,8 +242,8 @@ def deck_text(cell, settings, fixture):
         "set wr_singlescale",
         "set appendwrite",
         "op",
-        "let vol = v(y)",
-        "let voh = v(y_n)",
+        f"let vol = v({first_low})",
+        f"let voh = v({first_high})",
         "let vdd_level = v(VDD)",
         "let i_standing = i(vcell)",
         f"let ramp_value = v(slew_probe)/{SLEW_SHARE_HIGH - SLEW_SHARE_LOW}",
@@ -162,11 +253,44 @@ def deck_text(cell, settings, fixture):
         "alterparam ramp = $&ramp_value",
         "reset",
         f"tran 1p $&stop_value 0 {MAX_STEP_PS}p",
-        f"wrdata {WAVES} v(a) v(a_n) v(y) v(y_n) vcell#branch va#branch va_n#branch",
+        f"wrdata {WAVES} v({node}) v({node}_n) v({true_out}) v({complement}) vcell#branch va#branch va_n#branch",
         ".endc",
         ".end",
         "",
     ]
+    return "\n".join(lines)
+
+
+def leakage_deck_text(cell, settings, fixture, logic):
+    lines = [
+        f"{cell} standing current in every input state",
+        "",
+        "* STATE",
+        "* Each input's level is altered for each point, 1 for high",
+        ".param " + " ".join(f"state_{pin.lower()}=0" for pin in logic.inputs),
+        "",
+        "* SUPPLY AND FIXTURE",
+        "vvdd VDD 0 {vdd}",
+        "vvss VSS 0 0",
+        *fixture.strip().splitlines(),
+        "",
+        "* CELL",
+        "vcell VDD vdd_cell 0",
+        f"xdut {' '.join(port.lower() for port in PORTS[cell][:-4])} vdd_cell VSS VRFN VRFP {cell}",
+        "",
+        "* INPUTS",
+    ]
+    for pin in logic.inputs:
+        low, high = _levels(settings, pin)
+        low_n, high_n = _levels(settings, f"{pin}_N")
+        state = f"state_{pin.lower()}"
+        lines += [
+            f"v{pin.lower()} {pin.lower()} 0 {{{low[1:-1]} + {state}*(({high[1:-1]}) - ({low[1:-1]}))}}",
+            f"v{pin.lower()}_n {pin.lower()}_n 0 {{{high_n[1:-1]} - {state}*(({high_n[1:-1]}) - ({low_n[1:-1]}))}}",
+        ]
+    true_out, complement = (port.lower() for port in logic.outputs)
+    lines += ["", ".control", "op", "let i_standing = i(vcell)", f"let level_y = v({true_out})", f"let level_y_n = v({complement})",
+              "print i_standing level_y level_y_n", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -183,15 +307,20 @@ def points_of(slews_ns, loads_ff):
     return [{"slew": f"{slew}n", "load": f"{load}f"} for slew in slews_ns for load in loads_ff]
 
 
-def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_SLEWS_NS, loads_ff=DENSE_LOADS_FF):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def _netlists(cell, extracted):
     netlists = [Path(extracted) / f"{name}.spice" for name in (cell, "mcml_bias")]
     for path in netlists:
         if not path.is_file():
             raise CharacteriseError(f"{path} is missing; run signoff extract on the configuration first")
+    return netlists
+
+
+def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_SLEWS_NS, loads_ff=DENSE_LOADS_FF, plan=None, logic=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlists = _netlists(cell, extracted)
     deck_path = folder / "characterise.sp"
-    deck_path.write_text(deck_text(cell, settings, fixture))
+    deck_path.write_text(deck_text(cell, settings, fixture, plan, logic))
     (folder / WAVES).unlink(missing_ok=True)
     points = points_of(slews_ns, loads_ff)
     begin = time.monotonic()
@@ -199,6 +328,31 @@ def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_
     seconds = time.monotonic() - begin
     waves = read_waves(folder / WAVES, len(points))
     return session, waves, seconds
+
+
+def static_states(cell, corner, settings, fixture, extracted, folder, logic):
+    """{input state: (current of the cell's own supply, level of the true output, level of its complement)}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "leakage.sp"
+    deck_path.write_text(leakage_deck_text(cell, settings, fixture, logic))
+    states = list(itertools.product((0, 1), repeat=len(logic.inputs)))
+    points = [{f"state_{pin.lower()}": level for pin, level in zip(logic.inputs, state)} for state in states]
+    session = run_session(read_deck(deck_path), corner, points, _netlists(cell, extracted), ["i_standing", "level_y", "level_y_n"], folder)
+    return {state: (figures["i_standing"], figures["level_y"], figures["level_y_n"]) for state, figures in zip(states, session.figures)}
+
+
+def state_when(logic, state):
+    return " & ".join(f"{pin} & !{pin}_N" if level else f"!{pin} & {pin}_N" for pin, level in zip(logic.inputs, state))
+
+
+def plan_levels(corner, logic, plan, states):
+    """Each output's own levels in the two states of a plan, as thresholds of its edges."""
+    found = []
+    for index in (1, 2):
+        values = [states[tuple({plan.pin: level, **dict(plan.side)}[pin] for pin in logic.inputs)][index] for level in (0, 1)]
+        found.append(Thresholds(corner.vdd, min(values), max(values)))
+    return found
 
 
 def read_waves(path, count):
@@ -277,13 +431,17 @@ class Arc:
     sense: str
     delay: dict  # edge of the output: slews x loads, in seconds
     slew: dict
+    when: str = ""
 
 
-def measure(cell, corner_name, session, waves, thresholds, slews_ns, loads_ff, levels):
+def measure(cell, corner_name, session, waves, thresholds, slews_ns, loads_ff, levels, pin="A", sense=1, outputs=("Y", "Y_N"), thresholds_n=None):
+    """Tables of one arc plan, each keyed by the edge of the output it describes; each output has its own levels."""
+    thresholds_n = thresholds_n or thresholds
     shape = (len(slews_ns), len(loads_ff))
     keys = [f"{kind}_{edge}" for kind in ("delay", "slew", "energy", "delay_n", "slew_n") for edge in ("rise", "fall")]
     tables = {key: np.zeros(shape) for key in keys}
-    charges = {"A": [], "A_N": []}
+    charges = {pin: [], f"{pin}_N": []}
+    true_out, complement = outputs
     for index, (figures, wave) in enumerate(zip(session.figures, waves)):
         row, column = divmod(index, len(loads_ff))
         ramp = figures["ramp_s"]
@@ -292,16 +450,18 @@ def measure(cell, corner_name, session, waves, thresholds, slews_ns, loads_ff, l
         end = wave["time"][-1]
         where = f"{cell} {corner_name}, slew {slews_ns[row]} ns, load {loads_ff[column]} fF"
         start_rise, start_fall = t_rise - ramp, t_fall - ramp
-        for start, stop, reference, key, other in ((start_rise, start_fall, t_rise, "rise", "fall"), (start_fall, end, t_fall, "fall", "rise")):
-            delay, slew = edge(wave, "y", key == "rise", start, stop, reference, thresholds, f"{where}, arc A to Y")
-            tables[f"delay_{key}"][row, column], tables[f"slew_{key}"][row, column] = delay, slew
-            delay, slew = edge(wave, "y_n", key == "fall", start, stop, reference, thresholds, f"{where}, arc A to Y_N")
-            tables[f"delay_n_{other}"][row, column], tables[f"slew_n_{other}"][row, column] = delay, slew
-            tables[f"energy_{key}"][row, column] = energy(wave, start, stop, thresholds.vdd, figures["i_standing"], loads_ff[column] * 1e-15)
-        for pin in ("a", "a_n"):
-            swing = levels[pin.upper()]
-            charges[pin.upper()] += [abs(pin_charge(wave, pin, start_rise, start_fall)) / swing,
-                                     abs(pin_charge(wave, pin, start_fall, end)) / swing]
+        for start, stop, reference, key in ((start_rise, start_fall, t_rise, "rise"), (start_fall, end, t_fall, "fall")):
+            rising = (key == "rise") == (sense > 0)
+            edge_y, edge_y_n = ("rise", "fall") if rising else ("fall", "rise")
+            delay, slew = edge(wave, "y", rising, start, stop, reference, thresholds, f"{where}, arc {pin} to {true_out}")
+            tables[f"delay_{edge_y}"][row, column], tables[f"slew_{edge_y}"][row, column] = delay, slew
+            delay, slew = edge(wave, "y_n", not rising, start, stop, reference, thresholds_n, f"{where}, arc {pin} to {complement}")
+            tables[f"delay_n_{edge_y_n}"][row, column], tables[f"slew_n_{edge_y_n}"][row, column] = delay, slew
+            tables[f"energy_{edge_y}"][row, column] = energy(wave, start, stop, thresholds.vdd, figures["i_standing"], loads_ff[column] * 1e-15)
+        for column_name, name in (("a", pin), ("a_n", f"{pin}_N")):
+            swing = levels[name]
+            charges[name] += [abs(pin_charge(wave, column_name, start_rise, start_fall)) / swing,
+                              abs(pin_charge(wave, column_name, start_fall, end)) / swing]
     for key, values in tables.items():
         if not np.isfinite(values).all():
             raise CharacteriseError(f"{cell} {corner_name}: {key} holds a value that is not finite")
@@ -357,8 +517,21 @@ def table_lines(kind, template, values, scale, indent):
     return [f"{indent}{kind} ({template}) {{", f"{indent}  values ( \\", rows + " \\", f"{indent}  );", f"{indent}}}"]
 
 
-def library_text(cell, corner, thresholds, slews_ns, loads_ff, arcs, energies, capacitance, leakage, area, command):
-    time_template, power_template = "delay_template", "energy_template"
+@dataclass
+class CellView:
+    cell: str
+    area: float
+    slews: list  # ns
+    loads: list  # fF
+    leakage: dict  # when: watts
+    capacitance: dict  # input pin: farads
+    outputs: list  # (pin, function, arcs, {related pin: {edge: energy table}})
+    levels: tuple  # lowest VOL and highest VOH of its outputs, volts
+
+
+def library_text(corner, views, command):
+    lowest = min(view.levels[0] for view in views)
+    highest = max(view.levels[1] for view in views)
     lines = [
         f"/* Written by best_tail.characterise: {command} */",
         f"library (mcml_{corner.name}) {{",
@@ -379,7 +552,7 @@ def library_text(cell, corner, thresholds, slews_ns, loads_ff, arcs, energies, c
         "  }",
         f"  default_operating_conditions : {corner.name};",
         "  /* Every threshold is a share of the pin's own levels: VDD - 0.3 V to VDD on an MCML input,",
-        f"     VOL {thresholds.vol:.4f} V to VOH {thresholds.voh:.4f} V on an MCML output at this corner, 0 to VDD on a CMOS pin */",
+        f"     the measured VOL and VOH of each arc on an MCML output ({lowest:.4f} V to {highest:.4f} V at this corner), 0 to VDD on a CMOS pin */",
         f"  input_threshold_pct_rise : {100 * DELAY_SHARE:g};",
         f"  input_threshold_pct_fall : {100 * DELAY_SHARE:g};",
         f"  output_threshold_pct_rise : {100 * DELAY_SHARE:g};",
@@ -397,49 +570,62 @@ def library_text(cell, corner, thresholds, slews_ns, loads_ff, arcs, energies, c
         f"  voltage_map (VDD, {corner.vdd:g});",
         "  voltage_map (VSS, 0);",
     ]
-    for kind, name in (("lu_table_template", time_template), ("power_lut_template", power_template)):
-        lines += [
-            f"  {kind} ({name}) {{",
-            "    variable_1 : input_net_transition;",
-            "    variable_2 : total_output_net_capacitance;",
-            f'    index_1 ("{number_list(slews_ns, 1)}");',
-            f'    index_2 ("{number_list(loads_ff, 1)}");',
-            "  }",
-        ]
-    lines += [
-        f"  cell ({cell}) {{",
-        f"    area : {area:.4f};",
-        f"    cell_leakage_power : {np.mean(list(leakage.values())) * 1e9:.6g};",
+    for view in views:
+        for kind, name in (("lu_table_template", f"delay_{view.cell}"), ("power_lut_template", f"energy_{view.cell}")):
+            lines += [
+                f"  {kind} ({name}) {{",
+                "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;",
+                f'    index_1 ("{number_list(view.slews, 1)}");',
+                f'    index_2 ("{number_list(view.loads, 1)}");',
+                "  }",
+            ]
+    for view in views:
+        lines += cell_lines(view)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def cell_lines(view):
+    time_template, power_template = f"delay_{view.cell}", f"energy_{view.cell}"
+    lines = [
+        f"  cell ({view.cell}) {{",
+        f"    area : {view.area:.4f};",
+        f"    cell_leakage_power : {np.mean(list(view.leakage.values())) * 1e9:.6g};",
     ]
-    for when, watts in leakage.items():
+    for when, watts in view.leakage.items():
         lines += ["    leakage_power () {", f'      when : "{when}";', f"      value : {watts * 1e9:.6g};", "    }"]
     lines += [
         "    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
         "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }",
     ]
-    for pin in ("A", "A_N"):
+    for pin, farads in view.capacitance.items():
         lines += [
             f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-            f"      capacitance : {capacitance[pin] * 1e15:.4f};", "    }",
+            f"      capacitance : {farads * 1e15:.4f};", "    }",
         ]
-    for output, function in (("Y", "A"), ("Y_N", "!A")):
+    for output, function, arcs, energies in view.outputs:
         lines += [
             f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-            f"      max_capacitance : {loads_ff[-1]:g};",
+            f"      max_capacitance : {view.loads[-1]:g};",
         ]
-        for arc in (arc for arc in arcs if arc.pin == output):
+        for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            if arc.when:
+                lines.append(f'        when : "{arc.when}";')
             for edge in ("rise", "fall"):
                 lines += table_lines(f"cell_{edge}", time_template, arc.delay[edge], 1e-9, "        ")
                 lines += table_lines(f"{edge}_transition", time_template, arc.slew[edge], 1e-9, "        ")
             lines += ["      }"]
-        lines += ["      internal_power () {", '        related_pin : "A";']
-        for edge in ("rise", "fall"):
-            lines += table_lines(f"{edge}_power", power_template, energies[output][edge], 1e-15, "        ")
-        lines += ["      }", "    }"]
-    lines += ["  }", "}", ""]
-    return "\n".join(lines)
+        for related, tables in energies.items():
+            lines += ["      internal_power () {", f'        related_pin : "{related}";']
+            for edge in ("rise", "fall"):
+                lines += table_lines(f"{edge}_power", power_template, tables[edge], 1e-15, "        ")
+            lines += ["      }"]
+        lines += ["    }"]
+    lines += ["  }"]
+    return lines
 
 
 def negative_delays(liberty_text):
@@ -472,17 +658,45 @@ def lef_area(path, cell):
 
 # CORNER
 
-def characterise(cell, corner_name, out, config=CONFIG, extracted=EXTRACTED, work=WORK, lef=None, command=""):
-    corners, settings, fixture = read_settings(config, cell)
-    corner = corner_named(corners, corner_name)
-    session, waves, seconds = simulate(cell, corner, settings, fixture, extracted, Path(work) / cell / corner.name)
-    levels = {pin: _level_swing(settings, pin, corner) for pin in ("A", "A_N")}
-    first = session.figures[0]
-    if any(abs(figures[key] - first[key]) > 1e-6 for figures in session.figures for key in ("vol", "voh")):
-        raise CharacteriseError(f"{cell} {corner.name}: VOL and VOH differ between points of one session")
-    thresholds = Thresholds(corner.vdd, first["vol"], first["voh"])
-    tables, charges = measure(cell, corner.name, session, waves, thresholds, DENSE_SLEWS_NS, DENSE_LOADS_FF, levels)
-    return finish(cell, corner, thresholds, tables, charges, session, waves, seconds, out, lef or f"lef/{cell}.lef", command)
+def characterise_cell(cell, corner, corners, settings, fixture, extracted, work, lef, workers=1):
+    logic = cell_logic(cell)
+    plans = plans_of(logic)
+    folder = Path(work) / cell / corner.name
+    levels = {pin: _level_swing(settings, pin, corner) for source in logic.inputs for pin in (source, f"{source}_N")}
+
+    # The static states come first, because every output's thresholds are its own levels in them
+    states = static_states(cell, corner, settings, fixture, extracted, folder / "states", logic)
+    leakage = {state_when(logic, state): corner.vdd * values[0] for state, values in states.items()}
+
+    def run(plan):
+        session, waves, seconds = simulate(cell, corner, settings, fixture, extracted, folder / plan.name, plan=plan, logic=logic)
+        first = session.figures[0]
+        if any(abs(figures[key] - first[key]) > 1e-6 for figures in session.figures for key in ("vol", "voh")):
+            raise CharacteriseError(f"{cell} {corner.name}, {plan.name}: VOL and VOH differ between points of one session")
+        thresholds, thresholds_n = plan_levels(corner, logic, plan, states)
+        tables, charges = measure(cell, corner.name, session, waves, thresholds, DENSE_SLEWS_NS, DENSE_LOADS_FF, levels, plan.pin, plan.sense, logic.outputs, thresholds_n)
+        return {"plan": plan, "tables": tables, "charges": charges, "thresholds": (thresholds, thresholds_n), "session": session, "seconds": seconds}
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        results = list(pool.map(run, plans))
+    view = finish(cell, corner, logic, results, leakage, lef_area(lef, cell))
+    runs = sum(len(result["session"].figures) for result in results)
+    seconds = sum(result["seconds"] for result in results)
+    return view, {"runs": runs, "seconds": seconds, "seconds_per_run": seconds / runs, "slews": view.slews, "loads": view.loads}
+
+
+def characterise(cells, corner_name, out, config=CONFIG, extracted=EXTRACTED, work=WORK, lefs=None, command="", workers=1):
+    views, stats = [], {}
+    for cell in cells:
+        corners, settings, fixture = read_settings(config, cell)
+        corner = corner_named(corners, corner_name)
+        lef = (lefs or {}).get(cell, f"lef/{cell}.lef")
+        view, stats[cell] = characterise_cell(cell, corner, corners, settings, fixture, extracted, work, lef, workers)
+        views.append(view)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(library_text(corner, views, command))
+    return stats
 
 
 def _level_swing(settings, pin, corner):
@@ -492,71 +706,81 @@ def _level_swing(settings, pin, corner):
     return values[1] - values[0]
 
 
-def finish(cell, corner, thresholds, tables, charges, session, waves, seconds, out, lef, command):
+def check_load_range(cell, corner_name, loads_ff, capacitance):
+    for pin, farads in capacitance.items():
+        if not LIGHT_INPUTS[0] * farads <= loads_ff[0] * 1e-15 <= LIGHT_INPUTS[1] * farads or loads_ff[-1] * 1e-15 < HEAVY_INPUTS * farads:
+            raise CharacteriseError(f"{cell} {corner_name}: the loads {loads_ff[0]:g} to {loads_ff[-1]:g} fF do not run from one input of {pin} ({farads * 1e15:.3g} fF) to {HEAVY_INPUTS:g}")
+
+
+def finish(cell, corner, logic, results, leakage, area):
+    """The cell's Liberty view from the tables of its arc plans."""
     slews_s = np.array(DENSE_SLEWS_NS) * 1e-9
-    timing = [tables[f"{kind}_{edge}"] for kind in ("delay", "slew", "delay_n", "slew_n") for edge in ("rise", "fall")]
+    timing = [result["tables"][f"{kind}_{edge}"] for result in results for kind in ("delay", "slew", "delay_n", "slew_n") for edge in ("rise", "fall")]
     rows = kept_indices(slews_s, timing, slews_s, 0)
     columns = kept_indices(np.array(DENSE_LOADS_FF) * 1e-15, timing, slews_s, 1)
     pick = np.ix_(rows, columns)
     slews, loads = [DENSE_SLEWS_NS[i] for i in rows], [DENSE_LOADS_FF[i] for i in columns]
 
-    # The pair switches together, so an arc from A and one from A_N share one edge
-    delay = {edge: slowest({"A ^ A_N": tables[f"delay_{edge}"]})[pick] for edge in ("rise", "fall")}
-    slew = {edge: tables[f"slew_{edge}"][pick] for edge in ("rise", "fall")}
+    capacitance = {}
+    for pin in logic.inputs:
+        for name in (pin, f"{pin}_N"):
+            capacitance[name] = float(np.mean([value for result in results if result["plan"].pin == pin for value in result["charges"][name]]))
+    check_load_range(cell, corner.name, loads, capacitance)
+
+    true_out, complement = logic.outputs
     mirrored = {"rise": "fall", "fall": "rise"}
-    delay_n = {edge: slowest({"A ^ A_N": tables[f"delay_n_{edge}"]})[pick] for edge in ("rise", "fall")}
-    slew_n = {edge: tables[f"slew_n_{edge}"][pick] for edge in ("rise", "fall")}
-    arcs = [
-        Arc("Y", "A", "positive_unate", delay, slew), Arc("Y", "A_N", "negative_unate", delay, slew),
-        Arc("Y_N", "A", "negative_unate", delay_n, slew_n), Arc("Y_N", "A_N", "positive_unate", delay_n, slew_n),
-    ]
-    # Both outputs switch on every edge, so each carries half of the edge's energy
-    energy = {edge: tables[f"energy_{edge}"][pick] / 2 for edge in ("rise", "fall")}
-    energies = {"Y": energy, "Y_N": {edge: energy[mirrored[edge]] for edge in energy}}
+    names = {1: "positive_unate", -1: "negative_unate"}
+    outputs = {true_out: ([], {}), complement: ([], {})}
+    for pin in logic.inputs:
+        own = [result for result in results if result["plan"].pin == pin]
+        senses = {result["plan"].sense for result in own}
+        # Side states of one sense share an arc, which takes the slowest of them; a pin of both senses
+        # gets one arc for each side state, named by its when
+        groups = [[result] for result in own] if len(senses) > 1 else [own]
+        for group in groups:
+            sense = group[0]["plan"].sense
+            when = group[0]["plan"].when if len(senses) > 1 else ""
+            for output, prefix, output_sense in ((true_out, "", sense), (complement, "_n", -sense)):
+                delay = {edge: slowest({result["plan"].name: result["tables"][f"delay{prefix}_{edge}"] for result in group})[pick] for edge in ("rise", "fall")}
+                slew = {edge: slowest({result["plan"].name: result["tables"][f"slew{prefix}_{edge}"] for result in group})[pick] for edge in ("rise", "fall")}
+                arcs, _ = outputs[output]
+                arcs.append(Arc(output, pin, names[output_sense], delay, slew, when))
+                arcs.append(Arc(output, f"{pin}_N", names[-output_sense], delay, slew, when))
+        # Both outputs switch on every edge, so each carries half of the edge's energy
+        energy = {edge: slowest({result["plan"].name: result["tables"][f"energy_{edge}"] for result in own})[pick] / 2 for edge in ("rise", "fall")}
+        outputs[true_out][1][pin] = energy
+        outputs[complement][1][pin] = {edge: energy[mirrored[edge]] for edge in energy}
 
-    capacitance = {pin: float(np.mean(values)) for pin, values in charges.items()}
-    for pin, farads in capacitance.items():
-        if not LIGHT_INPUTS[0] * farads <= loads[0] * 1e-15 <= LIGHT_INPUTS[1] * farads or loads[-1] * 1e-15 < HEAVY_INPUTS * farads:
-            raise CharacteriseError(f"{cell} {corner.name}: the loads {loads[0]:g} to {loads[-1]:g} fF do not run from one input of {pin} ({farads * 1e15:.3g} fF) to {HEAVY_INPUTS:g}")
-    leakage = {"!A & A_N": corner.vdd * session.figures[0]["i_standing"], "A & !A_N": corner.vdd * _settled_current(waves[0])}
-    text = library_text(cell, corner, thresholds, slews, loads, arcs, energies, capacitance, leakage, lef_area(lef, cell), command)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return {"runs": len(session.figures), "seconds": seconds, "seconds_per_run": session.seconds_per_point, "slews": slews, "loads": loads}
-
-
-def _settled_current(wave):
-    # The high state holds between the settled rise and the start of the fall
-    times = wave["time"]
-    ramp_end = times[np.argmax(wave["a"] >= wave["a"].max() - 1e-6)]
-    fall_start = times[len(times) - 1 - np.argmax((wave["a"] >= wave["a"].max() - 1e-6)[::-1])]
-    inside = (times > fall_start - 0.5e-9) & (times <= fall_start) & (times > ramp_end)
-    if not inside.any():
-        raise CharacteriseError("no settled high state before the fall")
-    return float(np.mean(wave["i_cell"][inside]))
+    functions = {true_out: logic.function, complement: f"!{logic.function}"}
+    levels = (min(level.vol for result in results for level in result["thresholds"]), max(level.voh for result in results for level in result["thresholds"]))
+    return CellView(cell, area, slews, loads, leakage, capacitance,
+                    [(output, functions[output], arcs, energies) for output, (arcs, energies) in outputs.items()], levels)
 
 
 # COMMAND
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m best_tail.characterise")
-    parser.add_argument("cell")
+    parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--lef")
+    parser.add_argument("--lef-dir", default="lef", help="folder of the cells' LEF, for their area")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice sessions side by side, one thread each")
     args = parser.parse_args(argv)
     command = " ".join(["python -m best_tail.characterise", *(argv if argv is not None else sys.argv[1:])])
+    lefs = {cell: Path(args.lef_dir) / f"{cell}.lef" for cell in args.cells}
     try:
-        result = characterise(args.cell, args.corner, args.out, args.config, args.extracted, args.work, args.lef, command)
+        stats = characterise(args.cells, args.corner, args.out, args.config, args.extracted, args.work, lefs, command, args.workers)
     except (CharacteriseError, BenchError, DeckError, ValueError) as error:
         print(f"characterise: {args.corner}: {error}", file=sys.stderr)
         return 1
-    print(f"{args.cell} {args.corner}: {result['runs']} runs in one session, {result['seconds']:.0f} s, "
-          f"{result['seconds_per_run']:.2f} s a run; slews {result['slews']} ns, loads {result['loads']} fF; wrote {args.out}")
+    for cell, result in stats.items():
+        print(f"{cell} {args.corner}: {result['runs']} runs, {result['seconds']:.0f} s of sessions, "
+              f"{result['seconds_per_run']:.2f} s a run; slews {result['slews']} ns, loads {result['loads']} fF")
+    print(f"wrote {args.out}")
     return 0
 
 

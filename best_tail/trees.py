@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import random
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -90,6 +91,35 @@ TREES = {
 }
 
 
+# SIZES OF A DRAWN CELL
+
+WIDEST = {"upper": ("1.99u", "0.26u", 2), "lower": ("1.99u", "0.26u", 2)}
+
+
+def committed_sizes(cell, root=ROOT):
+    """The pair sizes and fingers of a drawn cell, or the widest of the grid for a cell not drawn yet."""
+    from best_tail import sticks
+
+    if not (Path(root) / "cells" / cell / f"{cell}.stick").is_file():
+        return dict(WIDEST)
+    try:
+        stick = sticks.load(Path(root), cell)
+    except sticks.StickError as error:
+        raise TreeError(f"cannot size {cell} from its stick diagram: {error}") from None
+    sizes = {}
+    for level, key in (("upper", "pair"), ("lower", "lower")):
+        devices = [device for device in stick.devices.values() if device.size == key]
+        if not devices:
+            raise TreeError(f"the stick diagram of {cell} has no {key} device")
+        device = devices[0]
+        sizes[level] = (f"{device.w_um:g}u", f"{device.l_um:g}u", device.ng)
+    return sizes
+
+
+def size_params(sizes):
+    return ".param " + " ".join(f"w_{level}={w} l_{level}={l} ng_{level}={ng}" for level, (w, l, ng) in sizes.items())
+
+
 # NETLIST
 
 def parametric_subcircuit(tree):
@@ -173,29 +203,20 @@ def raw_figures(tree):
     return names + ["vrfn_bias", "vrfp_bias"]
 
 
-def deck_text(tree, command):
+def deck_text(tree, command, sizes=None):
     count = len(tree.vectors)
+    sizes = sizes or WIDEST
     lines = [
         f"{tree.cell} DC and small-signal bench, biased by mcml_bias, each input driven by a cell of its own kind and a fan-out of four",
         "",
         f"* Written by {command}",
         "",
         "* PAIR DEVICE COPY SIZES",
-        "* The sizing loop alters these with the cell's own *_upper and *_lower sizes",
-        ".param w_upper=1.99u l_upper=0.26u ng_upper=2 w_lower=1.99u l_lower=0.26u ng_lower=2",
+        "* The defaults are the drawn cell's; the sizing loop alters them with each point's",
+        size_params(sizes),
         "",
-        "* IREF FIXTURE",
-        "* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size",
-        "* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.",
-        ".param w_segment=0.5u l_segment=2.355u",
-        "vsupply vdd 0 {vdd}",
-        "vref_fix ref_top 0 {vref}",
     ]
-    for segment in range(1, 21):
-        top = "ref_top" if segment == 1 else f"ref{segment - 1}"
-        bottom = "0" if segment == 20 else f"ref{segment}"
-        lines.append(f"xref{segment} {top} {bottom} 0 rppd w={{w_segment}} l={{l_segment}}")
-    lines += ["fref vdd iref vref_fix -1", "xbias iref vdd 0 vrfn vrfp mcml_bias", ""]
+    lines += _fixture_lines()
 
     lines += ["* HELD LEVELS", "vhigh high 0 {vdd}", "vlow low 0 {vdd-0.3}", ""]
 
@@ -388,6 +409,306 @@ def deck_text(tree, command):
     return "\n".join(lines)
 
 
+# TRANSIENT DECK
+
+TRAN_RISE_NS, TRAN_FALL_NS, TRAN_STOP_NS = 0.3, 5.3, 10.3
+
+
+def _fixture_lines():
+    lines = [
+        "* IREF FIXTURE",
+        "* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size",
+        "* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.",
+        ".param w_segment=0.5u l_segment=2.355u",
+        "vsupply vdd 0 {vdd}",
+        "vref_fix ref_top 0 {vref}",
+    ]
+    for segment in range(1, 21):
+        top = "ref_top" if segment == 1 else f"ref{segment - 1}"
+        bottom = "0" if segment == 20 else f"ref{segment}"
+        lines.append(f"xref{segment} {top} {bottom} 0 rppd w={{w_segment}} l={{l_segment}}")
+    return lines + ["fref vdd iref vref_fix -1", "xbias iref vdd 0 vrfn vrfp mcml_bias", ""]
+
+
+def sense(tree, pin):
+    """+1 where the true output follows the input with the other inputs at their steering levels, -1 where it inverts."""
+    held = tree.sensitize[pin]
+    found = {state[pin]: expected for state, expected in tree.vectors if all(state[other] == level for other, level in held.items())}
+    if set(found) != {0, 1} or found[0] == found[1]:
+        raise TreeError(f"{tree.cell}: input {pin} does not steer the output at its steering levels")
+    return 1 if found[1] else -1
+
+
+def tran_figures(tree):
+    names = []
+    for pin in tree.inputs:
+        node = _node(pin)
+        names += [f"delay_{node}_rise_ps", f"delay_{node}_fall_ps", f"rise_{node}_ps"]
+    return names
+
+
+def tran_deck_text(tree, command, sizes=None):
+    if tree.regenerative:
+        raise TreeError(f"{tree.cell} holds a state, and its transient bench is not written by this generator")
+    passing, held = tree.driver
+    lines = [
+        f"{tree.cell} fan-out-of-four transient bench, biased by mcml_bias, one edge pair on each input in turn",
+        "",
+        f"* Written by {command}",
+        "",
+        "* PAIR SIZES",
+        "* The sizing loop alters these for the parametric netlist of its points; an extracted netlist has its own",
+        size_params(sizes or WIDEST),
+        "",
+        *_fixture_lines(),
+        "* HELD LEVELS",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 {vdd-0.3}",
+        "",
+        "* STIMULUS",
+        f"* Ideal edges reach the first driver only. The input rises at {TRAN_RISE_NS} ns and falls at {TRAN_FALL_NS} ns, which",
+        "* leaves the slowest corner 5 ns to settle.",
+        f"vstep step 0 pwl(0 0 {TRAN_RISE_NS}n 0 {TRAN_RISE_NS + 0.02:g}n 1 {TRAN_FALL_NS}n 1 {TRAN_FALL_NS + 0.02:g}n 0)",
+        "bin in 0 v={vdd}-0.3+0.3*v(step)",
+        "bin_n in_n 0 v={vdd}-0.3*v(step)",
+        "",
+    ]
+    for pin in tree.inputs:
+        node = _node(pin)
+        block = f"t{node}"
+        lines += [f"* INPUT {pin} SWITCHES", f"* Every input of the cell under test comes through two cells of its own kind"]
+        dut = {}
+        for source in tree.inputs:
+            source_node = _node(source)
+            if source == pin:
+                start = {passing: "in", f"{passing}_N": "in_n"}
+            else:
+                level = tree.sensitize[pin][source]
+                start = {passing: "high" if level else "low", f"{passing}_N": "low" if level else "high"}
+            first = f"{block}_{source_node}_d1"
+            nets = {**start, **_held(held), tree.outputs[0]: first, tree.outputs[1]: f"{first}_n"}
+            lines.append(_instance(tree, f"x{block}_{source_node}_drive1", nets))
+            nets = {passing: first, f"{passing}_N": f"{first}_n", **_held(held), tree.outputs[0]: f"{block}_{source_node}", tree.outputs[1]: f"{block}_{source_node}_n"}
+            lines.append(_instance(tree, f"x{block}_{source_node}_drive2", nets))
+            dut[source], dut[f"{source}_N"] = f"{block}_{source_node}", f"{block}_{source_node}_n"
+        true_out, complement = f"{block}_out", f"{block}_out_n"
+        dut[tree.outputs[0]], dut[tree.outputs[1]] = true_out, complement
+        lines.append(_instance(tree, f"x{block}_dut", dut))
+        for load in range(1, 5):
+            nets = {passing: true_out, f"{passing}_N": complement, **_held(held), **_outputs(tree, f"{block}_load{load}")}
+            lines.append(_instance(tree, f"x{block}_load{load}", nets))
+        lines.append("")
+
+    lines += [".control", f"tran 1p {TRAN_STOP_NS}n 0 5p"]
+    for pin in tree.inputs:
+        node = _node(pin)
+        block = f"t{node}"
+        direction = sense(tree, pin)
+        rise, fall = f"{TRAN_RISE_NS}n", f"{TRAN_FALL_NS}n"
+        out_sign = "" if direction > 0 else "-"
+        lines += [
+            "",
+            f"* INPUT {pin}: LEVELS BEFORE EACH EDGE",
+            f"let in_{node} = v({block}_{node}) - v({block}_{node}_n)",
+            f"let out_{node} = {out_sign}(v({block}_out) - v({block}_out_n))",
+            f"meas tran in_{node}_before_rise find in_{node} at={rise}",
+            f"meas tran in_{node}_before_fall find in_{node} at={fall}",
+            f"meas tran in_{node}_after_fall min in_{node} from={fall} to={TRAN_STOP_NS}n",
+            f"meas tran out_{node}_before_rise find out_{node} at={rise}",
+            f"meas tran out_{node}_before_fall find out_{node} at={fall}",
+            f"meas tran out_{node}_after_fall min out_{node} from={fall} to={TRAN_STOP_NS}n",
+            "",
+            f"* INPUT {pin}: DELAYS AND THE RISE OF THE OUTPUT THAT RISES WITH IT",
+            "* A signal must pass zero by 10 mV to count, so the numerical noise of a chain without current is no edge",
+            f"if in_{node}_before_rise < -0.01 and in_{node}_before_fall > 0.01 and in_{node}_after_fall < -0.01 and out_{node}_before_rise < -0.01 and out_{node}_before_fall > 0.01 and out_{node}_after_fall < -0.01",
+            f"  meas tran in_{node}_rise when in_{node}=0 rise=1 from={rise}",
+            f"  meas tran out_{node}_rise when out_{node}=0 rise=1 from={rise}",
+            f"  meas tran in_{node}_fall when in_{node}=0 fall=1 from={fall}",
+            f"  meas tran out_{node}_fall when out_{node}=0 fall=1 from={fall}",
+            f"  let delay_{node}_rise_ps = (out_{node}_rise - in_{node}_rise)*1e12",
+            f"  let delay_{node}_fall_ps = (out_{node}_fall - in_{node}_fall)*1e12",
+            f"  print delay_{node}_rise_ps delay_{node}_fall_ps",
+            f"  let rising_{node} = {'v(' + block + '_out)' if direction > 0 else 'v(' + block + '_out_n)'}",
+            f"  meas tran low_{node} find rising_{node} at={rise}",
+            f"  meas tran high_{node} find rising_{node} at={fall}",
+            f"  let level_20_{node} = low_{node} + 0.2*(high_{node} - low_{node})",
+            f"  let level_80_{node} = low_{node} + 0.8*(high_{node} - low_{node})",
+            f'  set level_20_{node}_value = "$&level_20_{node}"',
+            f'  set level_80_{node}_value = "$&level_80_{node}"',
+            f"  meas tran at_20_{node} when rising_{node}=$level_20_{node}_value rise=1 from={rise}",
+            f"  meas tran at_80_{node} when rising_{node}=$level_80_{node}_value rise=1 from={rise}",
+            f"  let rise_{node}_ps = (at_80_{node} - at_20_{node})*1e12",
+            f"  print rise_{node}_ps",
+            "else",
+            f'  echo "delay_{node}_rise_ps_defined = 0"',
+            f'  echo "delay_{node}_fall_ps_defined = 0"',
+            f'  echo "rise_{node}_ps_defined = 0"',
+            "end",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def derive_tran(tree, raw, where="figures"):
+    """The slower edge of the slower input, and the largest rise time over delay of any input."""
+    delays, ratios, figures = [], [], {}
+    for pin in tree.inputs:
+        node = _node(pin)
+        edges = [_value(raw, f"delay_{node}_{edge}_ps", where) for edge in ("rise", "fall")]
+        rise = _value(raw, f"rise_{node}_ps", where)
+        if None in edges or rise is None:
+            figures.update({"delay_ps": None, "ssr": None})
+            break
+        if min(edges) <= 0:
+            raise TreeError(f"{where}: input {pin} has a delay of {min(edges):g} ps, which is no delay")
+        figures[f"delay_{node}_ps"] = max(edges)
+        delays.append(max(edges))
+        ratios.append(rise / (sum(edges) / 2))
+    else:
+        figures["delay_ps"] = max(delays)
+        figures["ssr"] = max(ratios)
+    figures.update({f"{name}_defined": 0 for name, value in list(figures.items()) if value is None})
+    return figures
+
+
+# SUPPLY DECK
+
+# Nearest kit cell, its ports in order, and how one passes a signal to its output: the input and
+# the levels of the others
+KIT_CELLS = {
+    "mcml_and2_x1": ("sg13g2_nand2_1", ("Y", "A", "B", "VDD", "VSS"), "A", {"B": 1}),
+    "mcml_xor2_x1": ("sg13g2_xor2_1", ("X", "A", "B", "VDD", "VSS"), "A", {"B": 0}),
+    "mcml_mux2_x1": ("sg13g2_mux2_1", ("X", "A0", "A1", "S", "VDD", "VSS"), "A0", {"A1": 0, "S": 0}),
+}
+SUPPLY_SEED, SUPPLY_VECTORS, SUPPLY_PERIOD_PS, SUPPLY_EDGE_PS = 1, 64, 2000, 20
+
+
+def supply_bits(inputs, seed=SUPPLY_SEED, count=SUPPLY_VECTORS):
+    """One bit a vector for each input, drawn vector by vector, so a single input repeats benches/vectors.py."""
+    generator = random.Random(seed)
+    return [[generator.getrandbits(1) for _ in range(inputs)] for _ in range(count)]
+
+
+def _pwl(name, bits):
+    points = [(0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = index * SUPPLY_PERIOD_PS
+            points += [(start, bits[index - 1]), (start + SUPPLY_EDGE_PS, bits[index])]
+    lines = [f"vbit_{name} bit_{name} 0 pwl("]
+    for first in range(0, len(points), 6):
+        lines.append("+ " + " ".join(f"{time}p {value}" for time, value in points[first:first + 6]))
+    return lines + ["+ )"]
+
+
+def _kit_instance(kit, name, nets):
+    cell, ports, _, _ = kit
+    return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def supply_deck_text(tree, command, sizes=None):
+    if tree.cell not in KIT_CELLS:
+        raise TreeError(f"{tree.cell} has no kit cell to stand beside it")
+    kit = KIT_CELLS[tree.cell]
+    kit_cell, kit_ports, kit_passing, kit_held = kit
+    kit_output = kit_ports[0]
+    passing, held = tree.driver
+    bits = supply_bits(len(tree.inputs))
+    lines = [
+        f"{tree.cell} supply current bench beside {kit_cell}, biased by mcml_bias, fan-out of four",
+        "",
+        f"* Written by {command}",
+        "",
+        "* PAIR SIZES",
+        "* The sizing loop alters these for the parametric netlist of its points; an extracted netlist has its own",
+        size_params(sizes or WIDEST),
+        "",
+        *_fixture_lines(),
+        "* HELD LEVELS",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 {vdd-0.3}",
+        "vkit_high kit_high 0 {vdd}",
+        "vkit_low kit_low 0 0",
+        "",
+        f"* VECTORS",
+        f"* Seed {SUPPLY_SEED}, {SUPPLY_VECTORS} vectors, one every {SUPPLY_PERIOD_PS / 1000:g} ns, one bit a vector for each input in turn",
+    ]
+    for number, pin in enumerate(tree.inputs):
+        lines += _pwl(_node(pin), [vector[number] for vector in bits])
+    lines += ["", "* MCML CHAIN", "* Every input comes through two cells of its own kind"]
+    dut = {}
+    for pin in tree.inputs:
+        node = _node(pin)
+        lines += [f"bin_{node} in_{node} 0 v={{vdd}}-0.3+0.3*v(bit_{node})", f"bin_{node}_n in_{node}_n 0 v={{vdd}}-0.3*v(bit_{node})"]
+        nets = {passing: f"in_{node}", f"{passing}_N": f"in_{node}_n", **_held(held), tree.outputs[0]: f"drive_{node}", tree.outputs[1]: f"drive_{node}_n"}
+        lines.append(_instance(tree, f"xdrive1_{node}", nets))
+        nets = {passing: f"drive_{node}", f"{passing}_N": f"drive_{node}_n", **_held(held), tree.outputs[0]: node, tree.outputs[1]: f"{node}_n"}
+        lines.append(_instance(tree, f"xdrive2_{node}", nets))
+        dut[pin], dut[f"{pin}_N"] = node, f"{node}_n"
+    dut[tree.outputs[0]], dut[tree.outputs[1]] = "y", "y_n"
+    lines += ["vdut_supply vdd dut_vdd 0", _instance(tree, "xdut", dut, "dut_vdd 0")]
+    for load in range(1, 5):
+        nets = {passing: "y", f"{passing}_N": "y_n", **_held(held), **_outputs(tree, f"load{load}")}
+        lines.append(_instance(tree, f"xload{load}", nets))
+
+    lines += ["", "* KIT CHAIN", f"* Two {kit_cell} that pass {kit_passing} make each input's drivers"]
+    kit_dut = {"VDD": "kit_vdd", "VSS": "0", kit_output: "kit_y"}
+    kit_levels = {pin: "kit_high" if level else "kit_low" for pin, level in kit_held.items()}
+    for pin in tree.inputs:
+        node = _node(pin)
+        lines.append(f"bkit_in_{node} kit_in_{node} 0 v={{vdd}}*v(bit_{node})")
+        lines.append(_kit_instance(kit, f"xkit_drive1_{node}", {kit_passing: f"kit_in_{node}", **kit_levels, kit_output: f"kit_drive_{node}", "VDD": "vdd", "VSS": "0"}))
+        lines.append(_kit_instance(kit, f"xkit_drive2_{node}", {kit_passing: f"kit_drive_{node}", **kit_levels, kit_output: f"kit_{node}", "VDD": "vdd", "VSS": "0"}))
+        kit_dut[pin] = f"kit_{node}"
+    lines += ["vkit_supply vdd kit_vdd 0", _kit_instance(kit, "xkit_dut", kit_dut)]
+    for load in range(1, 5):
+        lines.append(_kit_instance(kit, f"xkit_load{load}", {kit_passing: "kit_y", **kit_levels, kit_output: f"kit_load{load}", "VDD": "vdd", "VSS": "0"}))
+
+    waves = ["i(vdut_supply)", "i(vkit_supply)", "v(vdd)"]
+    differences = []
+    for pin in tree.inputs:
+        node = _node(pin)
+        differences.append(f"let input_{node} = v({node}) - v({node}_n)")
+        waves += [f"v(bit_{node})", f"input_{node}", f"v(kit_{node})"]
+    stop = SUPPLY_VECTORS * SUPPLY_PERIOD_PS / 1000
+    lines += [
+        "",
+        ".control",
+        "* A 20 ps step limit keeps the kit cell's peak current within 2 % of a run at 2 ps. The run goes",
+        "* 3 ns past the last vector, so the window of the last vector ends after its inputs have crossed.",
+        "set wr_singlescale",
+        f"tran 2n {stop + 3:g}n 0 20p",
+        "let i_cell = i(vdut_supply)",
+        "let i_kit = i(vkit_supply)",
+        "let cell_pp = vecmax(i_cell) - vecmin(i_cell)",
+        "let kit_pp = vecmax(i_kit) - vecmin(i_kit)",
+        f"meas tran cell_charge integ i(vdut_supply) from=0 to={stop:g}n",
+        f"meas tran kit_charge integ i(vkit_supply) from=0 to={stop:g}n",
+        "",
+        "* FIGURES",
+        f"* The mean step is taken by best_tail.supply from these waves, with each vector's window",
+        "* starting where the cell's own inputs cross their middles",
+        *differences,
+        "wrdata supply_waves.txt " + " ".join(waves),
+        f"let vectors = {SUPPLY_VECTORS}",
+        f"let cell_mean = cell_charge/{stop:g}n",
+        f"let kit_mean = kit_charge/{stop:g}n",
+        "let ripple_db = 20*log10(cell_pp/kit_pp)",
+        "let ripple_raw_pct = 100*cell_pp/cell_mean",
+        "let i_mean_ua = 1e6*cell_mean",
+        "let i_pp_ua = 1e6*cell_pp",
+        "let kit_ripple_raw_pct = 100*kit_pp/kit_mean",
+        "let kit_i_mean_ua = 1e6*kit_mean",
+        "let kit_i_pp_ua = 1e6*kit_pp",
+        "print vectors ripple_db ripple_raw_pct i_mean_ua i_pp_ua",
+        "print kit_ripple_raw_pct kit_i_mean_ua kit_i_pp_ua",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def _is_set_up(tree, pin):
     return bool(tree.setup) and pin in tree.setup
 
@@ -477,13 +798,23 @@ def derive(tree, raw, where="figures"):
     return figures
 
 
-def read_raw(path, tree):
+def derive_ratios(figures, where):
+    """VSR of each level and overall, from the currents, as the checker defines them."""
+    from best_tail.constraints import ConstraintError, derive as ratios
+
+    try:
+        return ratios(figures, where)
+    except ConstraintError as error:
+        raise TreeError(str(error)) from None
+
+
+def read_raw(path, tree, names=None):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise TreeError(f"cannot read {path}: {error.strerror}") from None
-    names = raw_figures(tree)
+    names = raw_figures(tree) if names is None else names
     raw = {}
     for number, line in enumerate(text.splitlines(), 1):
         try:
@@ -509,18 +840,21 @@ def read_raw(path, tree):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m best_tail.trees")
     commands = parser.add_subparsers(dest="command", required=True)
-    deck = commands.add_parser("deck", help="write the DC bench of a two-level cell")
-    deck.add_argument("cell", choices=sorted(TREES))
-    deck.add_argument("--out", type=Path, required=True)
-    derived = commands.add_parser("derive", help="print the DC rows' figures of one run of a tree's DC bench")
-    derived.add_argument("cell", choices=sorted(TREES))
-    derived.add_argument("log", nargs="?", help="ngspice output of one point; under signoff, $SIGNOFF_DIR/run.log")
+    for name, help_text in (("deck", "write the DC bench of a two-level cell"), ("tran", "write the transient bench of a two-level cell"), ("supply", "write the supply-current bench of a two-level cell")):
+        deck = commands.add_parser(name, help=help_text)
+        deck.add_argument("cell", choices=sorted(TREES))
+        deck.add_argument("--out", type=Path, required=True)
+    for name, help_text in (("derive", "print the DC rows' figures of one run of a tree's DC bench"), ("derive-tran", "print the delay and SSR of one run of a tree's transient bench")):
+        derived = commands.add_parser(name, help=help_text)
+        derived.add_argument("cell", choices=sorted(TREES))
+        derived.add_argument("log", nargs="?", help="ngspice output of one point; under signoff, $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
     tree = TREES[args.cell]
 
-    if args.command == "deck":
-        command = f"python -m best_tail.trees deck {args.cell} --out {args.out}"
-        args.out.write_text(deck_text(tree, command))
+    if args.command in ("deck", "tran", "supply"):
+        command = f"python -m best_tail.trees {args.command} {args.cell} --out {args.out}"
+        writer = {"deck": deck_text, "tran": tran_deck_text, "supply": supply_deck_text}[args.command]
+        args.out.write_text(writer(tree, command, committed_sizes(args.cell)))
         print(f"wrote {args.out}")
         return 0
 
@@ -532,7 +866,11 @@ def main(argv=None):
             return 1
         log = Path(folder) / "run.log"
     try:
-        figures = derive(tree, read_raw(log, tree), str(log))
+        if args.command == "derive":
+            figures = derive(tree, read_raw(log, tree), str(log))
+            figures.update(derive_ratios(figures, str(log)))
+        else:
+            figures = derive_tran(tree, read_raw(log, tree, tran_figures(tree)), str(log))
     except TreeError as error:
         print(f"trees: {error}", file=sys.stderr)
         return 1

@@ -64,10 +64,10 @@ def test_levels_that_are_no_swing_fail():
 
 # NEGATIVE DELAYS
 
-RISES_EARLY = pytest.mark.xfail(strict=True, reason="at 1.2 ns input slew and 4 fF, Y crosses the middle of its levels before A does, because the balanced output sits above that middle")
+RISES_EARLY = pytest.mark.xfail(strict=True, reason="at the slowest input slews and the lightest loads a rising output crosses the middle of its levels before the input does, because the balanced output sits above that middle")
 
 
-@pytest.mark.parametrize("corner", [pytest.param("tt", marks=RISES_EARLY), "ss", pytest.param("ff", marks=RISES_EARLY)])
+@pytest.mark.parametrize("corner", [pytest.param(corner, marks=RISES_EARLY) for corner in ("tt", "ss", "ff")])
 def test_no_committed_table_holds_a_negative_delay(corner):
     assert characterise.negative_delays((ROOT / "lib" / f"mcml_{corner}.lib").read_text()) == []
 
@@ -200,16 +200,10 @@ def test_liberty_delay_and_slew_match_a_plain_transient_deck(cases, tmp_path):
 
 
 # LOAD RANGE
-# These call finish with flat tables, so that kept_indices keeps the base points and the loads run
-# from the first dense load to the last; the check raises before finish reads the session or waves.
 
 def load_range_failure(farads_a, farads_a_n):
-    shape = (len(characterise.DENSE_SLEWS_NS), len(characterise.DENSE_LOADS_FF))
-    keys = [f"{kind}_{edge}" for kind in ("delay", "slew", "energy", "delay_n", "slew_n") for edge in ("rise", "fall")]
-    tables = {key: np.zeros(shape) for key in keys}
-    charges = {"A": [farads_a, farads_a], "A_N": [farads_a_n, farads_a_n]}
     with pytest.raises(CharacteriseError) as caught:
-        characterise.finish("mcml_buf_x1", TT, CASE_THRESHOLDS, tables, charges, None, None, 0.0, "unused.lib", "unused.lef", "")
+        characterise.check_load_range("mcml_buf_x1", "tt", characterise.DENSE_LOADS_FF, {"A": farads_a, "A_N": farads_a_n})
     return str(caught.value)
 
 
@@ -238,20 +232,55 @@ def test_loads_that_stop_short_of_the_heavy_end_fail():
     assert "do not run from one input of A_N" in load_range_failure(good, large)
 
 
-# SETTLED HIGH STATE
-
-def test_settled_current_is_read_before_the_fall_and_not_at_the_end():
-    # A rises over 0.1 to 0.6 ns, holds 1.2 V to 15.6 ns and falls to 0.9 V by 16.1 ns, then holds to 20 ns;
-    # the cell draws 40 uA while it settles, 25 uA high and 10 uA after the fall
-    times = np.arange(0, 20001) * 1e-12
-    a = np.interp(times, [0, 0.1e-9, 0.6e-9, 15.6e-9, 16.1e-9, 20e-9], [0.9, 0.9, 1.2, 1.2, 0.9, 0.9])
-    i_cell = np.where(times < 2e-9, 40e-6, np.where(times <= 15.6e-9, 25e-6, 10e-6))
-    assert characterise._settled_current({"time": times, "a": a, "i_cell": i_cell}) == pytest.approx(25e-6)
+def test_loads_that_suit_every_input_pass():
+    characterise.check_load_range("mcml_buf_x1", "tt", characterise.DENSE_LOADS_FF, {"A": 4.1e-15, "A_N": 4.1e-15})
 
 
-def test_no_settled_high_state_fails():
-    # A falls as soon as it has risen, so no time lies after the rise and before the fall
-    times = np.arange(0, 2001) * 1e-12
-    a = np.interp(times, [0, 0.5e-9, 1e-9, 2e-9], [0.9, 1.2, 0.9, 0.9])
-    with pytest.raises(CharacteriseError, match="no settled high state"):
-        characterise._settled_current({"time": times, "a": a, "i_cell": np.full(len(times), 25e-6)})
+# ARC PLANS
+
+def test_the_buffer_has_one_plan_and_the_and2_one_for_each_input():
+    assert characterise.plans_of(characterise.cell_logic("mcml_buf_x1")) == [characterise.Plan("A", (), 1)]
+    plans = characterise.plans_of(characterise.cell_logic("mcml_and2_x1"))
+    assert plans == [characterise.Plan("A", (("B", 1),), 1), characterise.Plan("B", (("A", 1),), 1)]
+    assert plans[0].when == "B & !B_N" and plans[0].name == "a_b1"
+
+
+def test_the_xor2_switches_each_input_both_ways():
+    plans = characterise.plans_of(characterise.cell_logic("mcml_xor2_x1"))
+    assert [(plan.pin, plan.side, plan.sense) for plan in plans] == [
+        ("A", (("B", 0),), 1), ("A", (("B", 1),), -1), ("B", (("A", 0),), 1), ("B", (("A", 1),), -1),
+    ]
+
+
+def test_the_mux2_data_inputs_have_two_side_states_of_one_sense():
+    plans = characterise.plans_of(characterise.cell_logic("mcml_mux2_x1"))
+    data = [plan for plan in plans if plan.pin == "A0"]
+    assert [dict(plan.side) for plan in data] == [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]
+    assert {plan.sense for plan in data} == {1}
+    select = [plan for plan in plans if plan.pin == "S"]
+    assert [(dict(plan.side), plan.sense) for plan in select] == [({"A0": 0, "A1": 1}, 1), ({"A0": 1, "A1": 0}, -1)]
+
+
+def test_a_cell_the_characteriser_does_not_know_fails():
+    with pytest.raises(CharacteriseError, match="no combinational cell"):
+        characterise.cell_logic("mcml_latch_x1")
+
+
+def test_the_deck_holds_the_side_inputs_at_their_levels(tmp_path):
+    _, settings, fixture = characterise.read_settings(ROOT / "signoff" / "mcml.toml", "mcml_buf_x1")
+    logic = characterise.cell_logic("mcml_and2_x1")
+    text = characterise.deck_text("mcml_and2_x1", settings, fixture, characterise.Plan("B", (("A", 1),), 1), logic)
+    assert "va b 0 pwl(" in text and "va_n b_n 0 pwl(" in text
+    assert "\nvheld_a a 0 {vdd}\n" in text and "\nvheld_a_n a_n 0 {vdd - 0.3}\n" in text
+    assert "xdut a a_n b b_n y y_n vdd_cell VSS VRFN VRFP mcml_and2_x1" in text
+
+
+@pytest.mark.parametrize("cell", ["mcml_buf_x1", "mcml_and2_x1", "mcml_xor2_x1", "mcml_mux2_x1"])
+def test_every_plan_names_each_element_once(cell):
+    _, settings, fixture = characterise.read_settings(ROOT / "signoff" / "mcml.toml", "mcml_buf_x1")
+    logic = characterise.cell_logic(cell)
+    for plan in characterise.plans_of(logic):
+        text = characterise.deck_text(cell, settings, fixture, plan, logic)
+        netlist = text.split(".control")[0].splitlines()[1:]
+        names = [line.split()[0].lower() for line in netlist if line.strip() and line.strip()[0].isalpha()]
+        assert len(names) == len(set(names)), f"{plan.name}: {sorted(name for name in names if names.count(name) > 1)}"

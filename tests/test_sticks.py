@@ -520,3 +520,15 @@ def test_finger_too_narrow_for_its_contact_is_refused(cases, tmp_path):
         apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing)
     sizing.write_text("drive = 1\n[pair]\nw_um = 0.3\nl_um = 0.26\n")
     assert apply_sizes(parse(cases / "sticks_fold.stick"), cases / "sticks_unit.toml", sizing).devices["MA"].ng == 1
+
+
+@pytest.mark.parametrize("sizing, length", [("sticks_sizing.toml", 0.26), ("sticks_sizing_l_325.toml", 0.325), ("sticks_sizing_l_455.toml", 0.455)])
+def test_every_gate_is_drawn_at_exactly_its_length(cases, sizing, length):
+    from best_tail.sticks import draw
+
+    # An odd number of 5 nm steps once came out a step short or long where both edges were snapped apart
+    drawing, _ = draw(sized(cases, "sticks_good.stick", sizing))
+    active = [box for box in drawing.boxes if box[0] == ("Activ", "drawing")]
+    gates = [box for box in drawing.boxes if box[0] == ("GatPoly", "drawing") and any(box[2] <= a[2] and box[4] >= a[4] for a in active)]
+    assert len(gates) == 2
+    assert all(abs((box[3] - box[1]) - length) < 1e-9 for box in gates)

@@ -19,8 +19,9 @@ def figures_of(cases, order):
 
 def test_windows_start_where_each_input_crosses_its_middle(cases):
     waves = supply.read_waves(cases / "supply_step_rise.txt")
-    cell, cell_lag = supply.boundaries(waves["time"], waves["a"] - waves["a_n"], waves["bit"], PERIOD, 3)
-    kit, kit_lag = supply.boundaries(waves["time"], waves["kit_a"] - 0.6, waves["bit"], PERIOD, 3)
+    (entry,) = waves["inputs"]
+    cell, cell_lag = supply.boundaries(waves["time"], [(entry["cell"], entry["bit"])], PERIOD, 3)
+    kit, kit_lag = supply.boundaries(waves["time"], [(entry["kit"] - 0.6, entry["bit"])], PERIOD, 3)
     assert cell == pytest.approx([0.5e-9, 2.5e-9, 4.5e-9, 6.5e-9], abs=1e-15)
     assert kit == pytest.approx([0.2e-9, 2.2e-9, 4.2e-9, 6.2e-9], abs=1e-15)
     assert (cell_lag, kit_lag) == pytest.approx((0.5e-9, 0.2e-9), abs=1e-15)
@@ -58,17 +59,17 @@ def test_windows_at_the_source_edge_give_another_figure(cases):
 def test_an_input_that_never_follows_the_source_fails(cases, tmp_path):
     rows = [line.split() for line in (cases / "supply_step_rise.txt").read_text().splitlines()]
     for row in rows:
-        row[3], row[4] = "0.9", "1.2"
+        row[5] = "-0.3"
     path = tmp_path / "waves.txt"
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
-    with pytest.raises(SupplyError, match="input of mcml_buf_x1 never crosses"):
+    with pytest.raises(SupplyError, match="input of the cell never crosses"):
         supply.figures(supply.read_waves(path), PERIOD, 3)
 
 
 def test_an_input_of_the_wrong_sense_fails(cases, tmp_path):
     rows = [line.split() for line in (cases / "supply_step_rise.txt").read_text().splitlines()]
     for row in rows:
-        row[3], row[4] = row[4], row[3]
+        row[5] = str(-float(row[5]))
     path = tmp_path / "waves.txt"
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(SupplyError, match="never crosses"):
@@ -78,7 +79,7 @@ def test_an_input_of_the_wrong_sense_fails(cases, tmp_path):
 def test_waves_that_end_before_the_last_window_fail(cases, tmp_path):
     lines = (cases / "supply_step_rise.txt").read_text().splitlines()
     path = tmp_path / "waves.txt"
-    path.write_text("\n".join(lines[:-1] + ["6.0e-09 1.02e-05 1.0e-06 1.2 0.9 1.2 1.0 1.2"]) + "\n")
+    path.write_text("\n".join(lines[:-1] + ["6.0e-09 1.02e-05 1.0e-06 1.2 1.0 0.3 1.2"]) + "\n")
     with pytest.raises(SupplyError, match="before the last window ends"):
         supply.figures(supply.read_waves(path), PERIOD, 3)
 
@@ -86,7 +87,7 @@ def test_waves_that_end_before_the_last_window_fail(cases, tmp_path):
 def test_a_source_that_never_changes_fails(cases, tmp_path):
     rows = [line.split() for line in (cases / "supply_step_rise.txt").read_text().splitlines()]
     for row in rows:
-        row[6] = "0"
+        row[4] = "0"
     path = tmp_path / "waves.txt"
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(SupplyError, match="never changes"):
@@ -95,6 +96,7 @@ def test_a_source_that_never_changes_fails(cases, tmp_path):
 
 def test_a_garbled_number_fails(cases, tmp_path):
     text = (cases / "supply_step_rise.txt").read_text().replace("1.010000e-04", "1.01O000e-04")
+    assert text != (cases / "supply_step_rise.txt").read_text()
     path = tmp_path / "waves.txt"
     path.write_text(text)
     with pytest.raises(SupplyError, match="garbled number"):
@@ -105,7 +107,7 @@ def test_a_short_row_fails(cases, tmp_path):
     lines = (cases / "supply_step_rise.txt").read_text().splitlines()
     path = tmp_path / "waves.txt"
     path.write_text("\n".join(lines[:4] + [" ".join(lines[4].split()[:-1])] + lines[5:]) + "\n")
-    with pytest.raises(SupplyError, match="7 columns, 8 expected"):
+    with pytest.raises(SupplyError, match="6 columns, 7 expected"):
         supply.read_waves(path)
 
 
@@ -113,3 +115,33 @@ def test_missing_waves_fail(tmp_path):
     with pytest.raises(SupplyError, match="no waves"):
         supply.read_waves(tmp_path / "supply_waves.txt")
     assert supply.main([str(tmp_path)]) == 1
+
+
+# TWO INPUTS
+
+def two_input_waves(cases, tmp_path, second_lag_ns):
+    # The rise case's input with a copy that changes at the same vector and crosses later
+    rows = []
+    for line in (cases / "supply_step_rise.txt").read_text().splitlines():
+        words = line.split()
+        time = float(words[0])
+        shifted = time - second_lag_ns * 1e-9
+        rows.append((words, shifted))
+    times = np.array([float(words[0]) for words, _ in rows])
+    cell = np.array([float(words[5]) for words, _ in rows])
+    lines = []
+    for words, shifted in rows:
+        delayed = np.interp(shifted, times, cell, left=cell[0])
+        lines.append(" ".join(words + [words[4], f"{delayed:.9e}", words[6]]))
+    path = tmp_path / "waves.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return supply.read_waves(path, inputs=2)
+
+
+@pytest.mark.parametrize("second_lag_ns", [0.0, 0.1])
+def test_a_vector_that_changes_two_inputs_starts_at_their_mean_crossing(cases, tmp_path, second_lag_ns):
+    waves = two_input_waves(cases, tmp_path, second_lag_ns)
+    signals = [(entry["cell"], entry["bit"]) for entry in waves["inputs"]]
+    starts, lag = supply.boundaries(waves["time"], signals, PERIOD, 3)
+    assert starts[1] == pytest.approx(2.5e-9 + second_lag_ns * 0.5e-9, abs=1e-15)
+    assert lag == pytest.approx(0.5e-9 + second_lag_ns * 0.5e-9, abs=1e-15)

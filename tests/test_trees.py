@@ -37,7 +37,13 @@ def judged(figures, *names):
 @pytest.mark.parametrize("cell", sorted(TREES))
 def test_committed_deck_is_the_generated_one(root, cell):
     path = root / "benches" / f"{cell}_dc.sp"
-    assert path.read_text() == trees.deck_text(TREES[cell], f"python -m best_tail.trees deck {cell} --out benches/{cell}_dc.sp")
+    assert path.read_text() == trees.deck_text(TREES[cell], f"python -m best_tail.trees deck {cell} --out benches/{cell}_dc.sp", trees.committed_sizes(cell, root))
+
+
+@pytest.mark.parametrize("kind, writer", [("tran", trees.tran_deck_text), ("supply", trees.supply_deck_text)])
+def test_committed_and2_decks_are_the_generated_ones(root, kind, writer):
+    path = root / "benches" / f"mcml_and2_x1_{kind}.sp"
+    assert path.read_text() == writer(AND2, f"python -m best_tail.trees {kind} mcml_and2_x1 --out benches/mcml_and2_x1_{kind}.sp", trees.committed_sizes("mcml_and2_x1", root))
 
 
 def test_every_tree_device_is_in_the_cell_table():
@@ -260,3 +266,17 @@ def test_off_copies_read_the_off_devices(simulated):
     assert raw["off_lower_3"] == pytest.approx(figures["probe_off_lower"], rel=0.01)
     assert raw["off_upper_3"] == pytest.approx(figures["probe_off_upper"], rel=0.01)
     assert raw["off_upper_3"] < raw["off_lower_3"] < 0.05 * raw["tail_3"]
+
+
+def test_the_stacked_branch_swings_its_current_times_the_load(simulated, cases, tmp_path):
+    # At tt, Y falls through MB and MAN at vector 1 (A low, B high) and stands high at vector 3. Y's load carries the
+    # tail less MA's leakage low (MBN leaks into Y through MON), and the leakage of MAN and of MBN high.
+    # The load alone, with its gate at the run's VRFP, must drop by the difference.
+    _, figures = simulated["and2_tt"]
+    raw = figures["raw"]
+    on = raw["tail_1"] - raw["off_upper_1"]
+    off = raw["off_lower_3"] + raw["off_upper_3"]
+    point = {"v_gate": figures["vrfp_bias"], "w_load": f"{TODAY.load[0]}u", "l_load": f"{TODAY.load[1]}u", "ng_load": 2, "i_on": on, "i_off": off}
+    session = run_session(cases / "hand_load_drop.sp", spec_corners()["tt"], [point], [], ["drop_difference"], tmp_path)
+    swing = raw["out_y_3"] - raw["out_y_1"]
+    assert swing == pytest.approx(session.figures[0]["drop_difference"], rel=0.02)

@@ -103,14 +103,16 @@ proc write_abstract {} {
             fail "$cell has no label $name"
         }
         setlabel layer $layer
-        if {[port name] == ""} {
-            port make $index
+        # A bare "port make" takes the label under the box, which is a rail's where a pin crosses one, so
+        # every port command names its label
+        if {[catch {port $name name}] || [port $name name] == ""} {
+            port $name make $index
         }
-        port index $index
-        port class $direction
-        port use $use
+        port $name index $index
+        port $name class $direction
+        port $name use $use
         if {$shape != ""} {
-            port shape $shape
+            port $name shape $shape
         }
         incr index
     }

@@ -1,6 +1,6 @@
 # Stick diagrams
 
-Every cell is drawn from a text stick diagram, `cells/CELL/CELL.stick`, by the compiler in `best_tail/sticks.py`. The diagram fixes the order of diffusion contacts and gates in each device row and says how nets are tied. Device widths and lengths come from `cells/unit.toml` and `cells/CELL/sizing.toml`, so one diagram draws every point of the sizing search. All spacings are derived from the kit's rule table (`sg13g2_tech_default.json`, under its own keys such as `Cnt_f` and `M1_b`), and no rule value is typed into the compiler. Layer numbers come from the kit's KLayout layer table (`sg13g2.lyp`), because the stream map (`sg13g2.map`) names only the metal layers.
+Every cell is drawn from a text stick diagram, `cells/CELL/CELL.stick`, by the compiler `best_tail/sticks.py`, which reads, checks and draws it through `best_tail/stick_file.py`, `best_tail/stick_check.py` and `best_tail/stick_draw.py`. The diagram fixes the order of diffusion contacts and gates in each device row and says how nets are tied. Device widths and lengths come from `cells/unit.toml` and `cells/CELL/sizing.toml`, so one diagram draws every point of the sizing search. All spacings are derived from the kit's rule table (`sg13g2_tech_default.json`, under its own keys such as `Cnt_f` and `M1_b`), and no rule value is typed into the compiler. Layer numbers come from the kit's KLayout layer table (`sg13g2.lyp`), because the stream map (`sg13g2.map`) names only the metal layers.
 
 ```
 make gds                                         # every cell into build/gds/

@@ -1,8 +1,10 @@
-# Supply current of mcml_buf_x1 beside sg13g2_buf_1
+# Supply current of the MCML cells beside the kit's cells
 
-Both cells run on one bench (`benches/mcml_buf_x1_supply.sp`): the same pseudo-random sequence (seed 1, 64 vectors, one every 2 ns) drives two drivers of each cell's own kind into a fan-out of four, and the supply current of the cell under test is read through its own VDD source. mcml_buf_x1 is the extracted cell on the extracted mcml_bias, and sg13g2_buf_1 is the kit's netlist. The mean of each vector is taken over a window that starts where the cell's own input crosses its middle (`best_tail/supply.py`), so the charge of an edge falls in the vector that caused it. The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.
+Each MCML cell runs on one bench with its nearest kit cell (`benches/CELL_supply.sp`): the same pseudo-random sequence (seed 1, 64 vectors, one every 2 ns, one bit a vector for each input) drives two drivers of each cell's own kind on every input into a fan-out of four, and the supply current of the cell under test is read through its own VDD source. The MCML cells are the extracted cells on the extracted mcml_bias, and the kit's cells are its netlists. The mean of each vector is taken over a window that starts where the cell's own inputs cross their middles (`best_tail/supply.py`), so the charge of an edge falls in the vector that caused it. The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.
 
-Written by `python -m best_tail.supply_report --out reports/supply_current.md` on a build of `6a771b4-dirty`.
+Written by `python -m best_tail.supply_report --out reports/supply_current.md` on a build of `da2e70e-dirty`.
+
+## mcml_buf_x1 beside sg13g2_buf_1
 
 | corner | cell | mean current (uA) | peak-to-peak (uA) | peak-to-peak over mean (%) | largest step of the vector mean (%) |
 |---|---|---|---|---|---|
@@ -21,3 +23,23 @@ Written by `python -m best_tail.supply_report --out reports/supply_current.md` o
 | ss | -34.9 |
 | ff | -38.5 |
 | ff_hot | -42.0 |
+
+## mcml_and2_x1 beside sg13g2_nand2_1
+
+| corner | cell | mean current (uA) | peak-to-peak (uA) | peak-to-peak over mean (%) | largest step of the vector mean (%) |
+|---|---|---|---|---|---|
+| tt | mcml_and2_x1 | 11.31 | 4.61 | 40.8 | 9.47 |
+| tt | sg13g2_nand2_1 | 2.02 | 393.9 | 19545 | 611 |
+| ss | mcml_and2_x1 | 9.84 | 3.25 | 33.0 | 10.01 |
+| ss | sg13g2_nand2_1 | 1.79 | 234.4 | 13073 | 608 |
+| ff | mcml_and2_x1 | 12.97 | 5.99 | 46.2 | 8.67 |
+| ff | sg13g2_nand2_1 | 2.41 | 661.2 | 27382 | 605 |
+| ff_hot | mcml_and2_x1 | 12.88 | 3.82 | 29.7 | 8.08 |
+| ff_hot | sg13g2_nand2_1 | 2.38 | 605.3 | 25407 | 603 |
+
+| corner | peak-to-peak of mcml_and2_x1 over that of sg13g2_nand2_1 (dB) |
+|---|---|
+| tt | -38.6 |
+| ss | -37.2 |
+| ff | -40.9 |
+| ff_hot | -44.0 |
