@@ -549,6 +549,190 @@ def tran_deck_text(tree, command, sizes=None):
     return "\n".join(lines)
 
 
+# SHARED-RAIL DECK
+
+BUFFER = Tree("mcml_buf_x1", ("A",), ("Y", "Y_N"), tuple(DEVICES["mcml_buf_x1"]), (({"A": 0}, 0), ({"A": 1}, 1)),
+              ("A", {}), {"A": {}}, ("A", "M1", "M2"), {})
+
+
+def shared_cells(cells):
+    return [BUFFER if cell == BUFFER.cell else TREES[cell] for cell in cells]
+
+
+def shared_figures(cells):
+    names = []
+    for tree in shared_cells(cells):
+        for index, _ in enumerate(tree.vectors):
+            names += [f"{tree.cell}_{_node(port)}_{index}" for port in tree.outputs]
+    return names
+
+
+def shared_deck_text(cells, command):
+    """mcml_bias with every gate cell in every input state on one pair of bias rails."""
+    trees = shared_cells(cells)
+    lines = [
+        f"mcml_bias with {', '.join(tree.cell for tree in trees)} in every input state on one pair of bias rails",
+        "",
+        f"* Written by {command}",
+        "",
+        *_fixture_lines(),
+        "* HELD LEVELS",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 {vdd-0.3}",
+        "",
+        "* CELLS",
+        "* One copy of each cell in each input state, at the inputs' stated levels",
+    ]
+    printed = []
+    for tree in trees:
+        for index, (state, _) in enumerate(tree.vectors):
+            nets = {**_held(state)}
+            prefix = f"{tree.cell}_{index}"
+            nets[tree.outputs[0]], nets[tree.outputs[1]] = f"{prefix}_y", f"{prefix}_y_n"
+            lines.append(_instance(tree, f"x{prefix}", nets))
+            printed += [f"{tree.cell}_{_node(port)}_{index}" for port in tree.outputs]
+    lines += ["", ".control", "op"]
+    for tree in trees:
+        for index, _ in enumerate(tree.vectors):
+            prefix = f"{tree.cell}_{index}"
+            lines += [f"let {tree.cell}_{_node(tree.outputs[0])}_{index} = v({prefix}_y)", f"let {tree.cell}_{_node(tree.outputs[1])}_{index} = v({prefix}_y_n)"]
+    for first in range(0, len(printed), 6):
+        lines.append("print " + " ".join(printed[first:first + 6]))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def derive_shared(cells, raw, where="figures"):
+    """Each cell's smallest and largest swing over its input states, and the library's."""
+    figures = {}
+    for tree in shared_cells(cells):
+        high, low = [], []
+        for index, (_, expected) in enumerate(tree.vectors):
+            values = [_value(raw, f"{tree.cell}_{_node(port)}_{index}", where) for port in tree.outputs]
+            on, off = (values[0], values[1]) if expected else (values[1], values[0])
+            if on - off < LOGIC_MARGIN_V:
+                raise TreeError(f"{where}: {tree.cell} does not do its function in state {index}")
+            high.append(on)
+            low.append(off)
+        figures[f"{tree.cell}_swing_min"] = min(high) - max(low)
+        figures[f"{tree.cell}_swing_max"] = max(high) - min(low)
+    figures["shared_swing_min"] = min(value for name, value in figures.items() if name.endswith("_swing_min"))
+    figures["shared_swing_max"] = max(value for name, value in figures.items() if name.endswith("_swing_max"))
+    return figures
+
+
+# CHAIN DECK
+
+CHAIN_STAGES = 4
+
+
+def chain_figures(tree):
+    names = []
+    for stage in range(CHAIN_STAGES + 1):
+        names += [f"low_{stage}", f"high_{stage}"]
+        if stage:
+            names += [f"delay_{stage}_rise_ps", f"delay_{stage}_fall_ps"]
+    return names
+
+
+def chain_deck_text(tree, command, sizes=None):
+    """A chain of cells that each pass the driver input of the one before, with the held inputs from cells of their kind."""
+    if tree.regenerative:
+        raise TreeError(f"{tree.cell} holds a state, and its chain bench is not written by this generator")
+    passing, held = tree.driver
+    lines = [
+        f"{tree.cell} chain of {CHAIN_STAGES} stages, biased by mcml_bias, each driven at the swing that its own kind delivers",
+        "",
+        f"* Written by {command}",
+        "",
+        "* PAIR SIZES",
+        "* The sizing loop alters these for the parametric netlist of its points; an extracted netlist has its own",
+        size_params(sizes or WIDEST),
+        "",
+        *_fixture_lines(),
+        "* HELD LEVELS",
+        "vhigh high 0 {vdd}",
+        "vlow low 0 {vdd-0.3}",
+        "",
+        "* STIMULUS",
+        f"* Ideal edges reach stage 0 only; stage 1 onwards sees the levels that its own kind makes",
+        f"vstep step 0 pwl(0 0 {TRAN_RISE_NS}n 0 {TRAN_RISE_NS + 0.02:g}n 1 {TRAN_FALL_NS}n 1 {TRAN_FALL_NS + 0.02:g}n 0)",
+        "bin in 0 v={vdd}-0.3+0.3*v(step)",
+        "bin_n in_n 0 v={vdd}-0.3*v(step)",
+        "",
+        "* HELD INPUTS",
+        "* Each held input of the stages comes from two cells of their kind at its steering level",
+    ]
+    held_nets = {}
+    for pin, level in held.items():
+        node = _node(pin)
+        start = {passing: "high" if level else "low", f"{passing}_N": "low" if level else "high"}
+        nets = {**start, **_held(held), tree.outputs[0]: f"hold_{node}_d1", tree.outputs[1]: f"hold_{node}_d1_n"}
+        lines.append(_instance(tree, f"xhold_{node}_drive1", nets))
+        nets = {passing: f"hold_{node}_d1", f"{passing}_N": f"hold_{node}_d1_n", **_held(held), tree.outputs[0]: f"hold_{node}", tree.outputs[1]: f"hold_{node}_n"}
+        lines.append(_instance(tree, f"xhold_{node}_drive2", nets))
+        held_nets[pin], held_nets[f"{pin}_N"] = (f"hold_{node}", f"hold_{node}_n")
+    lines += ["", "* CHAIN", "* Stage 0 is driven by the ideal edges; the last stage drives a fan-out of four"]
+    previous = ("in", "in_n")
+    for stage in range(CHAIN_STAGES + 1):
+        nets = {passing: previous[0], f"{passing}_N": previous[1], **held_nets, tree.outputs[0]: f"out{stage}", tree.outputs[1]: f"out{stage}_n"}
+        lines.append(_instance(tree, f"xstage{stage}", nets))
+        previous = (f"out{stage}", f"out{stage}_n")
+    for load in range(1, 5):
+        nets = {passing: previous[0], f"{passing}_N": previous[1], **held_nets, **_outputs(tree, f"load{load}")}
+        lines.append(_instance(tree, f"xload{load}", nets))
+
+    rise, fall = f"{TRAN_RISE_NS}n", f"{TRAN_FALL_NS}n"
+    lines += ["", ".control", f"tran 1p {TRAN_STOP_NS}n 0 5p", "", "* LEVELS OF EVERY STAGE BEFORE EACH EDGE"]
+    for stage in range(CHAIN_STAGES + 1):
+        lines += [f"meas tran low_{stage} find v(out{stage}) at={rise}", f"meas tran high_{stage} find v(out{stage}) at={fall}"]
+    lines += ["", "* DELAY OF EVERY STAGE", "* A signal must pass zero by 10 mV to count, so a stage that never switches has no delay"]
+    for stage in range(CHAIN_STAGES + 1):
+        lines.append(f"let diff_{stage} = v(out{stage}) - v(out{stage}_n)")
+    for stage in range(1, CHAIN_STAGES + 1):
+        before = stage - 1
+        lines += [
+            f"meas tran first_{stage} find diff_{stage} at={rise}",
+            f"meas tran second_{stage} find diff_{stage} at={fall}",
+            f"if first_{stage} < -0.01 and second_{stage} > 0.01",
+            f"  meas tran in_rise_{stage} when diff_{before}=0 rise=1 from={rise}",
+            f"  meas tran out_rise_{stage} when diff_{stage}=0 rise=1 from={rise}",
+            f"  meas tran in_fall_{stage} when diff_{before}=0 fall=1 from={fall}",
+            f"  meas tran out_fall_{stage} when diff_{stage}=0 fall=1 from={fall}",
+            f"  let delay_{stage}_rise_ps = (out_rise_{stage} - in_rise_{stage})*1e12",
+            f"  let delay_{stage}_fall_ps = (out_fall_{stage} - in_fall_{stage})*1e12",
+            f"  print delay_{stage}_rise_ps delay_{stage}_fall_ps",
+            "else",
+            f'  echo "delay_{stage}_rise_ps_defined = 0"',
+            f'  echo "delay_{stage}_fall_ps_defined = 0"',
+            "end",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def derive_chain(tree, raw, where="figures"):
+    """The smallest swing of a stage that its own kind drives, and the spread of their delays."""
+    swings, delays = [], []
+    for stage in range(1, CHAIN_STAGES + 1):
+        low, high = (_value(raw, f"{name}_{stage}", where) for name in ("low", "high"))
+        swings.append(high - low)
+        edges = [_value(raw, f"delay_{stage}_{edge}_ps", where) for edge in ("rise", "fall")]
+        delays.append(None if None in edges else sum(edges) / 2)
+    figures = {f"chain_swing_{stage}": swing for stage, swing in enumerate(swings, 1)}
+    figures["chain_swing"] = min(swings)
+    if None in delays:
+        figures.update(chain_delay_ps=None, chain_delay_spread=None)
+    else:
+        figures.update({f"chain_delay_{stage}_ps": delay for stage, delay in enumerate(delays, 1)})
+        # Every stage but the last drives one stage; the last drives four, so it is compared with none
+        inner = delays[:-1]
+        figures["chain_delay_ps"] = max(inner)
+        figures["chain_delay_spread"] = max(inner) / min(inner)
+    figures.update({f"{name}_defined": 0 for name, value in list(figures.items()) if value is None})
+    return figures
+
+
 def derive_tran(tree, raw, where="figures"):
     """The slower edge of the slower input, and the largest rise time over delay of any input."""
     delays, ratios, figures = [], [], {}
@@ -840,20 +1024,33 @@ def read_raw(path, tree, names=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m best_tail.trees")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, help_text in (("deck", "write the DC bench of a two-level cell"), ("tran", "write the transient bench of a two-level cell"), ("supply", "write the supply-current bench of a two-level cell")):
+    for name, help_text in (("deck", "write the DC bench of a two-level cell"), ("tran", "write the transient bench of a two-level cell"),
+                            ("supply", "write the supply-current bench of a two-level cell"), ("chain", "write the chain bench of a two-level cell")):
         deck = commands.add_parser(name, help=help_text)
         deck.add_argument("cell", choices=sorted(TREES))
         deck.add_argument("--out", type=Path, required=True)
-    for name, help_text in (("derive", "print the DC rows' figures of one run of a tree's DC bench"), ("derive-tran", "print the delay and SSR of one run of a tree's transient bench")):
+    for name, help_text in (("derive", "print the DC rows' figures of one run of a tree's DC bench"), ("derive-tran", "print the delay and SSR of one run of a tree's transient bench"),
+                            ("derive-chain", "print the stages' swing and delay of one run of a tree's chain bench")):
         derived = commands.add_parser(name, help=help_text)
         derived.add_argument("cell", choices=sorted(TREES))
         derived.add_argument("log", nargs="?", help="ngspice output of one point; under signoff, $SIGNOFF_DIR/run.log")
+    shared = commands.add_parser("shared", help="write the shared-rail bench of mcml_bias with the given cells")
+    shared.add_argument("cells", nargs="+", choices=sorted([BUFFER.cell, *TREES]))
+    shared.add_argument("--out", type=Path, required=True)
+    derived = commands.add_parser("derive-shared", help="print each cell's swing of one run of the shared-rail bench")
+    derived.add_argument("cells", nargs="+", choices=sorted([BUFFER.cell, *TREES]))
+    derived.add_argument("--log", help="ngspice output of one run; under signoff, $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
-    tree = TREES[args.cell]
+    if args.command == "shared":
+        command = f"python -m best_tail.trees shared {' '.join(args.cells)} --out {args.out}"
+        args.out.write_text(shared_deck_text(args.cells, command))
+        print(f"wrote {args.out}")
+        return 0
+    tree = TREES[args.cell] if args.command != "derive-shared" else None
 
-    if args.command in ("deck", "tran", "supply"):
+    if args.command in ("deck", "tran", "supply", "chain"):
         command = f"python -m best_tail.trees {args.command} {args.cell} --out {args.out}"
-        writer = {"deck": deck_text, "tran": tran_deck_text, "supply": supply_deck_text}[args.command]
+        writer = {"deck": deck_text, "tran": tran_deck_text, "supply": supply_deck_text, "chain": chain_deck_text}[args.command]
         args.out.write_text(writer(tree, command, committed_sizes(args.cell)))
         print(f"wrote {args.out}")
         return 0
@@ -866,11 +1063,15 @@ def main(argv=None):
             return 1
         log = Path(folder) / "run.log"
     try:
-        if args.command == "derive":
+        if args.command == "derive-shared":
+            figures = derive_shared(args.cells, read_raw(log, None, shared_figures(args.cells)), str(log))
+        elif args.command == "derive":
             figures = derive(tree, read_raw(log, tree), str(log))
             figures.update(derive_ratios(figures, str(log)))
-        else:
+        elif args.command == "derive-tran":
             figures = derive_tran(tree, read_raw(log, tree, tran_figures(tree)), str(log))
+        else:
+            figures = derive_chain(tree, read_raw(log, tree, chain_figures(tree)), str(log))
     except TreeError as error:
         print(f"trees: {error}", file=sys.stderr)
         return 1

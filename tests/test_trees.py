@@ -280,3 +280,61 @@ def test_the_stacked_branch_swings_its_current_times_the_load(simulated, cases, 
     session = run_session(cases / "hand_load_drop.sp", spec_corners()["tt"], [point], [], ["drop_difference"], tmp_path)
     swing = raw["out_y_3"] - raw["out_y_1"]
     assert swing == pytest.approx(session.figures[0]["drop_difference"], rel=0.02)
+
+
+# CHAIN AND SHARED RAILS
+
+def test_committed_chain_and_shared_decks_are_the_generated_ones(root):
+    assert (root / "benches" / "mcml_and2_x1_chain.sp").read_text() == trees.chain_deck_text(
+        AND2, "python -m best_tail.trees chain mcml_and2_x1 --out benches/mcml_and2_x1_chain.sp", trees.committed_sizes("mcml_and2_x1", root))
+    cells = ["mcml_buf_x1", "mcml_and2_x1"]
+    assert (root / "benches" / "mcml_shared_rails.sp").read_text() == trees.shared_deck_text(
+        cells, "python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 --out benches/mcml_shared_rails.sp")
+    limits = (root / "signoff" / "mcml.limits.toml").read_text()
+    assert "derive-shared mcml_buf_x1 mcml_and2_x1\"" in limits
+
+
+def chain_raw(delays, swings):
+    raw = {}
+    for stage in range(trees.CHAIN_STAGES + 1):
+        raw[f"low_{stage}"], raw[f"high_{stage}"] = 0.9, 0.9 + (swings[stage - 1] if stage else 0.3)
+        if stage:
+            raw[f"delay_{stage}_rise_ps"], raw[f"delay_{stage}_fall_ps"] = delays[stage - 1], delays[stage - 1]
+    return raw
+
+
+@pytest.mark.parametrize("delays", [(200, 210, 220, 500), (220, 210, 200, 500)])
+def test_the_chain_spread_leaves_out_the_loaded_last_stage_in_either_order(delays):
+    figures = trees.derive_chain(AND2, chain_raw(delays, (0.29, 0.28, 0.275, 0.274)))
+    assert figures["chain_delay_spread"] == pytest.approx(1.1) and figures["chain_delay_ps"] == 220
+    assert figures["chain_swing"] == pytest.approx(0.274)
+
+
+def test_a_chain_stage_that_never_switches_has_no_delay():
+    raw = chain_raw((200, 210, 220, 500), (0.29, 0.28, 0.275, 0.274))
+    raw["delay_2_rise_ps"] = None
+    figures = trees.derive_chain(AND2, raw)
+    assert figures["chain_delay_spread"] is None and figures["chain_delay_spread_defined"] == 0
+
+
+def shared_raw(buffer_low, and2_low):
+    raw = {"mcml_buf_x1_y_0": buffer_low, "mcml_buf_x1_y_n_0": 1.2, "mcml_buf_x1_y_1": 1.2, "mcml_buf_x1_y_n_1": buffer_low}
+    for index, low in enumerate(and2_low):
+        high_y = index == 3
+        raw[f"mcml_and2_x1_y_{index}"], raw[f"mcml_and2_x1_y_n_{index}"] = (1.19, low) if high_y else (low, 1.19)
+    return raw
+
+
+@pytest.mark.parametrize("lows", [(0.92, 0.90, 0.91, 0.93), (0.93, 0.91, 0.90, 0.92)])
+def test_the_shared_rails_take_each_cells_worst_state_in_either_order(lows):
+    figures = trees.derive_shared(["mcml_buf_x1", "mcml_and2_x1"], shared_raw(0.9, lows))
+    assert figures["mcml_and2_x1_swing_min"] == pytest.approx(1.19 - 0.93)
+    assert figures["mcml_and2_x1_swing_max"] == pytest.approx(1.19 - 0.90)
+    assert figures["shared_swing_min"] == pytest.approx(0.26) and figures["shared_swing_max"] == pytest.approx(0.30)
+
+
+def test_a_shared_cell_that_fails_its_function_fails():
+    raw = shared_raw(0.9, (0.92, 0.90, 0.91, 0.93))
+    raw["mcml_buf_x1_y_1"] = 0.9
+    with pytest.raises(TreeError, match="mcml_buf_x1 does not do its function in state 1"):
+        trees.derive_shared(["mcml_buf_x1", "mcml_and2_x1"], raw)

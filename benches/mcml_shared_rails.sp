@@ -1,0 +1,64 @@
+mcml_bias with mcml_buf_x1, mcml_and2_x1 in every input state on one pair of bias rails
+
+* Written by python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 --out benches/mcml_shared_rails.sp
+
+* IREF FIXTURE
+* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size
+* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+.param w_segment=0.5u l_segment=2.355u
+vsupply vdd 0 {vdd}
+vref_fix ref_top 0 {vref}
+xref1 ref_top ref1 0 rppd w={w_segment} l={l_segment}
+xref2 ref1 ref2 0 rppd w={w_segment} l={l_segment}
+xref3 ref2 ref3 0 rppd w={w_segment} l={l_segment}
+xref4 ref3 ref4 0 rppd w={w_segment} l={l_segment}
+xref5 ref4 ref5 0 rppd w={w_segment} l={l_segment}
+xref6 ref5 ref6 0 rppd w={w_segment} l={l_segment}
+xref7 ref6 ref7 0 rppd w={w_segment} l={l_segment}
+xref8 ref7 ref8 0 rppd w={w_segment} l={l_segment}
+xref9 ref8 ref9 0 rppd w={w_segment} l={l_segment}
+xref10 ref9 ref10 0 rppd w={w_segment} l={l_segment}
+xref11 ref10 ref11 0 rppd w={w_segment} l={l_segment}
+xref12 ref11 ref12 0 rppd w={w_segment} l={l_segment}
+xref13 ref12 ref13 0 rppd w={w_segment} l={l_segment}
+xref14 ref13 ref14 0 rppd w={w_segment} l={l_segment}
+xref15 ref14 ref15 0 rppd w={w_segment} l={l_segment}
+xref16 ref15 ref16 0 rppd w={w_segment} l={l_segment}
+xref17 ref16 ref17 0 rppd w={w_segment} l={l_segment}
+xref18 ref17 ref18 0 rppd w={w_segment} l={l_segment}
+xref19 ref18 ref19 0 rppd w={w_segment} l={l_segment}
+xref20 ref19 0 0 rppd w={w_segment} l={l_segment}
+fref vdd iref vref_fix -1
+xbias iref vdd 0 vrfn vrfp mcml_bias
+
+* HELD LEVELS
+vhigh high 0 {vdd}
+vlow low 0 {vdd-0.3}
+
+* CELLS
+* One copy of each cell in each input state, at the inputs' stated levels
+xmcml_buf_x1_0 low high mcml_buf_x1_0_y mcml_buf_x1_0_y_n vdd 0 vrfn vrfp mcml_buf_x1
+xmcml_buf_x1_1 high low mcml_buf_x1_1_y mcml_buf_x1_1_y_n vdd 0 vrfn vrfp mcml_buf_x1
+xmcml_and2_x1_0 low high low high mcml_and2_x1_0_y mcml_and2_x1_0_y_n vdd 0 vrfn vrfp mcml_and2_x1
+xmcml_and2_x1_1 low high high low mcml_and2_x1_1_y mcml_and2_x1_1_y_n vdd 0 vrfn vrfp mcml_and2_x1
+xmcml_and2_x1_2 high low low high mcml_and2_x1_2_y mcml_and2_x1_2_y_n vdd 0 vrfn vrfp mcml_and2_x1
+xmcml_and2_x1_3 high low high low mcml_and2_x1_3_y mcml_and2_x1_3_y_n vdd 0 vrfn vrfp mcml_and2_x1
+
+.control
+op
+let mcml_buf_x1_y_0 = v(mcml_buf_x1_0_y)
+let mcml_buf_x1_y_n_0 = v(mcml_buf_x1_0_y_n)
+let mcml_buf_x1_y_1 = v(mcml_buf_x1_1_y)
+let mcml_buf_x1_y_n_1 = v(mcml_buf_x1_1_y_n)
+let mcml_and2_x1_y_0 = v(mcml_and2_x1_0_y)
+let mcml_and2_x1_y_n_0 = v(mcml_and2_x1_0_y_n)
+let mcml_and2_x1_y_1 = v(mcml_and2_x1_1_y)
+let mcml_and2_x1_y_n_1 = v(mcml_and2_x1_1_y_n)
+let mcml_and2_x1_y_2 = v(mcml_and2_x1_2_y)
+let mcml_and2_x1_y_n_2 = v(mcml_and2_x1_2_y_n)
+let mcml_and2_x1_y_3 = v(mcml_and2_x1_3_y)
+let mcml_and2_x1_y_n_3 = v(mcml_and2_x1_3_y_n)
+print mcml_buf_x1_y_0 mcml_buf_x1_y_n_0 mcml_buf_x1_y_1 mcml_buf_x1_y_n_1 mcml_and2_x1_y_0 mcml_and2_x1_y_n_0
+print mcml_and2_x1_y_1 mcml_and2_x1_y_n_1 mcml_and2_x1_y_2 mcml_and2_x1_y_n_2 mcml_and2_x1_y_3 mcml_and2_x1_y_n_3
+.endc
+.end

@@ -4,13 +4,15 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 
 | stage | budget | command | runs | measured |
 |---|---|---|---|---|
-| venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | 17.9 s + 42.1 s |
-| netlists, layouts, LEF | 2 min | `make gds schematics lef` | 5 cells and 3 arrays drawn, 5 schematics, 5 LEFs | 3.2 s + 8.5 s + 3.0 s |
-| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 8 layouts | 5.0 s |
-| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | 3 corners (tt, ss, ff) side by side, 81 transient runs each (9 slews by 9 loads), one ngspice session a corner | 188 s (tt), 311 s (ss) and 324 s (ff) in the CI run of af62966, 2.3 to 4.0 s a run |
-| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners (one operating point each), one OpenROAD run and one KLayout merge, the rail check | about 2 s for the currents, 2 s for `flow/block/run.sh` (`block_flow_seconds` in `build/block/straps.txt`, CI run of af62966), under 1 s for the check |
-| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (1 drawn point), then 490 tests with the ngspice runs of the session runner, the bias bench, the hand checks, the search decks, the rail check and a second route of the block | 44 s + 44 s (CI run of af62966) |
-| signoff run, rows at their corners | 16 min | `taskset -c 2,3 signoff run signoff/mcml.toml` | 8 layouts through DRC, LVS and extraction, the routed block through DRC and LVS, 1 abutment array, 350 logic items at 9 corners on the real mcml_bias, arcs at 3 Liberty corners, 5 benches for the spec rows, 3 faults | 317 s (work tree at af62966) |
+| venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 1 min (build/venv at 0:23, the Hdl21 venv at 1:21 of the run) |
+| netlists, layouts, LEF | 2 min | `make gds schematics lef` | 6 cells and 3 arrays drawn, 6 schematics, 6 LEFs | about 1 min together with extraction |
+| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 9 layouts | (with the row above, up to 1:37 of the run) |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | 3 corners side by side, each 81 transient runs of mcml_buf_x1 and 162 of mcml_and2_x1 (two side states) and one operating point per input state | 13 min 40 s, 2.9 to 3.8 s a run with three sessions on two cores; over its row, and listed in `signoff/pending` |
+| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | about 1 min |
+| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 597 tests | 93 s + 110 s |
+| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 9 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 374 logic items at 9 corners, 265 arcs items at 3 Liberty corners, 9 benches for 32 spec rows, 3 faults | 10 min 45 s |
+
+These times come from the CI run of a fresh clone of 8aea879 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 30 min 26 s in all. Other work ran on the machine's other cores at the time. The first four rows are read from the build folder's file times, and the last three from the run's own printed times.
 
 The sign-off row was timed again once mcml_bias drove the logic fixture and the benches ran. Logic and the specification then took 300 s each, side by side, of the 307 s. With the real bias every logic run simulates the bias cell too, and the three two-row arrays took about 2 minutes a corner on the 64 input states of their six buffers. They now run five vectors that drive every buffer high and low beside neighbours in both states. The buffers share nothing but their rails, so the other input states would only repeat these, and logic fell from about 19 minutes to 5.
 
@@ -29,13 +31,14 @@ The stick compiler draws mcml_buf_x1 in well under a second. The kit's DRC deck,
 
 ## Sizing loop
 
-The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s.
+The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s. The trees stage added about 30 s to the smoke run (fresh clone of da2e70e: 84.5 s, whole run 13 min 12 s), and mcml_and2_x1 with its side states about 8 min to characterisation (fresh clone of 8aea879: whole run 30 min 26 s).
 
 | stage | smoke plan, points a corner | full plan, points a corner | full run, points simulated | full run, seconds a point |
 |---|---|---|---|---|
-| load | 162 | 6,993 | 504 sweeps of 37 currents | 0.012 |
-| tail | 30 | 1,295 | 1,744 | 0.009 |
-| pair | 60 | 9,065 | 858 | 0.36 to 0.46 |
+| load | 162 | 6,993 | 504 sweeps of 37 currents | 0.007 to 0.012 |
+| tail | 30 | 1,295 | 1,744 | 0.005 to 0.009 |
+| pair | 60 | 9,065 | 858 | 0.27 to 0.46 |
+| trees (each of four) | 12 | 1,813 | 24 | 0.66 to 1.36 |
 | transient | 12 | 1,813 | 6 | 0.8 to 1.0 |
 | layout, one drawn point | 2 drawn, 1 re-size | 8 drawn, 3 re-sizes | 1 | 17 to 31 (drawing, extraction, 8 DC and 2 transient runs) |
 
