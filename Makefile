@@ -11,12 +11,13 @@ PY := $(VENV)/bin/python
 HDL21_PY := $(HDL21_VENV)/bin/python
 export PDK := ihp-sg13g2
 
-CELLS := mcml_bias mcml_buf_x1 mcml_and2_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
+CELLS := mcml_bias mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4
 
 # Signal ports of each cell for its LEF, NAME:DIRECTION in schematic order
 PORTS_mcml_bias := IREF:input
 PORTS_mcml_buf_x1 := A:input A_N:input Y:output Y_N:output
 PORTS_mcml_and2_x1 := A:input A_N:input B:input B_N:input Y:output Y_N:output
+PORTS_mcml_xor2_x1 := A:input A_N:input B:input B_N:input Y:output Y_N:output
 
 ARRAYS := mcml_array_two_row_0 mcml_array_two_row_1 mcml_array_two_row_2
 
@@ -25,10 +26,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 ARRAY_GDS := $(ARRAYS:%=build/gds/%.gds)
 SCHEMATICS := $(foreach cell,$(CELLS),build/cells/$(cell)/$(cell).spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := build/extracted/mcml_buf_x1.spice build/extracted/mcml_and2_x1.spice build/extracted/mcml_bias.spice
+EXTRACTED := build/extracted/mcml_buf_x1.spice build/extracted/mcml_and2_x1.spice build/extracted/mcml_xor2_x1.spice build/extracted/mcml_bias.spice
 LIBS := build/lib/mcml_tt.lib build/lib/mcml_ss.lib build/lib/mcml_ff.lib
 # Cells with Liberty views, characterised on their extracted netlists
-LIB_CELLS := mcml_buf_x1 mcml_and2_x1
+LIB_CELLS := mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1
 VERILOG_VIEWS := $(LIB_CELLS:%=build/verilog/%.v)
 
 .PHONY: all build gds schematics lef liberty block views test smoke size supply-report pytest signoff clean
@@ -78,9 +79,12 @@ build/cells/%.spice: cells/%.stick cells/unit.toml $(wildcard cells/*/sizing.tom
 # ABSTRACTS
 lef: $(LEFS)
 
-build/lef/%.lef: build/gds/%.gds flow/lef/write_lef.tcl
+# Magic writes the metal; the cell's own via cuts are added under OBS so that a router keeps its
+# cut spacing from them
+build/lef/%.lef: build/gds/%.gds flow/lef/write_lef.tcl best_tail/lef_cuts.py $(VENV)/.done
 	mkdir -p build/lef
 	CELL=$* GDS=$< LEF=$@ SIGNAL_PORTS='$(PORTS_$*)' magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc flow/lef/write_lef.tcl < /dev/null > build/lef/$*.magic.txt 2>&1 || (cat build/lef/$*.magic.txt; exit 1)
+	$(PY) -m best_tail.lef_cuts $@ $< $* || (rm -f $@; exit 1)
 
 # LIBERTY AND TIMED VERILOG
 liberty: $(LIBS) $(VERILOG_VIEWS)

@@ -1,6 +1,6 @@
-mcml_bias with mcml_buf_x1, mcml_and2_x1 in every input state on one pair of bias rails
+mcml_bias with mcml_buf_x1, mcml_and2_x1, mcml_xor2_x1 in every input state on one pair of bias rails
 
-* Written by python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 --out benches/mcml_shared_rails.sp
+* Written by python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1 --out benches/mcml_shared_rails.sp
 
 * IREF FIXTURE
 * The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size
@@ -43,6 +43,10 @@ xmcml_and2_x1_0 low high low high mcml_and2_x1_0_y mcml_and2_x1_0_y_n vdd 0 vrfn
 xmcml_and2_x1_1 low high high low mcml_and2_x1_1_y mcml_and2_x1_1_y_n vdd 0 vrfn vrfp mcml_and2_x1
 xmcml_and2_x1_2 high low low high mcml_and2_x1_2_y mcml_and2_x1_2_y_n vdd 0 vrfn vrfp mcml_and2_x1
 xmcml_and2_x1_3 high low high low mcml_and2_x1_3_y mcml_and2_x1_3_y_n vdd 0 vrfn vrfp mcml_and2_x1
+xmcml_xor2_x1_0 low high low high mcml_xor2_x1_0_y mcml_xor2_x1_0_y_n vdd 0 vrfn vrfp mcml_xor2_x1
+xmcml_xor2_x1_1 low high high low mcml_xor2_x1_1_y mcml_xor2_x1_1_y_n vdd 0 vrfn vrfp mcml_xor2_x1
+xmcml_xor2_x1_2 high low low high mcml_xor2_x1_2_y mcml_xor2_x1_2_y_n vdd 0 vrfn vrfp mcml_xor2_x1
+xmcml_xor2_x1_3 high low high low mcml_xor2_x1_3_y mcml_xor2_x1_3_y_n vdd 0 vrfn vrfp mcml_xor2_x1
 
 .control
 op
@@ -58,7 +62,17 @@ let mcml_and2_x1_y_2 = v(mcml_and2_x1_2_y)
 let mcml_and2_x1_y_n_2 = v(mcml_and2_x1_2_y_n)
 let mcml_and2_x1_y_3 = v(mcml_and2_x1_3_y)
 let mcml_and2_x1_y_n_3 = v(mcml_and2_x1_3_y_n)
+let mcml_xor2_x1_y_0 = v(mcml_xor2_x1_0_y)
+let mcml_xor2_x1_y_n_0 = v(mcml_xor2_x1_0_y_n)
+let mcml_xor2_x1_y_1 = v(mcml_xor2_x1_1_y)
+let mcml_xor2_x1_y_n_1 = v(mcml_xor2_x1_1_y_n)
+let mcml_xor2_x1_y_2 = v(mcml_xor2_x1_2_y)
+let mcml_xor2_x1_y_n_2 = v(mcml_xor2_x1_2_y_n)
+let mcml_xor2_x1_y_3 = v(mcml_xor2_x1_3_y)
+let mcml_xor2_x1_y_n_3 = v(mcml_xor2_x1_3_y_n)
 print mcml_buf_x1_y_0 mcml_buf_x1_y_n_0 mcml_buf_x1_y_1 mcml_buf_x1_y_n_1 mcml_and2_x1_y_0 mcml_and2_x1_y_n_0
 print mcml_and2_x1_y_1 mcml_and2_x1_y_n_1 mcml_and2_x1_y_2 mcml_and2_x1_y_n_2 mcml_and2_x1_y_3 mcml_and2_x1_y_n_3
+print mcml_xor2_x1_y_0 mcml_xor2_x1_y_n_0 mcml_xor2_x1_y_1 mcml_xor2_x1_y_n_1 mcml_xor2_x1_y_2 mcml_xor2_x1_y_n_2
+print mcml_xor2_x1_y_3 mcml_xor2_x1_y_n_3
 .endc
 .end

@@ -4,7 +4,7 @@ mcml_xor2_x1 DC and small-signal bench, biased by mcml_bias, each input driven b
 
 * PAIR DEVICE COPY SIZES
 * The defaults are the drawn cell's; the sizing loop alters them with each point's
-.param w_upper=1.99u l_upper=0.26u ng_upper=2 w_lower=1.99u l_lower=0.26u ng_lower=2
+.param w_upper=1.99u l_upper=0.26u ng_upper=1 w_lower=1.99u l_lower=0.26u ng_lower=1
 
 * IREF FIXTURE
 * The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size

@@ -46,6 +46,11 @@ vand2_vdd vdd and2_vdd 0
 vand2_vss and2_vss 0 0
 xand2 in_a in_a_n in_a in_a_n z z_n and2_vdd and2_vss vrfn vrfp mcml_and2_x1
 
+* XOR2, BOTH INPUTS HIGH
+vxor2_vdd vdd xor2_vdd 0
+vxor2_vss xor2_vss 0 0
+xxor2 in_a in_a_n in_a in_a_n w w_n xor2_vdd xor2_vss vrfn vrfp mcml_xor2_x1
+
 .control
 op
 let i_bias = 1e3*i(vbias_vdd)
@@ -55,6 +60,8 @@ let i_buffer_vss = 1e3*i(vbuffer_vss)
 let i_and2 = 1e3*i(vand2_vdd)
 let i_and2_vss = 1e3*i(vand2_vss)
 print i_bias i_bias_vss i_buffer i_buffer_vss
-print i_and2 i_and2_vss
+let i_xor2 = 1e3*i(vxor2_vdd)
+let i_xor2_vss = 1e3*i(vxor2_vss)
+print i_and2 i_and2_vss i_xor2 i_xor2_vss
 .endc
 .end

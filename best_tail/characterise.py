@@ -26,9 +26,12 @@ COLUMNS = ("time", "a", "a_n", "y", "y_n", "i_cell", "i_a", "i_a_n")
 # The table keeps every other slew and load of these, and the ones between where the curve bends.
 # Slews are Liberty slews between the 20 % and 80 % points of a pin's own levels, so a ramp over the
 # input's levels lasts the slew over 0.6, as signoff drives it.
-DENSE_SLEWS_NS = (0.03, 0.05, 0.08, 0.13, 0.2, 0.32, 0.5, 0.8, 1.2)
-# One input of mcml_buf_x1 takes 4.0 fF to 4.2 fF at tt and ss, so the loads run from one input to eight
-DENSE_LOADS_FF = (4.0, 6.0, 8.0, 12.0, 16.0, 20.0, 24.0, 28.0, 33.0)
+# Seven points an axis, as the kit's own tables have: at nine, three corners of the three gate cells
+# would take about twice the CI row of the stage. The slews step by a factor of about 1.85.
+DENSE_SLEWS_NS = (0.03, 0.055, 0.1, 0.19, 0.35, 0.65, 1.2)
+# One input of mcml_buf_x1 takes 4.0 fF to 4.2 fF at tt and ss, and input A of mcml_xor2_x1, which
+# drives both upper pairs, 6.5 fF to 6.8 fF, so the loads run from one buffer input to six XOR2 inputs
+DENSE_LOADS_FF = (4.0, 6.0, 8.0, 12.0, 18.0, 28.0, 42.0)
 BASE_EVERY = 2
 # A bend is where linear interpolation between the base points misses the point between them by
 # more than this share, on signoff's measure of a bend
@@ -36,13 +39,19 @@ BEND_SHARE = 0.02
 LIGHT_INPUTS, HEAVY_INPUTS = (0.5, 2.0), 6.0
 
 LEAD_NS = 0.1
-# 12 ns lets the slowest output (3 ns of fall transition at 33 fF) settle before the second edge, and
-# keeps three corners of two cells near their CI row. Sign-off's arcs agreed within 3.5 % at 12 ns and
-# 3.3 % at 15 ns; at 10 ns the ss tables moved by up to 2.8 % from 15 ns.
-SETTLE_NS = 12.0
-# 50 ps halves the run time of 20 ps and moves the tt tables by 0.8 % in delay and 1.6 % in slew at most;
-# 100 ps moves the slews by up to 3 %
-MAX_STEP_PS = 50
+# Each edge is followed by SETTLE_NS before the next one. An output's low level follows the tail current,
+# which recovers over about 10 ns after an edge, so the second edge of a point starts from a level a few
+# mV from its own; 12 ns at 33 fF let sign-off's arcs agree within 3.5 % (3.3 % at 15 ns). The heaviest
+# load is now 40 fF, so the time grows with it.
+SETTLE_NS = 14.0
+# The time step follows the local truncation error at RELTOL; the largest step only bounds it in the flat
+# stretches between edges. At 250 ps and 1e-4 a session of 81 points of mcml_xor2_x1 took 106 s where
+# 50 ps and 1e-3 took 199 s, and the tables of the two moved by at most 1.6 ps in delay and 1.1 % in
+# slew at tt and ss. On nine points at tt, against a run at 5 ps and 1e-5, 250 ps and 1e-4 stayed within
+# 3.0 ps (0.5 %) in delay and 1.2 % in slew, and 50 ps and 1e-3 within 1.6 ps and 0.6 %. At 250 ps and
+# 1e-3 the slews moved by up to 4.3 % (the runs are named in the note "Characterisation").
+MAX_STEP_PS = 250
+RELTOL = 1e-4
 # Shares of each pin's own levels: stated levels for an MCML input, measured VOL and VOH for an
 # MCML output
 DELAY_SHARE = 0.5
@@ -210,10 +219,12 @@ def deck_text(cell, settings, fixture, plan=None, logic=None):
         f"{cell} characterisation, one rise and one fall of {pin} with {pin}_N its complement, {side_text}",
         "",
         "* POINT",
-        "* slew and load are altered for each point, and the ramp in the control block",
-        f".param slew=0.1n load=2f threshold={DELAY_SHARE} ramp=1n",
-        f".param t_rise={{{LEAD_NS}n + ramp}} t_fall={{t_rise + ramp + {SETTLE_NS}n}}",
-        "vslew slew_probe 0 {slew}",
+        "* slew and load are altered for each point; the ramp follows from the slew, and its probe hands it",
+        "* to the control block",
+        f".param slew=0.1n load=2f threshold={DELAY_SHARE}",
+        f".param ramp={{slew/{SLEW_SHARE_HIGH - SLEW_SHARE_LOW:g}}}",
+        ".param t_rise={" + f"{LEAD_NS}n" + " + ramp} t_fall={t_rise + ramp + " + f"{SETTLE_NS:g}n" + "}",
+        "vramp ramp_probe 0 {ramp}",
         "",
         "* SUPPLY AND FIXTURE",
         "vvdd VDD 0 {vdd}",
@@ -236,23 +247,21 @@ def deck_text(cell, settings, fixture, plan=None, logic=None):
         lines += ["", "* HELD INPUTS", *held]
     lines += [
         "",
-        ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-12",
+        f".option klu method=gear reltol={RELTOL:g} chgtol=1e-16 trtol=1 abstol=1e-12",
         "",
         ".control",
         "set wr_singlescale",
         "set appendwrite",
-        "op",
-        f"let vol = v({first_low})",
-        f"let voh = v({first_high})",
-        "let vdd_level = v(VDD)",
-        "let i_standing = i(vcell)",
-        f"let ramp_value = v(slew_probe)/{SLEW_SHARE_HIGH - SLEW_SHARE_LOW}",
-        f"let stop_value = {2 * LEAD_NS + 2 * SETTLE_NS}e-9 + 3*ramp_value",
-        "let ramp_s = ramp_value",
-        "print vol voh i_standing ramp_s",
-        "alterparam ramp = $&ramp_value",
-        "reset",
+        "let ramp_value = @vramp[dc]",
+        f"let stop_value = {2 * LEAD_NS + 2 * SETTLE_NS:g}e-9 + 3*ramp_value",
         f"tran 1p $&stop_value 0 {MAX_STEP_PS}p",
+        "* The transient's first point is its operating point, before either edge; every figure is made",
+        "* in the transient's plot, so that print names none by its plot",
+        "let ramp_s = ramp_value",
+        f"let vol = v({first_low})[0]",
+        f"let voh = v({first_high})[0]",
+        "let i_standing = vcell#branch[0]",
+        "print vol voh i_standing ramp_s",
         f"wrdata {WAVES} v({node}) v({node}_n) v({true_out}) v({complement}) vcell#branch va#branch va_n#branch",
         ".endc",
         ".end",

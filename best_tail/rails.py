@@ -19,6 +19,7 @@ MEASURED = {
     "mcml_bias": ("i_bias", "i_bias_vss"),
     "mcml_buf_x1": ("i_buffer", "i_buffer_vss"),
     "mcml_and2_x1": ("i_and2", "i_and2_vss"),
+    "mcml_xor2_x1": ("i_xor2", "i_xor2_vss"),
 }
 FIGURES = [name for pair in MEASURED.values() for name in pair]
 SENSOR_AGREEMENT = 0.01  # VDD and VSS sensors of one cell, relative

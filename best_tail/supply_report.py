@@ -32,6 +32,7 @@ class SupplyBench:
 BENCHES = (
     SupplyBench("mcml_buf_x1", "sg13g2_buf_1", 1),
     SupplyBench("mcml_and2_x1", "sg13g2_nand2_1", 2),
+    SupplyBench("mcml_xor2_x1", "sg13g2_xor2_1", 2),
 )
 
 

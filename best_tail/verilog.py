@@ -48,7 +48,10 @@ def table_values(text, kind):
 
 
 def path_delays(liberty_text, cell):
-    """{(related, pin): (rise, fall)} in ns, each the table's middle entry."""
+    """{(related, pin): (rise, fall)} in ns, each the table's middle entry.
+
+    A pin with timing groups for several side states (each with its when) gets the slowest of them for
+    each edge, since a specify path with no condition must hold in every state."""
     found = {}
     for pin, body in blocks(cell_block(liberty_text, cell), "pin"):
         for _, timing in blocks(body, "timing"):
@@ -56,7 +59,9 @@ def path_delays(liberty_text, cell):
             if not related:
                 raise VerilogError(f"a timing group of {pin} has no related_pin")
             rise, fall = (table_values(timing, f"cell_{edge}") for edge in ("rise", "fall"))
-            found[related[1], pin] = (rise[len(rise) // 2], fall[len(fall) // 2])
+            middle = (rise[len(rise) // 2], fall[len(fall) // 2])
+            before = found.get((related[1], pin))
+            found[related[1], pin] = middle if before is None else tuple(max(pair) for pair in zip(before, middle))
     if not found:
         raise VerilogError(f"{cell} has no timing arcs")
     return found

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ROOT / "build" / "block"
 PLATFORM = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "ihp-sg13g2"
-CELLS = ["mcml_bias", "mcml_buf_x1", "mcml_and2_x1", "mcml_fill_1", "mcml_fill_2", "mcml_fill_4"]
+CELLS = ["mcml_bias", "mcml_buf_x1", "mcml_and2_x1", "mcml_xor2_x1", "mcml_fill_1", "mcml_fill_2", "mcml_fill_4"]
 
 
 def run_flow(out, threads, **extra):

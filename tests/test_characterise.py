@@ -284,3 +284,18 @@ def test_every_plan_names_each_element_once(cell):
         netlist = text.split(".control")[0].splitlines()[1:]
         names = [line.split()[0].lower() for line in netlist if line.strip() and line.strip()[0].isalpha()]
         assert len(names) == len(set(names)), f"{plan.name}: {sorted(name for name in names if names.count(name) > 1)}"
+
+
+# TIMED VERILOG
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_a_path_of_two_side_states_takes_the_slower_of_each_edge(cases, swapped):
+    # the first side state has the slower rise (0.50 ns) and the second the slower fall (0.25 ns),
+    # in the file's order and swapped
+    text = (cases / "liberty_two_side_states.lib").read_text()
+    if swapped:
+        first = text.index("      timing () {")
+        second = text.index("      timing () {", first + 1)
+        end = text.index("    }\n  }\n}")
+        text = text[:first] + text[second:end] + text[first:second] + text[end:]
+    assert verilog.path_delays(text, "mcml_case") == {("A", "Y"): (0.50, 0.25)}

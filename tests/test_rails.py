@@ -351,10 +351,11 @@ def test_currents_cover_every_corner(measured):
     assert measured["unit"] == "mA"
     assert list(measured["corner"]) == [corner.name for corner in corners]
     for cells in measured["corner"].values():
-        assert sorted(cells) == ["mcml_and2_x1", "mcml_bias", "mcml_buf_x1"]
+        assert sorted(cells) == ["mcml_and2_x1", "mcml_bias", "mcml_buf_x1", "mcml_xor2_x1"]
         assert cells["mcml_bias"] > cells["mcml_buf_x1"] > 0
-        # Both cells copy one unit of tail current
+        # Every gate cell copies one unit of tail current
         assert cells["mcml_and2_x1"] == pytest.approx(cells["mcml_buf_x1"], rel=0.02)
+        assert cells["mcml_xor2_x1"] == pytest.approx(cells["mcml_buf_x1"], rel=0.02)
 
 
 def segment():

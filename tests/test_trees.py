@@ -40,10 +40,11 @@ def test_committed_deck_is_the_generated_one(root, cell):
     assert path.read_text() == trees.deck_text(TREES[cell], f"python -m best_tail.trees deck {cell} --out benches/{cell}_dc.sp", trees.committed_sizes(cell, root))
 
 
-@pytest.mark.parametrize("kind, writer", [("tran", trees.tran_deck_text), ("supply", trees.supply_deck_text)])
-def test_committed_and2_decks_are_the_generated_ones(root, kind, writer):
-    path = root / "benches" / f"mcml_and2_x1_{kind}.sp"
-    assert path.read_text() == writer(AND2, f"python -m best_tail.trees {kind} mcml_and2_x1 --out benches/mcml_and2_x1_{kind}.sp", trees.committed_sizes("mcml_and2_x1", root))
+@pytest.mark.parametrize("cell", ["mcml_and2_x1", "mcml_xor2_x1"])
+@pytest.mark.parametrize("kind, writer", [("tran", trees.tran_deck_text), ("supply", trees.supply_deck_text), ("chain", trees.chain_deck_text)])
+def test_committed_decks_of_the_drawn_trees_are_the_generated_ones(root, cell, kind, writer):
+    path = root / "benches" / f"{cell}_{kind}.sp"
+    assert path.read_text() == writer(TREES[cell], f"python -m best_tail.trees {kind} {cell} --out benches/{cell}_{kind}.sp", trees.committed_sizes(cell, root))
 
 
 def test_every_tree_device_is_in_the_cell_table():
@@ -284,14 +285,12 @@ def test_the_stacked_branch_swings_its_current_times_the_load(simulated, cases, 
 
 # CHAIN AND SHARED RAILS
 
-def test_committed_chain_and_shared_decks_are_the_generated_ones(root):
-    assert (root / "benches" / "mcml_and2_x1_chain.sp").read_text() == trees.chain_deck_text(
-        AND2, "python -m best_tail.trees chain mcml_and2_x1 --out benches/mcml_and2_x1_chain.sp", trees.committed_sizes("mcml_and2_x1", root))
-    cells = ["mcml_buf_x1", "mcml_and2_x1"]
+def test_committed_shared_deck_is_the_generated_one(root):
+    cells = ["mcml_buf_x1", "mcml_and2_x1", "mcml_xor2_x1"]
     assert (root / "benches" / "mcml_shared_rails.sp").read_text() == trees.shared_deck_text(
-        cells, "python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 --out benches/mcml_shared_rails.sp")
+        cells, "python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1 --out benches/mcml_shared_rails.sp")
     limits = (root / "signoff" / "mcml.limits.toml").read_text()
-    assert "derive-shared mcml_buf_x1 mcml_and2_x1\"" in limits
+    assert "derive-shared mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1\"" in limits
 
 
 def chain_raw(delays, swings):

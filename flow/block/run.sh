@@ -6,7 +6,7 @@ platform=$FLOW_HOME/platforms/ihp-sg13g2
 out=${OUT:-build/block}
 currents=${CURRENTS:-build/block/rail_currents.toml}
 threads=${THREADS:-$(nproc)}
-cells="mcml_bias mcml_buf_x1 mcml_and2_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4"
+cells="mcml_bias mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1 mcml_fill_1 mcml_fill_2 mcml_fill_4"
 mkdir -p $out
 
 lefs="lef/mcml_site.lef"

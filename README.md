@@ -11,6 +11,7 @@ Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sti
 | mcml_bias | replica bias, drives VRFN and VRFP | IREF | drawn, judged by its bench (see the note "mcml_bias, the replica bias cell") |
 | mcml_buf_x1 | Y = A, Y_N = !A | A A_N Y Y_N | drawn, sized by the loop, judged on the real bias |
 | mcml_and2_x1 | Y = A & B, Y_N = !(A & B), balanced tree | A A_N B B_N Y Y_N | drawn, sized by the cell search, judged on the real bias (see the note "mcml_and2_x1") |
+| mcml_xor2_x1 | Y = A ^ B, Y_N = !(A ^ B) | A A_N B B_N Y Y_N | drawn, sized by the cell search, judged on the real bias, Liberty at tt, ss and ff (see the note "mcml_xor2_x1") |
 | mcml_fill_1, mcml_fill_2, mcml_fill_4 | rails, wells and taps only | none | drawn, placed by the block's fill step |
 
 IREF is specified as a reference voltage across an rppd resistor of the swing resistor's size: 0.302 V across twenty segments of 0.5/2.355 um in series, the unit current of 11.3 uA at tt.

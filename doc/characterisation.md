@@ -1,10 +1,10 @@
 # Characterisation
 
-`best_tail/characterise.py` writes `lib/mcml_tt.lib`, `lib/mcml_ss.lib` and `lib/mcml_ff.lib` (the fast corner, for hold) for mcml_buf_x1 and mcml_and2_x1, from ngspice runs on the netlists that `signoff extract` writes. The `[library]` fixture of `signoff/mcml.toml` stands around the cell, so every arc sees the real mcml_bias and its modelled IREF. `best_tail/verilog.py` then writes the `specify` block of each cell's Verilog model from the tt tables. Both run in `make build` (target `liberty`, cells `LIB_CELLS`), and sign-off compares the committed files with the rebuilt ones.
+`best_tail/characterise.py` writes `lib/mcml_tt.lib`, `lib/mcml_ss.lib` and `lib/mcml_ff.lib` (the fast corner, for hold) for mcml_buf_x1, mcml_and2_x1 and mcml_xor2_x1, from ngspice runs on the netlists that `signoff extract` writes. The `[library]` fixture of `signoff/mcml.toml` stands around the cell, so every arc sees the real mcml_bias and its modelled IREF. `best_tail/verilog.py` then writes the `specify` block of each cell's Verilog model from the tt tables. Both run in `make build` (target `liberty`, cells `LIB_CELLS`), and sign-off compares the committed files with the rebuilt ones.
 
 ## Arcs and side states
 
-A cell is characterised one input at a time. For each input, every level of the other inputs at which that input switches the output is a plan, and each plan is one ngspice session: the input pair ramps up and down while the other inputs hold their stated levels. mcml_buf_x1 has one plan. mcml_and2_x1 has two, A with B high and B with A high.
+A cell is characterised one input at a time. For each input, every level of the other inputs at which that input switches the output is a plan, and each plan is one ngspice session: the input pair ramps up and down while the other inputs hold their stated levels. mcml_buf_x1 has one plan. mcml_and2_x1 has two, A with B high and B with A high. mcml_xor2_x1 has four, each input with the other low and with it high.
 
 Plans of one input that switch the output the same way share a timing arc, whose tables are the slowest of theirs point by point. An input that switches the output both ways, as in an XOR2 or the select of a MUX2, gets one arc for each plan, named by its `when`. The arcs from X and from X_N carry the same tables with opposite senses, because the pair switches together. Each output's internal power tables take half of the edge's energy.
 
@@ -20,7 +20,7 @@ The output's middle is not its balanced level. The PMOS load is near the edge of
 
 ## Tables
 
-Each plan runs 81 points, nine input slews (30 ps to 1.2 ns) by nine loads (4 fF, one buffer input, to 33 fF, about eight). A point drives the input pair with a straight ramp, as sign-off does, and takes one rise and one fall, the fall 12 ns after the rise's ramp ends. The tables keep every second slew and load, and the points between where linear interpolation would miss them by more than 2 %. Nearly every slew is kept, because that measure divides by the delay, which is small at the slowest inputs.
+Each plan runs 49 points, seven input slews (30 ps to 1.2 ns, each about 1.85 times the one before) by seven loads (4 fF, one buffer input, to 42 fF, six inputs A of mcml_xor2_x1, which drive both of its upper pairs). A point drives the input pair with a straight ramp, as sign-off does, and takes one rise and one fall, the fall 14 ns after the rise's ramp ends. The tables keep every second slew and load, and the points between where linear interpolation would miss them by more than 2 %. Nearly every slew is kept, because that measure divides by the delay, which is small at the slowest inputs. Seven points an axis is what the kit's own tables have; at nine, three corners of the three gate cells would take about twice the stage's CI row.
 
 | figure | definition |
 |---|---|
@@ -32,6 +32,10 @@ The `[library]` fixture feeds mcml_bias and its IREF copy from a supply source o
 
 ## Run time
 
-The transient runs take steps of 50 ps at most. On an earlier build, 20 ps took twice as long, and the tables it gave differed from the 50 ps ones by 1.2 % in delay and 2.4 % in slew at most. The fall waits 12 ns after the rise. The slowest output edge, a fall of 3 ns at 33 fF, has settled by then, and sign-off's arcs agreed within 3.5 % at 12 ns against 3.3 % at 15 ns. At 10 ns the ss tables moved by up to 2.8 % from those at 15 ns.
+The time step follows the truncation error at a relative tolerance of 1e-4, and 250 ps is the largest step, which binds only in the flat stretches between edges. A session of 81 points of mcml_xor2_x1 at tt (plan A with B low) took 106 s against 199 s at the earlier 50 ps and 1e-3, and the tables moved by at most 1.6 ps in delay and 1.1 % in slew at tt and ss. On nine of those points at tt, against a run at 5 ps and 1e-5, the new setting stayed within 3.0 ps (0.5 %) in delay and 1.2 % in slew, and the old one within 1.6 ps and 0.6 %. At 250 ps and 1e-3 the slews moved by up to 4.3 %. These runs were made in the work tree by a script that is not committed, on a machine where `nproc` gives 8.
 
-The tables in `lib/` were written by `make liberty` in the work tree at the landing of mcml_and2_x1, on a machine where `nproc` gives 8, the three corners side by side with one core each. A corner took 136 to 141 s of sessions for mcml_buf_x1 (81 runs) and 314 to 371 s for mcml_and2_x1 (162 runs), 1.7 to 2.3 s a run, and the whole target 8 min 38 s (23 min 52 s of processor time). `signoff run signoff/mcml.toml --only arcs,liberty` on those files passed 265 of 265 arcs items and 44 of 44 liberty items.
+The cell's levels and standing current are read from the transient's first point, its operating point, so a point runs no second operating point. That alone took the same session from 219 s to 199 s with the same tables.
+
+The fall waits 14 ns after the rise. An output's low level follows the tail current, which recovers over about 10 ns after an edge: in that session at 6 fF, Y_N was 19 mV above its final low level 2 ns after the edge, 8 mV at 3 ns and under 1 mV at 8 ns. With the wait cut to 3 ns at the lightest loads, the second edge's delay moved by up to 12 %, so the wait stays the same at every load. Sign-off's arcs agreed within 3.5 % at 12 ns and 33 fF, against 3.3 % at 15 ns.
+
+The tables in `lib/` were written by `make build` in the work tree at the landing of mcml_xor2_x1, on a machine where `nproc` gives 8, the three corners side by side with one core each. A corner took 51 to 64 s of sessions for mcml_buf_x1 (49 runs), 133 to 158 s for mcml_and2_x1 (98 runs) and 233 to 298 s for mcml_xor2_x1 (196 runs), 1.0 to 1.6 s a run. An earlier run of the same stage pinned to two cores (`taskset -c 4,5 make liberty`, with 40 fF as the heaviest load) took 602 s in all. `signoff run signoff/mcml.toml` on these files passed 665 of 665 arcs items and 60 of 60 liberty items.

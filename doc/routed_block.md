@@ -1,6 +1,6 @@
 # Routed block
 
-The test block in `flow/block/` places the row cells in OpenROAD and routes them as a block would: one mcml_bias, a chain of three mcml_buf_x1 and a fan-out of four more, then a chain of three mcml_and2_x1 with a fan-out of four (two loads on each input), with every empty site filled by mcml_fill cells. It proves that the cells route with their bias rails intact, and `signoff run` judges its DRC and LVS in the routed check.
+The test block in `flow/block/` places the row cells in OpenROAD and routes them as a block would: one mcml_bias, a chain of three mcml_buf_x1 and a fan-out of four more, then a chain of three mcml_and2_x1 with a fan-out of four (two loads on each input) and a chain of three mcml_xor2_x1 with a fan-out of four (two loads on each input), with every empty site filled by mcml_fill cells. It proves that the cells route with their bias rails intact, and `signoff run` judges its DRC and LVS in the routed check.
 
 ![Routed block](mcml_block.png)
 
@@ -19,11 +19,15 @@ The netlist `flow/block/mcml_block.v` names only signal ports. VDD, VSS, VRFN an
 
 ## Rails
 
-VDD and VSS are Metal1 followpins from `pdngen` with Metal4 straps, 1.2 um wide, joined to the rails by via stacks. The strap pitch is derived before the flow runs. `python -m best_tail.rails currents` runs `benches/rail_current.sp` on the extracted mcml_bias, mcml_buf_x1 and mcml_and2_x1 at the nine 1.2 V corners, with each cell on supply sensors of its own. `python -m best_tail.rails spacing` then takes the densest cell over the corners, counts it on both rows of a rail, and gives the largest pitch at which the rail beside a strap stays within the kit's 1 mA/um. That pitch is capped at 50 um and rounded down to whole sites. The flow writes the pitch it used to `build/block/straps.txt`.
+VDD and VSS are Metal1 followpins from `pdngen` with Metal4 straps, 1.2 um wide, joined to the rails by via stacks. The strap pitch is derived before the flow runs. `python -m best_tail.rails currents` runs `benches/rail_current.sp` on the extracted mcml_bias, mcml_buf_x1, mcml_and2_x1 and mcml_xor2_x1 at the nine 1.2 V corners, with each cell on supply sensors of its own. `python -m best_tail.rails spacing` then takes the densest cell over the corners, counts it on both rows of a rail, and gives the largest pitch at which the rail beside a strap stays within the kit's 1 mA/um. That pitch is capped at 50 um and rounded down to whole sites. The flow writes the pitch it used to `build/block/straps.txt`.
 
 VRFN and VRFP are special nets, so the detailed router leaves them alone. They join along each row through the Metal3 rails of the cells and the fill, and across the rows through Metal4 straps of 0.30 um, one pair in each strap pitch. A Via3_XX joins a strap to its own rail in every row. A flipped row carries VRFN on track 9 and VRFP on track 3, so the via of each strap moves between the two tracks from row to row.
 
 The fill step is what keeps the bias nets whole. Without it a gap cuts a row's Metal3 rail, and the cells between two gaps that no strap crosses lose their bias. The fault `block_no_fill` in `signoff/mcml.toml` drops the fill step from a copy of `flow/block/block.tcl`. The block then routes without error, but block LVS splits VRFN and VRFP.
+
+## Cuts in the LEF
+
+mcml_xor2_x1 joins the Metal1 pads of its A and A_N gates to a Metal2 bar through Via1 of its own. Magic's `lef write` gives the pins and the obstructions their metal only, so the router saw a Metal1 pad with no cut on it and dropped its own Via1 there, 30 to 180 nm from the cell's. The merged cuts broke V1.a, V1.b and M2.c1 at nine places in the first routed block with the XOR2 chain. `best_tail/lef_cuts.py` now writes every Via1 to Via4 cut of a cell's GDS under the OBS of its LEF, on the cut layer, after Magic has written it; the router keeps the kit's cut spacing from them, and the routed check passed 9 of 9 items on the rebuilt block. `tests/test_lef.py` holds the step to its cases and every committed LEF to the Via1 cuts of its cell.
 
 ## Rail current
 
@@ -33,10 +37,10 @@ The fill step is what keeps the bias nets whole. Without it a gap cuts a row's M
 |---|---|
 | densest cell, per row | mcml_buf_x1 at ff, 2.47 uA/um |
 | strap pitch used | 49.92 um (104 sites, the 50 um cap) |
-| largest rail current | 0.077 mA at ff, VDD rail at y = 20.16 um, against 0.44 mA |
+| largest rail current | 0.062 mA at ff, VDD rail at y = 20.16 um, against 0.44 mA |
 | rail past the outer strap | 37.44 um (VDD) and 31.68 um (VSS) |
 
-The figures are from `make block` in the work tree at the landing of mcml_and2_x1. The strap pattern alternates VDD and VSS, so one net's outer strap sits three quarters of a pitch from the core edge. That end of the rail carries up to 1.5 times the current that the spacing rule assumes between straps. The rule has a margin of 3.6 at the 50 um cap, and the check measures the real ends in any case.
+The figures are from `make block` in the work tree at the landing of mcml_xor2_x1. The strap pattern alternates VDD and VSS, so one net's outer strap sits three quarters of a pitch from the core edge. That end of the rail carries up to 1.5 times the current that the spacing rule assumes between straps. The rule has a margin of 3.6 at the 50 um cap, and the check measures the real ends in any case.
 
 ## Repeatability
 

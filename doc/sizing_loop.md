@@ -71,7 +71,7 @@ None of the three units carries every tree. The one with the least shortfall (lo
 | mcml_mux2_x1 | swing 0.2506 V (Y_N, sf), Av of S 1.362 (sf), NM of A0 0.1135 V (sf), CMRR of A1 15.84 (fs), lower-level VSR 0.9663 (fs) |
 | mcml_latch_x1 | swing 0.2513 V (sf), NM of CLK 0.0657 V (fs, and under 0.12 V at tt too), lower-level VSR 0.9736 (fs) |
 
-Every failing row is at the 1.08 V corners, and the latch's CLK margin fails at tt as well. A held latch flips when CLK is still below its balanced point (about 0.17 V below at ss), because the D pair overcomes the hold pair before it has half the tail. The upper level's VSR and the overall VSR pass in every tree. The fastest point that meets every DC row is the buffer's 381.4 ps at tt. No tree meets every DC row at a unit that the tail stage allows, and the trees have no transient bench yet, so they report no delay. These rows stand in `signoff/pending`.
+Every failing row is at the 1.08 V corners, and the latch's CLK margin fails at tt as well. A held latch flips when CLK is still below its balanced point (about 0.17 V below at ss), because the D pair overcomes the hold pair before it has half the tail. The upper level's VSR and the overall VSR pass in every tree. The fastest point that meets every DC row is the buffer's 381.4 ps at tt. No tree meets every DC row at a unit that the tail stage allows, and the unit search runs no transient of the trees, so they report no delay here (mcml_and2_x1 reports its own in the note "mcml_and2_x1"). These rows stand in `signoff/pending`.
 
 `signoff run signoff/mcml.toml` on the cells of this unit gave Av 1.41 and NM 0.122 V at sf (the least), swing 0.287 to 0.307 V, CMRR 52 or more and VSR 0.99 or more for the buffer. The bias phase margin was 58.7 degrees at ff, so the OTA's PMOS mirror devices were shortened in `cells/mcml_bias/sizing.toml` from 6.92/0.52 um to 5.2/0.39 um, which gave 63.1 degrees. Open for the buffer are the delay rows and the supply mean step, listed in `signoff/pending` with their values.
 

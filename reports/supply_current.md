@@ -2,7 +2,7 @@
 
 Each MCML cell runs on one bench with its nearest kit cell (`benches/CELL_supply.sp`): the same pseudo-random sequence (seed 1, 64 vectors, one every 2 ns, one bit a vector for each input) drives two drivers of each cell's own kind on every input into a fan-out of four, and the supply current of the cell under test is read through its own VDD source. The MCML cells are the extracted cells on the extracted mcml_bias, and the kit's cells are its netlists. The mean of each vector is taken over a window that starts where the cell's own inputs cross their middles (`best_tail/supply.py`), so the charge of an edge falls in the vector that caused it. The figures are reported and not gated here; the ripple ratio and the mean step are spec rows of the sign-off.
 
-Written by `python -m best_tail.supply_report --out reports/supply_current.md` on a build of `da2e70e-dirty`.
+Written by `python -m best_tail.supply_report --out reports/supply_current.md` on a build of `dea057e-dirty`.
 
 ## mcml_buf_x1 beside sg13g2_buf_1
 
@@ -43,3 +43,23 @@ Written by `python -m best_tail.supply_report --out reports/supply_current.md` o
 | ss | -37.2 |
 | ff | -40.9 |
 | ff_hot | -44.0 |
+
+## mcml_xor2_x1 beside sg13g2_xor2_1
+
+| corner | cell | mean current (uA) | peak-to-peak (uA) | peak-to-peak over mean (%) | largest step of the vector mean (%) |
+|---|---|---|---|---|---|
+| tt | mcml_xor2_x1 | 11.30 | 3.95 | 35.0 | 10.82 |
+| tt | sg13g2_xor2_1 | 4.96 | 340.1 | 6856 | 390 |
+| ss | mcml_xor2_x1 | 9.83 | 2.53 | 25.7 | 9.28 |
+| ss | sg13g2_xor2_1 | 4.30 | 181.7 | 4221 | 385 |
+| ff | mcml_xor2_x1 | 12.96 | 5.01 | 38.6 | 10.65 |
+| ff | sg13g2_xor2_1 | 5.78 | 598.7 | 10358 | 393 |
+| ff_hot | mcml_xor2_x1 | 12.88 | 2.81 | 21.8 | 6.72 |
+| ff_hot | sg13g2_xor2_1 | 5.95 | 442.0 | 7434 | 385 |
+
+| corner | peak-to-peak of mcml_xor2_x1 over that of sg13g2_xor2_1 (dB) |
+|---|---|
+| tt | -38.7 |
+| ss | -37.1 |
+| ff | -41.6 |
+| ff_hot | -43.9 |

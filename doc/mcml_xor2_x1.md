@@ -1,0 +1,64 @@
+# mcml_xor2_x1
+
+mcml_xor2_x1 is the library's MCML XOR2. Y is A exclusive-or B, and Y_N is its complement, so the same cell serves as an XNOR2. It stands on the library's unit (`cells/unit.toml`) and chooses its own upper and lower pairs, as mcml_and2_x1 does.
+
+## Circuit
+
+B steers the tail current to one of two upper pairs, and A steers the pair that B turns on. The two upper pairs drive the outputs in opposite senses, so every path from an output to the tail runs through two devices.
+
+| device | size | drain | gate | source |
+|---|---|---|---|---|
+| MT | unit tail | tail | VRFN | VSS |
+| MB | lower | s1 | B | tail |
+| MBN | lower | s0 | B_N | tail |
+| MA1 | upper (pair) | Y | A | s1 |
+| MAN1 | upper (pair) | Y_N | A_N | s1 |
+| MA0 | upper (pair) | Y_N | A | s0 |
+| MAN0 | upper (pair) | Y | A_N | s0 |
+| MP1, MP2 | unit load | Y_N, Y | VRFP | VDD |
+
+The upper pair under the OFF lower device still carries that device's leakage, and it steers the leakage against the working pair. In subthreshold its gm over current is high, so it takes about a tenth off the gain of input A at the hot 1.08 V corners.
+
+## Layout
+
+The cell is 17 sites wide (8.16 um) for pair and lower lengths up to 0.52 um. The PMOS loads sit at 4.0 to 4.56 um, two fingers each, directly over the upper devices. Every NMOS shares one row (0.6 to 2.6 um) with one finger per device, in three strips: the lower pair (`s1 MB tail MBN s0`), the upper quad and the tail. The upper quad runs round the ring s0, Y_N, s1, Y and back to s0, so each output has one drain between an A gate and an A_N gate, and the strip is its own mirror image with A and A_N, Y and Y_N, and s0 and s1 exchanged. A and A_N alternate along the strip, so each pair of gate pads is joined on Metal2 (A at y = 2.7 um, A_N at 3.11 um) instead of by a poly bar.
+
+The outputs' wiring capacitance agrees within 2 % up to L = 0.52 um (0.681 fF on Y and 0.667 fF on Y_N at 1.99/0.26 um). From L = 0.585 um a gate pitch is wider than a site, each pin beside an output costs a whole site, and the cell grows to 20 to 24 sites with the outputs' drains no longer alike. The compiler places each pinned column on the next site centre by itself and cannot keep the gaps beside the two outputs equal.
+
+## Sizing
+
+The cell search (`python -m best_tail.cell_search mcml_xor2_x1 --workers 6 --write --table reports/mcml_xor2_x1_search.csv`) took 862 s on 6 workers. At the library's unit no pair on the grid meets every DC row at the eight DC corners, and the nearest miss is 1.99/0.26 um for both pairs, written to `cells/mcml_xor2_x1/sizing.toml`.
+
+## Benches
+
+The DC, transient, chain and supply decks are written by `python -m best_tail.trees deck|tran|chain|supply mcml_xor2_x1` from the cell table, as for mcml_and2_x1. Every input comes through two XOR2 that pass it with the other input low, four XOR2 load the outputs, and the supply bench runs beside `sg13g2_xor2_1`.
+
+## Liberty
+
+The cell is in `lib/mcml_tt.lib`, `lib/mcml_ss.lib` and `lib/mcml_ff.lib`. Each input switches the output both ways, so the characteriser runs four plans at each corner, A with B low and with B high, and B with A low and with A high, and each gives an arc of its own, named by its `when` (positive unate on Y with the other input low, negative with it high). Seven slews by seven loads run to 42 fF, six of the cell's own A inputs. `verilog/mcml_xor2_x1.v` takes the slower of the two side states at each edge for its unconditioned `specify` paths, from the tt tables.
+
+Adding the cell's four plans to the three corners would have taken the stage to about twice its CI row. The stage was made smaller by count and by time per run before the cell joined it: seven points an axis instead of nine, the levels read from the transient's own operating point, and a step bounded by the truncation error at 1e-4 with 250 ps at most (note "Characterisation").
+
+## Results
+
+The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the plan names, are these:
+
+| row | worst | corner | limit |
+|---|---|---|---|
+| swing of Y and of Y_N | 0.2500 V (ss 0.2577 V, fs 0.2583 V) | sf | 0.27 to 0.33 V |
+| Av | 1.246 (ss 1.295, fs 1.268) | sf | 1.4 or more |
+| NM | 0.1223 V | sf | 0.12 V or more |
+| CMRR | 52.4 | ss | 20 or more |
+| VSR, lower level | 0.9728 (sf 0.9731) | fs | 0.975 or more |
+| VSR, upper level | 0.9903 | fs | 0.975 or more |
+| VSR, overall | 0.9634 | fs | 0.95 or more |
+| FO4 delay | 724.1 ps (B; A 528.9 ps) | tt | 72 ps |
+| FO4 delay | 830.3 ps (B; A 608.6 ps) | ss | 113 ps |
+| SSR | 1.54 | tt | 5 or less |
+| chain, last stage's swing | 0.2510 V (tt 0.2839 V) | ss | 0.27 to 0.33 V |
+| supply ripple beside sg13g2_xor2_1 | -36.3 dB | ss | -20 dB or less |
+| supply mean step | 10.82 % | tt | 2 % or less |
+
+The DC misses are at the hot 1.08 V corners (ss, sf, fs) and follow from the unit, as for mcml_and2_x1. The XOR2 loses more gain than the AND2 on input A, because the upper pair under the OFF lower device steers its leakage against the working pair. B, the lower input, is the slower one. Each stage of the XOR2 chain steers with the swing that the stage before it delivers, so at ss the last stage swings 0.2510 V against 0.2577 V on the DC bench, whose inputs come through two cells of its kind. In the shared-rail bench, with ideal levels on every input, the cell swings 0.2665 V at sf, the lowest of the three gate cells. These rows stand in `signoff/pending` with their values, and `reports/supply_current.md` gives the cell beside the kit's XOR2 at tt, ss, ff and ff_hot; there the MCML cell's peak-to-peak supply current is 37 to 44 dB below the kit cell's.
+
+The routed test block (`flow/block/`) places a three-stage XOR2 chain with a fan-out of four after the AND2 chain, and sign-off's routed check passes its DRC and LVS.
