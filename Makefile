@@ -93,11 +93,10 @@ $(EXTRACTED) &: $(GDS) $(ARRAY_GDS) $(SCHEMATICS)
 	signoff extract -D schematics=build/cells signoff/mcml.toml
 
 # The three corners run side by side, one ngspice session at a time each
+# One process runs every plan of every cell at the three corners, one ngspice session a core
 $(LIBS) &: $(EXTRACTED) $(LIB_CELLS:%=build/lef/%.lef) best_tail/characterise.py best_tail/bench.py signoff/mcml.toml signoff/mcml.limits.toml
-	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner tt --lef-dir build/lef --out build/lib/mcml_tt.lib & typical=$$!; \
-	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner ss --lef-dir build/lef --out build/lib/mcml_ss.lib & slow=$$!; \
-	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner ff --lef-dir build/lef --out build/lib/mcml_ff.lib & fast=$$!; \
-	wait $$typical && wait $$slow && wait $$fast
+	$(PY) -m best_tail.characterise $(LIB_CELLS) --corner tt ss ff --lef-dir build/lef --workers $(CORES) \
+	    --out build/lib/mcml_tt.lib build/lib/mcml_ss.lib build/lib/mcml_ff.lib
 
 build/verilog/%.v: build/lib/mcml_tt.lib verilog/%.v best_tail/verilog.py
 	$(PY) -m best_tail.verilog $* --lib build/lib/mcml_tt.lib --model verilog/$*.v --out $@

@@ -224,7 +224,10 @@ def _resolve_include(deck, raw):
 
 # SESSION DECK
 
-def session_text(deck, corner, points, includes):
+def session_text(deck, corner, points, includes, point_lines=None):
+    """One ngspice session of the deck at every point. By default a point sets its .params and resets the
+    circuit; point_lines(index, point) may give the control lines of a point instead, which alter the
+    circuit in place and spare the reset's parsing."""
     for name in corner.params:
         if name.lower() in deck.params:
             raise DeckError(deck.path, deck.params[name.lower()], f".param {name} is set by corner {corner.name}")
@@ -240,8 +243,11 @@ def session_text(deck, corner, points, includes):
         # Drop the last point's plots, so a long session does not grow and none of their vectors
         # can stand in for one that this point fails to make
         lines.append("destroy all")
-        lines += [f"alterparam {name}={_spice_value(value, f'point {index}: {name}')}" for name, value in point.items()]
-        lines.append("reset")
+        if point_lines is None:
+            lines += [f"alterparam {name}={_spice_value(value, f'point {index}: {name}')}" for name, value in point.items()]
+            lines.append("reset")
+        else:
+            lines += point_lines(index, point)
         lines += deck.control
         lines.append(f"echo best_tail point {index} end")
     lines += [f"echo {SESSION_END}", ".endc", ".end", ""]
@@ -396,7 +402,7 @@ class Session:
     folder: Path
 
 
-def run_session(deck, corner, points, includes, figures, folder):
+def run_session(deck, corner, points, includes, figures, folder, point_lines=None):
     if not isinstance(deck, Deck):
         deck = read_deck(deck)
     _check_points(points)
@@ -414,7 +420,7 @@ def run_session(deck, corner, points, includes, figures, folder):
     if not spiceinit.is_file():
         raise BenchError(corner.name, None, f"no .spiceinit in the kit ($PDK_ROOT/{PDK}/libs.tech/ngspice)")
     shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / SESSION_DECK).write_text(session_text(deck, corner, points, includes))
+    (folder / SESSION_DECK).write_text(session_text(deck, corner, points, includes, point_lines))
 
     log = folder / SESSION_LOG
     log.unlink(missing_ok=True)

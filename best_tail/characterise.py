@@ -42,7 +42,7 @@ LEAD_NS = 0.1
 # Each edge is followed by SETTLE_NS before the next one. An output's low level follows the tail current,
 # which recovers over about 10 ns after an edge, so the second edge of a point starts from a level a few
 # mV from its own; 12 ns at 33 fF let sign-off's arcs agree within 3.5 % (3.3 % at 15 ns). The heaviest
-# load is now 40 fF, so the time grows with it.
+# load is now 42 fF, so the time grows with it.
 SETTLE_NS = 14.0
 # The time step follows the local truncation error at RELTOL; the largest step only bounds it in the flat
 # stretches between edges. At 250 ps and 1e-4 a session of 81 points of mcml_xor2_x1 took 106 s where
@@ -324,16 +324,68 @@ def _netlists(cell, extracted):
     return netlists
 
 
-def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_SLEWS_NS, loads_ff=DENSE_LOADS_FF, plan=None, logic=None):
+def _level_values(settings, pin, corner):
+    low, high = settings.get("levels", {}).get(pin, ["vdd - 0.3", "vdd"])
+    names = {"vdd": corner.vdd, **corner.params}
+    return tuple(float(eval(str(level), {"__builtins__": {}}, names)) for level in (low, high))
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def point_alters(settings, corner, plan):
+    """The control lines that set a point in place: the loads, the input pair's edges and the ramp probe.
+
+    They give the circuit that the deck's parameters give at that slew and load, without the reset that
+    would parse the bias cell again at every point."""
+    low, high = _level_values(settings, plan.pin, corner)
+    low_n, high_n = _level_values(settings, f"{plan.pin}_N", corner)
+    share = DELAY_SHARE
+
+    def lines(index, point):
+        slew, load = (_seconds_or_farads(point[name], f"point {index}: {name}") for name in ("slew", "load"))
+        ramp = slew / (SLEW_SHARE_HIGH - SLEW_SHARE_LOW)
+        t_rise = LEAD_NS * 1e-9 + ramp
+        t_fall = t_rise + ramp + SETTLE_NS * 1e-9
+        pin = [0, low, t_rise - share * ramp, low, t_rise + (1 - share) * ramp, high, t_fall - (1 - share) * ramp, high, t_fall + share * ramp, low]
+        pin_n = [0, high_n, t_rise - (1 - share) * ramp, high_n, t_rise + share * ramp, low_n, t_fall - share * ramp, low_n, t_fall + (1 - share) * ramp, high_n]
+        return [
+            f"alter cload_y = {_number(load)}",
+            f"alter cload_y_n = {_number(load)}",
+            "alter @va[pwl] = [ " + " ".join(_number(value) for value in pin) + " ]",
+            "alter @va_n[pwl] = [ " + " ".join(_number(value) for value in pin_n) + " ]",
+            f"alter vramp dc = {_number(ramp)}",
+        ]
+
+    return lines
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def _seconds_or_farads(text, what):
+    found = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnu]?)", str(text))
+    if not found:
+        raise CharacteriseError(f"{what}: {text!r} is not a number with a scale of f, p, n or u")
+    return float(found[1]) * SCALE[found[2]]
+
+
+def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_SLEWS_NS, loads_ff=DENSE_LOADS_FF, plan=None, logic=None, reset=False):
+    """One session of a plan over the points; each point is set in place by alter lines, or with reset by
+    the deck's own parameters."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlists = _netlists(cell, extracted)
+    logic = logic or cell_logic(cell)
+    plan = plan or plans_of(logic)[0]
     deck_path = folder / "characterise.sp"
     deck_path.write_text(deck_text(cell, settings, fixture, plan, logic))
     (folder / WAVES).unlink(missing_ok=True)
     points = points_of(slews_ns, loads_ff)
     begin = time.monotonic()
-    session = run_session(read_deck(deck_path), corner, points, netlists, ["vol", "voh", "i_standing", "ramp_s"], folder)
+    lines = None if reset else point_alters(settings, corner, plan)
+    session = run_session(read_deck(deck_path), corner, points, netlists, ["vol", "voh", "i_standing", "ramp_s"], folder, lines)
     seconds = time.monotonic() - begin
     waves = read_waves(folder / WAVES, len(points))
     return session, waves, seconds
@@ -667,45 +719,78 @@ def lef_area(path, cell):
 
 # CORNER
 
-def characterise_cell(cell, corner, corners, settings, fixture, extracted, work, lef, workers=1):
-    logic = cell_logic(cell)
-    plans = plans_of(logic)
-    folder = Path(work) / cell / corner.name
+def plan_result(cell, corner, settings, fixture, extracted, folder, logic, plan, states):
+    """The tables of one plan: one session over every point, measured on the output levels of its states."""
     levels = {pin: _level_swing(settings, pin, corner) for source in logic.inputs for pin in (source, f"{source}_N")}
-
-    # The static states come first, because every output's thresholds are its own levels in them
-    states = static_states(cell, corner, settings, fixture, extracted, folder / "states", logic)
-    leakage = {state_when(logic, state): corner.vdd * values[0] for state, values in states.items()}
-
-    def run(plan):
-        session, waves, seconds = simulate(cell, corner, settings, fixture, extracted, folder / plan.name, plan=plan, logic=logic)
-        first = session.figures[0]
-        if any(abs(figures[key] - first[key]) > 1e-6 for figures in session.figures for key in ("vol", "voh")):
-            raise CharacteriseError(f"{cell} {corner.name}, {plan.name}: VOL and VOH differ between points of one session")
-        thresholds, thresholds_n = plan_levels(corner, logic, plan, states)
-        tables, charges = measure(cell, corner.name, session, waves, thresholds, DENSE_SLEWS_NS, DENSE_LOADS_FF, levels, plan.pin, plan.sense, logic.outputs, thresholds_n)
-        return {"plan": plan, "tables": tables, "charges": charges, "thresholds": (thresholds, thresholds_n), "session": session, "seconds": seconds}
-
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        results = list(pool.map(run, plans))
-    view = finish(cell, corner, logic, results, leakage, lef_area(lef, cell))
-    runs = sum(len(result["session"].figures) for result in results)
-    seconds = sum(result["seconds"] for result in results)
-    return view, {"runs": runs, "seconds": seconds, "seconds_per_run": seconds / runs, "slews": view.slews, "loads": view.loads}
+    session, waves, seconds = simulate(cell, corner, settings, fixture, extracted, folder / plan.name, plan=plan, logic=logic)
+    first = session.figures[0]
+    if any(abs(figures[key] - first[key]) > 1e-6 for figures in session.figures for key in ("vol", "voh")):
+        raise CharacteriseError(f"{cell} {corner.name}, {plan.name}: VOL and VOH differ between points of one session")
+    thresholds, thresholds_n = plan_levels(corner, logic, plan, states)
+    tables, charges = measure(cell, corner.name, session, waves, thresholds, DENSE_SLEWS_NS, DENSE_LOADS_FF, levels, plan.pin, plan.sense, logic.outputs, thresholds_n)
+    return {"plan": plan, "tables": tables, "charges": charges, "thresholds": (thresholds, thresholds_n), "session": session, "seconds": seconds}
 
 
-def characterise(cells, corner_name, out, config=CONFIG, extracted=EXTRACTED, work=WORK, lefs=None, command="", workers=1):
-    views, stats = [], {}
-    for cell in cells:
-        corners, settings, fixture = read_settings(config, cell)
-        corner = corner_named(corners, corner_name)
-        lef = (lefs or {}).get(cell, f"lef/{cell}.lef")
-        view, stats[cell] = characterise_cell(cell, corner, corners, settings, fixture, extracted, work, lef, workers)
-        views.append(view)
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(library_text(corner, views, command))
+@dataclass
+class CellCorner:
+    cell: str
+    corner: Corner
+    settings: dict
+    fixture: str
+    lef: Path
+    logic: object = None
+
+    def __post_init__(self):
+        self.logic = cell_logic(self.cell)
+
+    def folder(self, work):
+        return Path(work) / self.cell / self.corner.name
+
+
+def characterise(cells, corner_names, outs, config=CONFIG, extracted=EXTRACTED, work=WORK, lefs=None, command="", workers=1):
+    """A Liberty file of the cells at each corner. Every plan of every cell and corner waits in one pool of
+    `workers` sessions, so that no core stands idle while another corner finishes."""
+    if isinstance(corner_names, str):
+        corner_names, outs = [corner_names], [outs]
+    if len(corner_names) != len(outs):
+        raise CharacteriseError(f"{len(corner_names)} corners and {len(outs)} output files")
+    jobs = []
+    for corner_name in corner_names:
+        for cell in cells:
+            corners, settings, fixture = read_settings(config, cell)
+            jobs.append(CellCorner(cell, corner_named(corners, corner_name), settings, fixture, Path((lefs or {}).get(cell, f"lef/{cell}.lef"))))
+
+    pool = ThreadPoolExecutor(max_workers=max(1, workers))
+    try:
+        # The static states come first, because every output's thresholds are its own levels in them
+        states = list(pool.map(lambda job: static_states(job.cell, job.corner, job.settings, job.fixture, extracted, job.folder(work) / "states", job.logic), jobs))
+        futures = [[pool.submit(plan_result, job.cell, job.corner, job.settings, job.fixture, extracted, job.folder(work), job.logic, plan, state)
+                    for plan in plans_of(job.logic)] for job, state in zip(jobs, states)]
+        results = [[future.result() for future in row] for row in futures]
+    finally:
+        # A failed plan stops the stage without waiting for the plans that have not started
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    stats = {}
+    for corner_name, out in zip(corner_names, outs):
+        views = []
+        for job, state, found in zip(jobs, states, results):
+            if job.corner.name != corner_name:
+                continue
+            leakage = {state_when(job.logic, key): job.corner.vdd * values[0] for key, values in state.items()}
+            view = finish(job.cell, job.corner, job.logic, found, leakage, lef_area(job.lef, job.cell))
+            views.append(view)
+            runs = sum(len(result["session"].figures) for result in found)
+            seconds = sum(result["seconds"] for result in found)
+            stats[job.cell, corner_name] = {"runs": runs, "seconds": seconds, "seconds_per_run": seconds / runs, "slews": view.slews, "loads": view.loads}
+        path = Path(out)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(library_text(views_corner(jobs, corner_name), views, command))
     return stats
+
+
+def views_corner(jobs, corner_name):
+    return next(job.corner for job in jobs if job.corner.name == corner_name)
 
 
 def _level_swing(settings, pin, corner):
@@ -771,25 +856,30 @@ def finish(cell, corner, logic, results, leakage, area):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m best_tail.characterise")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--corner", required=True, nargs="+", help="one or more corners of the limits file")
+    parser.add_argument("--out", required=True, nargs="+", help="a Liberty file for each corner, in their order")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--work", default=str(WORK))
     parser.add_argument("--lef-dir", default="lef", help="folder of the cells' LEF, for their area")
     parser.add_argument("--workers", type=int, default=1, help="ngspice sessions side by side, one thread each")
     args = parser.parse_args(argv)
-    command = " ".join(["python -m best_tail.characterise", *(argv if argv is not None else sys.argv[1:])])
+    # The header names the command without --workers, which changes how long the run takes and not what it writes
+    words = list(argv if argv is not None else sys.argv[1:])
+    if "--workers" in words:
+        at = words.index("--workers")
+        del words[at:at + 2]
+    command = " ".join(["python -m best_tail.characterise", *words])
     lefs = {cell: Path(args.lef_dir) / f"{cell}.lef" for cell in args.cells}
     try:
         stats = characterise(args.cells, args.corner, args.out, args.config, args.extracted, args.work, lefs, command, args.workers)
     except (CharacteriseError, BenchError, DeckError, ValueError) as error:
-        print(f"characterise: {args.corner}: {error}", file=sys.stderr)
+        print(f"characterise: {' '.join(args.corner)}: {error}", file=sys.stderr)
         return 1
-    for cell, result in stats.items():
-        print(f"{cell} {args.corner}: {result['runs']} runs, {result['seconds']:.0f} s of sessions, "
+    for (cell, corner), result in stats.items():
+        print(f"{cell} {corner}: {result['runs']} runs, {result['seconds']:.0f} s of sessions, "
               f"{result['seconds_per_run']:.2f} s a run; slews {result['slews']} ns, loads {result['loads']} fF")
-    print(f"wrote {args.out}")
+    print(f"wrote {' '.join(args.out)}")
     return 0
 
 

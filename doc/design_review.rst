@@ -47,8 +47,11 @@ check. DR-1 and DR-3 are covered where the parts exist, and their rows in
      - ``tests/test_unit_multiple.py`` (every committed sizing against
        ``cells/unit.toml``, with a planted tail one W step off, a load of
        another length and a drive of 1.5). The unit comes from the sizing
-       loop (``best_tail/loop.py``). ``plan:review:DR-1`` holds the
-       shared-rail bench, which waits for the gate cells.
+       loop (``best_tail/loop.py``). The shared-rail bench
+       (``benches/mcml_shared_rails.sp``) holds mcml_bias with mcml_buf_x1,
+       mcml_and2_x1 and mcml_xor2_x1 on one pair of rails at the nine
+       corners; mcml_xor2_x1 swings 0.2665 V at sf, so
+       ``plan:review:DR-1`` stands.
    * - DR-2
      - The load search keeps VRFP values that the OTA cannot reach.
      - serious
@@ -77,8 +80,13 @@ check. DR-1 and DR-3 are covered where the parts exist, and their rows in
        and an edge that does not cross fails characterisation.
      - The rows ``swing_y`` and ``swing_y_n`` of
        ``benches/mcml_buf_x1_dc.sp`` (the buffer driven by two buffers
-       and loaded by four, on the extracted mcml_bias). ``plan:review:DR-3``
-       holds the chains of two-level cells and the characterisation.
+       and loaded by four, on the extracted mcml_bias), and the rows
+       ``and2_chain_swing`` and ``xor2_chain_swing`` of the four-stage chain
+       benches of mcml_and2_x1 and mcml_xor2_x1 at tt and ss. The XOR2 chain
+       ends at 0.2510 V at ss, so ``plan:review:DR-3`` stands.
+       ``tests/test_characterise.py`` fails an edge 5 mV short of a slew
+       level, and ``tests/test_trees.py`` holds stage 3 of the XOR2 chain to
+       (2f - 1)^2 x I x R by hand at ss.
    * - DR-4
      - The swing follows the sheet resistance of a single rppd resistor.
      - serious

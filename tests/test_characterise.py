@@ -299,3 +299,38 @@ def test_a_path_of_two_side_states_takes_the_slower_of_each_edge(cases, swapped)
         end = text.index("    }\n  }\n}")
         text = text[:first] + text[second:end] + text[first:second] + text[end:]
     assert verilog.path_delays(text, "mcml_case") == {("A", "Y"): (0.50, 0.25)}
+
+
+# POINTS SET IN PLACE
+
+def test_points_set_by_alter_lines_match_points_set_by_reset(tmp_path):
+    # Two points of the buffer at tt, a fast and a slow edge at two loads, run once with each point's
+    # parameters and a reset, and once with the alter lines that spare the reset
+    assert (EXTRACTED / "mcml_buf_x1.spice").is_file(), "needs the extracted netlists of signoff extract (make build)"
+    corners, settings, fixture = characterise.read_settings(characterise.CONFIG, "mcml_buf_x1")
+    corner = characterise.corner_named(corners, "tt")
+    found = {}
+    for reset in (True, False):
+        session, waves, _ = characterise.simulate("mcml_buf_x1", corner, settings, fixture, EXTRACTED, tmp_path / str(reset),
+                                                  slews_ns=(0.03, 1.2), loads_ff=(4.0, 42.0), reset=reset)
+        thresholds = Thresholds(corner.vdd, session.figures[0]["vol"], session.figures[0]["voh"])
+        found[reset], _ = characterise.measure("mcml_buf_x1", "tt", session, waves, thresholds, (0.03, 1.2), (4.0, 42.0), {"A": 0.3, "A_N": 0.3})
+    for key, table in found[True].items():
+        assert np.allclose(found[False][key], table, rtol=1e-4, atol=1e-14 if key.startswith("energy") else 1e-13), key
+
+
+@pytest.mark.parametrize("text", ["4z", "4x", "fF", ""])
+def test_a_point_value_without_a_known_scale_fails(text):
+    with pytest.raises(CharacteriseError, match="not a number with a scale"):
+        characterise._seconds_or_farads(text, "point 0: load")
+
+
+def test_a_point_value_with_its_scale_is_read():
+    assert characterise._seconds_or_farads("42.0f", "load") == pytest.approx(42e-15)
+    assert characterise._seconds_or_farads("1.2n", "slew") == pytest.approx(1.2e-9)
+
+
+def test_corners_without_an_output_each_fail(tmp_path, capsys):
+    assert characterise.main(["mcml_buf_x1", "--corner", "tt", "ss", "--out", str(tmp_path / "one.lib")]) == 1
+    assert "2 corners and 1 output files" in capsys.readouterr().err
+    assert not (tmp_path / "one.lib").exists()

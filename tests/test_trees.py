@@ -337,3 +337,47 @@ def test_a_shared_cell_that_fails_its_function_fails():
     raw["mcml_buf_x1_y_1"] = 0.9
     with pytest.raises(TreeError, match="mcml_buf_x1 does not do its function in state 1"):
         trees.derive_shared(["mcml_buf_x1", "mcml_and2_x1"], raw)
+
+
+# DR-3: THE CHAIN'S SWING BY HAND
+
+XOR2 = TREES["mcml_xor2_x1"]
+CHAIN_DEVICES = {"tail": "xmt", "mb": "xmb", "mbn": "xmbn", "ma1": "xma1", "man1": "xman1", "ma0": "xma0", "man0": "xman0"}
+
+
+def test_the_xor2_chain_swings_its_steered_current_through_the_load(root, cases, tmp_path):
+    # Stage 3 of the XOR2 chain, driven by stage 2 and driving stage 4, on the schematic netlist at the
+    # committed pair sizes and today's unit, at ss, in the state before the first edge: A low and B
+    # held low, so the tail current flows through MBN and MAN0 into Y, which is low. The lower level
+    # steers f1 of the tail I and the upper level f2 of that, so Y's load carries
+    # I (f1 f2 + (1 - f1)(1 - f2)) and Y_N's the rest, a difference of (2 f1 - 1)(2 f2 - 1) I.
+    # The load alone, with its gate at the run's VRFP, must drop by the swing at those two currents.
+    corner = spec_corners()["ss"]
+    template = search.Template()
+    try:
+        fit, _ = template.fit(TODAY)
+        finder = Search(SupplyPoint("1.2", (corner,), (corner,), False), Grid.smoke(), Runner(tmp_path, 1, log=lambda text: None), {}, template)
+        fingers = finder._fingers("pair", *search.TREE_PAIR_UM)
+    finally:
+        template.close()
+    text = trees.chain_deck_text(XOR2, "tests/test_trees.py", trees.committed_sizes(XOR2.cell, root))
+    probes = ["op"] + [f"let i_{key} = @n.xstage3.{device}.nsg13_lv_nmos[ids]" for key, device in CHAIN_DEVICES.items()]
+    probes += ["let v_y = v(out3)", "let v_y_n = v(out3_n)", "let v_gate = v(vrfp)"]
+    names = [f"i_{key}" for key in CHAIN_DEVICES] + ["v_y", "v_y_n", "v_gate"]
+    deck = tmp_path / "chain_op.sp"
+    deck.write_text(text[:text.index(".control")] + ".control\n" + "\n".join(probes + ["print " + " ".join(names)]) + "\n.endc\n.end\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(XOR2))
+    found = run_session(deck, corner, [search.tree_point(TODAY, fit, fingers)], [netlist], names, tmp_path / "chain").figures[0]
+
+    tail = found["i_tail"]
+    f1 = found["i_mbn"] / tail
+    f2 = found["i_man0"] / found["i_mbn"]
+    assert 0.95 < f1 < 1 and 0.95 < f2 < 1 and found["v_y"] < found["v_y_n"]
+    into_y, into_y_n = found["i_man0"] + found["i_ma1"], found["i_ma0"] + found["i_man1"]
+    assert into_y - into_y_n == pytest.approx((2 * f1 - 1) * (2 * f2 - 1) * tail, rel=0.005)
+
+    on = tail * (f1 * f2 + (1 - f1) * (1 - f2))
+    point = {"v_gate": found["v_gate"], "w_load": f"{TODAY.load[0]}u", "l_load": f"{TODAY.load[1]}u", "ng_load": 2, "i_on": on, "i_off": tail - on}
+    session = run_session(cases / "hand_load_drop.sp", corner, [point], [], ["drop_difference"], tmp_path / "load")
+    assert found["v_y_n"] - found["v_y"] == pytest.approx(session.figures[0]["drop_difference"], rel=0.02)

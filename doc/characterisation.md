@@ -34,8 +34,8 @@ The `[library]` fixture feeds mcml_bias and its IREF copy from a supply source o
 
 The time step follows the truncation error at a relative tolerance of 1e-4, and 250 ps is the largest step, which binds only in the flat stretches between edges. A session of 81 points of mcml_xor2_x1 at tt (plan A with B low) took 106 s against 199 s at the earlier 50 ps and 1e-3, and the tables moved by at most 1.6 ps in delay and 1.1 % in slew at tt and ss. On nine of those points at tt, against a run at 5 ps and 1e-5, the new setting stayed within 3.0 ps (0.5 %) in delay and 1.2 % in slew, and the old one within 1.6 ps and 0.6 %. At 250 ps and 1e-3 the slews moved by up to 4.3 %. These runs were made in the work tree by a script that is not committed, on a machine where `nproc` gives 8.
 
-The cell's levels and standing current are read from the transient's first point, its operating point, so a point runs no second operating point. That alone took the same session from 219 s to 199 s with the same tables.
+The cell's levels and standing current are read from the transient's first point, its operating point, so a point runs no second operating point. That alone took the same session from 219 s to 199 s with the same tables. Each point after the first is then set in place by `alter` lines (`point_alters`): the two load capacitors, the input pair's piecewise-linear edges and the ramp's probe, which the deck's parameters would give at that slew and load. A `reset` would parse the extracted mcml_bias and its fixture again at every point, about 0.5 s of the 1.6 s that a point took. A session of 49 points of mcml_xor2_x1 at tt (plan A with B high) took 63 s against 80 s with a reset a point, and the tables of the two agreed within 1e-6; `tests/test_characterise.py` holds two points of the buffer, a fast and a slow edge at the lightest and heaviest loads, to 1e-4.
 
 The fall waits 14 ns after the rise. An output's low level follows the tail current, which recovers over about 10 ns after an edge: in that session at 6 fF, Y_N was 19 mV above its final low level 2 ns after the edge, 8 mV at 3 ns and under 1 mV at 8 ns. With the wait cut to 3 ns at the lightest loads, the second edge's delay moved by up to 12 %, so the wait stays the same at every load. Sign-off's arcs agreed within 3.5 % at 12 ns and 33 fF, against 3.3 % at 15 ns.
 
-The tables in `lib/` were written by `make build` in the work tree at the landing of mcml_xor2_x1, on a machine where `nproc` gives 8, the three corners side by side with one core each. A corner took 51 to 64 s of sessions for mcml_buf_x1 (49 runs), 133 to 158 s for mcml_and2_x1 (98 runs) and 233 to 298 s for mcml_xor2_x1 (196 runs), 1.0 to 1.6 s a run. An earlier run of the same stage pinned to two cores (`taskset -c 4,5 make liberty`, with 40 fF as the heaviest load) took 602 s in all. `signoff run signoff/mcml.toml` on these files passed 665 of 665 arcs items and 60 of 60 liberty items.
+One process characterises the three corners, and every plan of every cell and corner waits in one pool of as many ngspice sessions as the machine has cores (`--workers`, `nproc` in the Makefile). Three processes side by side on two cores left one core idle while the last corner finished. `taskset -c 0,1 make liberty` in the work tree at the landing of mcml_xor2_x1, on a machine where `nproc` gives 8, took 9 min 56 s: a corner took 41 to 46 s of sessions for mcml_buf_x1 (49 runs), 102 to 123 s for mcml_and2_x1 (98 runs) and 195 to 262 s for mcml_xor2_x1 (196 runs), 0.85 to 1.34 s a run. The CI run of the commit before, with three processes and a reset at every point, took 12 min 33 s. The committed tables were then written by `make views` on all eight cores in 3 min 14 s, and `signoff run signoff/mcml.toml` on the tables of that landing passed 665 of 665 arcs items and 60 of 60 liberty items.
