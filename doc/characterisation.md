@@ -38,4 +38,4 @@ The cell's levels and standing current are read from the transient's first point
 
 The fall waits 14 ns after the rise. An output's low level follows the tail current, which recovers over about 10 ns after an edge: in that session at 6 fF, Y_N was 19 mV above its final low level 2 ns after the edge, 8 mV at 3 ns and under 1 mV at 8 ns. With the wait cut to 3 ns at the lightest loads, the second edge's delay moved by up to 12 %, so the wait stays the same at every load. Sign-off's arcs agreed within 3.5 % at 12 ns and 33 fF, against 3.3 % at 15 ns.
 
-One process characterises the three corners, and every plan of every cell and corner waits in one pool of as many ngspice sessions as the machine has cores (`--workers`, `nproc` in the Makefile). Three processes side by side on two cores left one core idle while the last corner finished. `taskset -c 0,1 make liberty` in the work tree at the landing of mcml_xor2_x1, on a machine where `nproc` gives 8, took 9 min 56 s: a corner took 41 to 46 s of sessions for mcml_buf_x1 (49 runs), 102 to 123 s for mcml_and2_x1 (98 runs) and 195 to 262 s for mcml_xor2_x1 (196 runs), 0.85 to 1.34 s a run. The CI run of the commit before, with three processes and a reset at every point, took 12 min 33 s. The committed tables were then written by `make views` on all eight cores in 3 min 14 s, and `signoff run signoff/mcml.toml` on the tables of that landing passed 665 of 665 arcs items and 60 of 60 liberty items.
+One process characterises the three corners, and every plan of every cell and corner waits in one pool of as many ngspice sessions as the machine has cores (`--workers`, `nproc` in the Makefile). Three processes side by side on two cores left one core idle while the last corner finished. `taskset -c 0,1 make liberty` in the work tree at the landing of mcml_xor2_x1, on a machine where `nproc` gives 8, took 9 min 56 s: a corner took 41 to 46 s of sessions for mcml_buf_x1 (49 runs), 102 to 123 s for mcml_and2_x1 (98 runs) and 195 to 262 s for mcml_xor2_x1 (196 runs), 0.85 to 1.34 s a run. The CI run of the commit before, with three processes and a reset at every point, took 12 min 33 s, and the CI run of a fresh clone of 1b42ee1 10 min 8 s. The committed tables were then written by `make views` on all eight cores in 3 min 14 s, and `signoff run signoff/mcml.toml` on the tables of that landing passed 665 of 665 arcs items and 60 of 60 liberty items.

@@ -37,7 +37,7 @@ The DC, transient, chain and supply decks are written by `python -m best_tail.tr
 
 The cell is in `lib/mcml_tt.lib`, `lib/mcml_ss.lib` and `lib/mcml_ff.lib`. Each input switches the output both ways, so the characteriser runs four plans at each corner, A with B low and with B high, and B with A low and with A high, and each gives an arc of its own, named by its `when` (positive unate on Y with the other input low, negative with it high). Seven slews by seven loads run to 42 fF, six of the cell's own A inputs. `verilog/mcml_xor2_x1.v` takes the slower of the two side states at each edge for its unconditioned `specify` paths, from the tt tables.
 
-Adding the cell's four plans to the three corners would have taken the stage to about twice its CI row. The stage was made smaller by count and by time per run before the cell joined it: seven points an axis instead of nine, the levels read from the transient's own operating point, a step bounded by the truncation error at 1e-4 with 250 ps at most, each point set in place without a reset, and one pool of sessions over the three corners (note "Characterisation"). The stage took 9 min 56 s on two cores against its 12 min row.
+Adding the cell's four plans to the three corners would have taken the stage to about twice its CI row. The stage was made smaller by count and by time per run before the cell joined it: seven points an axis instead of nine, the levels read from the transient's own operating point, a step bounded by the truncation error at 1e-4 with 250 ps at most, each point set in place without a reset, and one pool of sessions over the three corners (note "Characterisation"). The stage took 10 min 8 s on two cores in the CI run of a fresh clone of 1b42ee1, against its 12 min row.
 
 ## Results
 

@@ -4,17 +4,17 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 
 | stage | budget | command | runs | measured |
 |---|---|---|---|---|
-| venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 1.3 min (the Hdl21 venv at 1:15 of the run) |
+| venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 1.4 min (the Hdl21 venv at 1:25 of the run) |
 | netlists, layouts, LEF | 2 min | `make gds schematics lef` | 7 cells and 3 arrays drawn, 7 schematics, 7 LEFs with their cuts | about 0.5 min together with extraction |
-| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 1:43 of the run) |
-| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 9 min 56 s, 0.85 to 1.34 s a run (`taskset -c 0,1 make liberty` in the work tree at this landing); the CI run below, with three corners side by side on two cores, a reset at every point and no pool, took 12 min 33 s |
+| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 1:56 of the run) |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 10 min 8 s, 0.81 to 1.49 s a run |
 | routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | about 0.3 min (the rail currents of the build were reused) |
-| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 622 tests | about 114 s + 133 s |
-| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 665 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 24 min 0 s; over its row, and listed in `signoff/pending` |
+| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 630 tests | about 104 s + 138 s |
+| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 665 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 18 min 34 s; over its row, and listed in `signoff/pending` |
 
-These times come from the CI run of a fresh clone of 0f9b81a with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 39 min 0 s in all, except the characterisation row, which comes from the run named in it. Other work ran on the machine's other cores at the time, among them a characterisation pinned to two other cores for 13 minutes of the sign-off run, so the sign-off figure is high by an amount that was not measured. The first four rows are read from the build folder's file times, and the last three from the run's own printed times.
+These times come from the CI run of a fresh clone of 1b42ee1 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 35 min 0 s in all. Nothing else ran on the machine at the time. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures.
 
-The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 383 s against 185 s, logic 782 s against 501 s and the specification 1159 s against 618 s. The supply benches run 64 vectors at a 20 ps step on the extracted cell and bias; a trial at a 100 ps step with a relative tolerance of 1e-4 took 27 % less on the XOR2's at tt and moved the kit cell's peak current by 1.4 % and the buffer's mean step from 5.01 % to 5.19 %, so the step was kept and the overrun stands in `signoff/pending`.
+The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The supply benches run 64 vectors at a 20 ps step on the extracted cell and bias; a trial at a 100 ps step with a relative tolerance of 1e-4 took 27 % less on the XOR2's at tt and moved the kit cell's peak current by 1.4 % and the buffer's mean step from 5.01 % to 5.19 %, so the step was kept and the overrun stands in `signoff/pending`. The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
 
 The sign-off row was timed again once mcml_bias drove the logic fixture and the benches ran. Logic and the specification then took 300 s each, side by side, of the 307 s. With the real bias every logic run simulates the bias cell too, and the three two-row arrays took about 2 minutes a corner on the 64 input states of their six buffers. They now run five vectors that drive every buffer high and low beside neighbours in both states. The buffers share nothing but their rails, so the other input states would only repeat these, and logic fell from about 19 minutes to 5.
 
@@ -33,7 +33,7 @@ The stick compiler draws mcml_buf_x1 in well under a second. The kit's DRC deck,
 
 ## Sizing loop
 
-The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s. The trees stage added about 30 s to the smoke run (fresh clone of da2e70e: 84.5 s, whole run 13 min 12 s), and mcml_and2_x1 with its side states about 8 min to characterisation (fresh clone of 8aea879: whole run 30 min 26 s). mcml_xor2_x1, with the stage made smaller, took the whole run to 39 min 0 s (fresh clone of 0f9b81a), most of it in the sign-off run.
+The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s. The trees stage added about 30 s to the smoke run (fresh clone of da2e70e: 84.5 s, whole run 13 min 12 s), and mcml_and2_x1 with its side states about 8 min to characterisation (fresh clone of 8aea879: whole run 30 min 26 s). mcml_xor2_x1, with the stage made smaller, took the whole run to 35 min 0 s (fresh clone of 1b42ee1), most of it in the sign-off run.
 
 | stage | smoke plan, points a corner | full plan, points a corner | full run, points simulated | full run, seconds a point |
 |---|---|---|---|---|
