@@ -334,8 +334,9 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def point_alters(settings, corner, plan):
-    """The control lines that set a point in place: the loads, the input pair's edges and the ramp probe.
+def point_alters(settings, corner, plan, slews_ns, loads_ff):
+    """The control lines that set each point of points_of(slews_ns, loads_ff) in place: the loads, the input
+    pair's edges and the ramp probe.
 
     They give the circuit that the deck's parameters give at that slew and load, without the reset that
     would parse the bias cell again at every point."""
@@ -344,7 +345,8 @@ def point_alters(settings, corner, plan):
     share = DELAY_SHARE
 
     def lines(index, point):
-        slew, load = (_seconds_or_farads(point[name], f"point {index}: {name}") for name in ("slew", "load"))
+        row, column = divmod(index, len(loads_ff))
+        slew, load = slews_ns[row] * 1e-9, loads_ff[column] * 1e-15
         ramp = slew / (SLEW_SHARE_HIGH - SLEW_SHARE_LOW)
         t_rise = LEAD_NS * 1e-9 + ramp
         t_fall = t_rise + ramp + SETTLE_NS * 1e-9
@@ -361,16 +363,6 @@ def point_alters(settings, corner, plan):
     return lines
 
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
-
-
-def _seconds_or_farads(text, what):
-    found = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpnu]?)", str(text))
-    if not found:
-        raise CharacteriseError(f"{what}: {text!r} is not a number with a scale of f, p, n or u")
-    return float(found[1]) * SCALE[found[2]]
-
-
 def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_SLEWS_NS, loads_ff=DENSE_LOADS_FF, plan=None, logic=None, reset=False):
     """One session of a plan over the points; each point is set in place by alter lines, or with reset by
     the deck's own parameters."""
@@ -384,7 +376,7 @@ def simulate(cell, corner, settings, fixture, extracted, folder, slews_ns=DENSE_
     (folder / WAVES).unlink(missing_ok=True)
     points = points_of(slews_ns, loads_ff)
     begin = time.monotonic()
-    lines = None if reset else point_alters(settings, corner, plan)
+    lines = None if reset else point_alters(settings, corner, plan, slews_ns, loads_ff)
     session = run_session(read_deck(deck_path), corner, points, netlists, ["vol", "voh", "i_standing", "ramp_s"], folder, lines)
     seconds = time.monotonic() - begin
     waves = read_waves(folder / WAVES, len(points))
@@ -773,7 +765,7 @@ def characterise(cells, corner_names, outs, config=CONFIG, extracted=EXTRACTED, 
 
     stats = {}
     for corner_name, out in zip(corner_names, outs):
-        views = []
+        views, corner = [], next(job.corner for job in jobs if job.corner.name == corner_name)
         for job, state, found in zip(jobs, states, results):
             if job.corner.name != corner_name:
                 continue
@@ -785,19 +777,13 @@ def characterise(cells, corner_names, outs, config=CONFIG, extracted=EXTRACTED, 
             stats[job.cell, corner_name] = {"runs": runs, "seconds": seconds, "seconds_per_run": seconds / runs, "slews": view.slews, "loads": view.loads}
         path = Path(out)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(library_text(views_corner(jobs, corner_name), views, command))
+        path.write_text(library_text(corner, views, command))
     return stats
 
 
-def views_corner(jobs, corner_name):
-    return next(job.corner for job in jobs if job.corner.name == corner_name)
-
-
 def _level_swing(settings, pin, corner):
-    low, high = settings.get("levels", {}).get(pin, ["vdd - 0.3", "vdd"])
-    names = {"vdd": corner.vdd, **corner.params}
-    values = [eval(str(level), {"__builtins__": {}}, names) for level in (low, high)]
-    return values[1] - values[0]
+    low, high = _level_values(settings, pin, corner)
+    return high - low
 
 
 def check_load_range(cell, corner_name, loads_ff, capacitance):

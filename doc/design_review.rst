@@ -85,8 +85,9 @@ check. DR-1 and DR-3 are covered where the parts exist, and their rows in
        benches of mcml_and2_x1 and mcml_xor2_x1 at tt and ss. The XOR2 chain
        ends at 0.2510 V at ss, so ``plan:review:DR-3`` stands.
        ``tests/test_characterise.py`` fails an edge 5 mV short of a slew
-       level, and ``tests/test_trees.py`` holds stage 3 of the XOR2 chain to
-       (2f - 1)^2 x I x R by hand at ss.
+       level, and ``tests/test_trees.py`` holds stage 3 of the XOR2 chain at ss
+       to (2f - 1)^2 x I x R, computed by the test from the stage's probed
+       currents and the load's own drop.
    * - DR-4
      - The swing follows the sheet resistance of a single rppd resistor.
      - serious

@@ -319,17 +319,6 @@ def test_points_set_by_alter_lines_match_points_set_by_reset(tmp_path):
         assert np.allclose(found[False][key], table, rtol=1e-4, atol=1e-14 if key.startswith("energy") else 1e-13), key
 
 
-@pytest.mark.parametrize("text", ["4z", "4x", "fF", ""])
-def test_a_point_value_without_a_known_scale_fails(text):
-    with pytest.raises(CharacteriseError, match="not a number with a scale"):
-        characterise._seconds_or_farads(text, "point 0: load")
-
-
-def test_a_point_value_with_its_scale_is_read():
-    assert characterise._seconds_or_farads("42.0f", "load") == pytest.approx(42e-15)
-    assert characterise._seconds_or_farads("1.2n", "slew") == pytest.approx(1.2e-9)
-
-
 def test_corners_without_an_output_each_fail(tmp_path, capsys):
     assert characterise.main(["mcml_buf_x1", "--corner", "tt", "ss", "--out", str(tmp_path / "one.lib")]) == 1
     assert "2 corners and 1 output files" in capsys.readouterr().err

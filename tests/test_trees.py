@@ -200,7 +200,8 @@ print probe_tail probe_off_lower probe_off_upper
 PROBE_FIGURES = ["probe_tail", "probe_off_lower", "probe_off_upper"]
 
 
-def simulate_tree(tree, corner, sizes, folder, probe=False):
+def tree_point_at(corner, sizes, folder):
+    """The sizing loop's DC point of a tree at the unit: the unit's devices and the widest pairs of the grid."""
     template = search.Template()
     try:
         fit, _ = template.fit(sizes)
@@ -208,13 +209,17 @@ def simulate_tree(tree, corner, sizes, folder, probe=False):
         fingers = finder._fingers("pair", *search.TREE_PAIR_UM)
     finally:
         template.close()
+    return search.tree_point(sizes, fit, fingers)
+
+
+def simulate_tree(tree, corner, sizes, folder, probe=False):
     deck = folder / f"{tree.cell}_dc.sp"
     text = trees.deck_text(tree, "tests/test_trees.py")
     deck.write_text(text.replace("\n.endc", PROBE) if probe else text)
     netlist = folder / "netlist.spice"
     netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(tree))
     figures = trees.raw_figures(tree) + (PROBE_FIGURES if probe else [])
-    session = run_session(deck, corner, [search.tree_point(sizes, fit, fingers)], [netlist], figures, folder / "run")
+    session = run_session(deck, corner, [tree_point_at(corner, sizes, folder)], [netlist], figures, folder / "run")
     raw = session.figures[0]
     return {**derive(tree, raw, f"{tree.cell} at {corner.name}"), **{name: raw[name] for name in figures if name.startswith("probe")}, "raw": raw}
 
@@ -339,7 +344,7 @@ def test_a_shared_cell_that_fails_its_function_fails():
         trees.derive_shared(["mcml_buf_x1", "mcml_and2_x1"], raw)
 
 
-# DR-3: THE CHAIN'S SWING BY HAND
+# DR-3: THE CHAIN'S SWING AGAINST (2f - 1)^2 x I x R, COMPUTED FROM ITS PROBED CURRENTS
 
 XOR2 = TREES["mcml_xor2_x1"]
 CHAIN_DEVICES = {"tail": "xmt", "mb": "xmb", "mbn": "xmbn", "ma1": "xma1", "man1": "xman1", "ma0": "xma0", "man0": "xman0"}
@@ -353,13 +358,6 @@ def test_the_xor2_chain_swings_its_steered_current_through_the_load(root, cases,
     # I (f1 f2 + (1 - f1)(1 - f2)) and Y_N's the rest, a difference of (2 f1 - 1)(2 f2 - 1) I.
     # The load alone, with its gate at the run's VRFP, must drop by the swing at those two currents.
     corner = spec_corners()["ss"]
-    template = search.Template()
-    try:
-        fit, _ = template.fit(TODAY)
-        finder = Search(SupplyPoint("1.2", (corner,), (corner,), False), Grid.smoke(), Runner(tmp_path, 1, log=lambda text: None), {}, template)
-        fingers = finder._fingers("pair", *search.TREE_PAIR_UM)
-    finally:
-        template.close()
     text = trees.chain_deck_text(XOR2, "tests/test_trees.py", trees.committed_sizes(XOR2.cell, root))
     probes = ["op"] + [f"let i_{key} = @n.xstage3.{device}.nsg13_lv_nmos[ids]" for key, device in CHAIN_DEVICES.items()]
     probes += ["let v_y = v(out3)", "let v_y_n = v(out3_n)", "let v_gate = v(vrfp)"]
@@ -368,7 +366,7 @@ def test_the_xor2_chain_swings_its_steered_current_through_the_load(root, cases,
     deck.write_text(text[:text.index(".control")] + ".control\n" + "\n".join(probes + ["print " + " ".join(names)]) + "\n.endc\n.end\n")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(XOR2))
-    found = run_session(deck, corner, [search.tree_point(TODAY, fit, fingers)], [netlist], names, tmp_path / "chain").figures[0]
+    found = run_session(deck, corner, [tree_point_at(corner, TODAY, tmp_path)], [netlist], names, tmp_path / "chain").figures[0]
 
     tail = found["i_tail"]
     f1 = found["i_mbn"] / tail
