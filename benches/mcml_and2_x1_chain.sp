@@ -62,8 +62,10 @@ xload2 out4 out4_n hold_b hold_b_n load2_y load2_y_n vdd 0 vrfn vrfp mcml_and2_x
 xload3 out4 out4_n hold_b hold_b_n load3_y load3_y_n vdd 0 vrfn vrfp mcml_and2_x1
 xload4 out4 out4_n hold_b hold_b_n load4_y load4_y_n vdd 0 vrfn vrfp mcml_and2_x1
 
+.option klu reltol=1e-4 trtol=1
+
 .control
-tran 1p 10.3n 0 5p
+tran 1p 10.3n 0 20p
 
 * LEVELS OF EVERY STAGE BEFORE EACH EDGE
 meas tran low_0 find v(out0) at=0.3n

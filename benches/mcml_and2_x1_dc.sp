@@ -178,12 +178,12 @@ set hold_b_n_0_value = "$&hold_b_n_0"
 alter vcm_a dc = $mid_a_value
 alter vhold_a_b dc = $hold_b_1_value
 alter vhold_a_b_n dc = $hold_b_n_1_value
-dc vid_a -0.5 0.5 2m
+dc vid_a -0.3 0.3 2m
 let gain_a = abs(deriv(v(bal_a_y) - v(bal_a_y_n)))
 let peak_a = vecmax(gain_a)
 let first_a = gain_a[0]
 let final_a = gain_a[length(gain_a) - 1]
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_a > 1 and first_a < 1 and final_a < 1
   meas dc cross_neg_a when gain_a=1 rise=1
   meas dc cross_pos_a when gain_a=1 fall=last
@@ -212,12 +212,12 @@ alter vcm_a acmag = 0
 alter vcm_b dc = $mid_b_value
 alter vhold_b_a dc = $hold_a_1_value
 alter vhold_b_a_n dc = $hold_a_n_1_value
-dc vid_b -0.5 0.5 2m
+dc vid_b -0.3 0.3 2m
 let gain_b = abs(deriv(v(bal_b_y) - v(bal_b_y_n)))
 let peak_b = vecmax(gain_b)
 let first_b = gain_b[0]
 let final_b = gain_b[length(gain_b) - 1]
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_b > 1 and first_b < 1 and final_b < 1
   meas dc cross_neg_b when gain_b=1 rise=1
   meas dc cross_pos_b when gain_b=1 fall=last

@@ -70,8 +70,10 @@ xtb_load2 tb_out tb_out_n high low tb_load2_y tb_load2_y_n vdd 0 vrfn vrfp mcml_
 xtb_load3 tb_out tb_out_n high low tb_load3_y tb_load3_y_n vdd 0 vrfn vrfp mcml_and2_x1
 xtb_load4 tb_out tb_out_n high low tb_load4_y tb_load4_y_n vdd 0 vrfn vrfp mcml_and2_x1
 
+.option klu reltol=1e-4 trtol=1
+
 .control
-tran 1p 10.3n 0 5p
+tran 1p 10.3n 0 20p
 
 * INPUT A: LEVELS BEFORE EACH EDGE
 let in_a = v(ta_a) - v(ta_a_n)

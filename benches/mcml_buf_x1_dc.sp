@@ -103,14 +103,15 @@ print i_tail_1 i_on_1 i_off_1
 
 * UNITY-GAIN POINTS
 alter vcm dc = $driver_mid_value
-dc vid -0.5 0.5 2m
+dc vid -0.3 0.3 2m
 let gain = abs(deriv(v(y_bal) - v(y_bal_n)))
 let peak = vecmax(gain)
 let points = length(gain)
 let gain_first = gain[0]
 let gain_last = gain[points - 1]
-* A peak under 1 has no unity-gain point, and neither has a curve still over 1 at 0.5 V, whose
-* margin would be negative anyway. The outermost crossing on each side is taken.
+* A peak under 1 has no unity-gain point, and neither has a curve still over 1 at 0.3 V, whose
+* margin would fall under 0.12 V with any driver swing up to 0.42 V. The outermost crossing on
+* each side is taken.
 if peak > 1 and gain_first < 1 and gain_last < 1
   meas dc cross_neg when gain=1 rise=1
   meas dc cross_pos when gain=1 fall=last

@@ -71,11 +71,15 @@ xkit_load2 kit_load2 kit_x vdd 0 sg13g2_buf_1
 xkit_load3 kit_load3 kit_x vdd 0 sg13g2_buf_1
 xkit_load4 kit_load4 kit_x vdd 0 sg13g2_buf_1
 
+* The kit cell's current peaks are narrow, and the tolerance alone places points on them with no
+* step ceiling. Peak currents and the mean step stay within 1.5 % of a run at a 2 ps ceiling.
+.option klu reltol=1e-4 trtol=1
+
 .control
-* A 20 ps step limit keeps the kit cell's peak current within 2 % of a run at 2 ps. The run goes
-* 3 ns past the last vector, so the window of the last vector ends after its input has crossed.
+* The run goes 3 ns past the last vector, so the window of the last vector ends after its input
+* has crossed.
 set wr_singlescale
-tran 2n 131n 0 20p
+tran 2n 131n
 let i_cell = i(vdut_supply)
 let i_kit = i(vkit_supply)
 let cell_pp = vecmax(i_cell) - vecmin(i_cell)

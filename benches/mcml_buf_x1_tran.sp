@@ -45,8 +45,11 @@ xload2 y y_n load2 load2_n vdd 0 vrfn vrfp mcml_buf_x1
 xload3 y y_n load3 load3_n vdd 0 vrfn vrfp mcml_buf_x1
 xload4 y y_n load4 load4_n vdd 0 vrfn vrfp mcml_buf_x1
 
+* Time points follow the truncation error at a tight tolerance, under a 20 ps ceiling
+.option klu reltol=1e-4 trtol=1
+
 .control
-tran 1p 10.3n 0 5p
+tran 1p 10.3n 0 20p
 let in_diff = v(a) - v(a_n)
 let out_diff = v(y) - v(y_n)
 

@@ -219,12 +219,12 @@ set hold_clk_n_0_value = "$&hold_clk_n_0"
 alter vcm_d dc = $mid_d_value
 alter vhold_d_clk dc = $hold_clk_1_value
 alter vhold_d_clk_n dc = $hold_clk_n_1_value
-dc vid_d -0.5 0.5 2m
+dc vid_d -0.3 0.3 2m
 let gain_d = abs(deriv(v(bal_d_q) - v(bal_d_q_n)))
 let peak_d = vecmax(gain_d)
 let first_d = gain_d[0]
 let final_d = gain_d[length(gain_d) - 1]
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_d > 1 and first_d < 1 and final_d < 1
   meas dc cross_neg_d when gain_d=1 rise=1
   meas dc cross_pos_d when gain_d=1 fall=last
@@ -260,7 +260,7 @@ let gain_clk = abs(deriv(v(bal_clk_q) - v(bal_clk_q_n)))
 meas dc peak_clk max gain_clk from=0.5 to=1.5
 meas dc first_clk find gain_clk at=0.5
 meas dc final_clk find gain_clk at=1.5
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_clk > 1 and first_clk < 1 and final_clk < 1
   meas dc cross_neg_clk when gain_clk=1 rise=1 from=0.5 to=1.5
   meas dc cross_pos_clk when gain_clk=1 fall=last from=0.5 to=1.5

@@ -283,12 +283,12 @@ alter vhold_a0_a1 dc = $hold_a1_0_value
 alter vhold_a0_a1_n dc = $hold_a1_n_0_value
 alter vhold_a0_s dc = $hold_s_0_value
 alter vhold_a0_s_n dc = $hold_s_n_0_value
-dc vid_a0 -0.5 0.5 2m
+dc vid_a0 -0.3 0.3 2m
 let gain_a0 = abs(deriv(v(bal_a0_y) - v(bal_a0_y_n)))
 let peak_a0 = vecmax(gain_a0)
 let first_a0 = gain_a0[0]
 let final_a0 = gain_a0[length(gain_a0) - 1]
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_a0 > 1 and first_a0 < 1 and final_a0 < 1
   meas dc cross_neg_a0 when gain_a0=1 rise=1
   meas dc cross_pos_a0 when gain_a0=1 fall=last
@@ -319,12 +319,12 @@ alter vhold_a1_a0 dc = $hold_a0_0_value
 alter vhold_a1_a0_n dc = $hold_a0_n_0_value
 alter vhold_a1_s dc = $hold_s_1_value
 alter vhold_a1_s_n dc = $hold_s_n_1_value
-dc vid_a1 -0.5 0.5 2m
+dc vid_a1 -0.3 0.3 2m
 let gain_a1 = abs(deriv(v(bal_a1_y) - v(bal_a1_y_n)))
 let peak_a1 = vecmax(gain_a1)
 let first_a1 = gain_a1[0]
 let final_a1 = gain_a1[length(gain_a1) - 1]
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_a1 > 1 and first_a1 < 1 and final_a1 < 1
   meas dc cross_neg_a1 when gain_a1=1 rise=1
   meas dc cross_pos_a1 when gain_a1=1 fall=last
@@ -355,12 +355,12 @@ alter vhold_s_a0 dc = $hold_a0_0_value
 alter vhold_s_a0_n dc = $hold_a0_n_0_value
 alter vhold_s_a1 dc = $hold_a1_1_value
 alter vhold_s_a1_n dc = $hold_a1_n_1_value
-dc vid_s -0.5 0.5 2m
+dc vid_s -0.3 0.3 2m
 let gain_s = abs(deriv(v(bal_s_y) - v(bal_s_y_n)))
 let peak_s = vecmax(gain_s)
 let first_s = gain_s[0]
 let final_s = gain_s[length(gain_s) - 1]
-* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V
+* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end
 if peak_s > 1 and first_s < 1 and final_s < 1
   meas dc cross_neg_s when gain_s=1 rise=1
   meas dc cross_pos_s when gain_s=1 fall=last

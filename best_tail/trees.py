@@ -21,6 +21,9 @@ POINTS_PER_VECTOR = 20
 # while the other inputs move (0.4 to 0.5), then rising from -0.5 V to 0.5 V (0.5 to 1.5)
 SETUP_SWEEP = "0, 0.5, 0.25, 0.5, 0.4, -0.5, 0.5, -0.5, 1.5, 0.5"
 HOLD_SWEEP = "0, 0, 0.4, 0, 0.5, 1, 1.5, 1"
+# Plain balanced sweeps end at +-0.3 V. A unity-gain point further out leaves a margin under
+# 0.12 V for any driver that swings 0.42 V or less, so such a row fails whether or not it is seen.
+BALANCED_SWEEP_V = 0.3
 
 
 class TreeError(Exception):
@@ -369,14 +372,14 @@ def deck_text(tree, command, sizes=None):
         else:
             window, offset = "", ""
             lines += [
-                f"dc vid_{node} -0.5 0.5 2m",
+                f"dc vid_{node} {-BALANCED_SWEEP_V:g} {BALANCED_SWEEP_V:g} 2m",
                 f"let gain_{node} = abs(deriv(v({true_out}) - v({complement})))",
                 f"let peak_{node} = vecmax(gain_{node})",
                 f"let first_{node} = gain_{node}[0]",
                 f"let final_{node} = gain_{node}[length(gain_{node}) - 1]",
             ]
         lines += [
-            "* A peak under 1 has no unity-gain point, nor has a curve still over 1 at 0.5 V",
+            "* A peak under 1 has no unity-gain point, nor has a curve still over 1 at the sweep's end",
             f"if peak_{node} > 1 and first_{node} < 1 and final_{node} < 1",
             f"  meas dc cross_neg_{node} when gain_{node}=1 rise=1{window}",
             f"  meas dc cross_pos_{node} when gain_{node}=1 fall=last{window}",
@@ -412,6 +415,11 @@ def deck_text(tree, command, sizes=None):
 # TRANSIENT DECK
 
 TRAN_RISE_NS, TRAN_FALL_NS, TRAN_STOP_NS = 0.3, 5.3, 10.3
+# Time points follow the truncation error at a tight tolerance, which puts them on the edges, with
+# a ceiling between them. The figures stay within 0.1 % of a run at a 0.5 ps ceiling in a quarter
+# of the points.
+TRAN_OPTIONS = ".option klu reltol=1e-4 trtol=1"
+TRAN_MAX_STEP_PS = 20
 
 
 def _fixture_lines():
@@ -499,7 +507,7 @@ def tran_deck_text(tree, command, sizes=None):
             lines.append(_instance(tree, f"x{block}_load{load}", nets))
         lines.append("")
 
-    lines += [".control", f"tran 1p {TRAN_STOP_NS}n 0 5p"]
+    lines += [TRAN_OPTIONS, "", ".control", f"tran 1p {TRAN_STOP_NS}n 0 {TRAN_MAX_STEP_PS}p"]
     for pin in tree.inputs:
         node = _node(pin)
         block = f"t{node}"
@@ -683,7 +691,7 @@ def chain_deck_text(tree, command, sizes=None):
         lines.append(_instance(tree, f"xload{load}", nets))
 
     rise, fall = f"{TRAN_RISE_NS}n", f"{TRAN_FALL_NS}n"
-    lines += ["", ".control", f"tran 1p {TRAN_STOP_NS}n 0 5p", "", "* LEVELS OF EVERY STAGE BEFORE EACH EDGE"]
+    lines += ["", TRAN_OPTIONS, "", ".control", f"tran 1p {TRAN_STOP_NS}n 0 {TRAN_MAX_STEP_PS}p", "", "* LEVELS OF EVERY STAGE BEFORE EACH EDGE"]
     for stage in range(CHAIN_STAGES + 1):
         lines += [f"meas tran low_{stage} find v(out{stage}) at={rise}", f"meas tran high_{stage} find v(out{stage}) at={fall}"]
     lines += ["", "* DELAY OF EVERY STAGE", "* A signal must pass zero by 10 mV to count, so a stage that never switches has no delay"]
@@ -857,11 +865,15 @@ def supply_deck_text(tree, command, sizes=None):
     stop = SUPPLY_VECTORS * SUPPLY_PERIOD_PS / 1000
     lines += [
         "",
+        "* The kit cell's current peaks are narrow, and the tolerance alone places points on them with no",
+        "* step ceiling. Peak currents and the mean step stay within 1.5 % of a run at a 2 ps ceiling.",
+        TRAN_OPTIONS,
+        "",
         ".control",
-        "* A 20 ps step limit keeps the kit cell's peak current within 2 % of a run at 2 ps. The run goes",
-        "* 3 ns past the last vector, so the window of the last vector ends after its inputs have crossed.",
+        "* The run goes 3 ns past the last vector, so the window of the last vector ends after its inputs",
+        "* have crossed.",
         "set wr_singlescale",
-        f"tran 2n {stop + 3:g}n 0 20p",
+        f"tran 2n {stop + 3:g}n",
         "let i_cell = i(vdut_supply)",
         "let i_kit = i(vkit_supply)",
         "let cell_pp = vecmax(i_cell) - vecmin(i_cell)",

@@ -115,6 +115,16 @@ def test_the_noise_margin_takes_the_drivers_swing_less_the_larger_point(cases):
     assert figures["nm_a"] == pytest.approx(figures["driver_swing_a"] - 0.16)
 
 
+def test_the_balanced_sweep_reaches_every_point_that_could_pass(root):
+    swing, margin = ROW_BY_NAME["swing_y"], ROW_BY_NAME["nm"]
+    assert trees.BALANCED_SWEEP_V >= swing.high - margin.low
+    for cell in TREES:
+        text = trees.deck_text(TREES[cell], "test", trees.committed_sizes(cell))
+        plain = [line for line in text.splitlines() if line.startswith("dc vid_")]
+        assert plain and all(line.endswith(f"{-trees.BALANCED_SWEEP_V:g} {trees.BALANCED_SWEEP_V:g} 2m") for line in plain)
+    assert f"dc vid {-trees.BALANCED_SWEEP_V:g} {trees.BALANCED_SWEEP_V:g} 2m" in (root / "benches" / "mcml_buf_x1_dc.sp").read_text()
+
+
 # GARBLED AND MISSING INPUT
 
 def test_a_missing_figure_fails(cases):
