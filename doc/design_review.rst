@@ -552,8 +552,8 @@ limit as it stands.
      - No change to the limit. The delay rows stay pending with the fastest
        measured point, and the loop keeps the points past t_required.
      - The rows ``mcml:spec:delay_tt`` and ``mcml:spec:delay_ss`` in
-       ``signoff/pending``, with the fastest point: 381.5 ps at tt and
-       440.3 ps at ss after layout (``reports/mcml_buf_x1_search.csv`` and
+       ``signoff/pending``, with the fastest point: 381.4 ps at tt and
+       440.6 ps at ss after layout (``reports/mcml_buf_x1_search.csv`` and
        the sign-off run). Each new cell reports its own fastest feasible
        point.
    * - DR-26

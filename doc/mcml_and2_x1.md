@@ -42,7 +42,7 @@ The decks are written by `python -m best_tail.trees deck|tran|supply mcml_and2_x
 
 ## Results
 
-The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the plan names, are these:
+The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The transient and supply rows were taken again by the sign-off run of 0c1ee50, after the benches' time step changed (`reports/budget.md`). The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the plan names, are these:
 
 | row | worst | corner | limit |
 |---|---|---|---|
@@ -53,11 +53,11 @@ The figures below come from `signoff run signoff/mcml.toml` in the work tree at 
 | CMRR | 19.96 (A) | fs | 20 or more |
 | VSR, lower level | 0.9749 | fs | 0.975 or more |
 | VSR, upper level and overall | pass | | 0.975 and 0.95 |
-| FO4 delay | 554.7 ps (B; A 420.9 ps) | tt | 72 ps |
-| FO4 delay | 665.5 ps (B; A 524.0 ps) | ss | 113 ps |
+| FO4 delay | 554.6 ps (B; A 420.8 ps) | tt | 72 ps |
+| FO4 delay | 665.4 ps (B; A 523.9 ps) | ss | 113 ps |
 | SSR | pass | tt, ss | 5 or less |
-| supply ripple beside sg13g2_nand2_1 | -37.2 dB | ss | -20 dB or less |
-| supply mean step | 10.01 % | ss | 2 % or less |
+| supply ripple beside sg13g2_nand2_1 | -36.7 dB | ss | -20 dB or less |
+| supply mean step | 10.00 % | ss | 2 % or less |
 
 Every DC miss is at the 1.08 V corners and follows from the unit, which no pair can make up for. B, the lower input, is the slower one, since its pair drives the upper pair's source node before the output moves. The mean step has the buffer's cause: an edge's switching charge and its return fall in different 2 ns vectors. These rows stand in `signoff/pending` with their values, and `reports/supply_current.md` gives the cell beside the kit's NAND2 at tt, ss, ff and ff_hot.
 

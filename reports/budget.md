@@ -14,7 +14,7 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 
 These times come from the CI run of a fresh clone of 1b42ee1 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 35 min 0 s in all. Nothing else ran on the machine at the time. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures.
 
-The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The supply benches run 64 vectors at a 20 ps step on the extracted cell and bias; a trial at a 100 ps step with a relative tolerance of 1e-4 took 27 % less on the XOR2's at tt and moved the kit cell's peak current by 1.4 % and the buffer's mean step from 5.01 % to 5.19 %, so the step was kept and the overrun stands in `signoff/pending`. The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
+The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The supply benches then ran 64 vectors under a 20 ps step ceiling on the extracted cell and bias, and the FO4 and chain benches under 5 ps. Both now place their points by the truncation error ("Time step of the transient benches"). The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
 
 The sign-off row was timed again once mcml_bias drove the logic fixture and the benches ran. Logic and the specification then took 300 s each, side by side, of the 307 s. With the real bias every logic run simulates the bias cell too, and the three two-row arrays took about 2 minutes a corner on the 64 input states of their six buffers. They now run five vectors that drive every buffer high and low beside neighbours in both states. The buffers share nothing but their rails, so the other input states would only repeat these, and logic fell from about 19 minutes to 5.
 
@@ -26,10 +26,45 @@ Each bench runs one ngspice session per corner, one thread each. The seconds per
 |---|---|
 | `benches/mcml_buf_x1_dc.sp` | 2.17 |
 | `benches/mcml_buf_x1_tran.sp` | 3.17 |
-| `benches/mcml_buf_x1_supply.sp` | about 15 (one point a session, kit cell at a 20 ps step) |
+| `benches/mcml_buf_x1_supply.sp` | 26.4 a corner on the extracted cells at tt (one point a session; see "Time step of the transient benches") |
 | `benches/mcml_bias_bench.py`, extracted cell | 14.5 a corner (operating point, 141-point current sweep, two AC and two transient runs of 6 us) |
 
 The stick compiler draws mcml_buf_x1 in well under a second. The kit's DRC deck, run alone on that cell with `run_drc.py --mp=4`, took 53 s, which is why CI leaves DRC to the sign-off run and runs it only once.
+
+## Time step of the transient benches
+
+The supply benches took 44 % of the sign-off run's simulation time and the FO4 and chain benches another 10 %. Each ran under a fixed step ceiling (20 ps and 5 ps) that set nearly every time point. They now place their points by the truncation error at a relative tolerance of 1e-4 with trtol 1, which puts the points on the edges. The FO4 and chain benches keep a 20 ps ceiling, and the supply benches have none. Without a ceiling the FO4 benches ran slower than before, because ngspice then takes the 1 ps print step as its ceiling.
+
+Each setting was compared with a run at a tenth of the old ceiling. The decks were those of a sign-off run (`build/signoff/mcml/spec/BENCH/CORNER/run.sp`) with only the `.option` and `tran` lines changed, run by ngspice on one core each, six side by side.
+
+| bench, corner | figure | 2 ps ceiling | 20 ps ceiling | new setting |
+|---|---|---|---|---|
+| buf_supply, tt | kit cell peak-to-peak | 235.1 uA | 239.8 uA (+2.0 %) | 236.0 uA (+0.4 %) |
+| | cell peak-to-peak | 3.812 uA | 3.806 uA (-0.2 %) | 3.807 uA (-0.1 %) |
+| | mean step | 5.199 % | 5.009 % (-3.6 %) | 5.257 % (+1.1 %) |
+| and2_supply, tt | kit cell peak-to-peak | 393.7 uA | 392.7 uA (-0.3 %) | 390.7 uA (-0.8 %) |
+| | cell peak-to-peak | 4.618 uA | 4.611 uA (-0.1 %) | 4.608 uA (-0.2 %) |
+| | mean step | 9.460 % | 9.465 % (+0.1 %) | 9.407 % (-0.6 %) |
+| xor2_supply, tt | kit cell peak-to-peak | 312.6 uA | 315.3 uA (+0.9 %) | 310.8 uA (-0.6 %) |
+| | cell peak-to-peak | 3.955 uA | 3.955 uA (0.0 %) | 3.922 uA (-0.8 %) |
+| | mean step | 10.812 % | 10.818 % (+0.1 %) | 10.859 % (+0.4 %) |
+| xor2_supply, ff_hot | kit cell peak-to-peak | 456.7 uA | 442.3 uA (-3.2 %) | 456.4 uA (-0.1 %) |
+| | cell peak-to-peak | 2.813 uA | 2.811 uA (-0.1 %) | 2.772 uA (-1.5 %) |
+| | mean step | 6.718 % | 6.722 % (+0.1 %) | 6.754 % (+0.5 %) |
+
+On buf_tran, and2_tran, xor2_tran and xor2_chain at tt, every printed figure of the new setting lies within 0.07 % of a run at a 0.5 ps ceiling, and within 0.05 % at the old 5 ps ceiling. The ripple in dB moved by 0.12 dB at most.
+
+| deck at tt | old setting | new setting |
+|---|---|---|
+| buf_supply | 41.8 s, 6,789 points | 26.4 s, 2,250 points |
+| and2_supply | 64.4 s, 6,831 points | 27.0 s, 1,943 points |
+| xor2_supply | 79.8 s, 6,831 points | 55.0 s, 2,780 points |
+| buf_tran | 11.3 s, 2,082 points | 9.7 s, 545 points |
+| and2_tran | 28.4 s, 2,082 points | 9.3 s, 554 points |
+| xor2_tran | 23.0 s, 2,082 points | 8.5 s, 557 points |
+| xor2_chain | 15.7 s, 2,082 points | 6.5 s, 554 points |
+
+The balanced sweeps of the DC benches now end at +-0.3 V instead of +-0.5 V. A unity-gain point past 0.3 V leaves a margin under 0.12 V for any driver that swings 0.42 V or less, so no verdict can change. The 968 figures that the buffer, AND2 and XOR2 DC benches printed at their eight corners agreed within 7e-7 of the old decks' (decks of the same sign-off run). The buffer's DC deck took 6.2 s against 8.5 s at tt. The XOR2's took 14.2 s against 15.4 s at ss_cold, because four AC analyses of about 1 s each, each with its own operating point, remain.
 
 ## Sizing loop
 
