@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import math
 import re
 import sys
 import time
@@ -27,8 +28,11 @@ COLUMNS = ("time", "a", "a_n", "y", "y_n", "i_cell", "i_a", "i_a_n")
 # Slews are Liberty slews between the 20 % and 80 % points of a pin's own levels, so a ramp over the
 # input's levels lasts the slew over 0.6, as signoff drives it.
 # Seven points an axis, as the kit's own tables have: at nine, three corners of the three gate cells
-# would take about twice the CI row of the stage. The slews step by a factor of about 1.85.
-DENSE_SLEWS_NS = (0.03, 0.055, 0.1, 0.19, 0.35, 0.65, 1.2)
+# would take about twice the CI row of the stage. The slews step by a factor of about 2.2. The last
+# is the library's default_max_transition, and each output's max_capacitance is the load at which
+# its slowest transition reaches it, so a cell driven by another within its limits is never timed
+# past the slew index.
+DENSE_SLEWS_NS = (0.03, 0.07, 0.16, 0.35, 0.8, 1.8, 4.0)
 # One input of mcml_buf_x1 takes 4.0 fF to 4.2 fF at tt and ss, and input A of mcml_xor2_x1, which
 # drives both upper pairs, 6.5 fF to 6.8 fF, so the loads run from one buffer input to six XOR2 inputs
 DENSE_LOADS_FF = (4.0, 6.0, 8.0, 12.0, 18.0, 28.0, 42.0)
@@ -580,6 +584,7 @@ class CellView:
     capacitance: dict  # input pin: farads
     outputs: list  # (pin, function, arcs, {related pin: {edge: energy table}})
     levels: tuple  # lowest VOL and highest VOH of its outputs, volts
+    max_capacitance: dict = None  # output pin: fF
 
 
 def library_text(corner, views, command):
@@ -615,6 +620,7 @@ def library_text(corner, views, command):
         f"  slew_upper_threshold_pct_rise : {100 * SLEW_SHARE_HIGH:g};",
         f"  slew_upper_threshold_pct_fall : {100 * SLEW_SHARE_HIGH:g};",
         "  slew_derate_from_library : 1;",
+        f"  default_max_transition : {DENSE_SLEWS_NS[-1]:g};",
         "  default_cell_leakage_power : 0;",
         "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0;",
@@ -661,7 +667,7 @@ def cell_lines(view):
         lines += [
             f"    pin ({output}) {{", "      direction : output;", f'      function : "{function}";',
             "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
-            f"      max_capacitance : {view.loads[-1]:g};",
+            f"      max_capacitance : {view.max_capacitance[output]:.2f};",
         ]
         for arc in arcs:
             lines += ["      timing () {", f'        related_pin : "{arc.related}";', f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
@@ -781,6 +787,91 @@ def characterise(cells, corner_names, outs, config=CONFIG, extracted=EXTRACTED, 
     return stats
 
 
+def load_at_limit(loads_ff, transitions_ns, limit_ns):
+    """Largest load of a table, in fF, at which no row of transitions (slews x loads) passes the limit.
+
+    A row is taken as linear between its loads, as a lookup reads it. The load is cut to 0.01 fF so
+    that the value printed in Liberty still lies inside."""
+    loads = np.asarray(loads_ff, dtype=float)
+    table = np.asarray(transitions_ns, dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(loads) or not np.all(np.isfinite(table)):
+        raise CharacteriseError(f"a transition table of shape {table.shape} does not fit {len(loads)} loads")
+    largest = loads[-1]
+    for row in table:
+        past = np.nonzero(row > limit_ns)[0]
+        if not len(past):
+            continue
+        first = past[0]
+        if first == 0:
+            raise CharacteriseError(f"a transition of {row[0]:.4g} ns at the lightest load {loads[0]:g} fF passes the limit of {limit_ns:g} ns")
+        low, high = row[first - 1], row[first]
+        largest = min(largest, loads[first - 1] + (limit_ns - low) / (high - low) * (loads[first] - loads[first - 1]))
+    return math.floor(largest * 100 + 1e-9) / 100
+
+
+def _template_indices(liberty_text):
+    templates = {}
+    for name, body in blocks(liberty_text, "lu_table_template"):
+        axes = []
+        for axis in ("index_1", "index_2"):
+            found = re.search(rf'{axis}\s*\(\s*"([^"]*)"\s*\)\s*;', body)
+            if not found:
+                raise CharacteriseError(f"Liberty: template {name} has no {axis}")
+            axes.append([float(word) for word in found[1].split(",")])
+        templates[name] = axes
+    return templates
+
+
+def transitions_past_limit(liberty_text):
+    """Every transition above the library's default_max_transition at a load within its pin's max_capacitance.
+
+    Each is (cell, pin, related pin, table, load in fF, value in ns); a row is read as linear between its
+    loads, at each load of the index up to max_capacitance and at max_capacitance itself. The limit must
+    lie within the input-slew index of every template, or a transition that meets it would still be
+    looked up past the table."""
+    limit = re.search(r"^\s*default_max_transition\s*:\s*([^;\s]+)\s*;", liberty_text, re.M)
+    if not limit:
+        raise CharacteriseError("Liberty: no default_max_transition")
+    found = []
+    try:
+        limit = float(limit[1])
+        templates = _template_indices(liberty_text)
+        for name, (slews, _) in templates.items():
+            if limit > max(slews):
+                raise CharacteriseError(f"Liberty: default_max_transition {limit:g} ns lies past the slews of {name}, which end at {max(slews):g} ns")
+        for cell, cell_body in blocks(liberty_text, "cell"):
+            for pin, pin_body in blocks(cell_body, "pin"):
+                timings = list(blocks(pin_body, "timing"))
+                if not timings:
+                    continue
+                ceiling = re.search(r"^\s*max_capacitance\s*:\s*([^;\s]+)\s*;", pin_body, re.M)
+                if not ceiling:
+                    raise CharacteriseError(f"{cell}: output {pin} has no max_capacitance")
+                ceiling = float(ceiling[1])
+                for _, timing in timings:
+                    related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
+                    if not related:
+                        raise CharacteriseError(f"{cell}: a timing group of {pin} has no related_pin")
+                    for kind in ("rise_transition", "fall_transition"):
+                        template = re.search(rf"\b{kind}\s*\(\s*(\w+)\s*\)", timing)
+                        if not template or template[1] not in templates:
+                            raise CharacteriseError(f"{cell}: {kind} of {pin} names no template of the library")
+                        slews, loads = templates[template[1]]
+                        values = np.array(table_values(timing, kind))
+                        if values.size != len(slews) * len(loads):
+                            raise CharacteriseError(f"{cell}: {kind} of {pin} holds {values.size} values for {len(slews)} x {len(loads)}")
+                        if ceiling > loads[-1]:
+                            raise CharacteriseError(f"{cell}: max_capacitance {ceiling:g} of {pin} lies past its loads, which end at {loads[-1]:g}")
+                        points = [load for load in loads if load < ceiling] + [ceiling]
+                        for row in values.reshape(len(slews), len(loads)):
+                            found += [(cell, pin, related[1], kind, load, value) for load, value in zip(points, np.interp(points, loads, row)) if value > limit]
+    except ValueError:
+        raise CharacteriseError("Liberty: a transition limit, capacitance or index is no number") from None
+    except VerilogError as error:
+        raise CharacteriseError(f"Liberty: {error}") from None
+    return found
+
+
 def _level_swing(settings, pin, corner):
     low, high = _level_values(settings, pin, corner)
     return high - low
@@ -831,10 +922,16 @@ def finish(cell, corner, logic, results, leakage, area):
         outputs[true_out][1][pin] = energy
         outputs[complement][1][pin] = {edge: energy[mirrored[edge]] for edge in energy}
 
+    limit = DENSE_SLEWS_NS[-1]
+    max_capacitance = {}
+    for output, (arcs, _) in outputs.items():
+        tables = [arc.slew[edge] * 1e9 for arc in arcs for edge in ("rise", "fall")]
+        max_capacitance[output] = min(load_at_limit(loads, table, limit) for table in tables)
+
     functions = {true_out: logic.function, complement: f"!{logic.function}"}
     levels = (min(level.vol for result in results for level in result["thresholds"]), max(level.voh for result in results for level in result["thresholds"]))
     return CellView(cell, area, slews, loads, leakage, capacitance,
-                    [(output, functions[output], arcs, energies) for output, (arcs, energies) in outputs.items()], levels)
+                    [(output, functions[output], arcs, energies) for output, (arcs, energies) in outputs.items()], levels, max_capacitance)
 
 
 # COMMAND

@@ -93,6 +93,86 @@ def test_a_timing_group_without_its_related_pin_fails(cases):
         characterise.negative_delays(text)
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_no_committed_transition_lies_past_the_slew_index(corner):
+    assert characterise.transitions_past_limit((ROOT / "lib" / f"mcml_{corner}.lib").read_text()) == []
+
+
+def test_a_transition_just_past_the_limit_is_found(cases):
+    found = characterise.transitions_past_limit((cases / "liberty_transition_just_past.lib").read_text())
+    assert found == [("mcml_case", "Y", "A", "fall_transition", 42.0, pytest.approx(4.0001))]
+
+
+def test_a_transition_at_the_limit_passes(cases):
+    assert characterise.transitions_past_limit((cases / "liberty_transition_at_limit.lib").read_text()) == []
+
+
+# The fall row 0.30 to 5.0 ns reaches 4 ns at 4 + 3.7 / 4.7 x 38 = 33.915 fF
+@pytest.mark.parametrize("ceiling, past", [("33.91", False), ("33.92", True)])
+def test_max_capacitance_bounds_the_loads_that_are_judged(cases, ceiling, past):
+    text = (cases / "liberty_transition_at_limit.lib").read_text().replace('"0.30, 3.8"', '"0.30, 5.0"').replace("max_capacitance : 42;", f"max_capacitance : {ceiling};")
+    found = characterise.transitions_past_limit(text)
+    assert bool(found) == past
+    if past:
+        assert [(entry[3], entry[4]) for entry in found] == [("fall_transition", 33.92)]
+
+
+def test_a_limit_past_the_slew_index_fails(cases):
+    text = (cases / "liberty_transition_at_limit.lib").read_text().replace("default_max_transition : 4;", "default_max_transition : 4.5;")
+    with pytest.raises(CharacteriseError, match="past the slews"):
+        characterise.transitions_past_limit(text)
+
+
+def test_a_max_capacitance_past_the_loads_fails(cases):
+    text = (cases / "liberty_transition_at_limit.lib").read_text().replace("max_capacitance : 42;", "max_capacitance : 43;")
+    with pytest.raises(CharacteriseError, match="past its loads"):
+        characterise.transitions_past_limit(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("  default_max_transition : 4;\n", ""), "no default_max_transition"),
+    (("      max_capacitance : 42;\n", ""), "no max_capacitance"),
+    (("default_max_transition : 4;", "default_max_transition : 4x;"), "no number"),
+    (('"0.30, 3.8"', '"0.30, 3.x8"'), "no number"),
+    (('    index_2 ("4, 42");\n', ""), "no index_2"),
+    (("fall_transition (delay_template)", "fall_transition (other_template)"), "names no template"),
+    (('"0.30, 3.8", \\', '"0.30, 3.8, 3.9", \\'), "holds 5 values"),
+])
+def test_a_missing_or_garbled_transition_limit_or_table_fails(cases, change, message):
+    text = (cases / "liberty_transition_at_limit.lib").read_text()
+    assert change[0] in text
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.transitions_past_limit(text.replace(*change))
+
+
+def test_the_load_at_the_limit_is_the_lowest_crossing_in_either_order():
+    # 3 to 7 ns reaches 4 ns at 12.5 fF, and 3 to 5 ns at 15 fF
+    early, late = [0.5, 3.0, 7.0], [0.5, 3.0, 5.0]
+    assert characterise.load_at_limit([5, 10, 20], [early, late], 4.0) == 12.5
+    assert characterise.load_at_limit([5, 10, 20], [late, early], 4.0) == 12.5
+
+
+def test_a_table_that_stays_under_the_limit_keeps_its_heaviest_load():
+    assert characterise.load_at_limit([5, 10, 20], [[0.5, 2.0, 3.9], [0.4, 1.0, 4.0]], 4.0) == 20.0
+
+
+def test_the_load_at_the_limit_is_cut_to_lie_inside():
+    # 1 to 5 ns between 10 and 13 fF reaches 4 ns at 12.25 fF, and between 10 and 13.01 fF at 12.2575
+    assert characterise.load_at_limit([10, 13], [[1.0, 5.0]], 4.0) == 12.25
+    assert characterise.load_at_limit([10, 13.01], [[1.0, 5.0]], 4.0) == 12.25
+
+
+def test_a_transition_past_the_limit_at_the_lightest_load_fails():
+    with pytest.raises(CharacteriseError, match="lightest load"):
+        characterise.load_at_limit([5, 10], [[0.5, 1.0], [4.1, 5.0]], 4.0)
+
+
+@pytest.mark.parametrize("table", [[[0.5, float("nan")]], [[0.5, 1.0, 2.0]]])
+def test_a_garbled_transition_table_fails_the_load_at_the_limit(table):
+    with pytest.raises(CharacteriseError, match="does not fit"):
+        characterise.load_at_limit([5, 10], table, 4.0)
+
+
 # GARBLED AND MISSING INPUTS
 
 def test_waves_with_one_garbled_value_fail(cases):

@@ -16,11 +16,13 @@ The two outputs of a two-level cell have different levels, because each carries 
 
 The input ramp crosses the middle of its levels at the reference time, and it lasts the Liberty slew over 0.6, as sign-off drives it.
 
-The output's middle is not its balanced level. The PMOS load is near the edge of triode at VOL, so with both branches at half the tail current each output sits above the middle of VOL and VOH. A rising output then crosses its middle a little before the differential input crosses zero, and a falling one a little after. At the slowest inputs and the lightest loads the rise delay falls below zero, by up to 18.8 ps (tt) and 37.7 ps (ff) for mcml_buf_x1 and 39.7 ps (tt), 7.1 ps (ss) and 59.2 ps (ff) for mcml_and2_x1. `tests/test_characterise.py` fails on any negative delay in the committed tables, and that case stands in `signoff/pending` (plan:test:liberty_negative_delay).
+The output's middle is not its balanced level. The PMOS load is near the edge of triode at VOL, so with both branches at half the tail current each output sits above the middle of VOL and VOH. A rising output then crosses its middle a little before the differential input crosses zero, and a falling one a little after. The slower the input, the longer the output spends near its balanced level, so the lead grows with the input slew. At the slowest input (4 ns) and the lightest load the least rise delay of mcml_buf_x1 is -539 ps at tt, -503 ps at ss and -562 ps at ff, and the rise delays turn positive between 18 fF and 28 fF (the tables of `make liberty` in the work tree on d57a3e8, with the slew index of this note). With the earlier index, which ended at 1.2 ns, the least was -18.6 ps at tt. `tests/test_characterise.py` fails on any negative delay in the committed tables, and that case stands in `signoff/pending` (plan:test:liberty_negative_delay).
 
 ## Tables
 
-Each plan runs 49 points, seven input slews (30 ps to 1.2 ns, each about 1.85 times the one before) by seven loads (4 fF, one buffer input, to 42 fF, six inputs A of mcml_xor2_x1, which drive both of its upper pairs). A point drives the input pair with a straight ramp, as sign-off does, and takes one rise and one fall, the fall 14 ns after the rise's ramp ends. The tables keep every second slew and load, and the points between where linear interpolation would miss them by more than 2 %. Nearly every slew is kept, because that measure divides by the delay, which is small at the slowest inputs. Seven points an axis is what the kit's own tables have; at nine, three corners of the three gate cells would take about twice the stage's CI row.
+Each plan runs 49 points, seven input slews (30 ps to 4 ns, each about 2.2 times the one before) by seven loads (4 fF, one buffer input, to 42 fF, six inputs A of mcml_xor2_x1, which drive both of its upper pairs). A point drives the input pair with a straight ramp, as sign-off does, and takes one rise and one fall, the fall 14 ns after the rise's ramp ends. The tables keep every second slew and load, and the points between where linear interpolation would miss them by more than 2 %. Nearly every slew is kept, because that measure divides by the delay, which is small at the slowest inputs. Seven points an axis is what the kit's own tables have; at nine, three corners of the three gate cells would take about twice the stage's CI row.
+
+The last slew, 4 ns, is the library's `default_max_transition`. Each output's `max_capacitance` is the load at which its slowest transition, over every arc, edge and input slew up to 4 ns, reaches 4 ns, read linearly between the loads of its tables (`load_at_limit`). It comes to 34.3 to 38.9 fF over the three cells and corners, about eight buffer inputs. A cell driven by another within these limits is therefore never looked up past the slew index, and `tests/test_characterise.py` checks every transition of the committed tables up to each pin's `max_capacitance` against the limit. The slowest transitions are the falling ones at the heaviest load, up to 3.8 ns at 42 fF with a 1.2 ns input and 4.4 ns with a 4 ns input. With the index ending at 1.2 ns, a cell driven by a heavily loaded output was timed by extrapolation. Characterisation on two cores took 655 s with this index and 666 s with the old one, run side by side on their own cores.
 
 | figure | definition |
 |---|---|

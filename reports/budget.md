@@ -7,14 +7,14 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 | venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 1.4 min (the Hdl21 venv at 1:25 of the run) |
 | netlists, layouts, LEF | 2 min | `make gds schematics lef` | 7 cells and 3 arrays drawn, 7 schematics, 7 LEFs with their cuts | about 0.5 min together with extraction |
 | extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 1:56 of the run) |
-| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 10 min 8 s, 0.81 to 1.49 s a run |
-| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | about 0.3 min (the rail currents of the build were reused) |
-| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 630 tests | about 104 s + 138 s |
-| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 665 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 18 min 34 s; over its row, and listed in `signoff/pending` |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 8 min 56 s, 0.80 to 1.30 s a run |
+| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | 16 s (the rail currents of the build were reused) |
+| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 626 tests | about 76 s + 110 s |
+| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 665 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 13 min 36 s (arcs 355 s, logic 641 s, specification 765 s, side by side) |
 
-These times come from the CI run of a fresh clone of 1b42ee1 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 35 min 0 s in all. Nothing else ran on the machine at the time. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures.
+These times come from the CI run of a fresh clone of d57a3e8 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 27 min 57 s in all. Nothing but file edits ran on the machine at the time. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures.
 
-The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The supply benches then ran 64 vectors under a 20 ps step ceiling on the extracted cell and bias, and the FO4 and chain benches under 5 ps. Both now place their points by the truncation error ("Time step of the transient benches"). The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
+The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) to 18 min 34 s (fresh clone of 1b42ee1) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The transient benches' time step and the shorter balanced sweeps of the DC benches ("Time step of the transient benches") took it back to 13 min 36 s, with the specification at 765 s. The supply benches then ran 64 vectors under a 20 ps step ceiling on the extracted cell and bias, and the FO4 and chain benches under 5 ps. Both now place their points by the truncation error ("Time step of the transient benches"). The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
 
 The sign-off row was timed again once mcml_bias drove the logic fixture and the benches ran. Logic and the specification then took 300 s each, side by side, of the 307 s. With the real bias every logic run simulates the bias cell too, and the three two-row arrays took about 2 minutes a corner on the 64 input states of their six buffers. They now run five vectors that drive every buffer high and low beside neighbours in both states. The buffers share nothing but their rails, so the other input states would only repeat these, and logic fell from about 19 minutes to 5.
 
