@@ -687,18 +687,24 @@ def cell_lines(view):
     return lines
 
 
+def timing_groups(liberty_text):
+    """(cell, pin, the pin's group, related pin, timing group) for every timing group of the library."""
+    for cell, cell_body in blocks(liberty_text, "cell"):
+        for pin, pin_body in blocks(cell_body, "pin"):
+            for _, timing in blocks(pin_body, "timing"):
+                related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
+                if not related:
+                    raise CharacteriseError(f"{cell}: a timing group of {pin} has no related_pin")
+                yield cell, pin, pin_body, related[1], timing
+
+
 def negative_delays(liberty_text):
     """Every delay entry below zero, as (cell, pin, related pin, table, value in ns)."""
     found = []
     try:
-        for cell, cell_body in blocks(liberty_text, "cell"):
-            for pin, pin_body in blocks(cell_body, "pin"):
-                for _, timing in blocks(pin_body, "timing"):
-                    related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
-                    if not related:
-                        raise CharacteriseError(f"{cell}: a timing group of {pin} has no related_pin")
-                    for kind in ("cell_rise", "cell_fall"):
-                        found += [(cell, pin, related[1], kind, value) for value in table_values(timing, kind) if value < 0]
+        for cell, pin, _, related, timing in timing_groups(liberty_text):
+            for kind in ("cell_rise", "cell_fall"):
+                found += [(cell, pin, related, kind, value) for value in table_values(timing, kind) if value < 0]
     except VerilogError as error:
         raise CharacteriseError(f"Liberty: {error}") from None
     return found
@@ -839,32 +845,24 @@ def transitions_past_limit(liberty_text):
         for name, (slews, _) in templates.items():
             if limit > max(slews):
                 raise CharacteriseError(f"Liberty: default_max_transition {limit:g} ns lies past the slews of {name}, which end at {max(slews):g} ns")
-        for cell, cell_body in blocks(liberty_text, "cell"):
-            for pin, pin_body in blocks(cell_body, "pin"):
-                timings = list(blocks(pin_body, "timing"))
-                if not timings:
-                    continue
-                ceiling = re.search(r"^\s*max_capacitance\s*:\s*([^;\s]+)\s*;", pin_body, re.M)
-                if not ceiling:
-                    raise CharacteriseError(f"{cell}: output {pin} has no max_capacitance")
-                ceiling = float(ceiling[1])
-                for _, timing in timings:
-                    related = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', timing)
-                    if not related:
-                        raise CharacteriseError(f"{cell}: a timing group of {pin} has no related_pin")
-                    for kind in ("rise_transition", "fall_transition"):
-                        template = re.search(rf"\b{kind}\s*\(\s*(\w+)\s*\)", timing)
-                        if not template or template[1] not in templates:
-                            raise CharacteriseError(f"{cell}: {kind} of {pin} names no template of the library")
-                        slews, loads = templates[template[1]]
-                        values = np.array(table_values(timing, kind))
-                        if values.size != len(slews) * len(loads):
-                            raise CharacteriseError(f"{cell}: {kind} of {pin} holds {values.size} values for {len(slews)} x {len(loads)}")
-                        if ceiling > loads[-1]:
-                            raise CharacteriseError(f"{cell}: max_capacitance {ceiling:g} of {pin} lies past its loads, which end at {loads[-1]:g}")
-                        points = [load for load in loads if load < ceiling] + [ceiling]
-                        for row in values.reshape(len(slews), len(loads)):
-                            found += [(cell, pin, related[1], kind, load, value) for load, value in zip(points, np.interp(points, loads, row)) if value > limit]
+        for cell, pin, pin_body, related, timing in timing_groups(liberty_text):
+            ceiling = re.search(r"^\s*max_capacitance\s*:\s*([^;\s]+)\s*;", pin_body, re.M)
+            if not ceiling:
+                raise CharacteriseError(f"{cell}: output {pin} has no max_capacitance")
+            ceiling = float(ceiling[1])
+            for kind in ("rise_transition", "fall_transition"):
+                template = re.search(rf"\b{kind}\s*\(\s*(\w+)\s*\)", timing)
+                if not template or template[1] not in templates:
+                    raise CharacteriseError(f"{cell}: {kind} of {pin} names no template of the library")
+                slews, loads = templates[template[1]]
+                values = np.array(table_values(timing, kind))
+                if values.size != len(slews) * len(loads):
+                    raise CharacteriseError(f"{cell}: {kind} of {pin} holds {values.size} values for {len(slews)} x {len(loads)}")
+                if ceiling > loads[-1]:
+                    raise CharacteriseError(f"{cell}: max_capacitance {ceiling:g} of {pin} lies past its loads, which end at {loads[-1]:g}")
+                points = [load for load in loads if load < ceiling] + [ceiling]
+                for row in values.reshape(len(slews), len(loads)):
+                    found += [(cell, pin, related, kind, load, value) for load, value in zip(points, np.interp(points, loads, row)) if value > limit]
     except ValueError:
         raise CharacteriseError("Liberty: a transition limit, capacitance or index is no number") from None
     except VerilogError as error:
