@@ -12,7 +12,7 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 | pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 648 tests | about 83 s + 122 s |
 | signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 701 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 13 min 25 s (arcs 333 s, logic 661 s, specification 765 s, side by side) |
 
-These times come from the CI run of a fresh clone of 2a442fb with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 29 min 59 s in all. Nothing but file edits ran on the machine at the time. The run of d57a3e8 before it, with the input slews of that time (to 1.2 ns), took 27 min 57 s, of which characterisation took 8 min 56 s and the sign-off run 13 min 36 s. With the slews to 4 ns, characterisation took 655 s on two cores against 666 s with the old index, each run on its own two cores side by side with the other, so the difference between the two CI runs is the machine's and not the index's. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures. The same sign-off run took 11 min 9 s in the CI run of 44e8ffe and 15 min 41 s in that of 1e8d41e, whose changes since 2a442fb touch no bench, deck or view, with the whole run at 22 min 58 s and 29 min 16 s. Its arcs, logic and specification took 40 % to 60 % longer in the second of the two, so the spread is the machine's, and on a slow run the stage has under half a minute of its row to spare.
+These times come from the CI run of a fresh clone of 2a442fb with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 29 min 59 s in all. Nothing but file edits ran on the machine at the time. The run of d57a3e8 before it, with the input slews of that time (to 1.2 ns), took 27 min 57 s, of which characterisation took 8 min 56 s and the sign-off run 13 min 36 s. With the slews to 4 ns, characterisation took 655 s on two cores against 666 s with the old index, each run on its own two cores side by side with the other, so the difference between the two CI runs is the machine's and not the index's. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures. The same sign-off run took 11 min 9 s in the CI run of 44e8ffe, 15 min 41 s in that of 1e8d41e and 16 min 53 s in that of d58518e, whose changes since 2a442fb touch no bench, deck or view, with the whole run at 22 min 58 s, 29 min 16 s and 30 min 55 s. Its arcs, logic and specification took 40 % to 60 % longer in the slow runs than in the fast one, so the spread is the machine's. On a slow run the stage is over its row, and it stands in `signoff/pending` until it is made smaller again.
 
 The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) to 18 min 34 s (fresh clone of 1b42ee1) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The transient benches' time step and the shorter balanced sweeps of the DC benches ("Time step of the transient benches") took it back to 13 min 36 s (fresh clone of d57a3e8), with the specification at 765 s. The supply benches then ran 64 vectors under a 20 ps step ceiling on the extracted cell and bias, and the FO4 and chain benches under 5 ps. Both now place their points by the truncation error ("Time step of the transient benches"). The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
 
