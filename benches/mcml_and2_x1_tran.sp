@@ -7,9 +7,9 @@ mcml_and2_x1 fan-out-of-four transient bench, biased by mcml_bias, one edge pair
 .param w_upper=1.99u l_upper=0.325u ng_upper=1 w_lower=1.99u l_lower=0.26u ng_lower=1
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size
+* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
 * equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
-.param w_segment=0.5u l_segment=2.355u
+.param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
 xref1 ref_top ref1 0 rppd w={w_segment} l={l_segment}
@@ -31,7 +31,35 @@ xref16 ref15 ref16 0 rppd w={w_segment} l={l_segment}
 xref17 ref16 ref17 0 rppd w={w_segment} l={l_segment}
 xref18 ref17 ref18 0 rppd w={w_segment} l={l_segment}
 xref19 ref18 ref19 0 rppd w={w_segment} l={l_segment}
-xref20 ref19 0 0 rppd w={w_segment} l={l_segment}
+xref20 ref19 ref20 0 rppd w={w_segment} l={l_segment}
+xref21 ref20 ref21 0 rppd w={w_segment} l={l_segment}
+xref22 ref21 ref22 0 rppd w={w_segment} l={l_segment}
+xref23 ref22 ref23 0 rppd w={w_segment} l={l_segment}
+xref24 ref23 ref24 0 rppd w={w_segment} l={l_segment}
+xref25 ref24 ref25 0 rppd w={w_segment} l={l_segment}
+xref26 ref25 ref26 0 rppd w={w_segment} l={l_segment}
+xref27 ref26 ref27 0 rppd w={w_segment} l={l_segment}
+xref28 ref27 ref28 0 rppd w={w_segment} l={l_segment}
+xref29 ref28 ref29 0 rppd w={w_segment} l={l_segment}
+xref30 ref29 ref30 0 rppd w={w_segment} l={l_segment}
+xref31 ref30 ref31 0 rppd w={w_segment} l={l_segment}
+xref32 ref31 ref32 0 rppd w={w_segment} l={l_segment}
+xref33 ref32 ref33 0 rppd w={w_segment} l={l_segment}
+xref34 ref33 ref34 0 rppd w={w_segment} l={l_segment}
+xref35 ref34 ref35 0 rppd w={w_segment} l={l_segment}
+xref36 ref35 ref36 0 rppd w={w_segment} l={l_segment}
+xref37 ref36 ref37 0 rppd w={w_segment} l={l_segment}
+xref38 ref37 ref38 0 rppd w={w_segment} l={l_segment}
+xref39 ref38 ref39 0 rppd w={w_segment} l={l_segment}
+xref40 ref39 ref40 0 rppd w={w_segment} l={l_segment}
+xref41 ref40 ref41 0 rppd w={w_segment} l={l_segment}
+xref42 ref41 ref42 0 rppd w={w_segment} l={l_segment}
+xref43 ref42 ref43 0 rppd w={w_segment} l={l_segment}
+xref44 ref43 ref44 0 rppd w={w_segment} l={l_segment}
+xref45 ref44 ref45 0 rppd w={w_segment} l={l_segment}
+xref46 ref45 ref46 0 rppd w={w_segment} l={l_segment}
+xref47 ref46 ref47 0 rppd w={w_segment} l={l_segment}
+xref48 ref47 0 0 rppd w={w_segment} l={l_segment}
 fref vdd iref vref_fix -1
 xbias iref vdd 0 vrfn vrfp mcml_bias
 

@@ -13,14 +13,13 @@ from best_tail import netlist, pareto, search, sticks
 from best_tail.bench import BenchError, DeckError
 from best_tail.constraints import ROW_BY_NAME
 from best_tail.search import (
-    CELL, DC_DECK, DC_FIGURES, DELAY_ROWS, ROOT, TRAN_DECK, TRAN_FIGURES, Grid, Runner, Search, SearchError,
+    CELL, DC_DECK, DC_FIGURES, ROOT, TRAN_DECK, TRAN_FIGURES, Grid, Runner, Search, SearchError,
     judge, microns, plan_counts, check_counts, supply_point, unit_current_ua, vrfp_windows, window_reasons,
 )
 
 BIAS = "mcml_bias"
 SITE_UM = 0.48
 HEIGHT_UM = 5.04
-REFERENCE_SEGMENTS = 20
 SEGMENT_DECK = ROOT / "benches" / "search" / "segment.sp"
 LAYOUT_ROWS = ("swing_y", "swing_y_n", "av", "nm", "cmrr", "vsr_1", "vsr")
 COPIED = ("cells", "signoff", "lef", "verilog", "benches")
@@ -34,7 +33,7 @@ class LoopError(Exception):
 # SWING RESISTOR
 
 def segment_length(runner, corner, iu_ua, vref, width_um):
-    """Length of one of the twenty rppd segments that sets IREF = vref / R at the typical corner.
+    """Length of one segment of the swing resistor's string that sets IREF = vref / R at the typical corner.
 
     R is linear in L for a segment of fixed width, so two lengths give its slope and offset.
     """
@@ -44,7 +43,7 @@ def segment_length(runner, corner, iu_ua, vref, width_um):
     low, high = (result["r_segment"] for result in results)
     slope = (high - low) / (lengths[1] - lengths[0])
     offset = low - slope * lengths[0]
-    needed = vref / (iu_ua * 1e-6) / REFERENCE_SEGMENTS
+    needed = vref / (iu_ua * 1e-6) / netlist.SWING_SEGMENTS
     length = round((needed - offset) / slope / 0.005) * 0.005
     if length <= 0:
         raise LoopError(f"no segment length gives {needed:.0f} ohm at {iu_ua:.4g} uA")
@@ -140,11 +139,8 @@ class Layout:
         reasons += judge(record["tran"], [ssr_row])
         record["reasons"] = reasons
         record["shortfall"] = search.shortfall(record["dc"], rows) + search.shortfall(record["tran"], [ssr_row])
-        delays = [record["tran"][corner].get("delay_ps") for corner in record["tran"]]
         record["delay_ps"] = record["tran"][self.corner_tt.name].get("delay_ps")
-        record["meets_delay"] = None not in delays and all(
-            record["tran"][corner]["delay_ps"] <= ROW_BY_NAME[DELAY_ROWS[corner]].high for corner in record["tran"]
-        )
+        record["meets_delay"] = search.meets_required(record["tran"])
         return record
 
     def fingers(self, root):

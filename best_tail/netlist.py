@@ -30,6 +30,23 @@ PORTS = {
     "mcml_latch_x1": ["D", "D_N", "CLK", "CLK_N", "Q", "Q_N"] + SUPPLY_PORTS,
 }
 
+# Rsw and the zero resistor are chains of equal rppd segments of the size [segment], which also
+# sizes the IREF reference string of every fixture, so the swing and the zero follow 1 / Iu
+SWING_SEGMENTS = 48
+ZERO_SEGMENTS = 3
+
+
+def chain(prefix, count, top, bottom, inner):
+    """Segments in series from top to bottom, heads alternating so that neighbours join head to head."""
+    nodes = [top] + [f"{inner}{index}" for index in range(1, count)] + [bottom]
+    segments = []
+    for index in range(1, count + 1):
+        upper, lower = nodes[index - 1], nodes[index]
+        plus, minus = (upper, lower) if index % 2 else (lower, upper)
+        segments.append((f"{prefix}{index}", "rppd", "segment", plus, minus, "VSS"))
+    return segments
+
+
 # name, kind, size, drain, gate, source, bulk
 # A resistor segment is name, kind, size, plus, minus, bulk
 DEVICES = {
@@ -87,34 +104,23 @@ DEVICES = {
         ("MP2", "pmos", "load", "Q", "VRFP", "VDD", "VDD"),
     ],
     "mcml_bias": [
-        # reference diode, IREF filter, replica ON branch and swing branch
+        # reference diode, IREF filter and replica ON branch
         ("MD", "nmos", "tail", "VRFN", "VRFN", "VSS", "VSS"),
         ("RF", "rppd", "segment", "IREF", "VRFN", "VSS"),
         ("MRT", "nmos", "tail", "rtail", "VRFN", "VSS", "VSS"),
         ("MRP", "nmos", "pair", "rep", "VDD", "rtail", "VSS"),
         ("MRL", "pmos", "load", "rep", "VRFP", "VDD", "VDD"),
+        # swing branch: a unit tail copy whose drain the cascode MSC holds at the diode's VDS
         ("MST", "nmos", "tail", "stail", "VRFN", "VSS", "VSS"),
-        ("MSP", "nmos", "pair", "swref", "VDD", "stail", "VSS"),
-        ("R1", "rppd", "segment", "VDD", "s1", "VSS"),
-        ("R2", "rppd", "segment", "s2", "s1", "VSS"),
-        ("R3", "rppd", "segment", "s2", "s3", "VSS"),
-        ("R4", "rppd", "segment", "s4", "s3", "VSS"),
-        ("R5", "rppd", "segment", "s4", "s5", "VSS"),
-        ("R6", "rppd", "segment", "s6", "s5", "VSS"),
-        ("R7", "rppd", "segment", "s6", "s7", "VSS"),
-        ("R8", "rppd", "segment", "s8", "s7", "VSS"),
-        ("R9", "rppd", "segment", "s8", "s9", "VSS"),
-        ("R10", "rppd", "segment", "s10", "s9", "VSS"),
-        ("R11", "rppd", "segment", "s10", "s11", "VSS"),
-        ("R12", "rppd", "segment", "s12", "s11", "VSS"),
-        ("R13", "rppd", "segment", "s12", "s13", "VSS"),
-        ("R14", "rppd", "segment", "s14", "s13", "VSS"),
-        ("R15", "rppd", "segment", "s14", "s15", "VSS"),
-        ("R16", "rppd", "segment", "s16", "s15", "VSS"),
-        ("R17", "rppd", "segment", "s16", "s17", "VSS"),
-        ("R18", "rppd", "segment", "s18", "s17", "VSS"),
-        ("R19", "rppd", "segment", "s18", "s19", "VSS"),
-        ("R20", "rppd", "segment", "swref", "s19", "VSS"),
+        ("MSC", "nmos", "cascode", "swref", "vcas", "stail", "VSS"),
+        *chain("R", SWING_SEGMENTS, "VDD", "swref", "s"),
+        # cascode gate: a diode stack of the unit tail and the cascode, fed by a cascoded copy of Iu
+        ("MCT", "nmos", "tail", "cct", "VRFN", "VSS", "VSS"),
+        ("MCTC", "nmos", "cascode", "cpd", "vcas", "cct", "VSS"),
+        ("MPD", "pmos", "stack_p", "cpd", "cpd", "VDD", "VDD"),
+        ("MPM", "pmos", "stack_p", "vcas", "cpd", "VDD", "VDD"),
+        ("MCC", "nmos", "cascode", "vcas", "vcas", "cnd", "VSS"),
+        ("MCB", "nmos", "tail", "cnd", "cnd", "VSS", "VSS"),
         # OTA
         ("MOT", "nmos", "ota_tail", "otat", "VRFN", "VSS", "VSS"),
         ("MA", "nmos", "ota_pair", "xa", "swref", "otat", "VSS"),
@@ -125,10 +131,11 @@ DEVICES = {
         ("MPB2", "pmos", "mirror_p", "VRFP", "xb", "VDD", "VDD"),
         ("MNA", "nmos", "mirror_n", "ya", "ya", "VSS", "VSS"),
         ("MNB", "nmos", "mirror_n", "VRFP", "ya", "VSS", "VSS"),
-        # dominant pole and start-up
-        ("MCP", "pmos", "cap_p", "VDD", "VRFP", "VDD", "VDD"),
-        ("MCN1", "nmos", "cap_n_upper", "VRFP", "VDD", "VRFP", "VSS"),
-        ("MCN2", "nmos", "cap_n_lower", "VRFP", "VDD", "VRFP", "VSS"),
+        # dominant pole behind its zero resistor, and start-up
+        *chain("RZ", ZERO_SEGMENTS, "VRFP", "vcap", "z"),
+        ("MCP", "pmos", "cap_p", "VDD", "vcap", "VDD", "VDD"),
+        ("MCN1", "nmos", "cap_n_upper", "vcap", "VDD", "vcap", "VSS"),
+        ("MCN2", "nmos", "cap_n_lower", "vcap", "VDD", "vcap", "VSS"),
         ("MSU", "pmos", "startup", "VRFN", "rep", "VRFP", "VDD"),
     ],
 }

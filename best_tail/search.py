@@ -616,7 +616,7 @@ class Search:
             if max(ssr) > SSR_HIGH:
                 record["reasons"] = [f"SSR {max(ssr):.3g} over {SSR_HIGH:g}"]
                 continue
-            record["meets_delay"] = all(figures[name]["delay_ps"] <= ROW_BY_NAME[DELAY_ROWS[name]].high for name in figures)
+            record["meets_delay"] = meets_required(figures)
             kept.append(record)
         self.log(f"transient: {len(kept)} of {len(candidates)} pass SSR, {sum(record['meets_delay'] for record in kept)} meet t_required")
         return kept
@@ -742,6 +742,14 @@ def tail_width(found, widths, match):
     if any(values["cmrr"] < CMRR_LOW for values in figures.values()):
         return None
     return widths[index]
+
+
+def meets_required(figures_by_corner):
+    """Every corner's delay at or under its t_required; a corner without a delay does not meet it."""
+    delays = [figures.get("delay_ps") for figures in figures_by_corner.values()]
+    return bool(delays) and None not in delays and all(
+        figures["delay_ps"] <= ROW_BY_NAME[DELAY_ROWS[corner]].high for corner, figures in figures_by_corner.items()
+    )
 
 
 def judge(figures_by_corner, rows):

@@ -285,13 +285,10 @@ def _draw_gate(stick, d, g, row, column, cx, device, low, high, m1):
     # Both edges snapped apart would draw an odd-step L one grid step short or long
     left, right = _gate_edges(cx, device.l_um)
     d.box("GatPoly", left, low - g.poly_endcap, right, high + g.poly_endcap)
+    # A gate on a bar meets it with its own end cap, which runs past the bar's inner edge
     bar = stick.bars.get((row.name, device.gate))
-    if bar is not None:
-        cy = _pad_centre(g, row, low, high)
-        reach = cy + g.pad / 2 if row.pads == "above" else cy - g.pad / 2
-        d.box("GatPoly", left, high if row.pads == "above" else low, right, reach)
-        if bar[0] is not None or column != _bar_pad(stick, row, device.gate):
-            return
+    if bar is not None and (bar[0] is not None or column != _bar_pad(stick, row, device.gate)):
+        return
     cy = _pad_centre(g, row, low, high)
     p = g.pad / 2
     d.box("GatPoly", min(cx - p, left), cy - p, max(cx + p, right), cy + p)
@@ -352,14 +349,18 @@ def _riser(d, g, cx, cy, rail):
     bottom, top = min(cy, rail) - reach, max(cy, rail) + reach
     least = _snap_up(g.m2_area / g.m2_line)
     if top - bottom < least:
-        middle = (top + bottom) / 2
-        bottom, top = middle - least / 2, middle + least / 2
+        # Snapped from the grid point below, so rounding can't take a step off the least length
+        bottom = _snap_down((top + bottom) / 2 - least / 2)
+        top = bottom + least
     d.box("Metal2", cx - g.m2_line / 2, bottom, cx + g.m2_line / 2, top)
     d.box("Via2", cx - v, rail - v, cx + v, rail + v)
 
 
 def _draw_strap(stick, d, g, strap, x, m1):
     (row_a, col_a), (row_b, col_b) = strap.ends
+    for row, column in strap.ends:
+        if _node(stick, row, column, strap.net) not in m1:
+            stick.error(strap.line, f"strap {strap.net} ends on {row}.{column}, a gate on a bar whose contact is at another column")
     box_a, box_b = m1[_node(stick, row_a, col_a, strap.net)], m1[_node(stick, row_b, col_b, strap.net)]
     y = strap.y
     if y is None and row_a == row_b:

@@ -3,11 +3,12 @@ import math
 import os
 import random
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from best_tail.bench import read_figure
-from best_tail.netlist import DEVICES, MODELS, PORTS
+from best_tail.netlist import DEVICES, MODELS, PORTS, SWING_SEGMENTS
 
 ROOT = Path(__file__).resolve().parent.parent
 SWING_V = 0.3
@@ -422,19 +423,21 @@ TRAN_OPTIONS = ".option klu reltol=1e-4 trtol=1"
 TRAN_MAX_STEP_PS = 20
 
 
-def _fixture_lines():
+def _fixture_lines(root=ROOT):
+    with open(root / "cells" / "mcml_bias" / "sizing.toml", "rb") as handle:
+        segment = tomllib.load(handle)["segment"]
     lines = [
         "* IREF FIXTURE",
-        "* The reference string copies the swing resistor of mcml_bias, twenty rppd segments whose size",
+        f"* The reference string copies the swing resistor of mcml_bias, {SWING_SEGMENTS} rppd segments whose size",
         "* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.",
-        ".param w_segment=0.5u l_segment=2.355u",
+        f".param w_segment={segment['w_um']:g}u l_segment={segment['l_um']:g}u",
         "vsupply vdd 0 {vdd}",
         "vref_fix ref_top 0 {vref}",
     ]
-    for segment in range(1, 21):
-        top = "ref_top" if segment == 1 else f"ref{segment - 1}"
-        bottom = "0" if segment == 20 else f"ref{segment}"
-        lines.append(f"xref{segment} {top} {bottom} 0 rppd w={{w_segment}} l={{l_segment}}")
+    for index in range(1, SWING_SEGMENTS + 1):
+        top = "ref_top" if index == 1 else f"ref{index - 1}"
+        bottom = "0" if index == SWING_SEGMENTS else f"ref{index}"
+        lines.append(f"xref{index} {top} {bottom} 0 rppd w={{w_segment}} l={{l_segment}}")
     return lines + ["fref vdd iref vref_fix -1", "xbias iref vdd 0 vrfn vrfp mcml_bias", ""]
 
 

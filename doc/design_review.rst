@@ -599,3 +599,116 @@ limit as it stands.
        judges NM on every input of every tree on both sides.
        ``tests/test_trees.py`` holds the plain tree failing NM of input B at
        tt (0.0997 V with its own kind) and the balanced one meeting it.
+
+Review of the revised plan
+--------------------------
+
+The fourth round came after the two-level cells had landed. It found six
+faults, DR-28 to DR-33, from measurements at that review on a clean clone of
+main and from one reviewer of the revised plan. The cases of DR-29 and DR-31
+were run a second time from the reviewer's decks, and the new bias bench
+repeats both: on the schematic of the old mcml_bias at 5.66 uA it reads
+31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold by double injection, and
+the replica swing spans 0.290 to 0.337 V.
+
+DR-29, DR-30 and DR-31 are fixed in mcml_bias and its bench. DR-28, DR-32 and
+DR-33 change the sizing loop, and the issue that moves the unit builds them.
+Until then their rows stand in ``signoff/pending``.
+
+.. list-table:: Findings DR-28 to DR-33
+   :header-rows: 1
+   :widths: 6 18 8 28 26 14
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-28
+     - A tail bound that no figure needs holds the unit where no tree fits.
+     - serious
+     - The tail stage kept only tails whose copy of the diode carried Iu
+       within 1 % at tt. Below 11.31 uA the copy carries more (1.0112 at
+       9.51 uA with 0.30/0.65 um), so no smaller unit reached the pair
+       stage, and at 11.31 uA every tree swings 0.248 to 0.265 V at ss, sf
+       and fs. Without the bound, the units at 4.76, 5.66 and 6.73 uA met
+       every DC row of the AND2, XOR2 and MUX2 trees at the eight DC
+       corners before layout.
+     - The tail stage keeps saturation at ss_cold and CMRR and records the
+       copy ratio without bounding it. The swing reference's copy is
+       cascoded (DR-30). The resistor row of mcml_bias holds the Rsw of the
+       lowest unit that the trees stage keeps, and the latch is judged at
+       the best of a few hold-to-D width ratios.
+     - The resistor row: forty-eight segments, so that 4.76 uA needs
+       2.33 um each in a row that holds 2.8 um, and
+       ``tests/test_sticks.py`` draws mcml_bias at that unit. The tail
+       stage, the trees on the real swing branch and the latch ratio are
+       built by the next issue; ``plan:review:DR-28`` holds them.
+   * - DR-29
+     - The replica loop loses its phase margin at a low unit current.
+     - serious
+     - The replica node is the loop's second pole, at dV / Iu (53 kOhm at
+       5.66 uA). On the schematic at 5.66 uA with one buffer on the rails
+       the loop has 31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold,
+       against 61.8 at ff at 11.31 uA.
+     - An ``rppd`` resistor in series with the MOS capacitor on VRFP: three
+       segments of the swing resistor's size, so the zero follows 1 / Iu
+       with no sizing of its own (3.34 kOhm at 5.66 uA, 1.67 kOhm at
+       11.31 uA).
+     - The bias rows at the nine corners on the extracted cell in every
+       sign-off run, and the rows at 5.66 and 4.76 uA in the note on
+       mcml_bias, from ``benches/mcml_bias_study.py``.
+   * - DR-30
+     - The swing reference carries the copy error of a short tail.
+     - serious
+     - Rsw is fed by a copy of the unit tail under a pair copy, whose VDS
+       differs from the diode's. With the 0.30/0.26 um tail at 5.66 uA that
+       copy carries 1.060 of IREF at tt, 1.126 at ff and 0.939 at ss_cold,
+       and the replica swing spans 0.290 to 0.337 V.
+     - The copy is cascoded, with its cascode's gate at VRFN plus the
+       cascode's own VGS from a diode stack of the unit tail and the cascode
+       fed by a cascoded copy of Iu. At 5.66 uA the replica swing spans
+       0.290 to 0.302 V over the nine corners.
+     - The replica-swing row at the nine corners, and
+       ``tests/test_bias_checks.py``, which measures the copy's current
+       against IREF in a second deck (within 2 % at ff_hot; at ss_cold at
+       11.31 uA it carries 0.962, ``plan:test:bias_copy_ss_cold``). The
+       trees stage on the real swing branch is the next issue's
+       (``plan:review:DR-28``).
+   * - DR-31
+     - The bias bench reads the phase margin high.
+     - serious
+     - A single series voltage at the OTA's input on the replica node is
+       exact only while the node behind the break has far the higher
+       impedance. At 5.66 uA it read 67.2, 63.8 and 52.6 degrees at tt,
+       ss_cold and ff where the loop has 50.8, 43.9 and 31.2, and 71.9 at ff
+       at 11.31 uA where the loop has 61.8.
+     - Double injection at the same break, a voltage and then a current,
+       combined as Middlebrook's T, with the margin read where the gain
+       first falls through 0 dB.
+     - ``tests/test_bias_bench.py`` holds the reader against written
+       two-pole responses in both orders of the poles, one that rises
+       through 0 dB again, the combination against a known loop and
+       impedance ratio, and garbled and missing AC output.
+       ``tests/test_bias_checks.py`` compares the margin with the overshoot
+       of a small step on the same bench.
+   * - DR-32
+     - Neither CI nor the layout stage sees the bias at a new unit.
+     - moderate
+     - The smoke grid holds 9.51, 11.31 and 13.45 uA with tail lengths of
+       0.52 and 0.65 um, so with the kept units at 4.76 to 6.73 uA and
+       L = 0.26 um it ends at a nearest miss and never draws the longer Rsw,
+       and the layout stage runs no bias bench.
+     - The smoke grid holds the chosen unit's current and tail length and
+       their neighbours, and the layout stage runs the bias bench at tt and
+       ss.
+     - Built by the next issue; ``plan:review:DR-32`` holds it.
+   * - DR-33
+     - A re-size by current leaves the kept units.
+     - moderate
+     - The layout stage's move of Iu takes one step down wherever a tail
+       exists; from 4.76 uA it would move to 4.0 uA, which the trees stage
+       dropped.
+     - A move of Iu goes only to a unit that the trees stage kept.
+     - Built by the next issue; ``plan:review:DR-33`` holds it.

@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -403,3 +404,18 @@ def test_corners_without_an_output_each_fail(tmp_path, capsys):
     assert characterise.main(["mcml_buf_x1", "--corner", "tt", "ss", "--out", str(tmp_path / "one.lib")]) == 1
     assert "2 corners and 1 output files" in capsys.readouterr().err
     assert not (tmp_path / "one.lib").exists()
+
+
+# LIBRARY LEVELS
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_library_names_the_lowest_and_highest_levels_of_its_views(cases, order):
+    with open(cases / "characterise_levels_unequal.toml", "rb") as handle:
+        entries = tomllib.load(handle)["view"]
+    views = [
+        characterise.CellView(cell=entries[index]["cell"], area=10.0, slews=[0.03, 0.1], loads=[1.0, 4.0], leakage={"": 1e-5},
+                              capacitance={}, outputs=[], levels=tuple(entries[index]["levels"]))
+        for index in order
+    ]
+    text = characterise.library_text(TT, views, "test")
+    assert "(0.8950 V to 1.2000 V at this corner)" in text

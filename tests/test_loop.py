@@ -5,7 +5,8 @@ import pytest
 
 from best_tail import loop
 from best_tail.bench import Corner, run_session
-from best_tail.loop import MOVES, REFERENCE_SEGMENTS, bias_sizing_text, choose, move, segment_length
+from best_tail.loop import MOVES, bias_sizing_text, choose, move, segment_length
+from best_tail.netlist import SWING_SEGMENTS
 from best_tail.search import Grid, Runner, Sizes, unit_current_ua
 
 TT = Corner("tt", "tt", 1.2, 25, "typ", {"vref": 0.295})
@@ -100,9 +101,9 @@ def test_segment_length_sets_the_unit_current(tmp_path):
     step = 19
     length = segment_length(Runner(tmp_path / "fit", 1, log=lambda text: None), TT, unit_current_ua(step), 0.295, 0.5)
     deck = tmp_path / "string.sp"
-    segments = "".join(f"x{n} n{n} n{n + 1} 0 rppd w=0.5u l={length}u\n" for n in range(REFERENCE_SEGMENTS))
+    segments = "".join(f"x{n} n{n} n{n + 1} 0 rppd w=0.5u l={length}u\n" for n in range(SWING_SEGMENTS))
     deck.write_text(
-        "reference string\n" + f"vref n0 0 0.295\n" + segments.replace(f"n{REFERENCE_SEGMENTS} ", "0 ")
+        "reference string\n" + f"vref n0 0 0.295\n" + segments.replace(f"n{SWING_SEGMENTS} ", "0 ")
         + ".control\nop\nlet i_ref = abs(i(vref))\nprint i_ref\n.endc\n.end\n"
     )
     current = run_session(deck, TT, [{}], [], ["i_ref"], tmp_path / "check").figures[0]["i_ref"]
@@ -135,8 +136,8 @@ def test_segment_length_is_simulated_once_a_step(tmp_path, monkeypatch):
     layout = loop.Layout(SimpleNamespace(tran_corners=[TT]), runner, None, tmp_path, False)
 
     def by_hand(step):
-        # twenty segments carry IREF = 0.295 V / R; L on the 5 nm grid
-        needed = 0.295 / (unit_current_ua(step) * 1e-6) / REFERENCE_SEGMENTS
+        # the swing resistor's segments carry IREF = 0.295 V / R; L on the 5 nm grid
+        needed = 0.295 / (unit_current_ua(step) * 1e-6) / SWING_SEGMENTS
         return round(round((needed - 100) / 2000 / 0.005) * 0.005, 3)
 
     first = layout.segment(19)
@@ -156,3 +157,15 @@ def test_a_study_without_a_chosen_point_still_ends_cleanly(monkeypatch, tmp_path
     table = tmp_path / "table.csv"
     assert loop.main(["mcml_buf_x1", "--supply", "0.7", "--out", str(tmp_path / "out"), "--table", str(table), *flags]) == code
     assert table.read_text().startswith("# Written by python -m best_tail.loop mcml_buf_x1 --supply 0.7")
+
+
+# T_REQUIRED
+
+@pytest.mark.parametrize("case, meets", [("at_limit", True), ("tt_past", False), ("ss_past", False), ("no_delay", False)])
+def test_delay_at_t_required_meets_it(cases, case, meets):
+    from best_tail.search import meets_required
+
+    with open(cases / "loop_delay_at_limit.toml", "rb") as handle:
+        figures = tomllib.load(handle)[case]
+    assert meets_required(figures) is meets
+    assert meets_required(dict(reversed(list(figures.items())))) is meets

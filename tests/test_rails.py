@@ -9,6 +9,7 @@ import pytest
 
 from best_tail import rails
 from best_tail.bench import Corner, run_session
+from best_tail.netlist import SWING_SEGMENTS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rails"
@@ -278,12 +279,13 @@ def test_routed_bias_cell_lands_on_both_its_rails(routed):
     found = re.search(r"- u_bias mcml_bias \+ (?:PLACED|FIXED|FIRM) \( (\d+) (\d+) \) (\w+)", text)
     x, y, orientation = int(found.group(1)) / 1000, int(found.group(2)) / 1000, found.group(3)
     assert orientation == "FS"
+    width = float(re.search(r"^\s*SIZE ([0-9.]+) BY", (LEF / "mcml_bias.lef").read_text(), re.M).group(1))
     library = rails.read_library(LEF)
     rail_list = rails.build_rails(rails.read_def(routed / "mcml_block.def"), library, rails.read_technology(TECH_LEF))
     by_name = {rail.name: rail for rail in rail_list}
     # flipped about its rails: VDD below the bias cell and VSS above it
     for name in (f"VDD y={y:.2f}", f"VSS y={y + 5.04:.2f}"):
-        assert (pytest.approx(x), pytest.approx(x + 102.24), "mcml_bias") in by_name[name].loads
+        assert (pytest.approx(x), pytest.approx(x + width), "mcml_bias") in by_name[name].loads
 
 
 # SPACING
@@ -368,22 +370,24 @@ def test_deck_string_follows_the_committed_segment():
     width, length = segment()
     text = (ROOT / "benches" / "rail_current.sp").read_text()
     assert f".param w_segment={width:g}u l_segment={length:g}u" in text
-    assert len(re.findall(r"^xref\d+ .* rppd w=\{w_segment\} l=\{l_segment\}$", text, re.M)) == 20
+    assert len(re.findall(r"^xref\d+ .* rppd w=\{w_segment\} l=\{l_segment\}$", text, re.M)) == SWING_SEGMENTS
 
 
 def test_buffer_current_is_the_reference_current(measured, tmp_path):
     # The buffer copies IREF = vref / R_string 1:1 into its tail; R_string comes from an op of the
-    # string alone at tt, and its sheet figure (260 ohm/sq, ends left out) is a coarse second look
+    # string alone at tt, and a hand figure of each segment is a second look: 260 ohm/sq over the body,
+    # W drawn 6 nm wider by the kit's model, and two head contacts of 35 ohm um over W
     with open(ROOT / "signoff" / "mcml.limits.toml", "rb") as handle:
         table = next(entry for entry in tomllib.load(handle)["corner"] if entry["name"] == "tt")
     corner = Corner.from_table(table)
     width, length = segment()
     deck = ["rppd string of the IREF fixture alone", f".param w_segment={width:g}u l_segment={length:g}u", "vref_fix ref0 0 {vref}"]
-    deck += [f"xref{index} ref{index - 1} {'ref' + str(index) if index < 20 else '0'} 0 rppd w={{w_segment}} l={{l_segment}}" for index in range(1, 21)]
+    deck += [f"xref{index} ref{index - 1} {'ref' + str(index) if index < SWING_SEGMENTS else '0'} 0 rppd w={{w_segment}} l={{l_segment}}"
+             for index in range(1, SWING_SEGMENTS + 1)]
     deck += [".control", "op", "let r_string = -v(ref0)/i(vref_fix)", "print r_string", ".endc", ".end", ""]
     (tmp_path / "string.sp").write_text("\n".join(deck))
     r_string = run_session(tmp_path / "string.sp", corner, [{}], [], ["r_string"], tmp_path / "run").figures[0]["r_string"]
-    assert r_string == pytest.approx(20 * 260 * length / width, rel=0.15)
+    assert r_string == pytest.approx(SWING_SEGMENTS * (260 * length / (width + 0.006) + 2 * 35 / width), rel=0.03)
 
     reference_ma = corner.params["vref"] / r_string * 1e3
     assert measured["corner"]["tt"]["mcml_buf_x1"] == pytest.approx(reference_ma, rel=0.05)
@@ -402,3 +406,14 @@ def test_currents_fail_when_the_sensors_disagree(tmp_path, monkeypatch, capsys):
     assert code == 1
     assert "mcml_buf_x1 draws 0.0114 mA at VDD but returns 0.01 mA at VSS" in capsys.readouterr().err
     assert not (tmp_path / "out.toml").exists()
+
+
+# GARBLED RECT COORDINATES
+
+@pytest.mark.parametrize("folder, line", [
+    ("rect_word", "RECT 0.000 4.820 O.480 5.260 ;"),  # four coordinates, one of them not a number
+    ("rect_three", "RECT 0.000 4.820 0.480 ;"),  # three coordinates, each a number
+])
+def test_garbled_rect_in_a_lef_fails(folder, line):
+    with pytest.raises(rails.RailError, match=rf"mcml_fill_1.lef:18: garbled line '{re.escape(line)}'"):
+        rails.read_library(CASES / folder)

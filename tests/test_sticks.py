@@ -7,6 +7,8 @@ from best_tail.sticks import BIAS_RAILS, HEIGHT_UM, SITE_UM, WELL_BOTTOM_UM, Sti
 GARBLED = [
     ("sticks_unknown_keyword.stick", 3, "unknown keyword 'wire'"),
     ("sticks_gate_at_edge.stick", 4, "needs a diffusion contact on each side"),
+    # the contact is on the gate's left and a gap on its right, inside the row
+    ("sticks_gate_right_gap.stick", 4, "column 1: gate of MA needs a diffusion contact on each side"),
     ("sticks_strap_wrong_net.stick", 8, "strap Y ends on low.0, which is X"),
     ("sticks_kind_mismatch.stick", 4, "pmos device MP in nmos row low"),
     ("sticks_bar_crosses.stick", 7, "bar A crosses the gate of MB"),
@@ -532,3 +534,57 @@ def test_every_gate_is_drawn_at_exactly_its_length(cases, sizing, length):
     gates = [box for box in drawing.boxes if box[0] == ("GatPoly", "drawing") and any(box[2] <= a[2] and box[4] >= a[4] for a in active)]
     assert len(gates) == 2
     assert all(abs((box[3] - box[1]) - length) < 1e-9 for box in gates)
+
+
+def test_strap_on_a_gate_without_its_bar_contact_is_refused(cases):
+    from best_tail.sticks import draw
+
+    with pytest.raises(StickError, match="strap A ends on low.3, a gate on a bar whose contact is at another column"):
+        draw(sized(cases, "sticks_strap_gate_no_pad.stick"))
+
+
+# BIAS CELL AT THE LOWEST KEPT UNIT
+
+def test_bias_draws_at_the_lowest_unit_the_trees_keep(root, cases):
+    from best_tail.sticks import draw
+
+    # 4.76 uA needs 48 segments of 2.33 um, the longest that the search sends to layout
+    stick = apply_sizes(parse(root / "cells" / "mcml_bias" / "mcml_bias.stick"), cases / "bias_4u76_unit.toml", cases / "bias_4u76_sizing.toml")
+    assert stick.devices["R48"].l_um == stick.devices["RZ3"].l_um == 2.33
+    drawing, sites = draw(stick)
+    bodies = [box for box in drawing.boxes if box[0] == ("PolyRes", "drawing")]
+    assert len(bodies) == 52 and all(abs((box[4] - box[2]) - 2.33) < 1e-9 for box in bodies)
+    assert sites > 0
+
+
+@pytest.mark.parametrize("centre", [3.355, 3.375, 3.395, 3.405, 3.41])
+def test_short_riser_keeps_the_least_metal2_area(centre):
+    from best_tail.rules import read_rules
+    from best_tail.stick_check import _snap
+    from best_tail.stick_draw import Drawing, _riser
+    from best_tail.sticks import Geometry
+
+    # A riser stretched to the least area once lost a 5 nm step to rounding at both ends, for Via1
+    # centres on the grid such as those of a head's Metal1 under the VRFP rail
+    geometry = Geometry(read_rules())
+    drawing = Drawing(layers=None)
+    _riser(drawing, geometry, 10.0, _snap(centre), BIAS_RAILS["VRFP"])
+    metal2 = [box for box in drawing.boxes if box[0] == ("Metal2", "drawing")]
+    assert len(metal2) == 1
+    _, x0, y0, x1, y1 = metal2[0]
+    assert (x1 - x0) * (y1 - y0) >= geometry.m2_area - 1e-12
+
+
+@pytest.mark.parametrize("name", ["sticks_bar_below.stick", "sticks_bar_above.stick"])
+def test_every_gate_on_a_bar_joins_it_in_poly(cases, name):
+    import klayout.db as db
+
+    from best_tail.sticks import draw
+
+    # Three gates, two on the bar: the drawn GatPoly is the bar with its two gates, and the lone gate with its pad
+    drawing, _ = draw(sized(cases, name))
+    poly = db.Region()
+    for (layer, purpose), x0, y0, x1, y1 in drawing.boxes:
+        if (layer, purpose) == ("GatPoly", "drawing"):
+            poly.insert(db.DBox(x0, y0, x1, y1).to_itype(0.001))
+    assert poly.merged().count() == 2

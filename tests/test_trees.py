@@ -389,3 +389,14 @@ def test_the_xor2_chain_swings_its_steered_current_through_the_load(root, cases,
     point = {"v_gate": found["v_gate"], "w_load": f"{TODAY.load[0]}u", "l_load": f"{TODAY.load[1]}u", "ng_load": 2, "i_on": on, "i_off": tail - on}
     session = run_session(cases / "hand_load_drop.sp", corner, [point], [], ["drop_difference"], tmp_path / "load")
     assert found["v_y_n"] - found["v_y"] == pytest.approx(session.figures[0]["drop_difference"], rel=0.02)
+
+
+# TRANSIENT FIGURES
+
+@pytest.mark.parametrize("case", ["b_larger", "a_larger"])
+def test_ssr_is_the_largest_ratio_of_any_input(cases, case):
+    with open(cases / "trees_tran_unequal_ssr.toml", "rb") as handle:
+        raw = tomllib.load(handle)[case]
+    figures = trees.derive_tran(TREES["mcml_and2_x1"], raw)
+    assert figures["ssr"] == pytest.approx(900 / 555)
+    assert figures["delay_ps"] == pytest.approx(560)

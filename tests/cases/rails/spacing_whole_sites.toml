@@ -1,5 +1,5 @@
 unit = "mA"
 
 [corner.tt]
-mcml_bias = 6.248
+mcml_bias = 9.0053
 mcml_buf_x1 = 0.01

@@ -14,7 +14,7 @@ Each cell is drawn from a text stick diagram by our own compiler (`best_tail/sti
 | mcml_xor2_x1 | Y = A ^ B, Y_N = !(A ^ B) | A A_N B B_N Y Y_N | drawn, sized by the cell search, judged on the real bias, Liberty at tt, ss and ff (see the note "mcml_xor2_x1") |
 | mcml_fill_1, mcml_fill_2, mcml_fill_4 | rails, wells and taps only | none | drawn, placed by the block's fill step |
 
-IREF is specified as a reference voltage across an rppd resistor of the swing resistor's size: 0.302 V across twenty segments of 0.5/2.355 um in series, the unit current of 11.3 uA at tt.
+IREF is specified as a reference voltage across an rppd resistor of the swing resistor's size: 0.302 V across forty-eight segments of 0.5/0.82 um in series, the unit current of 11.3 uA at tt.
 
 Every cell also has VDD, VSS and the bias rails VRFN and VRFP, which join by abutment. The test block in `flow/block/` places and routes the cells in OpenROAD with the fill step and Metal4 straps, and sign-off judges its DRC and LVS (see the note "Routed block"). What the plan holds and is not built yet is listed in `signoff/pending`.
 
@@ -47,7 +47,7 @@ make size CELL=mcml_buf_x1   # the full sizing study at 1.2 V and 0.7 V; writes 
 | lef/, lib/, verilog/ | committed views; the Liberty files and the Verilog delays come from `best_tail/characterise.py` on the extracted cells with the real mcml_bias |
 | flow/lef/ | Magic script that writes the LEF |
 | flow/block/ | netlist, OpenROAD script and GDS merge of the routed test block |
-| benches/ | constraint benches of mcml_buf_x1, the DC benches of the AND2, XOR2, MUX2 and latch trees (written by `python -m best_tail.trees deck`), the bias bench, the kit cell's FO4 bench, the start-point decks, the loop's load, tail and segment decks |
+| benches/ | constraint benches of mcml_buf_x1, the DC benches of the AND2, XOR2, MUX2 and latch trees (written by `python -m best_tail.trees deck`), the bias bench and its study at another unit, the kit cell's FO4 bench, the start-point decks, the loop's load, tail and segment decks |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | pytest; `cases/` holds inputs we wrote, `faults/` the patches of deliberate test bugs |
 | doc/ | design notes |

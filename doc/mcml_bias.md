@@ -1,6 +1,6 @@
 # mcml_bias, the replica bias cell
 
-mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 219 sites (105.1 um) wide, and abuts the other cells with all four rails.
+mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 307 sites (147.4 um) wide, and abuts the other cells with all four rails.
 
 | port | direction | use |
 |---|---|---|
@@ -11,22 +11,25 @@ mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the
 
 ## Circuit
 
-The unit diode MD (the unit tail, 0.30/0.52 um in one finger) carries IREF, and its gate is VRFN. IREF enters through RF, one rppd segment, so that the IREF pin and the VRFN rail are separate nets. Two branches copy the unit tail on VRFN, each with a pair device (1.86/0.26 um, the buffer's pair) whose gate is at VDD, as in a cell whose input is fully switched.
+The unit diode MD (the unit tail, 0.30/0.52 um in one finger at today's unit) carries IREF, and its gate is VRFN. IREF enters through RF, one rppd segment, so that the IREF pin and the VRFN rail are separate nets.
 
-- The replica branch ends in one unit load MRL (0.95/0.52 um) on VRFP. Its drain, rep, is the replica of a cell's low output.
-- The swing branch ends in the swing resistor Rsw, twenty rppd segments of 0.5/2.355 um in series from VDD. Twenty segments leave room for the unit currents near 10 uA, where each segment of ten would be longer than the resistor row. Its drain, swref, sits Iu x Rsw below VDD.
+- The replica branch copies the unit tail on VRFN (MRT) under a pair device (MRP, the buffer's pair, 1.86/0.26 um) whose gate is at VDD, as in a cell whose input is fully switched. It ends in one unit load MRL (0.95/0.52 um) on VRFP, and its drain, rep, is the replica of a cell's low output.
+- The swing branch ends in the swing resistor Rsw, forty-eight rppd segments of [segment] in series from VDD (0.5/0.82 um at 11.3 uA). Its drain, swref, sits IREF x Rsw below VDD. The copy of the unit tail that feeds it (MST) sits under a cascode MSC (8/0.5 um), which holds MST's drain at the diode's VDS, so that MST carries IREF whatever the tail's length (DR-30) wherever the supply leaves the cascode room (see Results).
+- The cascode's gate, vcas, is VRFN plus the cascode's own VGS at Iu. A stack of a unit-tail diode (MCB) and a cascode diode (MCC) makes it, fed by a PMOS mirror (MPD, MPM, 4.2/0.5 um) from one more copy of the unit tail (MCT), whose own drain is held by a cascode (MCTC) so that the stack carries Iu at every corner.
 
-An OTA drives VRFP until rep equals swref, so the unit load drops exactly Iu x Rsw at Iu. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of about 2/3 Iu (MOT, the unit tail's W at 1.5 times its L) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP, which reaches 0.15 to 0.28 V at its low end and stays locked up to at least 0.54 V.
+An OTA drives VRFP until rep equals swref, so the unit load drops exactly IREF x Rsw at the replica's current. A cell's tail copies VRFN at its own VDS, and any error of that copy moves only its current, which every figure takes as measured. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of about 2/3 Iu (MOT, the unit tail's W at 1.5 times its L) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP.
 
-The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (5.2/0.39 um in eight fingers) and the pair is long (1.04 um). The diodes were 6.92/0.52 um at first. At the same W/L the shorter devices carry less gate capacitance on the mirror nodes, whose pole set the phase margin at ff. A narrow diode put the pair in its linear region at ff_hot and gave a 35 mV offset.
+The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (5.2/0.39 um in eight fingers) and the pair is long (1.04 um).
 
-VRFP is the dominant pole. A MOS capacitor of 115 um2 of gate sets it with the smallest rail load, and a larger load only moves it lower. The bench's two unity-gain frequencies on the extracted cell at tt, 26.5 MHz with one buffer and 7.7 MHz with 4 pF more, put it at about 1.6 pF. The capacitor is NMOS with its gate at VDD and PMOS with its gate on VRFP (MCN1, MCN2, MCP, all 6 um long), so it holds VRFP to VDD, as the loads' gates are. The replica node rep is the second pole, so its wiring is kept short.
+VRFP is the dominant pole. A MOS capacitor of 115 um2 of gate sets it with the smallest rail load, and a larger load only moves it lower. The capacitor is NMOS with its gate at VDD and PMOS with its gate on vcap (MCN1, MCN2, MCP, all 6 um long). The replica node rep is the second pole, and its resistance is dV / Iu, so it falls in frequency as the unit falls (DR-29). The capacitor hangs from VRFP through RZ1 to RZ3, three more segments of [segment], whose zero sits near the crossover with one gate on the rails. Because they are the swing resistor's segments, the zero follows 1 / Iu as the replica pole does, with no size of its own.
 
 At power-up the capacitor lifts VRFP with VDD, which turns the loads off. The start-up device MSU, a PMOS with its gate on rep, its source on VRFP and its drain on VRFN, then conducts, because rep falls with the loads off, and pulls VRFP down until the loop takes over. In lock rep sits 0.4 to 0.6 V above VRFP and MSU is off.
 
+The resistor row is 3.66 um tall, so a segment may be 2.8 um long. With forty-eight segments that holds every unit from 4.76 uA (2.33 um) to 13.45 uA (0.645 um) on the grid, and the units that carry the two-level trees (4.76 to 6.73 uA in the review's search) among them. `tests/test_sticks.py` draws the cell at 4.76 uA.
+
 ## IREF
 
-IREF is specified as a reference voltage across an rppd resistor of the swing resistor's geometry: vref = 0.302 V across twenty rppd segments of 0.5/2.355 um in series, copied into the IREF pin. The swing is then Iu x Rsw = vref x Rsw / Rref, a ratio of matched resistors, and does not follow the sheet resistance, which moves by 10 % between the kit's resistor corners. vref is the corner parameter `vref` of the sign-off limits, and every bench and the logic fixture model IREF this way. It was set so that the buffer's driven swing is 0.301 V at tt at the loop's unit.
+IREF is specified as a reference voltage across an rppd resistor of the swing resistor's geometry: vref = 0.302 V across forty-eight rppd segments of [segment] in series, copied into the IREF pin. The swing is then IREF x Rsw = vref x Rsw / Rref, a ratio of matched resistors, and does not follow the sheet resistance, which moves by 10 % between the kit's resistor corners. vref is the corner parameter `vref` of the sign-off limits, and every bench and the logic fixture model IREF this way.
 
 ## Bench
 
@@ -34,27 +37,55 @@ IREF is specified as a reference voltage across an rppd resistor of the swing re
 
 | figure | definition |
 |---|---|
-| phase_margin_deg | phase of the loop gain where it crosses 0 dB, the loop broken between rep and the OTA input that rep drives, the smaller of the two loads |
+| phase_margin_deg | loop gain by double injection where the loop is broken between rep and the OTA input that rep drives: a series voltage and then a shunt current, combined as Middlebrook's T; 180 degrees plus its phase where its gain first falls through 0 dB, the smaller of the two loads |
 | settle_power_up_ns | last time that VRFP lies more than 1 % of its final value away from it, VDD ramped from 0 in 100 ns, the larger of the two loads |
 | settle_step_ns | the same after IREF steps by 10 % in 1 ns, the rail load current of every unit tail stepping with it |
 | replica_swing | VDD less rep |
 | vrfp_locked_low, vrfp_locked_high | lowest and highest VRFP while a current forced into rep moves the load's share of Iu, at which the OTA's gain from the replica error to VRFP is still half its value at the operating point |
 | vrfp_margin_mv | distance of VRFP at the operating point from the nearer end of the locked range |
 
+The replica node has a resistance close to the OTA input's reactance near the crossover, so a single series voltage reads the margin 6 to 21 degrees high there (DR-31). The bench writes both injections with `wrdata`, and the script combines them and reads the margin. A loop whose gain is under 0 dB at 1 kHz, that never falls through it, or whose phase at 1 kHz is more than 90 degrees from 0 has no margin, and the bench prints `phase_margin_deg_defined = 0`.
+
 A locked range that reaches the end of the current sweep is at least that wide, and the bench prints a flag for each end it reached. The one-buffer load on the rails is the buffer's schematic, because a command bench receives only the cell under test.
+
+`tests/test_bias_checks.py` checks the bench against second simulations at one point each. With 0.1 pF added on rep of the schematic at tt, the margin from the loop gain (47.7 degrees) and the margin of a two-pole loop whose step overshoots as the bench's step at the break does (47.3 degrees) agree within 5 degrees. A deck of its own with a sensing source in MST's drain measures the copy's current against IREF.
 
 ## Results
 
-`signoff run signoff/mcml.toml` on the extracted cell at the unit chosen by the sizing loop (11.3 uA) gave these figures. The limits are 60 degrees or more, 1,000 ns and 200 ns or less, 0.27 to 0.33 V and a 50 mV margin.
+The bias rows are judged on the extracted cell at the unit that the sizing loop chose (11.3 uA) in every sign-off run. `signoff run signoff/mcml.toml` on the commit that cascoded the swing copy gave these figures. The limits are 60 degrees or more, 1,000 ns and 200 ns or less, 0.27 to 0.33 V and a 50 mV margin.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| replica_swing (V) | 0.302 | 0.298 | 0.295 | 0.307 | 0.305 | 0.296 | 0.294 | 0.305 | 0.303 |
-| phase_margin_deg | 70.5 | 81.3 | 62.9 | 58.7 | 83.3 | 80.0 | 61.9 | 80.5 | 61.3 |
-| settle_power_up_ns | 411 | 799 | 589 | 331 | 447 | 611 | 479 | 591 | 469 |
-| settle_step_ns | 93 | 193 | 99 | 51 | 123 | 161 | 83 | 177 | 89 |
-| vrfp_locked_low (V) | 0.187 | 0.211 | 0.151 | 0.241 | 0.275 | 0.218 | 0.154 | 0.217 | 0.154 |
-| vrfp_locked_high (V) | 0.775 | 0.712 | 0.551 | 0.840 | 0.910 | 0.772 | 0.621 | 0.717 | 0.551 |
-| vrfp_margin_mv | 272 | 99 | 142 | 216 | 301 | 181 | 217 | 114 | 158 |
+| replica_swing (V) | 0.298 | 0.301 | 0.301 | 0.291 | 0.289 | 0.297 | 0.298 | 0.301 | 0.303 |
+| phase_margin_deg | 83.4 | 88.3 | 71.4 | 79.9 | 89.8 | 87.9 | 71.8 | 88.4 | 73.3 |
+| settle_power_up_ns | 408 | 803 | 548 | 330 | 438 | 622 | 450 | 602 | 474 |
+| settle_step_ns | 93 | 193 | 97 | 51 | 128 | 162 | 81 | 180 | 89 |
+| vrfp_locked_low (V) | 0.184 | 0.206 | 0.150 | 0.227 | 0.267 | 0.219 | 0.153 | 0.215 | 0.151 |
+| vrfp_locked_high (V) | 0.775 | 0.713 | 0.571 | 0.852 | 0.908 | 0.772 | 0.639 | 0.715 | 0.566 |
+| vrfp_margin_mv | 274 | 98 | 149 | 224 | 306 | 174 | 223 | 108 | 165 |
 
-The buffer's own rows run on the same bias. Its driven swing lies between 0.287 V (sf) and 0.307 V (ff), and every DC row passes at the eight DC corners. The phase margin misses 60 degrees at ff by 1.3 degrees, and the FO4 delay is 381 ps at tt against 72 ps. Both stand in the sign-off pending list with these values.
+Before the cascode and the zero, the same bench read 58.7 to 83.3 degrees by a single series voltage, and the replica swing spanned 0.294 to 0.307 V, the copy error of the 0.52 um tail lifting it at ff. With the cascode the replica sits at IREF x Rsw less the OTA's offset, which is 12 mV at ff and ff_hot, so the swing at those corners now sits lowest. At ss_cold the copy still carries 0.962 of IREF (`plan:test:bias_copy_ss_cold`), because VRFN (0.72 V) leaves the cascode's gate stack no room under 1.08 V at this unit's tail.
+
+The units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28), so the cell was also run at two of them on its schematic, with one buffer on the rails and with 4 pF more on each rail. The sizes are those of the review's search (tail 0.30/0.26 um, load 0.69/0.65 um, pair 1.08/0.26 um, the OTA tail at 0.30/0.39 um), and the segments take the length that sets IREF at vref 0.302 V. `python benches/mcml_bias_study.py --unit tests/cases/bias_5u66_unit.toml --sizing tests/cases/bias_5u66_sizing.toml` and the same with the 4u76 files, on the commit that cascoded the swing copy, gave:
+
+| 5.66 uA, 48 segments of 1.915 um | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| replica_swing (V) | 0.296 | 0.301 | 0.300 | 0.291 | 0.290 | 0.297 | 0.298 | 0.299 | 0.302 |
+| phase_margin_deg, one buffer | 99.5 | 99.7 | 76.5 | 86.1 | 98.3 | 100.3 | 75.5 | 100.7 | 78.8 |
+| phase_margin_deg, 4 pF | 85.5 | 88.4 | 75.5 | 82.8 | 90.3 | 88.4 | 75.5 | 89.1 | 77.5 |
+| settle_power_up_ns | 520 | 750 | 564 | 410 | 558 | 550 | 494 | 612 | 532 |
+| settle_step_ns | 89 | 178 | 93 | 51 | 124 | 150 | 77 | 174 | 89 |
+| vrfp_margin_mv | 255 | 158 | 202 | 179 | 245 | 238 | 222 | 165 | 205 |
+
+| 4.76 uA, 48 segments of 2.33 um | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| replica_swing (V) | 0.295 | 0.299 | 0.299 | 0.290 | 0.288 | 0.295 | 0.297 | 0.297 | 0.300 |
+| phase_margin_deg, one buffer | 86.2 | 100.6 | 67.7 | 71.6 | 101.3 | 101.2 | 66.3 | 103.2 | 69.0 |
+| phase_margin_deg, 4 pF | 81.9 | 87.0 | 67.7 | 76.9 | 89.7 | 86.9 | 67.6 | 88.0 | 70.3 |
+| settle_power_up_ns | 564 | 748 | 584 | 446 | 580 | 686 | 514 | 610 | 574 |
+| settle_step_ns | 85 | 168 | 91 | 45 | 112 | 142 | 75 | 164 | 85 |
+| vrfp_margin_mv | 230 | 196 | 213 | 161 | 218 | 274 | 200 | 200 | 185 |
+
+Every bias row holds at both units. The old cell at 5.66 uA, run by the same bench, had 31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold with one buffer, and its replica swing spanned 0.290 to 0.337 V. The schematic has no wiring on rep, and 0.1 pF there costs 50 degrees at 11.3 uA (`tests/test_bias_checks.py`), so the replica node is kept short in the layout; the extracted cell at 11.3 uA reads 13 degrees under its schematic at tt.
+
+The buffer's own rows run on the same bias. Its driven swing lies between 0.288 V (sf) and 0.303 V, and every DC row passes at the eight DC corners. The FO4 delay is 378 ps at tt against 72 ps and stands in the sign-off pending list.
