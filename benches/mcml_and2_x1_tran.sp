@@ -7,8 +7,9 @@ mcml_and2_x1 fan-out-of-four transient bench, biased by mcml_bias, one edge pair
 .param w_upper=1.99u l_upper=0.325u ng_upper=1 w_lower=1.99u l_lower=0.26u ng_lower=1
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, 2 times as many as in the swing resistor, which carries 2 copies
+* of IREF. The sizing loop alters the segment with the unit current.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
@@ -98,7 +99,7 @@ xtb_load2 tb_out tb_out_n high low tb_load2_y tb_load2_y_n vdd 0 vrfn vrfp mcml_
 xtb_load3 tb_out tb_out_n high low tb_load3_y tb_load3_y_n vdd 0 vrfn vrfp mcml_and2_x1
 xtb_load4 tb_out tb_out_n high low tb_load4_y tb_load4_y_n vdd 0 vrfn vrfp mcml_and2_x1
 
-.option klu reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1
 
 .control
 tran 1p 10.3n 0 20p

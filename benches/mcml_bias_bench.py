@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from best_tail.netlist import SWING_SEGMENTS
+from best_tail.netlist import REFERENCE_SEGMENTS
 
 ROOT = Path(__file__).resolve().parent.parent
 RAIL_LOADS = {"one": 0.0, "4pf": 4e-12}  # one buffer alone, and 4 pF on each rail beside it
@@ -93,8 +93,8 @@ def segment_size(root=ROOT):
 def reference_string(vref, root=ROOT):
     w_um, l_um = segment_size(root)
     lines = [f"vref_fixture ref_0 0 {vref}"]
-    for segment in range(SWING_SEGMENTS):
-        bottom = "0" if segment == SWING_SEGMENTS - 1 else f"ref_{segment + 1}"
+    for segment in range(REFERENCE_SEGMENTS):
+        bottom = "0" if segment == REFERENCE_SEGMENTS - 1 else f"ref_{segment + 1}"
         lines.append(f"xref{segment + 1} ref_{segment} {bottom} 0 rppd w={w_um:g}u l={l_um:g}u")
     lines.append("fref vdd iref vref_fixture -1")
     return "\n".join(lines)
@@ -149,23 +149,7 @@ let high_edge = locked[length(locked) - 1]
 print gain_op locked_low locked_high low_edge high_edge
 
 {loop_gain}
-* POWER-UP AND IREF STEP
-alterparam vstep = 1.1
-foreach load {loads}
-  alterparam crail = $load
-  reset
-  tran 2n 6u
-  meas tran settled_up find v(vrfp) at=2.9u
-  meas tran settled_step find v(vrfp) at=5.9u
-  let outside_up = abs(v(vrfp) - settled_up) gt 0.01*settled_up
-  let outside_step = abs(v(vrfp) - settled_step) gt 0.01*settled_step
-  let before = time lt 2.95u
-  let after = time ge 3u
-  let last_up = vecmax(time*outside_up*before)
-  let last_step = vecmax((time - 3u)*outside_step*after)
-  print last_up last_step
-end
-{kick}
+{settling}{kick}
 .endc
 .end
 """
@@ -198,6 +182,23 @@ tran 0.1n {stop}
 wrdata {file} v(rep)
 """
 KICK_FILE = "kick.txt"
+SETTLING_BLOCK = """* POWER-UP AND IREF STEP
+alterparam vstep = 1.1
+foreach load {loads}
+  alterparam crail = $load
+  reset
+  tran 2n 6u
+  meas tran settled_up find v(vrfp) at=2.9u
+  meas tran settled_step find v(vrfp) at=5.9u
+  let outside_up = abs(v(vrfp) - settled_up) gt 0.01*settled_up
+  let outside_step = abs(v(vrfp) - settled_step) gt 0.01*settled_step
+  let before = time lt 2.95u
+  let after = time ge 3u
+  let last_up = vecmax(time*outside_up*before)
+  let last_step = vecmax((time - 3u)*outside_step*after)
+  print last_up last_step
+end
+"""
 AC_SWEEP = {"per_decade": 40, "start": "1k", "stop": "10g"}
 
 
@@ -205,7 +206,7 @@ def loop_files(load):
     return f"loop_voltage_{load}.txt", f"loop_current_{load}.txt"
 
 
-def write_deck(folder, header, netlist_text, vref, iu_guess, kick=False, root=ROOT):
+def write_deck(folder, header, netlist_text, vref, iu_guess, kick=False, root=ROOT, settling=True):
     folder.mkdir(parents=True, exist_ok=True)
     probe = folder / "mcml_bias_probe.spice"
     probe.write_text(probe_subcircuit(netlist_text))
@@ -220,10 +221,12 @@ def write_deck(folder, header, netlist_text, vref, iu_guess, kick=False, root=RO
         blocks.append(LOOP_BLOCK.format(name=load, crail=f"{crail:g}", voltage_file=voltage_file, current_file=current_file, **AC_SWEEP))
     loop_gain = "* LOOP GAIN\n" + "\n".join(blocks)
     kick_block = KICK_BLOCK.format(kick=f"{KICK_V:g}", stop=f"{KICK_AT + 1.9e-6:g}", file=KICK_FILE) if kick else ""
+    loads = " ".join(f"{value:g}" for value in RAIL_LOADS.values())
+    settling_block = SETTLING_BLOCK.format(loads=loads) if settling else ""
     deck = DECK.format(
         header=header, probe=probe.name, load=root / "cells" / "mcml_buf_x1" / "mcml_buf_x1.spice", reference=reference,
         inject_low=f"{low:.4e}", inject_high=f"{high:.4e}", inject_step=f"{step:.4e}", inject_zero=count_low,
-        loads=" ".join(f"{value:g}" for value in RAIL_LOADS.values()), loop_gain=loop_gain, kick=kick_block,
+        loop_gain=loop_gain, kick=kick_block, settling=settling_block,
         kick_at=f"{KICK_AT:g}", kick_end=f"{KICK_AT + 1e-9:g}",
     )
     (folder / "mcml_bias_bench.sp").write_text(deck)
@@ -367,7 +370,7 @@ def per_load(values, name):
     return dict(zip(RAIL_LOADS, found))
 
 
-def figures(values, loops):
+def figures(values, loops, settling=True):
     vrfp = one(values, "vrfp_op")
     low, high = one(values, "locked_low"), one(values, "locked_high")
     if low > high:
@@ -403,6 +406,8 @@ def figures(values, loops):
     else:
         result["phase_margin_deg_defined"] = 0
 
+    if not settling:
+        return result
     up, step = per_load(values, "last_up"), per_load(values, "last_step")
     for load in RAIL_LOADS:
         result[f"settle_power_up_ns_{load}"] = up[load] * 1e9
@@ -426,6 +431,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "nan")))
     parser.add_argument("--root", type=Path, default=ROOT, help="the project whose cells/ size the load, the string and the unit")
+    parser.add_argument("--no-settling", dest="settling", action="store_false", help="leave out the power-up and step transients")
     args = parser.parse_args(argv)
     try:
         for name in ("header", "netlist", "dir"):
@@ -435,9 +441,9 @@ def main(argv=None):
             raise BenchError("no IREF reference voltage: give --vref or the corner parameter vref")
         folder = Path(args.dir)
         netlist = Path(args.netlist).read_text()
-        deck = write_deck(folder, Path(args.header).resolve(), netlist, args.vref, unit_current(args.root), root=args.root)
+        deck = write_deck(folder, Path(args.header).resolve(), netlist, args.vref, unit_current(args.root), root=args.root, settling=args.settling)
         values = run(folder, deck)
-        result = figures(values, {load: read_loop(folder, load) for load in RAIL_LOADS})
+        result = figures(values, {load: read_loop(folder, load) for load in RAIL_LOADS}, args.settling)
     except (BenchError, OSError) as error:
         print(f"mcml_bias bench: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,9 @@
 mcml_buf_x1 supply current bench beside sg13g2_buf_1, biased by mcml_bias, fan-out of four
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, 2 times as many as in the swing resistor, which carries 2 copies
+* of IREF. The sizing loop alters the segment with the unit current.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
@@ -101,7 +102,9 @@ xkit_load4 kit_load4 kit_x vdd 0 sg13g2_buf_1
 
 * The kit cell's current peaks are narrow, and the tolerance alone places points on them with no
 * step ceiling. Peak currents and the mean step stay within 1.5 % of a run at a 2 ps ceiling.
-.option klu reltol=1e-4 trtol=1
+* The default sparse solver: with KLU the Newton steps of the extracted mcml_bias beside
+* mcml_and2_x1 stalled at abstol, at ten times the iterations (CI budget, "Sparse solver").
+.option reltol=1e-4 trtol=1
 
 .control
 * The run goes 3 ns past the last vector, so the window of the last vector ends after its input

@@ -1,8 +1,9 @@
 mcml_buf_x1 fan-out-of-four transient bench, biased by mcml_bias, edges from two drivers
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, 2 times as many as in the swing resistor, which carries 2 copies
+* of IREF. The sizing loop alters the segment with the unit current.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
@@ -74,7 +75,9 @@ xload3 y y_n load3 load3_n vdd 0 vrfn vrfp mcml_buf_x1
 xload4 y y_n load4 load4_n vdd 0 vrfn vrfp mcml_buf_x1
 
 * Time points follow the truncation error at a tight tolerance, under a 20 ps ceiling
-.option klu reltol=1e-4 trtol=1
+* The default sparse solver: with KLU the Newton steps of the extracted mcml_bias beside
+* mcml_and2_x1 stalled at abstol, at ten times the iterations (CI budget, "Sparse solver").
+.option reltol=1e-4 trtol=1
 
 .control
 tran 1p 10.3n 0 20p

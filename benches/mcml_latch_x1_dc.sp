@@ -4,11 +4,12 @@ mcml_latch_x1 DC and small-signal bench, biased by mcml_bias, each input driven 
 
 * PAIR DEVICE COPY SIZES
 * The defaults are the drawn cell's; the sizing loop alters them with each point's
-.param w_upper=1.99u l_upper=0.26u ng_upper=2 w_lower=1.99u l_lower=0.26u ng_lower=2
+.param w_upper=1.99u l_upper=0.26u ng_upper=2 w_lower=1.99u l_lower=0.26u ng_lower=2 w_hold=1.99u l_hold=0.26u ng_hold=2
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, 2 times as many as in the swing resistor, which carries 2 copies
+* of IREF. The sizing loop alters the segment with the unit current.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
@@ -117,12 +118,12 @@ ecopy_mh_d copy_mh_top 0 q_n 0 1
 vcopy_mh copy_mh_top copy_mh_d 0
 ecopy_mh_g copy_mh_g 0 q 0 1
 ecopy_mh_s copy_mh_s 0 xdut.s0 0 1
-xcopy_mh copy_mh_d copy_mh_g copy_mh_s 0 sg13_lv_nmos w={w_upper} l={l_upper} ng={ng_upper}
+xcopy_mh copy_mh_d copy_mh_g copy_mh_s 0 sg13_lv_nmos w={w_hold} l={l_hold} ng={ng_hold}
 ecopy_mhn_d copy_mhn_top 0 q 0 1
 vcopy_mhn copy_mhn_top copy_mhn_d 0
 ecopy_mhn_g copy_mhn_g 0 q_n 0 1
 ecopy_mhn_s copy_mhn_s 0 xdut.s0 0 1
-xcopy_mhn copy_mhn_d copy_mhn_g copy_mhn_s 0 sg13_lv_nmos w={w_upper} l={l_upper} ng={ng_upper}
+xcopy_mhn copy_mhn_d copy_mhn_g copy_mhn_s 0 sg13_lv_nmos w={w_hold} l={l_hold} ng={ng_hold}
 
 * BALANCED COPY, INPUT D
 * The input common mode and the held inputs are set to the drivers' measured levels in the control block

@@ -3,8 +3,9 @@ mcml_bias with mcml_buf_x1, mcml_and2_x1, mcml_xor2_x1 in every input state on o
 * Written by python -m best_tail.trees shared mcml_buf_x1 mcml_and2_x1 mcml_xor2_x1 --out benches/mcml_shared_rails.sp
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, 2 times as many as in the swing resistor, which carries 2 copies
+* of IREF. The sizing loop alters the segment with the unit current.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}

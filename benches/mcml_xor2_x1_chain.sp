@@ -7,8 +7,9 @@ mcml_xor2_x1 chain of 4 stages, biased by mcml_bias, each driven at the swing th
 .param w_upper=1.99u l_upper=0.26u ng_upper=1 w_lower=1.99u l_lower=0.26u ng_lower=1
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, 2 times as many as in the swing resistor, which carries 2 copies
+* of IREF. The sizing loop alters the segment with the unit current.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}
@@ -90,7 +91,7 @@ xload2 out4 out4_n hold_b hold_b_n load2_y load2_y_n vdd 0 vrfn vrfp mcml_xor2_x
 xload3 out4 out4_n hold_b hold_b_n load3_y load3_y_n vdd 0 vrfn vrfp mcml_xor2_x1
 xload4 out4 out4_n hold_b hold_b_n load4_y load4_y_n vdd 0 vrfn vrfp mcml_xor2_x1
 
-.option klu reltol=1e-4 trtol=1
+.option reltol=1e-4 trtol=1
 
 .control
 tran 1p 10.3n 0 20p

@@ -1,9 +1,10 @@
 Supply currents of mcml_bias and of each row cell for the rail-current check, each cell on its own supply sensors
 
 * IREF FIXTURE
-* The string copies the swing resistor of mcml_bias, 48 rppd segments of [segment] in
-* cells/mcml_bias/sizing.toml. The fref copy of IREF is drawn through the bias cell's own sensor,
-* because in the block the current that IREF sinks comes in on the bias cell's supply.
+* The string sets IREF: 48 rppd segments of [segment] in cells/mcml_bias/sizing.toml, twice as many
+* as in the swing resistor, which carries two copies of IREF. The fref copy of IREF is drawn
+* through the bias cell's own sensor, because in the block the current that IREF sinks comes in
+* on the bias cell's supply.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}

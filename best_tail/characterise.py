@@ -251,7 +251,9 @@ def deck_text(cell, settings, fixture, plan=None, logic=None):
         lines += ["", "* HELD INPUTS", *held]
     lines += [
         "",
-        f".option klu method=gear reltol={RELTOL:g} chgtol=1e-16 trtol=1 abstol=1e-12",
+        "* The default sparse solver: with KLU the Newton steps of the extracted mcml_bias beside mcml_and2_x1",
+        "* stalled at abstol and took ten times the iterations (CI budget, \"Sparse solver\")",
+        f".option method=gear reltol={RELTOL:g} chgtol=1e-16 trtol=1 abstol=1e-12",
         "",
         ".control",
         "set wr_singlescale",

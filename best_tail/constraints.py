@@ -10,6 +10,7 @@ from best_tail.bench import read_figure
 DC_CORNERS = ("tt", "ss", "ss_cold", "ff", "sf", "sf_cold", "fs", "fs_cold")
 TRAN_CORNERS = ("tt", "ss")
 SUPPLY_CORNERS = ("tt", "ss", "ff", "ff_hot")
+BIAS_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "sf", "sf_cold", "fs", "fs_cold")
 LEVELS = (1, 2)  # tree levels, from the tail up
 CURRENTS = tuple(f"i_{branch}_{level}" for level in LEVELS for branch in ("on", "off", "tail"))
 
@@ -74,7 +75,12 @@ ROWS = (
     Row("supply_ripple", "ripple_db", SUPPLY_CORNERS, high=-20, unit="dB"),
     Row("supply_mean_step", "mean_step_pct", SUPPLY_CORNERS, high=2, unit="%"),
 )
-ROW_BY_NAME = {row.name: row for row in ROWS}
+# mcml_bias, with one buffer and with 4 pF on its rails; the layout stage judges these on its bias bench
+BIAS_ROWS = (
+    Row("bias_phase_margin", "phase_margin_deg", BIAS_CORNERS, low=60, unit="deg"),
+    Row("bias_replica_swing", "replica_swing", BIAS_CORNERS, low=0.27, high=0.33, unit="V"),
+)
+ROW_BY_NAME = {row.name: row for row in ROWS + BIAS_ROWS}
 CORNERS = tuple(dict.fromkeys(corner for row in ROWS for corner in row.corners))
 
 UNDEFINED_REASONS = {

@@ -1,11 +1,13 @@
 import argparse
 import csv
+import math
 import os
 import shutil
 import subprocess
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -20,8 +22,9 @@ from best_tail.search import (
 BIAS = "mcml_bias"
 SITE_UM = 0.48
 HEIGHT_UM = 5.04
-SEGMENT_DECK = ROOT / "benches" / "search" / "segment.sp"
 LAYOUT_ROWS = ("swing_y", "swing_y_n", "av", "nm", "cmrr", "vsr_1", "vsr")
+BIAS_ROWS = ("bias_replica_swing", "bias_phase_margin")
+BIAS_BENCH = ROOT / "benches" / "mcml_bias_bench.py"
 COPIED = ("cells", "signoff", "lef", "verilog", "benches")
 OBJECTIVES = ("delay_ps", "power_uw", "area_um2")
 
@@ -33,21 +36,11 @@ class LoopError(Exception):
 # SWING RESISTOR
 
 def segment_length(runner, corner, iu_ua, vref, width_um):
-    """Length of one segment of the swing resistor's string that sets IREF = vref / R at the typical corner.
-
-    R is linear in L for a segment of fixed width, so two lengths give its slope and offset.
-    """
-    lengths = (1.0, 3.0)
-    points = [{"w_segment": microns(width_um), "l_segment": microns(length)} for length in lengths]
-    results = runner.run("segment", SEGMENT_DECK, {corner.name: points}, [corner], [], ["r_segment"])[corner.name]
-    low, high = (result["r_segment"] for result in results)
-    slope = (high - low) / (lengths[1] - lengths[0])
-    offset = low - slope * lengths[0]
-    needed = vref / (iu_ua * 1e-6) / netlist.SWING_SEGMENTS
-    length = round((needed - offset) / slope / 0.005) * 0.005
-    if length <= 0:
-        raise LoopError(f"no segment length gives {needed:.0f} ohm at {iu_ua:.4g} uA")
-    return round(length, 3)
+    """Length of one segment of the swing resistor's string that sets IREF = vref / R at the typical corner."""
+    try:
+        return search.segment_for(search.segment_fit(runner, corner, width_um), iu_ua, vref)
+    except SearchError as error:
+        raise LoopError(str(error)) from None
 
 
 # LAYOUT STAGE
@@ -117,6 +110,11 @@ class Layout:
 
         includes = [extracted / f"{cell}.spice" for cell in cells]
         common = {"w_segment": microns(self.segment_width), "l_segment": microns(segment)}
+        bias_reasons = []
+        if not self.ideal_bias:
+            record["bias"] = self.bias_bench(root, extracted / f"{BIAS}.spice")
+            rows = [replace(ROW_BY_NAME[name], corners=tuple(record["bias"])) for name in BIAS_ROWS]
+            bias_reasons = [f"{BIAS} {reason}" for reason in judge(record["bias"], rows)]
         if self.ideal_bias:
             ideal = root / "ideal_bias.spice"
             ideal.write_text(search.ideal_bias())
@@ -132,7 +130,7 @@ class Layout:
         record["tran"] = {corner: results[0] for corner, results in tran.items()}
 
         rows = [replace(ROW_BY_NAME[name], corners=tuple(corner.name for corner in self.point.dc_corners)) for name in LAYOUT_ROWS]
-        reasons = judge(record["dc"], rows)
+        reasons = judge(record["dc"], rows) + bias_reasons
         if not self.ideal_bias:
             reasons += window_reasons(record["dc"], self.windows)
         ssr_row = replace(ROW_BY_NAME["ssr"], corners=tuple(record["tran"]))
@@ -143,9 +141,47 @@ class Layout:
         record["meets_delay"] = search.meets_required(record["tran"])
         return record
 
+    def bias_bench(self, root, netlist):
+        """The bias bench on the point's extracted mcml_bias at the transient corners (tt and ss), as {corner: figures}."""
+        def one(corner):
+            folder = root / "build" / "bias" / corner.name
+            folder.mkdir(parents=True, exist_ok=True)
+            header = folder / "header.sp"
+            header.write_text("\n".join(corner.header()) + "\n")
+            command = [sys.executable, str(BIAS_BENCH), "--root", str(root), "--netlist", str(netlist), "--header", str(header),
+                       "--dir", str(folder / "run"), "--vref", str(corner.params["vref"]), "--no-settling"]
+            run = subprocess.run(command, capture_output=True, text=True, env=dict(os.environ, PDK="ihp-sg13g2"))
+            if run.returncode != 0:
+                raise LoopError(f"bias bench at {corner.name} in {root}: {run.stderr.strip()}")
+            return corner.name, bias_figures(run.stdout, f"bias bench at {corner.name}")
+
+        with ThreadPoolExecutor(max_workers=len(self.point.tran_corners)) as pool:
+            return dict(pool.map(one, self.point.tran_corners))
+
     def fingers(self, root):
         stick = sticks.load(root, CELL)
         return stick.devices["M1"].ng
+
+
+def bias_figures(text, where):
+    """Figures the bias bench printed as name = value, each row's figure or its name_defined = 0 among them."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        try:
+            number = float(value)
+        except ValueError:
+            raise LoopError(f"{where}: garbled line '{line.strip()}'") from None
+        if not equals or not name.isidentifier() or not math.isfinite(number):
+            raise LoopError(f"{where}: garbled line '{line.strip()}'")
+        figures[name] = number
+    for row in BIAS_ROWS:
+        figure = ROW_BY_NAME[row].figure
+        if figure not in figures and figures.get(f"{figure}_defined") != 0:
+            raise LoopError(f"{where}: no {figure} and no {figure}_defined = 0")
+    return figures
 
 
 def bias_sizing_text(sizing, sizes, segment_l_um, source=""):
@@ -169,11 +205,18 @@ def bias_sizing_text(sizing, sizes, segment_l_um, source=""):
 MOVES = ("pair W", "load W", "unit current")
 
 
-def move(kind, sizes, tails, grid, fits=lambda sizes: True):
-    """The point one drawable grid step on: a wider pair or load, or one current step down; None at the grid's end."""
+def move(kind, sizes, tails, grid, fits=lambda sizes: True, kept=None):
+    """The point one drawable grid step on: a wider pair or load, or the nearest kept unit current; None at the grid's end.
+
+    A move of the current goes to the nearest current below whose unit, with the point's load, the
+    trees stage kept (kept holds unit_key of each), and above where none lies below (DR-33).
+    """
     if kind == "unit current":
-        lower = sizes.step - 1
-        return replace(sizes, step=lower, tail=tails[lower]) if lower in tails else None
+        steps = [step for step in sorted(tails) if step != sizes.step and (kept is None or unit_key(replace(sizes, step=step, tail=tails[step])) in kept)]
+        below = [step for step in steps if step < sizes.step]
+        above = [step for step in steps if step > sizes.step]
+        target = below[-1] if below else (above[0] if above else None)
+        return replace(sizes, step=target, tail=tails[target]) if target is not None else None
     key, widths = {"pair W": ("pair", grid.pair_widths), "load W": ("load", grid.load_widths)}[kind]
     width, length = getattr(sizes, key)
     for candidate in widths:
@@ -208,8 +251,8 @@ def choose(records):
 # TABLE
 
 COLUMNS = (
-    "supply", "current_ua", "tail_w_um", "tail_l_um", "load_w_um", "load_l_um", "pair_w_um", "pair_l_um",
-    "stage", "pre_delay_tt_ps", "pre_delay_ss_ps", "pre_av_min", "pre_nm_min_v", "power_uw", "pre_area_um2",
+    "supply", "current_ua", "tail_w_um", "tail_l_um", "tail_copy_ratio", "load_w_um", "load_l_um", "pair_w_um", "pair_l_um",
+    "hold_ratio", "stage", "pre_delay_tt_ps", "pre_delay_ss_ps", "pre_av_min", "pre_nm_min_v", "power_uw", "pre_area_um2",
     "pre_front", "drawn", "post_delay_tt_ps", "post_delay_ss_ps", "post_av_min", "post_nm_min_v", "post_swing_min_v",
     "drawn_area_um2", "post_front", "chosen", "reason",
 )
@@ -222,6 +265,8 @@ def table_row(supply, record, stage):
         supply=supply, current_ua=f"{sizes.current_ua:.4g}", stage=stage,
         tail_w_um=sizes.tail[0], tail_l_um=sizes.tail[1], load_w_um=sizes.load[0], load_l_um=sizes.load[1],
         pair_w_um=sizes.pair[0], pair_l_um=sizes.pair[1], reason="; ".join(record.get("reasons", [])),
+        tail_copy_ratio=f"{record['tail_ratio']:.4f}" if record.get("tail_ratio") is not None else "",
+        hold_ratio=record.get("hold_ratio", ""),
     )
     return row
 
@@ -257,12 +302,15 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
     vdd = point.tran_corners[0].vdd
     for record in records:
         fit, _ = template.fit(record["sizes"])
+        record["tail_ratio"] = finder.tail_ratios.get(record["sizes"].step)
         record["power_uw"] = round(vdd * record["sizes"].current_ua, 4)
         record["pre_area_um2"] = round(fit["sites"] * SITE_UM * HEIGHT_UM, 3)
         record["pre_delay_ps"] = record["tran"][point.tran_corners[0].name]["delay_ps"]
 
     # Units that a re-size reaches are judged on the trees too, before they are drawn
     tree_reasons = {unit_key(record["sizes"]): record.get("tree_reasons", []) for record in records}
+    hold_ratios = {unit_key(record["sizes"]): record.get("hold_ratio", "") for record in records}
+    tree_figures = {unit_key(record["sizes"]): record.get("trees", {}) for record in records}
 
     def trees_of(sizes):
         key = unit_key(sizes)
@@ -270,6 +318,8 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
             probe = {"sizes": sizes, "reasons": []}
             finder.tree_stage([probe])
             tree_reasons[key] = probe["tree_reasons"]
+            hold_ratios[key] = probe.get("hold_ratio", "")
+            tree_figures[key] = probe.get("trees", {})
         return tree_reasons[key]
 
     rows = []
@@ -295,6 +345,7 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
 
     layout = Layout(point, runner, windows, Path(folder) / "layout", point.ideal_bias)
     tails = finder.tails
+    kept = {unit_key(record["sizes"]) for record in records}
     drawn_records = []
     layout_seconds, layout_points = 0.0, 0
     for entry in picked:
@@ -306,6 +357,9 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
             layout_seconds += time.monotonic() - started
             layout_points += 1
             record["tree_reasons"] = trees_of(sizes)
+            record["tail_ratio"] = finder.tail_ratios.get(sizes.step)
+            record["hold_ratio"] = hold_ratios.get(unit_key(sizes), "")
+            record["trees"] = tree_figures.get(unit_key(sizes), {})
             record["power_uw"] = round(vdd * sizes.current_ua, 4)
             record["trail"] = list(trail)
             drawn_records.append(record)
@@ -317,7 +371,7 @@ def run(supply, smoke, workers, folder, drawn, resizes, log=print):
             moved = None
             while moved is None and attempt < len(MOVES):
                 kind = MOVES[attempt]
-                moved = move(kind, sizes, tails, grid, fits)
+                moved = move(kind, sizes, tails, grid, fits, kept)
                 attempt += 1
             if moved is None:
                 break
@@ -368,7 +422,8 @@ def row_of_dropped(supply, row):
     out.update(supply=supply, current_ua=row["current_ua"], tail_w_um=row["tail_w_um"] or "", tail_l_um=row["tail_l_um"] or "",
                load_w_um=row["load_w_um"] or "", load_l_um=row["load_l_um"] or "", pair_w_um=row["pair_w_um"] or "",
                pair_l_um=row["pair_l_um"] or "", stage=row["stage"], reason=row["reason"],
-               pre_av_min=row.get("pre_av_min", ""), pre_nm_min_v=row.get("pre_nm_min_v", ""))
+               pre_av_min=row.get("pre_av_min", ""), pre_nm_min_v=row.get("pre_nm_min_v", ""),
+               tail_copy_ratio=row.get("tail_copy_ratio", ""), hold_ratio=row.get("hold_ratio", ""))
     return out
 
 
@@ -433,6 +488,11 @@ def main(argv=None):
         print(f"loop: {summary['why']}", file=sys.stderr)
         return 0 if args.study and not args.write else 1
     print(f"chosen: {describe(chosen['sizes'])}, delay {chosen['delay_ps']:.1f} ps at {summary['layout'].corner_tt.name}, {summary['why']}")
+    if chosen.get("trees") and chosen.get("dc"):
+        (least, cell, at), (greatest, buffer_at) = search.swing_extremes(chosen["trees"], chosen["dc"])
+        vref = summary["layout"].vref
+        print(f"replica target: least tree swing {least:.4f} V ({cell} at {at}, before layout), greatest buffer swing "
+              f"{greatest:.4f} V (at {buffer_at}, extracted), centred at vref {search.centred_vref(vref, least, greatest):.4f} V against {vref:g} V")
     if args.write:
         write_sizing(chosen, summary["layout"], source)
         print("wrote cells/unit.toml, cells/mcml_buf_x1/sizing.toml and cells/mcml_bias/sizing.toml")

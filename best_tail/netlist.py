@@ -31,8 +31,13 @@ PORTS = {
 }
 
 # Rsw and the zero resistor are chains of equal rppd segments of the size [segment], which also
-# sizes the IREF reference string of every fixture, so the swing and the zero follow 1 / Iu
-SWING_SEGMENTS = 48
+# sizes the IREF reference string of every fixture, so the swing and the zero follow 1 / Iu. Rsw
+# carries SWING_COPY times IREF, so it needs that many times fewer segments than the string for
+# a swing of vref; forty-eight segments of the string keep each short enough for the resistor row
+# at 4.76 uA.
+REFERENCE_SEGMENTS = 48
+SWING_COPY = 2
+SWING_SEGMENTS = REFERENCE_SEGMENTS // SWING_COPY
 ZERO_SEGMENTS = 3
 
 
@@ -98,8 +103,8 @@ DEVICES = {
         ("MCN", "nmos", "lower", "s0", "CLK_N", "tail", "VSS"),
         ("MD", "nmos", "pair", "Q_N", "D", "s1", "VSS"),
         ("MDN", "nmos", "pair", "Q", "D_N", "s1", "VSS"),
-        ("MH", "nmos", "pair", "Q_N", "Q", "s0", "VSS"),
-        ("MHN", "nmos", "pair", "Q", "Q_N", "s0", "VSS"),
+        ("MH", "nmos", "hold", "Q_N", "Q", "s0", "VSS"),
+        ("MHN", "nmos", "hold", "Q", "Q_N", "s0", "VSS"),
         ("MP1", "pmos", "load", "Q_N", "VRFP", "VDD", "VDD"),
         ("MP2", "pmos", "load", "Q", "VRFP", "VDD", "VDD"),
     ],
@@ -110,13 +115,15 @@ DEVICES = {
         ("MRT", "nmos", "tail", "rtail", "VRFN", "VSS", "VSS"),
         ("MRP", "nmos", "pair", "rep", "VDD", "rtail", "VSS"),
         ("MRL", "pmos", "load", "rep", "VRFP", "VDD", "VDD"),
-        # swing branch: a unit tail copy whose drain the cascode MSC holds at the diode's VDS
-        ("MST", "nmos", "tail", "stail", "VRFN", "VSS", "VSS"),
-        ("MSC", "nmos", "cascode", "swref", "vcas", "stail", "VSS"),
+        # swing branch: two unit tail copies whose drain the cascodes MSC1 and MSC2 hold at the diode's VDS
+        ("MST1", "nmos", "tail", "stail", "VRFN", "VSS", "VSS"),
+        ("MST2", "nmos", "tail", "stail", "VRFN", "VSS", "VSS"),
+        ("MSC1", "nmos", "cascode", "swref", "vcas", "stail", "VSS"),
+        ("MSC2", "nmos", "cascode", "swref", "vcas", "stail", "VSS"),
         *chain("R", SWING_SEGMENTS, "VDD", "swref", "s"),
-        # cascode gate: a diode stack of the unit tail and the cascode, fed by a cascoded copy of Iu
-        ("MCT", "nmos", "tail", "cct", "VRFN", "VSS", "VSS"),
-        ("MCTC", "nmos", "cascode", "cpd", "vcas", "cct", "VSS"),
+        # cascode gate: a diode stack of the unit tail and the cascode, fed through a PMOS mirror by a
+        # copy of Iu on VRFN alone, so that the stack has no state without current
+        ("MCT", "nmos", "tail", "cpd", "VRFN", "VSS", "VSS"),
         ("MPD", "pmos", "stack_p", "cpd", "cpd", "VDD", "VDD"),
         ("MPM", "pmos", "stack_p", "vcas", "cpd", "VDD", "VDD"),
         ("MCC", "nmos", "cascode", "vcas", "vcas", "cnd", "VSS"),

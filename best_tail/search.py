@@ -12,7 +12,7 @@ from pathlib import Path
 from best_tail import sticks, trees
 from best_tail.bench import Corner, read_corners, read_deck, run_session
 from best_tail.constraints import ROW_BY_NAME, ConstraintError, check
-from best_tail.netlist import DEVICES, MODELS, PORTS
+from best_tail.netlist import DEVICES, MODELS, PORTS, REFERENCE_SEGMENTS
 from best_tail.rules import read_rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +22,8 @@ TAIL_DECK = BENCHES / "search" / "tail_stage.sp"
 DC_DECK = BENCHES / "mcml_buf_x1_dc.sp"
 TREE_DECKS = {cell: BENCHES / f"{cell}_dc.sp" for cell in trees.TREES}
 TRAN_DECK = BENCHES / "mcml_buf_x1_tran.sp"
+SEGMENT_DECK = BENCHES / "search" / "segment.sp"
+BIAS_SIZING = ROOT / "cells" / "mcml_bias" / "sizing.toml"
 LIMITS = ROOT / "signoff" / "mcml.limits.toml"
 LOCKED_RANGE = ROOT / "cells" / "mcml_bias" / "locked_range.toml"
 CELL = "mcml_buf_x1"
@@ -54,16 +56,16 @@ CMRR_LOW = ROW_BY_NAME["cmrr"].low
 SSR_HIGH = ROW_BY_NAME["ssr"].high
 PAIR_ROWS = ("av", "nm", "vsr_1", "vsr")
 TREE_ROWS = ("swing_y", "swing_y_n", "swing_y_max", "swing_y_n_max", "av", "nm", "cmrr", "vsr_1", "vsr_2", "vsr")
-# The trees are judged at the widest pair of the grid, at its shortest length
+# The trees are judged at the widest pair of the grid, at its shortest length, and the latch also at
+# hold pairs wider than its D pair by these ratios
 TREE_PAIR_UM = (WIDTHS_UM[-1], LENGTHS_UM[0])
+HOLD_RATIOS = (1.0, 1.25, 1.5, 2.0)
 DC_FIGURES = ["swing_y", "swing_y_n", "av", "nm", "cmrr", "i_on_1", "i_off_1", "i_tail_1", "vrfn_bias", "vrfp_bias"]
 TRAN_FIGURES = ["delay_ps", "ssr"]
 
-# Near-threshold corners of the plan's corner table, with the 1.2 V corners' IREF reference
-NEAR_THRESHOLD_CORNERS = (
-    Corner("tt_nt", "tt", 0.7, 25, "typ", {"vref": 0.302}),
-    Corner("ss_nt", "ss", 0.63, 125, "wcs", {"vref": 0.302}),
-)
+# Near-threshold corners of the plan's corner table; IREF's reference is the 1.2 V corners', read
+# from the limits in near_threshold_corners()
+NEAR_THRESHOLD_CORNERS = (("tt_nt", "tt", 0.7, 25, "typ"), ("ss_nt", "ss", 0.63, 125, "wcs"))
 DELAY_ROWS = {"tt": "delay_tt", "ss": "delay_ss", "tt_nt": "delay_tt_nt", "ss_nt": "delay_ss_nt"}
 
 
@@ -111,7 +113,7 @@ def plan_counts(grid, drawn, resizes):
         "load": len(grid.currents) * len(grid.load_widths) * len(grid.load_lengths),
         "tail": len(grid.currents) * len(grid.tail_lengths) * bisection_depth(len(grid.tail_widths)),
         "pair": units * len(grid.pair_lengths) * bisection_depth(len(grid.pair_widths)),
-        "trees": units * len(grid.pair_lengths),
+        "trees": units * len(grid.pair_lengths) * (len(trees.TREES) - 1 + len(HOLD_RATIOS)),
         "transient": units * len(grid.pair_lengths),
         "drawn": drawn,
         "resize": resizes,
@@ -152,8 +154,14 @@ def supply_point(name, smoke=False):
         dc = ("tt", "ss") if smoke else ROW_BY_NAME["av"].corners
         return SupplyPoint("1.2", tuple(known[corner] for corner in dc), tuple(known[corner] for corner in ("tt", "ss")), False)
     if name == "0.7":
-        return SupplyPoint("0.7", NEAR_THRESHOLD_CORNERS, NEAR_THRESHOLD_CORNERS, True)
+        corners = near_threshold_corners()
+        return SupplyPoint("0.7", corners, corners, True)
     raise SearchError(f"no supply point {name}; 1.2 and 0.7 are known")
+
+
+def near_threshold_corners(path=LIMITS):
+    vref = spec_corners(path)["tt"].params["vref"]
+    return tuple(Corner(name, process, vdd, temp, res, {"vref": vref}) for name, process, vdd, temp, res in NEAR_THRESHOLD_CORNERS)
 
 
 def read_locked_range(path=LOCKED_RANGE):
@@ -217,13 +225,15 @@ PARAMETRIC_DEFAULTS = {"tail": (1.0, 0.26, 1), "load": (1.0, 0.26, 1), "pair": (
 REPLICA_GAIN = 1000  # ideal amplifier on the replica, which holds its swing within 1 mV
 
 
-def parametric_netlist():
-    """mcml_buf_x1 with its sizes as parameters, and an mcml_bias with an ideal diode current and an ideal amplifier.
+def parametric_netlist(swing_branch=True):
+    """mcml_buf_x1 with its sizes as parameters, and an mcml_bias whose OTA is an ideal amplifier.
 
-    The bias keeps the replica branch of mcml_bias, so VRFP follows the unit tail's real current at
-    every corner, but IREF is an ideal iu into the diode and the OTA is a controlled source.
+    At 1.2 V the bias keeps the diode, the replica branch and the cascoded swing branch of
+    mcml_bias, so IREF comes from the fixture's string and the swing is IREF x Rsw at every corner.
+    At 0.7 V the OTA has no headroom, and the bias is the diode on an ideal iu with a replica held
+    to an ideal 0.3 V target, as the paper's search does.
     """
-    return parametric_buffer() + ideal_bias()
+    return parametric_buffer() + (replica_bias() if swing_branch else ideal_bias())
 
 
 def parametric_buffer():
@@ -245,9 +255,78 @@ def ideal_bias():
         "XMRP rep VDD rtail VSS sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} m=1",
         "XMRL rep VRFP VDD VDD sg13_lv_pmos w={load_w} l={load_l} ng={load_ng} m=1",
         "VTARGET VDD target {swing}",
+    ]
+    return "\n".join(lines + _ideal_amplifier("target"))
+
+
+# SWING RESISTOR
+
+def segment_fit(runner, corner, width_um):
+    """Slope in ohm/um and offset in ohm of one rppd segment of the width given, at the corner given.
+
+    R is linear in L for a segment of fixed width, so two lengths give both.
+    """
+    lengths = (1.0, 3.0)
+    points = [{"w_segment": microns(width_um), "l_segment": microns(length)} for length in lengths]
+    results = runner.run("segment", SEGMENT_DECK, {corner.name: points}, [corner], [], ["r_segment"])[corner.name]
+    low, high = (result["r_segment"] for result in results)
+    slope = (high - low) / (lengths[1] - lengths[0])
+    return slope, low - slope * lengths[0]
+
+
+def segment_for(fit, iu_ua, vref):
+    """Length of each of the swing resistor's segments for IREF = vref / R at iu_ua, on the 5 nm grid."""
+    slope, offset = fit
+    needed = vref / (iu_ua * 1e-6) / REFERENCE_SEGMENTS
+    length = round((needed - offset) / slope / 0.005) * 0.005
+    if length <= 0:
+        raise SearchError(f"no segment length gives {needed:.0f} ohm at {iu_ua:.4g} uA")
+    return round(length, 3)
+
+
+def segment_room(root=ROOT):
+    """Shortest and longest segment that the resistor row of mcml_bias draws."""
+    stick = sticks.parse(Path(root) / "cells" / "mcml_bias" / "mcml_bias.stick")
+    geometry = sticks.Geometry(read_rules())
+    rows = [row for row in stick.rows.values() if row.kind == "rppd"]
+    if len(rows) != 1:
+        raise SearchError(f"mcml_bias has {len(rows)} resistor rows, expected one")
+    return read_rules()["Rppd_e"], round(rows[0].top - rows[0].bottom - 2 * geometry.head_length, 3)
+
+
+# Devices of mcml_bias that the pre-layout stages keep: the diode, the replica and the swing branch
+REPLICA_DEVICES = ("RF", "MD", "MRT", "MRP", "MRL", "MST1", "MST2", "MSC1", "MSC2", "MCT", "MPD", "MPM", "MCC", "MCB")
+
+
+def replica_bias(root=ROOT):
+    """mcml_bias with its own diode, replica and cascoded swing branch, and an ideal amplifier for its OTA."""
+    with open(Path(root) / "cells" / "mcml_bias" / "sizing.toml", "rb") as handle:
+        own = tomllib.load(handle)
+    try:
+        fingers = {name: device.ng for name, device in sticks.load(Path(root), "mcml_bias").devices.items()}
+    except sticks.StickError as error:
+        raise SearchError(f"cannot read the stick diagram of mcml_bias: {error}") from None
+    params = [f"{size}_w={width}u {size}_l={length}u {size}_ng={count}" for size, (width, length, count) in PARAMETRIC_DEFAULTS.items()]
+    lines = ["* Written by best_tail.search: mcml_bias with its swing branch and an ideal amplifier", ".param " + " ".join(params) + " iu=10u", ""]
+    lines.append(".SUBCKT mcml_bias " + " ".join(PORTS["mcml_bias"]))
+    for name, kind, size, *nets in DEVICES["mcml_bias"]:
+        if name not in REPLICA_DEVICES and not (name.startswith("R") and name[1:].isdigit()):
+            continue
+        if kind == "rppd":
+            lines.append(f"X{name} {' '.join(nets)} rppd w={{w_segment}} l={{l_segment}} m=1")
+        elif size in PARAMETRIC_DEFAULTS:
+            lines.append(f"X{name} {' '.join(nets)} {MODELS[kind]} w={{{size}_w}} l={{{size}_l}} ng={{{size}_ng}} m=1")
+        else:
+            lines.append(f"X{name} {' '.join(nets)} {MODELS[kind]} w={own[size]['w_um']:g}u l={own[size]['l_um']:g}u ng={fingers[name]} m=1")
+    lines += _ideal_amplifier("swref")
+    return "\n".join(lines)
+
+
+def _ideal_amplifier(target):
+    return [
         # Diodes clamp the amplifier's output near its rails, or the operating point can settle with
         # VRFP hundreds of volts high and the replica load off
-        f"EOTA raw VSS rep target {REPLICA_GAIN}",
+        f"EOTA raw VSS rep {target} {REPLICA_GAIN}",
         "ROTA raw VRFP 1k",
         # Dominant pole of the ideal loop, with the rail held steady through a transient
         "CVRFP VRFP VSS 1n",
@@ -257,7 +336,6 @@ def ideal_bias():
         ".ENDS",
         "",
     ]
-    return "\n".join(lines)
 
 
 @dataclass(frozen=True)
@@ -319,8 +397,10 @@ def buffer_sizing_toml(sizes, source=""):
     return "\n".join(lines) + "\n"
 
 
-def size_point(sizes, fit, deck_pair=False):
+def size_point(sizes, fit, deck_pair=False, segment=None):
     point = {"iu": f"{sizes.current_ua:.6g}u"}
+    if segment is not None:
+        point.update(w_segment=microns(segment[0]), l_segment=microns(segment[1]))
     for key, (width, length) in (("tail", sizes.tail), ("load", sizes.load), ("pair", sizes.pair)):
         point[f"{key}_w"] = microns(width)
         point[f"{key}_l"] = microns(length)
@@ -415,9 +495,30 @@ class Search:
     template: Template
     rows: list = field(default_factory=list)  # one dict per candidate, for the table
     tails: dict = field(default_factory=dict)  # unit tail of each current that has one
+    tail_ratios: dict = field(default_factory=dict)  # its copy's current over the diode's at the typical corner
+    segment_fit: tuple = None  # slope and offset of one swing segment at the typical corner
 
     def log(self, text):
         self.runner.log(text)
+
+    # SWING RESISTOR
+    def segment(self, step):
+        """W and L of the swing resistor's segments at a unit current, or None where the bias is ideal."""
+        if self.point.ideal_bias:
+            return None
+        with open(BIAS_SIZING, "rb") as handle:
+            width = float(tomllib.load(handle)["segment"]["w_um"])
+        corner = self.point.tran_corners[0]
+        if self.segment_fit is None:
+            self.segment_fit = segment_fit(self.runner, corner, width)
+        return width, segment_for(self.segment_fit, unit_current_ua(step), float(corner.params["vref"]))
+
+    def point_of(self, sizes, fit, deck_pair=False):
+        return size_point(sizes, fit, deck_pair, self.segment(sizes.step))
+
+    def row_of(self, sizes, stage, reason, **figures):
+        ratio = self.tail_ratios.get(sizes.step) if sizes.tail[0] is not None else None
+        return row_of(sizes, stage, reason, tail_copy_ratio=f"{ratio:.4f}" if ratio is not None else "", **figures)
 
     # LOAD
     def load_stage(self):
@@ -460,19 +561,23 @@ class Search:
             outcome = {}
             for index, key in enumerate(order):
                 figures = {corner.name: results[corner.name][index] for corner in corners}
-                outcome[key] = (figures[match]["tail_ratio"] >= 1 - TAIL_MATCH and figures[headroom]["tail_headroom"] >= 0, figures)
+                outcome[key] = (tail_passes(figures, match, headroom), figures)
             return outcome
 
         # The copy's current and its headroom both rise with W, because a wider tail needs less gate
         # drive than the tail node gives it. So the least W that reaches 1 - TAIL_MATCH in saturation
-        # is found by bisection, and that W must also stay under 1 + TAIL_MATCH and meet CMRR.
+        # is found by bisection, and that W must also meet CMRR. A copy above the diode's current is
+        # kept and its ratio recorded, because the swing reference's own copy is cascoded and the
+        # copy error only moves the current, which every figure takes as measured (DR-28).
         found = bisect_first(keys, {key: len(widths[key[1]]) for key in keys}, evaluate)
         tails = {}
         for step in steps:
-            passing = {length: tail_width(found[(step, length)], widths[length], match) for length in grid.tail_lengths}
+            passing = {length: tail_width(found[(step, length)], widths[length]) for length in grid.tail_lengths}
             tail = smallest_device(passing)
             if tail is not None:
                 tails[step] = tail
+                index, figures = found[(step, tail[1])]
+                self.tail_ratios[step] = figures[match]["tail_ratio"]
         self.log(f"tail: {len(tails)} of {len(steps)} currents have a tail")
         return tails
 
@@ -519,7 +624,7 @@ class Search:
             for corner in corners:
                 if not open_keys:
                     break
-                points = [size_point(outcome[key][1]["sizes"], outcome[key][1]["fit"], deck_pair=True) for key in open_keys]
+                points = [self.point_of(outcome[key][1]["sizes"], outcome[key][1]["fit"], deck_pair=True) for key in open_keys]
                 results = self.runner.run("pair", DC_DECK, {corner.name: points}, [corner], includes, DC_FIGURES)
                 rows = [replace(ROW_BY_NAME[name], corners=(corner.name,)) for name in PAIR_ROWS]
                 still_open = []
@@ -545,7 +650,7 @@ class Search:
                 # The bisection ends on the widest drawable pair when none passes, so its figures are the best reached
                 record = last.get(key, {"sizes": replace(key[0][0], pair=(None, key[1])), "reasons": []})
                 figures = record.get("dc", {})
-                self.rows.append(row_of(
+                self.rows.append(self.row_of(
                     record["sizes"], "pair", "no pair W on the grid meets Av, NM and VSR at every corner; at the widest: " + "; ".join(record["reasons"][:3]),
                     pre_av_min=least(figures, "av"), pre_nm_min_v=least(figures, "nm"),
                 ))
@@ -554,34 +659,52 @@ class Search:
 
     # TREES
     def tree_stage(self, candidates):
-        """Candidates whose unit carries every two-level tree through its DC rows at every DC corner."""
+        """Candidates whose unit carries every two-level tree through its DC rows at every DC corner.
+
+        The trees run one at a time and the corners that fail most often first, and a unit stops at
+        the first tree and corner it fails, so each dropped unit is judged on that tree alone.
+        """
         if not candidates:
             return []
-        corners = self.point.dc_corners
         includes = self._includes() + [self._tree_netlist()]
-        fingers = self._fingers("pair", *TREE_PAIR_UM)
-        reasons = [[] for _ in candidates]
+        for record in candidates:
+            record.update(trees={}, tree_reasons=[], trees_passed=0)
         for cell, tree in trees.TREES.items():
-            points = []
-            for record in candidates:
-                fit, _ = self.template.fit(record["sizes"])
-                points.append(tree_point(record["sizes"], fit, fingers))
-            results = self.runner.run(f"tree_{cell}", TREE_DECKS[cell], {corner.name: points for corner in corners}, corners, includes, trees.raw_figures(tree))
-            for index, record in enumerate(candidates):
-                figures = {}
-                for corner in corners:
+            units = [record for record in candidates if not record["tree_reasons"]]
+            if not units:
+                break
+            variants = hold_variants(tree, self._drawable("pair", self.grid.pair_widths, TREE_PAIR_UM[1]))
+            levels = [{level: (width, self._fingers("pair", width, TREE_PAIR_UM[1])) for level, width in widths.items()} for _, widths in variants]
+            judged = {(id(record), index): ({}, []) for record in units for index in range(len(variants))}
+            for corner in worst_first(self.point.dc_corners):
+                alive = [(record, index) for record in units for index in range(len(variants)) if not judged[(id(record), index)][1]]
+                if not alive:
+                    break
+                points = []
+                for record, index in alive:
+                    fit, _ = self.template.fit(record["sizes"])
+                    points.append(tree_point(self.point_of(record["sizes"], fit), tree, levels[index]))
+                results = self.runner.run(f"tree_{cell}", TREE_DECKS[cell], {corner.name: points}, [corner], includes, trees.raw_figures(tree))
+                for (record, index), raw in zip(alive, results[corner.name]):
+                    figures, reasons = judged[(id(record), index)]
                     try:
-                        figures[corner.name] = trees.derive(tree, results[corner.name][index], f"{cell} at {corner.name}")
+                        figures[corner.name] = trees.derive(tree, raw, f"{cell} at {corner.name}")
                     except trees.TreeError as error:
                         raise SearchError(str(error)) from None
-                record.setdefault("trees", {})[cell] = figures
-                reasons[index] += tree_reasons(tree, figures)
+                    reasons += tree_reasons(tree, {corner.name: figures[corner.name]})
+            for record in units:
+                ratio, figures, reasons = best_variant([(variants[index][0], *judged[(id(record), index)]) for index in range(len(variants))])
+                record["trees"][cell] = figures
+                if ratio is not None:
+                    record["hold_ratio"] = ratio
+                record["tree_reasons"] = list(reasons)
+                if not reasons:
+                    record["trees_passed"] += 1
         kept = []
-        for record, found in zip(candidates, reasons):
-            record["tree_reasons"] = found
-            record["tree_shortfall"] = sum(tree_shortfall(record["trees"][cell]) for cell in trees.TREES)
-            if found:
-                self.rows.append(row_of(record["sizes"], "trees", "; ".join(found)))
+        for record in candidates:
+            record["tree_shortfall"] = sum(tree_shortfall(figures) for figures in record["trees"].values())
+            if record["tree_reasons"]:
+                self.rows.append(self.row_of(record["sizes"], "trees", "; ".join(record["tree_reasons"]), hold_ratio=record.get("hold_ratio", "")))
             else:
                 kept.append(record)
         self.log(f"trees: {len(kept)} of {len(candidates)} units carry every tree")
@@ -602,7 +725,7 @@ class Search:
         for record in candidates:
             fit, _ = self.template.fit(record["sizes"])
             for corner in corners:
-                points[corner.name].append(size_point(record["sizes"], fit))
+                points[corner.name].append(self.point_of(record["sizes"], fit))
         results = self.runner.run("transient", TRAN_DECK, points, corners, includes, TRAN_FIGURES)
         kept = []
         for index, record in enumerate(candidates):
@@ -625,7 +748,7 @@ class Search:
         path = self.runner.folder / "parametric.spice"
         if not path.exists():
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(parametric_netlist())
+            path.write_text(parametric_netlist(swing_branch=not self.point.ideal_bias))
         return [path]
 
     # WHOLE UNIT SEARCH
@@ -634,10 +757,16 @@ class Search:
         steps = sorted({step for step, _ in loads})
         tails = self.tail_stage(steps)
         self.tails = tails
+        shortest, longest = segment_room()
         units = []
         for (step, length), (width, vrfp) in sorted(loads.items()):
+            sizes = Sizes(step, tails.get(step, (None, None)), (width, length), (None, None))
             if step not in tails:
-                self.rows.append(row_of(Sizes(step, (None, None), (width, length), (None, None)), "tail", "no tail on the grid copies the diode within 1 % with CMRR >= 20"))
+                self.rows.append(self.row_of(sizes, "tail", "no tail on the grid copies at least 0.99 of the diode in saturation with CMRR >= 20"))
+                continue
+            segment = self.segment(step)
+            if segment is not None and not shortest <= segment[1] <= longest:
+                self.rows.append(self.row_of(sizes, "tail", f"the swing resistor would need segments of {segment[1]:g} um, outside the {shortest:g} to {longest:g} um that mcml_bias draws"))
                 continue
             units.append((Sizes(step, tails[step], (width, length), (None, None)), VrfpTable(vrfp)))
         survivors = self.pair_stage(units)
@@ -658,12 +787,37 @@ class VrfpTable(dict):
 
 # JUDGING
 
-def tree_point(sizes, fit, fingers):
-    """A tree's DC point: the unit and the buffer's pair for the replica, and the widest pairs of the grid."""
-    point = size_point(sizes, fit)
-    for level in ("upper", "lower"):
-        point.update({f"w_{level}": microns(TREE_PAIR_UM[0]), f"l_{level}": microns(TREE_PAIR_UM[1]), f"ng_{level}": fingers})
+def tree_point(point, tree, sizes):
+    """A tree's DC point: a unit's point, whose pair is the replica's, with the tree's pair levels at the widths given.
+
+    sizes maps each level of the tree to its W and fingers, all at the tree's length.
+    """
+    point = dict(point)
+    for level in trees.widest(tree):
+        width, fingers = sizes[level]
+        point.update({f"w_{level}": microns(width), f"l_{level}": microns(TREE_PAIR_UM[1]), f"ng_{level}": fingers})
     return point
+
+
+def hold_variants(tree, widths):
+    """(hold-to-D width ratio, W of each pair level) to judge a tree at; a tree without a hold pair has one.
+
+    The hold pair stays at the tree's width and the D pair takes the widest grid W at or under that
+    width over each ratio, because the CLK margin is set by how strongly the hold pair holds against D.
+    """
+    levels = trees.widest(tree)
+    if "hold" not in levels:
+        return [(None, {level: TREE_PAIR_UM[0] for level in levels})]
+    variants = []
+    for ratio in HOLD_RATIOS:
+        width = max(candidate for candidate in widths if candidate <= TREE_PAIR_UM[0] / ratio + 1e-9)
+        variants.append((round(TREE_PAIR_UM[0] / width, 3), {level: (width if level == "upper" else TREE_PAIR_UM[0]) for level in levels}))
+    return variants
+
+
+def best_variant(judged):
+    """The variant with the fewest failing rows, then the least shortfall, of (ratio, figures, reasons) entries."""
+    return min(judged, key=lambda entry: (len(entry[2]), tree_shortfall(entry[1])))
 
 
 def tree_reasons(tree, figures_by_corner):
@@ -687,9 +841,11 @@ def tree_shortfall(figures_by_corner):
 
 
 def nearest_misses(records):
-    """The records with the fewest failing tree rows, and of those the least summed shortfall."""
+    """The records that passed the most trees, of those the fewest failing tree rows, then the least summed shortfall."""
     if not records:
         return []
+    most = max(record.get("trees_passed", 0) for record in records)
+    records = [record for record in records if record.get("trees_passed", 0) == most]
     fewest = min(len(record["tree_reasons"]) for record in records)
     tied = [record for record in records if len(record["tree_reasons"]) == fewest]
     least = min(record["tree_shortfall"] for record in tied)
@@ -732,16 +888,40 @@ def tail_corners(corners):
     return match, headroom
 
 
-def tail_width(found, widths, match):
-    """W of the least tail that reaches the diode's current, if it also stays within the match and meets CMRR."""
+def tail_passes(figures, match, headroom):
+    """A tail whose copy carries at least 1 - TAIL_MATCH of the diode's current and stays in saturation."""
+    return figures[match]["tail_ratio"] >= 1 - TAIL_MATCH and figures[headroom]["tail_headroom"] >= 0
+
+
+def tail_width(found, widths):
+    """W of the least tail that reaches the diode's current, if it also meets CMRR at every corner."""
     if found is None:
         return None
     index, figures = found
-    if figures[match]["tail_ratio"] > 1 + TAIL_MATCH:
-        return None
     if any(values["cmrr"] < CMRR_LOW for values in figures.values()):
         return None
     return widths[index]
+
+
+def centred_vref(vref, least, greatest, row=ROW_BY_NAME["swing_y"]):
+    """The vref that puts the least swing of any cell and the greatest swing of the buffer equally far inside the window.
+
+    A cell swings IREF x Rsw = vref x Rsw / Rref less what its own branch loses, so every swing is
+    taken to scale with vref.
+    """
+    if not (0 < least <= greatest):
+        raise SearchError(f"swings of {least} and {greatest} V give no replica target")
+    return vref * (row.low + row.high) / (least + greatest)
+
+
+def swing_extremes(tree_figures, buffer_figures):
+    """(least swing, cell, corner) of any tree output and (greatest swing, corner) of the buffer, at their DC corners."""
+    least = min(
+        (min(figures[name] for name in ("swing_y", "swing_y_n")), cell, corner)
+        for cell, by_corner in tree_figures.items() for corner, figures in by_corner.items()
+    )
+    greatest = max((max(figures[name] for name in ("swing_y", "swing_y_n")), corner) for corner, figures in buffer_figures.items())
+    return least, greatest
 
 
 def meets_required(figures_by_corner):

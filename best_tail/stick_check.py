@@ -467,6 +467,10 @@ class Geometry:
     def contact_to_gate(self, length):
         return max(self.cont / 2 + self.cont_to_gate + length / 2, self.cont / 2 + self.m1_space + self.cont / 2)
 
+    def tapped_gate_to_contact(self, length):
+        """A gate whose pad carries a tap has its Via1 pad over the gate, beside the contacts' Metal1."""
+        return max(self.contact_to_gate(length), self.via_pad_w / 2 + self.m1_space + self.m1_width / 2)
+
     def contact_to_contact(self):
         return self.cont + 2 * self.cont_in_active + self.active_space
 

@@ -41,6 +41,7 @@ def column_positions(stick, geometry):
     """Places columns left to right at the least pitch every row allows, pins on site centres."""
     width = len(next(iter(stick.rows.values())).tokens) if stick.rows else 0
     pinned = {column for (_, column), _ in stick.pins.values()}
+    tapped = {(row, column) for _, (row, column), _ in stick.taps}
     resistor_rows = [row for row in stick.rows.values() if row.kind in RESISTOR_KINDS]
     x = []
     for column in range(width):
@@ -66,9 +67,11 @@ def column_positions(stick, geometry):
             before = row.tokens[previous]
             before_kind = _kind_of(stick, before)
             if kind == "gate":
-                step = geometry.contact_to_gate(stick.devices[token].l_um)
+                gate = geometry.tapped_gate_to_contact if (row.name, column) in tapped else geometry.contact_to_gate
+                step = gate(stick.devices[token].l_um)
             elif before_kind == "gate":
-                step = geometry.contact_to_gate(stick.devices[before].l_um)
+                gate = geometry.tapped_gate_to_contact if (row.name, previous) in tapped else geometry.contact_to_gate
+                step = gate(stick.devices[before].l_um)
             elif kind == "tie" or before_kind == "tie":
                 step = geometry.contact_to_tie()
             else:

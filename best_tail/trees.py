@@ -8,13 +8,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from best_tail.bench import read_figure
-from best_tail.netlist import DEVICES, MODELS, PORTS, SWING_SEGMENTS
+from best_tail.netlist import DEVICES, MODELS, PORTS, REFERENCE_SEGMENTS, SWING_COPY
 
 ROOT = Path(__file__).resolve().parent.parent
 SWING_V = 0.3
 # An output that should be high must stand this far above its complement
 LOGIC_MARGIN_V = 0.05
-SIZE_PARAMS = {"tail": "tail_{}", "load": "load_{}", "pair": "{}_upper", "lower": "{}_lower"}
+SIZE_PARAMS = {"tail": "tail_{}", "load": "load_{}", "pair": "{}_upper", "lower": "{}_lower", "hold": "{}_hold"}
+# The tree's own pair sizes and the level that each takes its parameters from
+LEVELS = {"pair": "upper", "lower": "lower", "hold": "hold"}
 # The vector sweep moves every input from one vector's level to the next over half a step and
 # holds it over the other half, in this many points a vector
 POINTS_PER_VECTOR = 20
@@ -97,21 +99,30 @@ TREES = {
 
 # SIZES OF A DRAWN CELL
 
-WIDEST = {"upper": ("1.99u", "0.26u", 2), "lower": ("1.99u", "0.26u", 2)}
+WIDEST_PAIR = ("1.99u", "0.26u", 2)
+
+
+def widest(tree):
+    """Every pair level of a tree at the widest pair of the grid."""
+    sizes = {device[2] for device in tree.devices}
+    return {level: WIDEST_PAIR for size, level in LEVELS.items() if size in sizes}
 
 
 def committed_sizes(cell, root=ROOT):
     """The pair sizes and fingers of a drawn cell, or the widest of the grid for a cell not drawn yet."""
     from best_tail import sticks
 
+    tree = TREES[cell]
     if not (Path(root) / "cells" / cell / f"{cell}.stick").is_file():
-        return dict(WIDEST)
+        return widest(tree)
     try:
         stick = sticks.load(Path(root), cell)
     except sticks.StickError as error:
         raise TreeError(f"cannot size {cell} from its stick diagram: {error}") from None
     sizes = {}
-    for level, key in (("upper", "pair"), ("lower", "lower")):
+    for key, level in LEVELS.items():
+        if level not in widest(tree):
+            continue
         devices = [device for device in stick.devices.values() if device.size == key]
         if not devices:
             raise TreeError(f"the stick diagram of {cell} has no {key} device")
@@ -209,7 +220,7 @@ def raw_figures(tree):
 
 def deck_text(tree, command, sizes=None):
     count = len(tree.vectors)
-    sizes = sizes or WIDEST
+    sizes = sizes or widest(tree)
     lines = [
         f"{tree.cell} DC and small-signal bench, biased by mcml_bias, each input driven by a cell of its own kind and a fan-out of four",
         "",
@@ -257,7 +268,7 @@ def deck_text(tree, command, sizes=None):
     ]
     for name in _pair_devices(tree):
         _, _, size, drain, gate, source, _ = _device(tree, name)
-        kind = "upper" if size == "pair" else "lower"
+        kind = LEVELS[size]
         node = name.lower()
         lines += [
             f"ecopy_{node}_d copy_{node}_top 0 {_net(drain)} 0 1",
@@ -419,7 +430,9 @@ TRAN_RISE_NS, TRAN_FALL_NS, TRAN_STOP_NS = 0.3, 5.3, 10.3
 # Time points follow the truncation error at a tight tolerance, which puts them on the edges, with
 # a ceiling between them. The figures stay within 0.1 % of a run at a 0.5 ps ceiling in a quarter
 # of the points.
-TRAN_OPTIONS = ".option klu reltol=1e-4 trtol=1"
+# The default sparse solver: with KLU the Newton steps of the extracted mcml_bias beside
+# mcml_and2_x1 stalled at abstol, at ten times the iterations (CI budget, "Sparse solver").
+TRAN_OPTIONS = ".option reltol=1e-4 trtol=1"
 TRAN_MAX_STEP_PS = 20
 
 
@@ -428,15 +441,16 @@ def _fixture_lines(root=ROOT):
         segment = tomllib.load(handle)["segment"]
     lines = [
         "* IREF FIXTURE",
-        f"* The reference string copies the swing resistor of mcml_bias, {SWING_SEGMENTS} rppd segments whose size",
-        "* equals [segment] of cells/mcml_bias/sizing.toml. The sizing loop alters it with the unit current.",
+        f"* The reference string sets IREF: {REFERENCE_SEGMENTS} rppd segments of the swing resistor's size, [segment] of",
+        f"* cells/mcml_bias/sizing.toml, {SWING_COPY} times as many as in the swing resistor, which carries {SWING_COPY} copies",
+        "* of IREF. The sizing loop alters the segment with the unit current.",
         f".param w_segment={segment['w_um']:g}u l_segment={segment['l_um']:g}u",
         "vsupply vdd 0 {vdd}",
         "vref_fix ref_top 0 {vref}",
     ]
-    for index in range(1, SWING_SEGMENTS + 1):
+    for index in range(1, REFERENCE_SEGMENTS + 1):
         top = "ref_top" if index == 1 else f"ref{index - 1}"
-        bottom = "0" if index == SWING_SEGMENTS else f"ref{index}"
+        bottom = "0" if index == REFERENCE_SEGMENTS else f"ref{index}"
         lines.append(f"xref{index} {top} {bottom} 0 rppd w={{w_segment}} l={{l_segment}}")
     return lines + ["fref vdd iref vref_fix -1", "xbias iref vdd 0 vrfn vrfp mcml_bias", ""]
 
@@ -469,7 +483,7 @@ def tran_deck_text(tree, command, sizes=None):
         "",
         "* PAIR SIZES",
         "* The sizing loop alters these for the parametric netlist of its points; an extracted netlist has its own",
-        size_params(sizes or WIDEST),
+        size_params(sizes or widest(tree)),
         "",
         *_fixture_lines(),
         "* HELD LEVELS",
@@ -658,7 +672,7 @@ def chain_deck_text(tree, command, sizes=None):
         "",
         "* PAIR SIZES",
         "* The sizing loop alters these for the parametric netlist of its points; an extracted netlist has its own",
-        size_params(sizes or WIDEST),
+        size_params(sizes or widest(tree)),
         "",
         *_fixture_lines(),
         "* HELD LEVELS",
@@ -816,7 +830,7 @@ def supply_deck_text(tree, command, sizes=None):
         "",
         "* PAIR SIZES",
         "* The sizing loop alters these for the parametric netlist of its points; an extracted netlist has its own",
-        size_params(sizes or WIDEST),
+        size_params(sizes or widest(tree)),
         "",
         *_fixture_lines(),
         "* HELD LEVELS",

@@ -612,8 +612,9 @@ repeats both: on the schematic of the old mcml_bias at 5.66 uA it reads
 the replica swing spans 0.290 to 0.337 V.
 
 DR-29, DR-30 and DR-31 are fixed in mcml_bias and its bench. DR-28, DR-32 and
-DR-33 change the sizing loop, and the issue that moves the unit builds them.
-Until then their rows stand in ``signoff/pending``.
+DR-33 change the sizing loop: its stages and the move of Iu are built, and
+the rows of DR-28 and DR-32 stand in ``signoff/pending`` until the full study
+moves the unit and every cell is rebuilt there.
 
 .. list-table:: Findings DR-28 to DR-33
    :header-rows: 1
@@ -640,11 +641,14 @@ Until then their rows stand in ``signoff/pending``.
        cascoded (DR-30). The resistor row of mcml_bias holds the Rsw of the
        lowest unit that the trees stage keeps, and the latch is judged at
        the best of a few hold-to-D width ratios.
-     - The resistor row: forty-eight segments, so that 4.76 uA needs
-       2.33 um each in a row that holds 2.8 um, and
+     - The resistor row: a reference string of forty-eight segments and a
+       swing resistor of twenty-four fed by two copies of Iu, so that
+       4.76 uA needs 2.33 um each in a row that holds 2.8 um, and
        ``tests/test_sticks.py`` draws mcml_bias at that unit. The tail
-       stage, the trees on the real swing branch and the latch ratio are
-       built by the next issue; ``plan:review:DR-28`` holds them.
+       stage's cases in ``tests/test_search.py`` (the 9.51 uA tail kept, a
+       tail out of saturation at ss_cold and one at CMRR under 20 dropped),
+       the latch's hold ratios in ``tests/test_trees.py``; the unit itself
+       moves with the full study, and ``plan:review:DR-28`` holds it.
    * - DR-29
      - The replica loop loses its phase margin at a low unit current.
      - serious
@@ -668,14 +672,16 @@ Until then their rows stand in ``signoff/pending``.
        and the replica swing spans 0.290 to 0.337 V.
      - The copy is cascoded, with its cascode's gate at VRFN plus the
        cascode's own VGS from a diode stack of the unit tail and the cascode
-       fed by a cascoded copy of Iu. At 5.66 uA the replica swing spans
-       0.290 to 0.302 V over the nine corners.
+       fed through a PMOS mirror by a copy of Iu. Two such copies feed a swing resistor
+       of twenty-four segments. At 5.66 uA the replica swing spans 0.286 to
+       0.301 V over the nine corners on the schematic.
      - The replica-swing row at the nine corners, and
        ``tests/test_bias_checks.py``, which measures the copy's current
-       against IREF in a second deck (within 2 % at ff_hot; at ss_cold at
-       11.31 uA it carries 0.962, ``plan:test:bias_copy_ss_cold``). The
-       trees stage on the real swing branch is the next issue's
-       (``plan:review:DR-28``).
+       against IREF in a second deck (within 2 % at tt, ff, ff_hot and fs;
+       at the 1.08 V corners at 11.31 uA it carries 0.954 to 0.980,
+       ``plan:test:bias_copy_slow_cold``). The
+       trees stage judges each unit on this swing branch
+       (``best_tail.search.replica_bias``).
    * - DR-31
      - The bias bench reads the phase margin high.
      - serious
@@ -703,7 +709,9 @@ Until then their rows stand in ``signoff/pending``.
      - The smoke grid holds the chosen unit's current and tail length and
        their neighbours, and the layout stage runs the bias bench at tt and
        ss.
-     - Built by the next issue; ``plan:review:DR-32`` holds it.
+     - The layout stage's bias rows in ``tests/test_loop.py``
+       (``test_bias_figures_are_read_and_judged``); the smoke grid moves
+       with the unit, and ``plan:review:DR-32`` holds it.
    * - DR-33
      - A re-size by current leaves the kept units.
      - moderate
@@ -711,4 +719,6 @@ Until then their rows stand in ``signoff/pending``.
        exists; from 4.76 uA it would move to 4.0 uA, which the trees stage
        dropped.
      - A move of Iu goes only to a unit that the trees stage kept.
-     - Built by the next issue; ``plan:review:DR-33`` holds it.
+     - ``tests/test_loop.py``
+       (``test_a_move_of_the_current_goes_only_to_a_kept_unit``), on kept
+       sets with a gap below, a gap above and none in either direction.

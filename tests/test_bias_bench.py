@@ -296,3 +296,13 @@ def test_a_run_that_ngspice_garbles_or_refuses_fails(cases, tmp_path, name, reas
 def test_command_without_a_corner_fails(tmp_path, capsys):
     assert bench.main(["--dir", str(tmp_path)]) == 1
     assert "no header" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("settling", [True, False])
+def test_settling_transients_run_only_when_asked(cases, tmp_path, settling):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=1.2\n")
+    deck = bench.write_deck(tmp_path, header, (cases / "bias_probe_good.spice").read_text(), 0.302, 11e-6, settling=settling)
+    assert ("tran 2n 6u" in deck.read_text()) is settling
+    result = bench.figures(values(), loops(), settling)
+    assert ("settle_step_ns" in result) is settling

@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from best_tail.bench import read_corners
-from best_tail.netlist import SWING_SEGMENTS
+from best_tail.netlist import REFERENCE_SEGMENTS
 from conftest import ROOT
 
 SPEC = importlib.util.spec_from_file_location("mcml_bias_bench", ROOT / "benches" / "mcml_bias_bench.py")
@@ -66,7 +66,7 @@ xbias iref vdd 0 vrfn vrfp mcml_bias_sensed
 xload vdd vdd load_y load_y_n vdd 0 vrfn vrfp mcml_buf_x1
 .control
 op
-let copy_ratio = i(v.xbias.vcopy)/i(vref_fixture)
+let copy_ratio = i(v.xbias.vcopy)/(2*i(vref_fixture))
 print copy_ratio
 .endc
 .end
@@ -74,7 +74,7 @@ print copy_ratio
 
 
 def sensed_schematic():
-    """The schematic with a sensing source in the drain of the unit tail copy that feeds Rsw."""
+    """The schematic with a sensing source in the drains of the two unit tail copies that feed Rsw."""
     lines = SCHEMATIC.read_text().splitlines()
     out = []
     for line in lines:
@@ -82,29 +82,38 @@ def sensed_schematic():
         if words and words[0] == ".SUBCKT":
             words[1] = "mcml_bias_sensed"
             line = " ".join(words)
-        elif words and words[0] == "XMST":
+        elif words and words[0] in ("XMST1", "XMST2"):
             assert words[1] == "stail"
             words[1] = "stail_sensed"
-            out.append("vcopy stail_sensed stail 0")
             line = " ".join(words)
+            if words[0] == "XMST1":
+                out.append("vcopy stail_sensed stail 0")
         out.append(line)
     assert any(line.startswith("vcopy") for line in out)
     return "\n".join(out) + "\n"
 
 
+# At 11.3 uA VRFN is 0.68 to 0.72 V at the slow and cold corners, so the cascode's gate stack
+# (VRFN plus the cascode's VGS) meets VDD less the PMOS mirror's drop, the stack carries less than Iu
+# and the copy's drain sits under the diode's; listed in signoff/pending (plan:test:bias_copy_slow_cold)
+HEADROOM = pytest.mark.xfail(strict=True, reason="the cascode's gate stack has no headroom at 11.3 uA")
+
+
 @pytest.mark.parametrize("name", [
-    "ff_hot",
-    # At 11.3 uA VRFN is 0.72 V at ss_cold, so the cascode's gate stack meets VDD (1.08 V) and the
-    # copy's drain sits 0.1 V under the diode's; listed in signoff/pending (plan:test:bias_copy_ss_cold)
-    pytest.param("ss_cold", marks=pytest.mark.xfail(strict=True, reason="the cascode's gate stack has no headroom at 11.3 uA")),
+    "tt", "ff", "ff_hot", "fs",
+    pytest.param("ss", marks=HEADROOM),
+    pytest.param("ss_cold", marks=HEADROOM),
+    pytest.param("sf", marks=HEADROOM),
+    pytest.param("sf_cold", marks=HEADROOM),
+    pytest.param("fs_cold", marks=HEADROOM),
 ])
 def test_swing_copy_carries_iref(tmp_path, name):
     with open(ROOT / "cells" / "mcml_bias" / "sizing.toml", "rb") as handle:
         segment = tomllib.load(handle)["segment"]
     (tmp_path / "bias.spice").write_text(sensed_schematic())
     reference = [f"vref_fixture ref_0 0 {corner(name).params['vref']}"]
-    for index in range(SWING_SEGMENTS):
-        bottom = "0" if index == SWING_SEGMENTS - 1 else f"ref_{index + 1}"
+    for index in range(REFERENCE_SEGMENTS):
+        bottom = "0" if index == REFERENCE_SEGMENTS - 1 else f"ref_{index + 1}"
         reference.append(f"xref{index + 1} ref_{index} {bottom} 0 rppd w={segment['w_um']}u l={segment['l_um']}u")
     deck = tmp_path / "copy.sp"
     deck.write_text(COPY_DECK.format(header=header(tmp_path, name), bias="bias.spice", load=ROOT / "cells" / "mcml_buf_x1" / "mcml_buf_x1.spice",

@@ -271,6 +271,7 @@ SIGNOFF_NAMES = {"vsr": "vsr_1"}
 def test_rows_agree_with_signoff_limits(root):
     with open(root / "signoff" / "mcml.limits.toml", "rb") as handle:
         limits = tomllib.load(handle)
+    every = [corner["name"] for corner in limits["corner"]]
     compared = 0
     for spec in limits["spec"]:
         name = SIGNOFF_NAMES.get(spec["name"], spec["name"])
@@ -278,6 +279,7 @@ def test_rows_agree_with_signoff_limits(root):
             continue
         row = ROW_BY_NAME[name]
         assert (row.low, row.high) == (spec.get("min"), spec.get("max")), name
-        assert list(row.corners) == spec["corners"], name
+        # a row that names no corners holds at every corner of the limits
+        assert list(row.corners) == spec.get("corners", every), name
         compared += 1
-    assert compared == 11
+    assert compared == 13

@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from best_tail.netlist import SWING_SEGMENTS
+from best_tail.netlist import REFERENCE_SEGMENTS, SWING_COPY
 from best_tail.sticks import load
 
 DECKS = ["mcml_buf_x1_dc.sp", "mcml_buf_x1_tran.sp", "mcml_buf_x1_supply.sp"]
@@ -44,5 +44,5 @@ def test_logic_fixture_string_follows_the_swing_resistor(root, committed):
     fixture = read(root / "signoff" / "mcml.toml")["library"]["fixture"]
     sizes = re.findall(r"rppd w=([0-9.]+)u l=([0-9.]+)u", fixture)
     segments = sum(1 for name in re.findall(r"^device (R\d+)", (root / "cells" / "mcml_bias" / "mcml_bias.stick").read_text(), re.M))
-    assert len(sizes) == segments == SWING_SEGMENTS
+    assert len(sizes) == segments * SWING_COPY == REFERENCE_SEGMENTS
     assert {(float(width), float(length)) for width, length in sizes} == {(committed["w_segment"], committed["l_segment"])}

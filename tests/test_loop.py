@@ -1,13 +1,15 @@
 import tomllib
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
 
 from best_tail import loop
 from best_tail.bench import Corner, run_session
+from best_tail.constraints import ROW_BY_NAME
 from best_tail.loop import MOVES, bias_sizing_text, choose, move, segment_length
-from best_tail.netlist import SWING_SEGMENTS
-from best_tail.search import Grid, Runner, Sizes, unit_current_ua
+from best_tail.netlist import REFERENCE_SEGMENTS
+from best_tail.search import Grid, Runner, Sizes, judge, unit_current_ua
 
 TT = Corner("tt", "tt", 1.2, 25, "typ", {"vref": 0.295})
 SIZES = Sizes(19, (0.3, 0.455), (1.34, 0.52), (1.86, 0.26))
@@ -73,6 +75,21 @@ def test_moves_step_pair_then_load_then_current():
     assert lower.step == 18 and lower.tail == (0.3, 0.65)
 
 
+@pytest.mark.parametrize("kept_steps, start, target", [
+    ((16, 18, 19), 19, 18),
+    ((16, 18, 19), 18, 16),  # 17 has a tail but the trees stage did not keep its unit
+    ((16, 18, 19), 16, 18),  # nothing kept lies below, so the move goes up to the nearest kept unit
+    ((19, 17, 16), 18, 17),
+    ((19,), 19, None),
+])
+def test_a_move_of_the_current_goes_only_to_a_kept_unit(kept_steps, start, target):
+    tails = {step: (0.3, 0.26) for step in range(15, 21)}
+    sizes = Sizes(start, tails[start], (0.69, 0.65), (1.08, 0.26))
+    kept = {loop.unit_key(Sizes(step, tails[step], sizes.load, (None, None))) for step in kept_steps}
+    moved = move("unit current", sizes, tails, Grid.full(), kept=kept)
+    assert (moved.step if moved else None) == target
+
+
 def test_moves_skip_widths_that_cannot_be_drawn():
     # Two fingers need W on a 10 nm grid, so one 65 nm step is not drawable
     even = lambda sizes: all(round(size[0] * 1000) % 10 == 0 for size in (sizes.pair, sizes.load))
@@ -101,9 +118,9 @@ def test_segment_length_sets_the_unit_current(tmp_path):
     step = 19
     length = segment_length(Runner(tmp_path / "fit", 1, log=lambda text: None), TT, unit_current_ua(step), 0.295, 0.5)
     deck = tmp_path / "string.sp"
-    segments = "".join(f"x{n} n{n} n{n + 1} 0 rppd w=0.5u l={length}u\n" for n in range(SWING_SEGMENTS))
+    segments = "".join(f"x{n} n{n} n{n + 1} 0 rppd w=0.5u l={length}u\n" for n in range(REFERENCE_SEGMENTS))
     deck.write_text(
-        "reference string\n" + f"vref n0 0 0.295\n" + segments.replace(f"n{SWING_SEGMENTS} ", "0 ")
+        "reference string\n" + f"vref n0 0 0.295\n" + segments.replace(f"n{REFERENCE_SEGMENTS} ", "0 ")
         + ".control\nop\nlet i_ref = abs(i(vref))\nprint i_ref\n.endc\n.end\n"
     )
     current = run_session(deck, TT, [{}], [], ["i_ref"], tmp_path / "check").figures[0]["i_ref"]
@@ -137,7 +154,7 @@ def test_segment_length_is_simulated_once_a_step(tmp_path, monkeypatch):
 
     def by_hand(step):
         # the swing resistor's segments carry IREF = 0.295 V / R; L on the 5 nm grid
-        needed = 0.295 / (unit_current_ua(step) * 1e-6) / SWING_SEGMENTS
+        needed = 0.295 / (unit_current_ua(step) * 1e-6) / REFERENCE_SEGMENTS
         return round(round((needed - 100) / 2000 / 0.005) * 0.005, 3)
 
     first = layout.segment(19)
@@ -169,3 +186,43 @@ def test_delay_at_t_required_meets_it(cases, case, meets):
         figures = tomllib.load(handle)[case]
     assert meets_required(figures) is meets
     assert meets_required(dict(reversed(list(figures.items())))) is meets
+
+
+# BIAS BENCH IN THE LAYOUT STAGE
+
+BIAS_OUTPUT = "vrfn = 0.53\nvrfp = 0.47\nreplica_swing = 0.296\nphase_margin_deg = 71.4\nsettle_step_ns = 93.5\n"
+
+
+def bias_reasons(text):
+    figures = loop.bias_figures(text, "test")
+    rows = [replace(ROW_BY_NAME[name], corners=("tt",)) for name in loop.BIAS_ROWS]
+    return judge({"tt": figures}, rows)
+
+
+def test_bias_figures_are_read_and_judged():
+    figures = loop.bias_figures(BIAS_OUTPUT, "test")
+    assert figures["replica_swing"] == pytest.approx(0.296) and figures["phase_margin_deg"] == pytest.approx(71.4)
+    assert bias_reasons(BIAS_OUTPUT) == []
+
+
+@pytest.mark.parametrize("old, new, row", [
+    ("phase_margin_deg = 71.4", "phase_margin_deg = 59.9", "bias_phase_margin"),
+    ("phase_margin_deg = 71.4", "phase_margin_deg = 60.0", None),
+    ("replica_swing = 0.296", "replica_swing = 0.2699", "bias_replica_swing"),
+    ("replica_swing = 0.296", "replica_swing = 0.3301", "bias_replica_swing"),
+    ("phase_margin_deg = 71.4", "phase_margin_deg_defined = 0", "bias_phase_margin"),
+])
+def test_a_bias_just_past_its_rows_fails_the_point(old, new, row):
+    found = bias_reasons(BIAS_OUTPUT.replace(old, new))
+    assert [reason.split()[0] for reason in found] == ([row] if row else [])
+
+
+@pytest.mark.parametrize("text, message", [
+    (BIAS_OUTPUT.replace("71.4", "abc"), "garbled line 'phase_margin_deg = abc'"),
+    (BIAS_OUTPUT.replace("replica_swing = 0.296\n", ""), "no replica_swing"),
+    ("", "no replica_swing"),
+    (BIAS_OUTPUT + "a line\n", "garbled line 'a line'"),
+])
+def test_garbled_or_missing_bias_output_fails(text, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.bias_figures(text, "test")

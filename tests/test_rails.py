@@ -9,7 +9,7 @@ import pytest
 
 from best_tail import rails
 from best_tail.bench import Corner, run_session
-from best_tail.netlist import SWING_SEGMENTS
+from best_tail.netlist import REFERENCE_SEGMENTS
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rails"
@@ -370,7 +370,7 @@ def test_deck_string_follows_the_committed_segment():
     width, length = segment()
     text = (ROOT / "benches" / "rail_current.sp").read_text()
     assert f".param w_segment={width:g}u l_segment={length:g}u" in text
-    assert len(re.findall(r"^xref\d+ .* rppd w=\{w_segment\} l=\{l_segment\}$", text, re.M)) == SWING_SEGMENTS
+    assert len(re.findall(r"^xref\d+ .* rppd w=\{w_segment\} l=\{l_segment\}$", text, re.M)) == REFERENCE_SEGMENTS
 
 
 def test_buffer_current_is_the_reference_current(measured, tmp_path):
@@ -382,12 +382,12 @@ def test_buffer_current_is_the_reference_current(measured, tmp_path):
     corner = Corner.from_table(table)
     width, length = segment()
     deck = ["rppd string of the IREF fixture alone", f".param w_segment={width:g}u l_segment={length:g}u", "vref_fix ref0 0 {vref}"]
-    deck += [f"xref{index} ref{index - 1} {'ref' + str(index) if index < SWING_SEGMENTS else '0'} 0 rppd w={{w_segment}} l={{l_segment}}"
-             for index in range(1, SWING_SEGMENTS + 1)]
+    deck += [f"xref{index} ref{index - 1} {'ref' + str(index) if index < REFERENCE_SEGMENTS else '0'} 0 rppd w={{w_segment}} l={{l_segment}}"
+             for index in range(1, REFERENCE_SEGMENTS + 1)]
     deck += [".control", "op", "let r_string = -v(ref0)/i(vref_fix)", "print r_string", ".endc", ".end", ""]
     (tmp_path / "string.sp").write_text("\n".join(deck))
     r_string = run_session(tmp_path / "string.sp", corner, [{}], [], ["r_string"], tmp_path / "run").figures[0]["r_string"]
-    assert r_string == pytest.approx(SWING_SEGMENTS * (260 * length / (width + 0.006) + 2 * 35 / width), rel=0.03)
+    assert r_string == pytest.approx(REFERENCE_SEGMENTS * (260 * length / (width + 0.006) + 2 * 35 / width), rel=0.03)
 
     reference_ma = corner.params["vref"] / r_string * 1e3
     assert measured["corner"]["tt"]["mcml_buf_x1"] == pytest.approx(reference_ma, rel=0.05)

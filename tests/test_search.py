@@ -1,3 +1,4 @@
+import tomllib
 from dataclasses import replace
 
 import pytest
@@ -7,9 +8,9 @@ from best_tail.constraints import ROW_BY_NAME
 from best_tail.search import main as search_main
 from best_tail.search import (
     CAPS, DC_DECK, DC_FIGURES, LOAD_DECK, TAIL_DECK, SMOKE_CURRENT_STEPS, WIDTHS_UM, Grid, SearchError, SupplyPoint,
-    bisect_first, bisection_depth, check_counts, judge, shortfall, locked_range_text, narrowest_inside, parametric_netlist,
-    plan_counts, read_locked_range, smallest_device, tail_corners, tail_width, unit_current_ua, vrfp_windows,
-    worst_first,
+    bisect_first, bisection_depth, centred_vref, check_counts, judge, shortfall, locked_range_text, narrowest_inside, parametric_netlist,
+    plan_counts, read_locked_range, smallest_device, spec_corners, tail_corners, tail_passes, tail_width, unit_current_ua, vrfp_windows,
+    swing_extremes, worst_first,
 )
 
 TT = Corner("tt", "tt", 1.2, 25, "typ", {"vref": 0.295})
@@ -62,7 +63,7 @@ def test_layout_stage_past_its_caps_stops(drawn, resizes, message):
 def test_counts_come_from_the_plan_alone():
     # The pair stage counts the bisection of every unit the load stage could keep
     counts = plan_counts(Grid.full(), 8, 3)
-    assert counts == {"load": 6993, "tail": 37 * 7 * 5, "pair": 37 * 7 * 7 * 5, "trees": 37 * 7 * 7, "transient": 37 * 7 * 7, "drawn": 8, "resize": 3}
+    assert counts == {"load": 6993, "tail": 37 * 7 * 5, "pair": 37 * 7 * 7 * 5, "trees": 37 * 7 * 7 * (3 + 4), "transient": 37 * 7 * 7, "drawn": 8, "resize": 3}
 
 
 # BISECTION
@@ -121,14 +122,38 @@ def test_equal_areas_take_the_shorter_device():
     assert smallest_device({0.52: 0.30, 0.26: 0.60}) == (0.60, 0.26)
 
 
-def tail_figures(ratio=1.0, cmrr=30.0, headroom=0.2):
-    return {"tt": {"tail_ratio": ratio, "cmrr": cmrr, "tail_headroom": headroom}, "ss": {"tail_ratio": 0.96, "cmrr": 30.0, "tail_headroom": 0.1}}
+def tail_case(cases, change=None):
+    with open(cases / "search_tails.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    figures = {corner: dict(values) for corner, values in table["kept_9u51"].items()}
+    if change:
+        edit = table["changes"][change]
+        figures[edit["corner"]][edit["figure"]] = edit["value"]
+    return figures
 
 
-@pytest.mark.parametrize("ratio, cmrr, passes", [(1.0099, 20.01, True), (1.0101, 30, False), (1.0, 19.99, False)])
-def test_tail_match_and_cmrr_limits(ratio, cmrr, passes):
-    width = tail_width((3, tail_figures(ratio, cmrr)), WIDTHS_UM, "tt")
-    assert (width == WIDTHS_UM[3]) is passes
+@pytest.mark.parametrize("change, kept", [
+    (None, True),  # the copy carries 1.0112 at tt, past the old 1 % bound, and is kept
+    ("out_of_saturation", False),
+    ("cmrr_under", False),
+    ("cmrr_at", True),
+    ("copy_under", False),
+    ("copy_at", True),
+])
+def test_tail_is_kept_on_its_copy_floor_saturation_and_cmrr(cases, change, kept):
+    figures = tail_case(cases, change)
+    width = tail_width((3, figures), WIDTHS_UM) if tail_passes(figures, "tt", "ss_cold") else None
+    assert (width == WIDTHS_UM[3]) is kept
+
+
+def test_the_kept_case_is_the_bench_s_own_figure(cases, tmp_path):
+    corners = spec_corners()
+    point = {"w_tail": "0.3u", "l_tail": "0.65u", "ng_tail": 1, "iu": "9.51366u"}
+    figures = ["tail_ratio", "tail_headroom", "cmrr"]
+    for name in ("tt", "ss_cold"):
+        measured = run_session(TAIL_DECK, corners[name], [point], [], figures, tmp_path / name).figures[0]
+        for figure in figures:
+            assert measured[figure] == pytest.approx(tail_case(cases)[name][figure], rel=1e-3)
 
 
 def test_tail_corners_need_a_typical_and_a_slow_corner():
@@ -212,9 +237,10 @@ def test_gate_voltage_past_the_loads_reach_has_no_value(tmp_path):
 
 
 def test_pair_with_no_unity_gain_fails_nm_and_the_session_goes_on(tmp_path):
-    # 256 uA through a 0.30/0.26 pair gives no unity-gain point; the next point has one
+    # 256 uA through a 0.30/0.26 pair gives no unity-gain point; the next point has one. The bias
+    # takes an ideal iu here, since no swing resistor on the grid reaches 256 uA
     netlist = tmp_path / "parametric.spice"
-    netlist.write_text(parametric_netlist())
+    netlist.write_text(parametric_netlist(swing_branch=False))
     common = {"tail_w": "1.04u", "tail_l": "0.26u", "tail_ng": 2, "load_w": "1.3u", "load_l": "0.26u", "load_ng": 2}
     points = [
         dict(common, iu="256u", pair_w="0.3u", pair_l="0.26u", pair_ng=2, w_pair="0.3u", l_pair="0.26u", ng_pair=2),
@@ -226,6 +252,21 @@ def test_pair_with_no_unity_gain_fails_nm_and_the_session_goes_on(tmp_path):
     assert first["nm"] is None
     assert any("no unity-gain point" in reason for reason in judge({"tt": first}, [row]))
     assert second["nm"] is not None
+
+
+@pytest.mark.parametrize("vref", [0.24, 0.30])
+def test_pre_layout_swing_follows_the_reference_through_the_swing_branch(tmp_path, vref):
+    # Hand calculation: the replica drops IREF x 48 segments = vref, through two copies of IREF
+    # into Rsw's 24 segments, so the buffer swings vref less the copy's error (about 1 % at tt).
+    # An ideal 0.3 V target would give 0.3 V at both references.
+    netlist = tmp_path / "parametric.spice"
+    netlist.write_text(parametric_netlist())
+    assert all(f"X{name} " in netlist.read_text() for name in ("MST1", "MST2", "MSC1", "MSC2", "MCC", "MCB", "R24"))
+    point = {"iu": "11.31u", "tail_w": "0.3u", "tail_l": "0.52u", "tail_ng": 1, "load_w": "0.95u", "load_l": "0.52u", "load_ng": 2,
+             "pair_w": "1.86u", "pair_l": "0.26u", "pair_ng": 2, "w_pair": "1.86u", "l_pair": "0.26u", "ng_pair": 2}
+    corner = Corner("tt", "tt", 1.2, 25, "typ", {"vref": vref})
+    session = run_session(DC_DECK, corner, [point], [netlist], DC_FIGURES, tmp_path / "dc")
+    assert session.figures[0]["swing_y"] == pytest.approx(vref, rel=0.04)
 
 
 @pytest.mark.parametrize("nm_tt, nm_ss, expected", [(0.118, 0.12, 0.0167), (0.12, 0.118, 0.0167), (0.12, 0.12, 0.0), (None, 0.12, 1.0)])
@@ -286,3 +327,27 @@ def test_locked_range_command_writes_the_table_and_fails_on_a_missing_run(tmp_pa
     assert search_main(["locked-range", str(values), "--run", "test run", "--out", str(out)]) == 0
     assert read_locked_range(out) == {"tt": (0.19, 0.74)}
     assert search_main(["locked-range", str(tmp_path / "none.csv"), "--run", "test run", "--out", str(out)]) == 1
+
+
+# REPLICA TARGET
+
+@pytest.mark.parametrize("least, greatest", [(0.26, 0.32), (0.28, 0.34)])
+def test_centred_vref_puts_both_ends_equally_inside_the_window(least, greatest):
+    vref = centred_vref(0.302, least, greatest)
+    scale = vref / 0.302
+    assert least * scale - 0.27 == pytest.approx(0.33 - greatest * scale)
+
+
+@pytest.mark.parametrize("least, greatest", [(0.0, 0.3), (0.31, 0.30)])
+def test_swings_that_give_no_target_fail(least, greatest):
+    with pytest.raises(SearchError, match="no replica target"):
+        centred_vref(0.302, least, greatest)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_swing_extremes_take_the_least_tree_and_the_greatest_buffer_in_either_order(order):
+    trees = [("mcml_and2_x1", {"ss": {"swing_y": 0.27, "swing_y_n": 0.265}, "tt": {"swing_y": 0.29, "swing_y_n": 0.29}}),
+             ("mcml_xor2_x1", {"sf": {"swing_y": 0.262, "swing_y_n": 0.262}, "tt": {"swing_y": 0.28, "swing_y_n": 0.28}})]
+    buffer = [("ff", {"swing_y": 0.303, "swing_y_n": 0.304}), ("sf", {"swing_y": 0.288, "swing_y_n": 0.288})]
+    least, greatest = swing_extremes(dict(trees[index] for index in order), dict(buffer[index] for index in order))
+    assert least == (0.262, "mcml_xor2_x1", "sf") and greatest == (0.304, "ff")

@@ -548,12 +548,14 @@ def test_strap_on_a_gate_without_its_bar_contact_is_refused(cases):
 def test_bias_draws_at_the_lowest_unit_the_trees_keep(root, cases):
     from best_tail.sticks import draw
 
-    # 4.76 uA needs 48 segments of 2.33 um, the longest that the search sends to layout
+    # 4.76 uA needs segments of 2.33 um (IREF across a string of 48), the longest that the search
+    # sends to layout: 24 in Rsw, three in RZ and RF
     stick = apply_sizes(parse(root / "cells" / "mcml_bias" / "mcml_bias.stick"), cases / "bias_4u76_unit.toml", cases / "bias_4u76_sizing.toml")
-    assert stick.devices["R48"].l_um == stick.devices["RZ3"].l_um == 2.33
+    assert stick.devices["R24"].l_um == stick.devices["RZ3"].l_um == stick.devices["RF"].l_um == 2.33
+    assert "R25" not in stick.devices
     drawing, sites = draw(stick)
     bodies = [box for box in drawing.boxes if box[0] == ("PolyRes", "drawing")]
-    assert len(bodies) == 52 and all(abs((box[4] - box[2]) - 2.33) < 1e-9 for box in bodies)
+    assert len(bodies) == 28 and all(abs((box[4] - box[2]) - 2.33) < 1e-9 for box in bodies)
     assert sites > 0
 
 
@@ -588,3 +590,20 @@ def test_every_gate_on_a_bar_joins_it_in_poly(cases, name):
         if (layer, purpose) == ("GatPoly", "drawing"):
             poly.insert(db.DBox(x0, y0, x1, y1).to_itype(0.001))
     assert poly.merged().count() == 2
+
+
+def test_a_gate_with_a_tap_keeps_its_via_pad_clear_of_the_contacts(cases):
+    from best_tail.rules import read_rules
+    from best_tail.sticks import Geometry, column_positions, draw
+
+    # At L = 0.26 um a gate sits 0.34 um from its contacts, but the tap's Via1 pad over the gate is
+    # wider than its Metal1 and needs 0.365 um to keep M1.b to both of them
+    geometry = Geometry(read_rules())
+    stick = sized(cases, "sticks_tap_on_gate.stick")
+    x, _ = column_positions(stick, geometry)
+    clear = geometry.via_pad_w / 2 + geometry.m1_space + geometry.m1_width / 2
+    assert x[1] - x[0] >= clear - 1e-9 and x[2] - x[1] >= clear - 1e-9
+    assert x[4] - x[3] == pytest.approx(geometry.contact_to_gate(0.26)) and x[4] - x[3] < clear
+    drawing, _ = draw(stick)
+    via1 = [box for box in drawing.boxes if box[0] == ("Via1", "drawing")]
+    assert len(via1) == 1

@@ -210,26 +210,28 @@ print probe_tail probe_off_lower probe_off_upper
 PROBE_FIGURES = ["probe_tail", "probe_off_lower", "probe_off_upper"]
 
 
-def tree_point_at(corner, sizes, folder):
-    """The sizing loop's DC point of a tree at the unit: the unit's devices and the widest pairs of the grid."""
+def tree_point_at(corner, sizes, folder, tree, widths=None):
+    """The sizing loop's DC point of a tree at the unit: the unit's devices and the widest pairs of the grid, or the widths given."""
     template = search.Template()
     try:
         fit, _ = template.fit(sizes)
         finder = Search(SupplyPoint("1.2", (corner,), (corner,), False), Grid.smoke(), Runner(folder, 1, log=lambda text: None), {}, template)
-        fingers = finder._fingers("pair", *search.TREE_PAIR_UM)
+        widths = widths or {level: search.TREE_PAIR_UM[0] for level in trees.widest(tree)}
+        levels = {level: (width, finder._fingers("pair", width, search.TREE_PAIR_UM[1])) for level, width in widths.items()}
+        point = finder.point_of(sizes, fit)
     finally:
         template.close()
-    return search.tree_point(sizes, fit, fingers)
+    return search.tree_point(point, tree, levels)
 
 
-def simulate_tree(tree, corner, sizes, folder, probe=False):
+def simulate_tree(tree, corner, sizes, folder, probe=False, widths=None):
     deck = folder / f"{tree.cell}_dc.sp"
     text = trees.deck_text(tree, "tests/test_trees.py")
     deck.write_text(text.replace("\n.endc", PROBE) if probe else text)
     netlist = folder / "netlist.spice"
     netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(tree))
     figures = trees.raw_figures(tree) + (PROBE_FIGURES if probe else [])
-    session = run_session(deck, corner, [tree_point_at(corner, sizes, folder)], [netlist], figures, folder / "run")
+    session = run_session(deck, corner, [tree_point_at(corner, sizes, folder, tree, widths)], [netlist], figures, folder / "run")
     raw = session.figures[0]
     return {**derive(tree, raw, f"{tree.cell} at {corner.name}"), **{name: raw[name] for name in figures if name.startswith("probe")}, "raw": raw}
 
@@ -376,7 +378,7 @@ def test_the_xor2_chain_swings_its_steered_current_through_the_load(root, cases,
     deck.write_text(text[:text.index(".control")] + ".control\n" + "\n".join(probes + ["print " + " ".join(names)]) + "\n.endc\n.end\n")
     netlist = tmp_path / "netlist.spice"
     netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(XOR2))
-    found = run_session(deck, corner, [tree_point_at(corner, TODAY, tmp_path)], [netlist], names, tmp_path / "chain").figures[0]
+    found = run_session(deck, corner, [tree_point_at(corner, TODAY, tmp_path, XOR2)], [netlist], names, tmp_path / "chain").figures[0]
 
     tail = found["i_tail"]
     f1 = found["i_mbn"] / tail
@@ -400,3 +402,62 @@ def test_ssr_is_the_largest_ratio_of_any_input(cases, case):
     figures = trees.derive_tran(TREES["mcml_and2_x1"], raw)
     assert figures["ssr"] == pytest.approx(900 / 555)
     assert figures["delay_ps"] == pytest.approx(560)
+
+
+# LATCH HOLD PAIR
+
+LATCH = TREES["mcml_latch_x1"]
+
+
+@pytest.fixture(scope="module")
+def latches(tmp_path_factory):
+    widths = tomllib.loads((search.ROOT / "tests" / "cases" / "tree_latch_hold_widths.toml").read_text())
+    corner = spec_corners()["ss"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(simulate_tree, LATCH, corner, TODAY, tmp_path_factory.mktemp(name), False, widths[name]) for name in widths}
+    return {name: future.result() for name, future in futures.items()}
+
+
+def test_a_latch_whose_hold_pair_is_narrower_than_its_d_pair_fails_the_clk_margin(latches):
+    assert latches["weak_hold"]["nm_clk"] < 0.12
+    reasons = tree_reasons(LATCH, {"ss": latches["weak_hold"]})
+    assert any(reason.startswith("mcml_latch_x1 nm of CLK ") for reason in reasons), reasons
+
+
+def test_a_stronger_hold_pair_widens_the_clk_margin(latches):
+    assert latches["strong_hold"]["nm_clk"] > latches["weak_hold"]["nm_clk"]
+
+
+@pytest.mark.parametrize("ratio, width", [(1.0, 1.99), (1.25, 1.47), (1.5, 1.21), (2.0, 0.95)])
+def test_hold_variants_keep_the_hold_pair_and_narrow_the_d_pair(ratio, width):
+    # the pair's two fingers draw only the widths an even number of grid steps above 0.3 um
+    drawable = [width for index, width in enumerate(search.WIDTHS_UM) if index % 2 == 0]
+    variants = dict(search.hold_variants(LATCH, drawable))
+    (found,) = [widths for judged, widths in variants.items() if judged == pytest.approx(search.TREE_PAIR_UM[0] / width, rel=1e-3)]
+    assert found == {"upper": width, "lower": 1.99, "hold": 1.99}
+    assert search.hold_variants(AND2, drawable) == [(None, {"upper": 1.99, "lower": 1.99})]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_best_variant_has_the_fewest_failing_rows_in_either_order(latches, order):
+    weak, strong = ({"ss": latches[name]} for name in ("weak_hold", "strong_hold"))
+    entries = [(0.477, weak, tree_reasons(LATCH, weak)), (2.095, strong, tree_reasons(LATCH, strong))]
+    assert len(entries[0][2]) > len(entries[1][2])
+    assert search.best_variant([entries[index] for index in order])[0] == 2.095
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_of_two_variants_failing_alike_the_least_shortfall_is_best_in_either_order(latches, order):
+    figures = latches["strong_hold"]
+    near, far = {"ss": dict(figures, nm=0.118)}, {"ss": dict(figures, nm=0.10)}
+    entries = [(1.25, near, ["one row"]), (2.0, far, ["one row"])]
+    assert search.best_variant([entries[index] for index in order])[0] == 1.25
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_nearest_miss_first_passed_the_most_trees(swap):
+    # a unit that failed the first tree was judged on it alone, so one that got further goes first
+    early = {"sizes": "early", "tree_reasons": ["a"], "tree_shortfall": 0.001, "trees_passed": 0}
+    late = {"sizes": "late", "tree_reasons": ["a", "b"], "tree_shortfall": 0.05, "trees_passed": 3}
+    records = [early, late][::-1] if swap else [early, late]
+    assert nearest_misses(records) == [late]

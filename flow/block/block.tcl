@@ -12,10 +12,10 @@ set out $::env(OUT)
 file mkdir $out
 
 # FLOORPLAN SIZES
-# Core of 400 sites by 4 rows; the margin keeps the pins and straps clear of the core edge
+# Core of 300 sites by 4 rows; the margin keeps the pins and straps clear of the core edge
 set site_width 0.48
 set row_height 5.04
-set core_sites 400
+set core_sites 300
 set core_rows 4
 set margin_x 4.80
 set margin_y 5.04

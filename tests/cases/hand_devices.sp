@@ -7,8 +7,9 @@ mcml_buf_x1 device sweeps for the hand checks, at the rails that mcml_bias makes
 .param ng_pair=2 ng_load=2 ng_tail=1
 
 * IREF FIXTURE
-* The reference string copies the swing resistor of mcml_bias, 48 rppd segments whose size
-* equals [segment] of cells/mcml_bias/sizing.toml.
+* The reference string sets IREF: 48 rppd segments of the swing resistor's size, [segment] of
+* cells/mcml_bias/sizing.toml, twice as many as in the swing resistor, which carries two copies
+* of IREF.
 .param w_segment=0.5u l_segment=0.82u
 vsupply vdd 0 {vdd}
 vref_fix ref_top 0 {vref}

@@ -1,5 +1,5 @@
 unit = "mA"
 
 [corner.tt]
-mcml_bias = 2.9472
+mcml_bias = 2.1504
 mcml_buf_x1 = 0.01

@@ -1,6 +1,6 @@
 # mcml_bias, the replica bias cell
 
-mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 307 sites (147.4 um) wide, and abuts the other cells with all four rails.
+mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 224 sites (107.52 um) wide, and abuts the other cells with all four rails.
 
 | port | direction | use |
 |---|---|---|
@@ -14,18 +14,18 @@ mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the
 The unit diode MD (the unit tail, 0.30/0.52 um in one finger at today's unit) carries IREF, and its gate is VRFN. IREF enters through RF, one rppd segment, so that the IREF pin and the VRFN rail are separate nets.
 
 - The replica branch copies the unit tail on VRFN (MRT) under a pair device (MRP, the buffer's pair, 1.86/0.26 um) whose gate is at VDD, as in a cell whose input is fully switched. It ends in one unit load MRL (0.95/0.52 um) on VRFP, and its drain, rep, is the replica of a cell's low output.
-- The swing branch ends in the swing resistor Rsw, forty-eight rppd segments of [segment] in series from VDD (0.5/0.82 um at 11.3 uA). Its drain, swref, sits IREF x Rsw below VDD. The copy of the unit tail that feeds it (MST) sits under a cascode MSC (8/0.5 um), which holds MST's drain at the diode's VDS, so that MST carries IREF whatever the tail's length (DR-30) wherever the supply leaves the cascode room (see Results).
-- The cascode's gate, vcas, is VRFN plus the cascode's own VGS at Iu. A stack of a unit-tail diode (MCB) and a cascode diode (MCC) makes it, fed by a PMOS mirror (MPD, MPM, 4.2/0.5 um) from one more copy of the unit tail (MCT), whose own drain is held by a cascode (MCTC) so that the stack carries Iu at every corner.
+- The swing branch ends in the swing resistor Rsw, twenty-four rppd segments of [segment] in series from VDD (0.5/0.82 um at 11.3 uA). It is fed by two copies of the unit tail side by side (MST1, MST2), so it carries 2 IREF, and its drain, swref, sits 2 IREF x Rsw below VDD, which is IREF across forty-eight segments, the reference string's length (see IREF). Each copy sits under a cascode (MSC1, MSC2, 4/0.5 um in four fingers), which holds the copies' drain at the diode's VDS, so that they carry IREF each whatever the tail's length (DR-30) wherever the supply leaves the cascode room (see Results). Two copies halve the resistor row's length and the devices on the swing node against one copy into forty-eight segments.
+- The cascodes' gate, vcas, is VRFN plus a cascode's own VGS at Iu. A stack of a unit-tail diode (MCB) and a cascode diode (MCC) makes it, fed by a PMOS mirror (MPD, MPM, 2.1/0.5 um in three fingers) from one more copy of the unit tail (MCT) whose gate is VRFN alone. A first version held MCT's drain with a cascode of its own on vcas. That closed a loop from vcas through the mirror back to vcas with a state that carries no current, and in the sign-off run of that version the operating point of the extracted cell beside mcml_xor2_x1 failed at ss_cold (`benches/mcml_xor2_x1_dc.sp`, "timestep too small" in the transient fallback). MCT's drain now sits at the PMOS diode's gate (0.60 V at tt and 0.42 V at ss_cold on the schematic at 11.3 uA, against VRFN at 0.64 and 0.72 V), so the stack still carries close to Iu.
 
-An OTA drives VRFP until rep equals swref, so the unit load drops exactly IREF x Rsw at the replica's current. A cell's tail copies VRFN at its own VDS, and any error of that copy moves only its current, which every figure takes as measured. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of about 2/3 Iu (MOT, the unit tail's W at 1.5 times its L) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP.
+An OTA drives VRFP until rep equals swref, so the unit load drops exactly IREF x 48 segments at the replica's current. A cell's tail copies VRFN at its own VDS, and any error of that copy moves only its current, which every figure takes as measured. The OTA is a current-mirror OTA. An NMOS pair (MA, MB, 0.8/1.04 um) on a tail copy of about 2/3 Iu (MOT, the unit tail's W at 1.5 times its L) works into PMOS diodes (MPA, MPB), and the output stage is two common-source devices, MPB2 mirroring one side and MNB mirroring the other through MPA2 and MNA. Its only high-impedance node is VRFP.
 
-The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (5.2/0.39 um in eight fingers) and the pair is long (1.04 um).
+The NMOS pair runs at the rep level, only 0.3 V under VDD. Its drains therefore sit VSG of the PMOS diodes below VDD, which leaves the pair in saturation only when the diodes are wide (3.46/0.26 um in four fingers) and the pair is long (1.04 um).
 
-VRFP is the dominant pole. A MOS capacitor of 115 um2 of gate sets it with the smallest rail load, and a larger load only moves it lower. The capacitor is NMOS with its gate at VDD and PMOS with its gate on vcap (MCN1, MCN2, MCP, all 6 um long). The replica node rep is the second pole, and its resistance is dV / Iu, so it falls in frequency as the unit falls (DR-29). The capacitor hangs from VRFP through RZ1 to RZ3, three more segments of [segment], whose zero sits near the crossover with one gate on the rails. Because they are the swing resistor's segments, the zero follows 1 / Iu as the replica pole does, with no size of its own.
+VRFP is the dominant pole. A MOS capacitor of 115 um2 of gate sets it with the smallest rail load, and a larger load only moves it lower. The capacitor is NMOS with its gate at VDD and PMOS with its gate on vcap (MCN1 3.98 um and MCN2 2.16 um wide, MCP 3.46 um wide, each in four fingers 12 um long). The replica node rep is the second pole, and its resistance is dV / Iu, so it falls in frequency as the unit falls (DR-29). The capacitor hangs from VRFP through RZ1 to RZ3, three more segments of [segment], whose zero sits near the crossover with one gate on the rails. Because they are the swing resistor's segments, the zero follows 1 / Iu as the replica pole does, with no size of its own.
 
 At power-up the capacitor lifts VRFP with VDD, which turns the loads off. The start-up device MSU, a PMOS with its gate on rep, its source on VRFP and its drain on VRFN, then conducts, because rep falls with the loads off, and pulls VRFP down until the loop takes over. In lock rep sits 0.4 to 0.6 V above VRFP and MSU is off.
 
-The resistor row is 3.66 um tall, so a segment may be 2.8 um long. With forty-eight segments that holds every unit from 4.76 uA (2.33 um) to 13.45 uA (0.645 um) on the grid, and the units that carry the two-level trees (4.76 to 6.73 uA in the review's search) among them. `tests/test_sticks.py` draws the cell at 4.76 uA.
+The resistor row is 3.66 um tall, so a segment may be 2.8 um long. A segment's length is set by the reference string of forty-eight, so the row holds every unit from 4.76 uA (2.33 um) to 13.45 uA (0.645 um) on the grid, and the units that carry the two-level trees (4.76 to 6.73 uA in the review's search) among them. `tests/test_sticks.py` draws the cell at 4.76 uA.
 
 ## IREF
 
@@ -52,40 +52,40 @@ A locked range that reaches the end of the current sweep is at least that wide, 
 
 ## Results
 
-The bias rows are judged on the extracted cell at the unit that the sizing loop chose (11.3 uA) in every sign-off run. `signoff run signoff/mcml.toml` on the commit that cascoded the swing copy gave these figures. The limits are 60 degrees or more, 1,000 ns and 200 ns or less, 0.27 to 0.33 V and a 50 mV margin.
+The bias rows are judged on the extracted cell at the unit that the sizing loop chose (11.3 uA) in every sign-off run. `signoff run signoff/mcml.toml` in the work tree of the commit that took the cascode off MCT gave these figures. The limits are 60 degrees or more, 1,000 ns and 200 ns or less, 0.27 to 0.33 V and a 50 mV margin.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| replica_swing (V) | 0.298 | 0.301 | 0.301 | 0.291 | 0.289 | 0.297 | 0.298 | 0.301 | 0.303 |
-| phase_margin_deg | 83.4 | 88.3 | 71.4 | 79.9 | 89.8 | 87.9 | 71.8 | 88.4 | 73.3 |
-| settle_power_up_ns | 408 | 803 | 548 | 330 | 438 | 622 | 450 | 602 | 474 |
-| settle_step_ns | 93 | 193 | 97 | 51 | 128 | 162 | 81 | 180 | 89 |
-| vrfp_locked_low (V) | 0.184 | 0.206 | 0.150 | 0.227 | 0.267 | 0.219 | 0.153 | 0.215 | 0.151 |
-| vrfp_locked_high (V) | 0.775 | 0.713 | 0.571 | 0.852 | 0.908 | 0.772 | 0.639 | 0.715 | 0.566 |
-| vrfp_margin_mv | 274 | 98 | 149 | 224 | 306 | 174 | 223 | 108 | 165 |
+| replica_swing (V) | 0.296 | 0.299 | 0.300 | 0.290 | 0.287 | 0.294 | 0.296 | 0.299 | 0.302 |
+| phase_margin_deg | 86.2 | 89.3 | 80.2 | 83.7 | 90.5 | 89.1 | 80.5 | 89.5 | 80.8 |
+| settle_power_up_ns | 407 | 805 | 567 | 333 | 433 | 621 | 461 | 601 | 471 |
+| settle_step_ns | 95 | 195 | 97 | 51 | 127 | 163 | 81 | 181 | 89 |
+| vrfp_locked_low (V) | 0.180 | 0.206 | 0.146 | 0.230 | 0.257 | 0.218 | 0.150 | 0.209 | 0.147 |
+| vrfp_locked_high (V) | 0.775 | 0.712 | 0.571 | 0.852 | 0.908 | 0.772 | 0.638 | 0.715 | 0.566 |
+| vrfp_margin_mv | 277 | 98 | 152 | 224 | 306 | 174 | 226 | 114 | 169 |
 
-Before the cascode and the zero, the same bench read 58.7 to 83.3 degrees by a single series voltage, and the replica swing spanned 0.294 to 0.307 V, the copy error of the 0.52 um tail lifting it at ff. With the cascode the replica sits at IREF x Rsw less the OTA's offset, which is 12 mV at ff and ff_hot, so the swing at those corners now sits lowest. At ss_cold the copy still carries 0.962 of IREF (`plan:test:bias_copy_ss_cold`), because VRFN (0.72 V) leaves the cascode's gate stack no room under 1.08 V at this unit's tail.
+Before the cascode and the zero, the same bench read 58.7 to 83.3 degrees by a single series voltage, and the replica swing spanned 0.294 to 0.307 V, the copy error of the 0.52 um tail lifting it at ff. With the cascode the replica sits at IREF x Rsw less the OTA's offset and the copy's error, 12 mV at ff and 15 mV at ff_hot, so the swing at those corners now sits lowest. At the 1.08 V corners the copy still carries 0.954 (ss_cold) to 0.980 (fs_cold) of IREF on the schematic (`plan:test:bias_copy_slow_cold`), because VRFN (0.61 to 0.72 V) leaves the cascode's gate stack too little room under 1.08 V at this unit's tail: the PMOS mirror that feeds the stack is left under 0.1 V, so the stack carries less than Iu and holds the copy's drain under the diode's. At 5.66 uA, with the 0.30/0.26 um tail, the same deck gives 0.961 at ss_cold, 0.988 at ss and 1.022 at ff_hot.
 
-The units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28), so the cell was also run at two of them on its schematic, with one buffer on the rails and with 4 pF more on each rail. The sizes are those of the review's search (tail 0.30/0.26 um, load 0.69/0.65 um, pair 1.08/0.26 um, the OTA tail at 0.30/0.39 um), and the segments take the length that sets IREF at vref 0.302 V. `python benches/mcml_bias_study.py --unit tests/cases/bias_5u66_unit.toml --sizing tests/cases/bias_5u66_sizing.toml` and the same with the 4u76 files, on the commit that cascoded the swing copy, gave:
+The units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28), so the cell was also run at two of them on its schematic, with one buffer on the rails and with 4 pF more on each rail. The sizes are those of the review's search (tail 0.30/0.26 um, load 0.69/0.65 um, pair 1.08/0.26 um, the OTA tail at 0.30/0.39 um), the segments take the length that sets IREF at vref 0.302 V across the string of forty-eight, and every other device keeps its size at 11.3 uA. `python benches/mcml_bias_study.py --unit tests/cases/bias_5u66_unit.toml --sizing tests/cases/bias_5u66_sizing.toml` and the same with the 4u76 files, in the work tree of the commit that took the cascode off MCT, gave:
 
-| 5.66 uA, 48 segments of 1.915 um | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
+| 5.66 uA, segments of 1.915 um | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| replica_swing (V) | 0.296 | 0.301 | 0.300 | 0.291 | 0.290 | 0.297 | 0.298 | 0.299 | 0.302 |
-| phase_margin_deg, one buffer | 99.5 | 99.7 | 76.5 | 86.1 | 98.3 | 100.3 | 75.5 | 100.7 | 78.8 |
-| phase_margin_deg, 4 pF | 85.5 | 88.4 | 75.5 | 82.8 | 90.3 | 88.4 | 75.5 | 89.1 | 77.5 |
-| settle_power_up_ns | 520 | 750 | 564 | 410 | 558 | 550 | 494 | 612 | 532 |
-| settle_step_ns | 89 | 178 | 93 | 51 | 124 | 150 | 77 | 174 | 89 |
-| vrfp_margin_mv | 255 | 158 | 202 | 179 | 245 | 238 | 222 | 165 | 205 |
+| replica_swing (V) | 0.296 | 0.300 | 0.298 | 0.290 | 0.290 | 0.296 | 0.296 | 0.300 | 0.301 |
+| phase_margin_deg, one buffer | 104.3 | 102.2 | 83.7 | 92.0 | 99.9 | 102.9 | 83.1 | 102.9 | 85.2 |
+| phase_margin_deg, 4 pF | 86.5 | 89.1 | 77.6 | 84.2 | 90.7 | 89.0 | 77.8 | 89.7 | 79.1 |
+| settle_power_up_ns | 528 | 748 | 672 | 422 | 554 | 548 | 518 | 606 | 558 |
+| settle_step_ns | 89 | 178 | 93 | 51 | 122 | 150 | 79 | 174 | 89 |
+| vrfp_margin_mv | 255 | 157 | 204 | 179 | 245 | 242 | 222 | 169 | 205 |
 
-| 4.76 uA, 48 segments of 2.33 um | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
+| 4.76 uA, segments of 2.33 um | tt | ss | ss_cold | ff | ff_hot | sf | sf_cold | fs | fs_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| replica_swing (V) | 0.295 | 0.299 | 0.299 | 0.290 | 0.288 | 0.295 | 0.297 | 0.297 | 0.300 |
-| phase_margin_deg, one buffer | 86.2 | 100.6 | 67.7 | 71.6 | 101.3 | 101.2 | 66.3 | 103.2 | 69.0 |
-| phase_margin_deg, 4 pF | 81.9 | 87.0 | 67.7 | 76.9 | 89.7 | 86.9 | 67.6 | 88.0 | 70.3 |
-| settle_power_up_ns | 564 | 748 | 584 | 446 | 580 | 686 | 514 | 610 | 574 |
-| settle_step_ns | 85 | 168 | 91 | 45 | 112 | 142 | 75 | 164 | 85 |
-| vrfp_margin_mv | 230 | 196 | 213 | 161 | 218 | 274 | 200 | 200 | 185 |
+| replica_swing (V) | 0.295 | 0.299 | 0.297 | 0.289 | 0.289 | 0.294 | 0.296 | 0.298 | 0.300 |
+| phase_margin_deg, one buffer | 91.9 | 104.2 | 75.5 | 78.2 | 103.4 | 105.0 | 74.3 | 106.2 | 76.2 |
+| phase_margin_deg, 4 pF | 83.2 | 87.8 | 70.3 | 78.7 | 90.2 | 87.7 | 70.3 | 88.7 | 72.2 |
+| settle_power_up_ns | 572 | 746 | 710 | 456 | 576 | 686 | 542 | 604 | 584 |
+| settle_step_ns | 85 | 168 | 91 | 45 | 110 | 142 | 75 | 164 | 87 |
+| vrfp_margin_mv | 230 | 200 | 213 | 160 | 217 | 281 | 200 | 208 | 185 |
 
-Every bias row holds at both units. The old cell at 5.66 uA, run by the same bench, had 31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold with one buffer, and its replica swing spanned 0.290 to 0.337 V. The schematic has no wiring on rep, and 0.1 pF there costs 50 degrees at 11.3 uA (`tests/test_bias_checks.py`), so the replica node is kept short in the layout; the extracted cell at 11.3 uA reads 13 degrees under its schematic at tt.
+Every bias row holds at both units. The old cell at 5.66 uA, run by the same bench, had 31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold with one buffer, and its replica swing spanned 0.290 to 0.337 V. The schematic has no wiring on rep, and 0.1 pF there costs 50 degrees at 11.3 uA (`tests/test_bias_checks.py`), so the replica node is kept short in the layout; the extracted cell at 11.3 uA reads 2.4 degrees under its schematic at tt (86.2 against 88.6, the smaller of the two loads; the schematic from `python benches/mcml_bias_study.py --unit cells/unit.toml --sizing cells/mcml_bias/sizing.toml` in the same work tree).
 
 The buffer's own rows run on the same bias. Its driven swing lies between 0.288 V (sf) and 0.303 V, and every DC row passes at the eight DC corners. The FO4 delay is 378 ps at tt against 72 ps and stands in the sign-off pending list.

@@ -8,7 +8,7 @@ The test block in `flow/block/` places the row cells in OpenROAD and routes them
 
 | item | value |
 |---|---|
-| core | 400 sites by 4 rows, 192.00 x 20.16 um, rows flipped in turn; mcml_bias is 307 sites wide since its swing copy was cascoded |
+| core | 300 sites by 4 rows, 144.00 x 20.16 um, rows flipped in turn; mcml_bias is 224 sites wide |
 | die | core plus 4.80 um at the sides and 5.04 um at the top and bottom |
 | mcml_bias | fixed by the script (`place_inst`) in the middle of row 1 |
 | signal pins | `place_pins` on Metal2 and Metal3 at the die edge |
@@ -37,10 +37,10 @@ mcml_xor2_x1 joins the Metal1 pads of its A and A_N gates to a Metal2 bar throug
 |---|---|
 | densest cell, per row | mcml_buf_x1 at ff_hot, 2.46 uA/um |
 | strap pitch used | 49.92 um (104 sites, the 50 um cap) |
-| largest rail current | 0.065 mA at ff_hot, VDD rail at y = 20.16 um, against 0.44 mA |
-| rail past the outer strap | 37.44 um (VDD) and 29.76 um (VSS) |
+| largest rail current | 0.065 mA at ff_hot, VSS rail at y = 15.12 um, against 0.44 mA |
+| rail past the outer strap | 37.44 um (VDD) and 31.68 um (VSS) |
 
-The figures are from `make block` in the work tree of the commit that cascoded the swing copy of mcml_bias. The strap pattern alternates VDD and VSS, so one net's outer strap sits three quarters of a pitch from the core edge. That end of the rail carries up to 1.5 times the current that the spacing rule assumes between straps. The rule has a margin of 3.6 at the 50 um cap, and the check measures the real ends in any case.
+The figures are from `make block` in the work tree of the commit that took the cascode off MCT in mcml_bias. The strap pattern alternates VDD and VSS, so one net's outer strap sits three quarters of a pitch from the core edge. That end of the rail carries up to 1.5 times the current that the spacing rule assumes between straps. The rule has a margin of 3.6 at the 50 um cap, and the check measures the real ends in any case.
 
 ## Repeatability
 

@@ -38,10 +38,10 @@ A unit is one current with the narrowest load of one load L, so 37 x 7 units is 
 - **Trees.** Every unit that has a buffer pair runs the DC bench of each two-level tree (`benches/mcml_and2_x1_dc.sp` and the three others, written by `python -m best_tail.trees deck CELL`) at every DC corner of the run, with both pairs of the tree at the widest point of the grid (1.99/0.26 um) and the replica of mcml_bias on the buffer's pair. Each input pair of the tree comes from a cell of its own kind that passes one input, and four cells load its outputs. The bench steps through every input vector in one DC sweep, moving each input over half a step, so a latch holds its state from one vector to the next as it would under a slow input. It reads the swing of each output (the lowest high level less the highest low level, and the largest spread, which must stay under 0.33 V), Av, NM and CMRR on every input at its balanced point with the other inputs at the levels that let it steer the output, and the OFF currents of every level from copies of the pair devices. The latch's CLK input has no balanced point, because its held state makes the transfer jump, so it is judged on NM alone: one sweep first passes D at the level opposite to the one it will hold, lets CLK fall to hold it, moves D to oppose it and then raises CLK through the measured part. A unit that fails any tree is dropped, and the table names the cell, the row, the input and the corner. Where no unit carries every tree, the units with the fewest failing tree rows (then the least shortfall) go on, so that the library still has a unit, and their tree rows stand in `signoff/pending`.
 - **Transient.** `benches/mcml_buf_x1_tran.sp` on the same netlists at tt and ss. Points past SSR 5 are dropped, points past t_required are kept and marked.
 - **Pre-layout front.** Delay at tt, power (VDD x Iu) and the area that the stick compiler places are filtered, and at most 8 points spread evenly in delay go on.
-- **Layout.** Each point is drawn with its own mcml_bias (the replica takes the buffer's pair, and the forty-eight swing segments take the length that makes IREF = vref / R equal Iu at tt), both are extracted with `signoff extract`, and the DC and transient benches run again on the extracted cells with the real bias at every corner of the run. A point that fails is moved one drawable grid step, pair W first, then load W, then one current step down, at most 3 times.
+- **Layout.** Each point is drawn with its own mcml_bias (the replica takes the buffer's pair, and the rppd segments take the length that makes IREF = vref / R equal Iu at tt across the forty-eight of the reference string; the swing resistor is twenty-four of them, fed by two copies of Iu), both are extracted with `signoff extract`, and the DC and transient benches run again on the extracted cells with the real bias at every corner of the run. A point that fails is moved one drawable grid step, pair W first, then load W, then one current step down, at most 3 times.
 - **Choice.** The passing drawn points are filtered on delay, power and drawn area. Of the units that fail the fewest tree rows, the point that meets t_required with the least power is chosen, and where none does, the fastest. A re-size that moves the load or the current judges the new unit on the trees first. A re-size of the pair moves the replica too, and the trees are not judged again for that.
 
-The swing resistor of mcml_bias grew from ten to twenty rppd segments for the loop, and later to forty-eight. With twenty, a current under about 9.7 uA needs a segment longer than the 2.8 um that the resistor row holds, and the units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28). Forty-eight segments hold every grid current from 4.76 to 13.45 uA, 2.33 um long at 4.76 uA and 0.82 um at 11.31 uA, between the 2.8 um that the row holds and the 0.5 um least length of rppd. The compensation resistor of the replica loop is three more segments of the same size, so it follows 1 / Iu with them.
+The swing resistor of mcml_bias grew from ten to twenty rppd segments for the loop. With twenty, a current under about 9.7 uA needs a segment longer than the 2.8 um that the resistor row holds, and the units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28). The reference string now has forty-eight segments, and the swing resistor twenty-four fed by two copies of Iu, which drop the same voltage. That holds every grid current from 4.76 to 13.45 uA, 2.33 um long at 4.76 uA and 0.82 um at 11.31 uA, between the 2.8 um that the row holds and the 0.5 um least length of rppd. The compensation resistor of the replica loop is three more segments of the same size, so it follows 1 / Iu with them.
 
 ## Results
 
@@ -53,7 +53,7 @@ The tables and the unit come from `make size` in the work tree at the landing of
 | unit tail | 0.30/0.52 um, one finger |
 | unit load | 0.95/0.52 um, two fingers |
 | buffer pair | 1.86/0.26 um, two fingers |
-| swing resistor segment | 0.5/2.355 um, twenty in series (0.5/0.82 um, forty-eight in series, since the swing reference was cascoded) |
+| swing resistor segment | 0.5/2.355 um, twenty in series (0.5/0.82 um since the swing reference was cascoded: forty-eight in the reference string, twenty-four in the swing resistor fed by two copies of Iu) |
 | FO4 delay of the buffer, before layout | 352.9 ps at tt, 377.6 ps at ss |
 | FO4 delay of the buffer, extracted, real bias | 381.4 ps at tt, 440.7 ps at ss |
 | power, VDD x Iu | 13.6 uW |
@@ -77,6 +77,6 @@ Every failing row is at the 1.08 V corners, and the latch's CLK margin fails at 
 
 The vref of the IREF fixture was moved from 0.295 V to 0.302 V so that the driven swing at tt sits at the middle of its window (0.301 V) at this unit. At 0.295 V the buffer's NM at sf was 0.1181 V.
 
-The locked VRFP range in `cells/mcml_bias/locked_range.toml` was measured again on mcml_bias once its swing copy was cascoded and its capacitor given a zero resistor, at the chosen unit. The bias rows of that sign-off run give a margin of 97.9 mV or more at every corner.
+The locked VRFP range in `cells/mcml_bias/locked_range.toml` was measured again on mcml_bias once its swing copy was cascoded, its capacitor given a zero resistor and the cascode taken off MCT, at the chosen unit. The bias rows of that sign-off run (the work tree of the commit that took the cascode off MCT) give a margin of 97.8 mV or more at every corner.
 
 At 0.7 V, with ideal bias, tails exist only at 0.59 to 1.0 uA, and no pair meets Av, NM and VSR at tt_nt and ss_nt, so no unit reaches the trees stage. The best buffer reaches Av 1.14 and NM 0.06 V. As the plan expected, the kit's threshold leaves too little overdrive at 0.7 V, and no buffer is reported there.

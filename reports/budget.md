@@ -66,6 +66,12 @@ On buf_tran, and2_tran, xor2_tran and xor2_chain at tt, every printed figure of 
 
 The balanced sweeps of the DC benches now end at +-0.3 V instead of +-0.5 V. A unity-gain point past 0.3 V leaves a margin under 0.12 V for any driver that swings 0.42 V or less, so no verdict can change. The 968 figures that the buffer, AND2 and XOR2 DC benches printed at their eight corners agreed within 7e-7 of the old decks' (decks of the same sign-off run). The buffer's DC deck took 6.2 s against 8.5 s at tt. The XOR2's took 14.2 s against 15.4 s at ss_cold, because four AC analyses of about 1 s each, each with its own operating point, remain.
 
+## Sparse solver
+
+With the cascoded swing reference in mcml_bias, characterisation on two cores grew to about 21 minutes (`make build` in the work tree of the first cascoded cell, before the change below), with mcml_and2_x1 at 5.3 s a run at tt and ff against 1.2 s before. Every extra second came from one plan, B switching with A high: its session of 49 runs took 7 minutes at tt. One run of that session's first point, alone on one core, took 12.4 s, 9,961 Newton iterations for 424 time points, against 875 iterations and 0.7 s with the schematic of mcml_bias in place of the extracted one. With every parasitic capacitor of the extracted bias removed it took 875 iterations again, and a delta search over the capacitors kept the stall with only four of them left, from rep and the OTA's tail node to vcas and to the OTA's mirror node ya, 2 aF to 0.14 fF each. With abstol raised from 1e-12 to 1e-10 A it took 1,294 iterations, so the Newton steps were stalling at the current tolerance. Without the `klu` option, that is with ngspice's default sparse solver, the same deck took 875 iterations and 1.7 s: KLU's refactorisation left the solution noisy at the picoampere level.
+
+The characterisation decks, the transient, chain and supply benches and the trees stage's transient decks now use the default solver. On that deck and on the buffer's first point at tt, the two solvers gave the same crossing times of Y against Y_N to five figures (0.43639 ns and 14.473 ns; 0.30043 ns and 14.350 ns) and the same charge drawn by the cell (3.206248e-13 C), and the buffer's and the XOR2's runs took as long or less with the sparse solver (1.30 s against 1.71 s and 1.52 s against 1.61 s, one core each). Characterisation then took 11 min 31 s in `make build` on two cores (`taskset -c 0,1`, the work tree of the commit that took the cascode off MCT), 1,285 s of sessions at 0.99 to 1.46 s a run.
+
 ## Sizing loop
 
 The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s. The trees stage added about 30 s to the smoke run (fresh clone of da2e70e: 84.5 s, whole run 13 min 12 s), and mcml_and2_x1 with its side states about 8 min to characterisation (fresh clone of 8aea879: whole run 30 min 26 s). mcml_xor2_x1, with the stage made smaller, took the whole run to 35 min 0 s (fresh clone of 1b42ee1), most of it in the sign-off run. The transient benches' time step brought it to 27 min 57 s (fresh clone of d57a3e8), and the slew index to 4 ns left it at 29 min 59 s (fresh clone of 2a442fb).
