@@ -4,15 +4,15 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 
 | stage | budget | command | runs | measured |
 |---|---|---|---|---|
-| venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 1.4 min (the Hdl21 venv at 1:23 of the run) |
+| venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 1.4 min (the Hdl21 venv at 1:26 of the run) |
 | netlists, layouts, LEF | 2 min | `make gds schematics lef` | 7 cells and 3 arrays drawn, 7 schematics, 7 LEFs with their cuts | about 0.5 min together with extraction |
-| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 1:51 of the run) |
-| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 10 min 55 s, 1.04 to 1.59 s a run |
-| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | 19 s (the rail currents of the build were reused) |
-| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point), then 648 tests | about 83 s + 122 s |
-| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 701 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 13 min 25 s (arcs 333 s, logic 661 s, specification 765 s, side by side) |
+| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 1:55 of the run) |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 11 min 15 s, 0.95 to 1.27 s a run |
+| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | 28 s |
+| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point with its bias bench at tt and ss), then 753 tests | 78 s + 142 s |
+| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 701 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 13 min 43 s (arcs 263 s, logic 613 s, specification 767 s, side by side) |
 
-These times come from the CI run of a fresh clone of 2a442fb with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 29 min 59 s in all. Nothing but file edits ran on the machine at the time. The run of d57a3e8 before it, with the input slews of that time (to 1.2 ns), took 27 min 57 s, of which characterisation took 8 min 56 s and the sign-off run 13 min 36 s. With the slews to 4 ns, characterisation took 655 s on two cores against 666 s with the old index, each run on its own two cores side by side with the other, so the difference between the two CI runs is the machine's and not the index's. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures. The same sign-off run took 11 min 9 s in the CI run of 44e8ffe, 15 min 41 s in that of 1e8d41e and 16 min 53 s in that of d58518e, whose changes since 2a442fb touch no bench, deck or view, with the whole run at 22 min 58 s, 29 min 16 s and 30 min 55 s. Its arcs, logic and specification took 40 % to 60 % longer in the slow runs than in the fast one, so the spread is the machine's. On a slow run the stage is over its row, and it stands in `signoff/pending` until it is made smaller again.
+These times come from the CI run of a fresh clone of 2f44270 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 31 min 2 s in all. A loop study ran on the other six cores at the time. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures. Before it, the CI run of a fresh clone of 2a442fb took 29 min 59 s, with characterisation at 10 min 55 s and the sign-off run at 13 min 25 s; the CI run of the first cascoded mcml_bias (2dd1555) was stopped after 22 minutes of characterisation (see "Sparse solver"). The sign-off run of 2a442fb's tree took 11 min 9 s in the CI run of 44e8ffe, 15 min 41 s in that of 1e8d41e and 16 min 53 s in that of d58518e, whose changes since 2a442fb touch no bench, deck or view, with the whole run at 22 min 58 s, 29 min 16 s and 30 min 55 s. Its arcs, logic and specification took 40 % to 60 % longer in the slow runs than in the fast one, so the spread is the machine's. On a slow run the stage is over its row; the row `plan:budget:signoff` that listed the run of d58518e left `signoff/pending` once the run of 2f44270 took 13 min 43 s.
 
 The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) to 18 min 34 s (fresh clone of 1b42ee1) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The transient benches' time step and the shorter balanced sweeps of the DC benches ("Time step of the transient benches") took it back to 13 min 36 s (fresh clone of d57a3e8), with the specification at 765 s. The supply benches then ran 64 vectors under a 20 ps step ceiling on the extracted cell and bias, and the FO4 and chain benches under 5 ps. Both now place their points by the truncation error ("Time step of the transient benches"). The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
 
@@ -74,7 +74,7 @@ The characterisation decks, the transient, chain and supply benches and the tree
 
 ## Sizing loop
 
-The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s. The trees stage added about 30 s to the smoke run (fresh clone of da2e70e: 84.5 s, whole run 13 min 12 s), and mcml_and2_x1 with its side states about 8 min to characterisation (fresh clone of 8aea879: whole run 30 min 26 s). mcml_xor2_x1, with the stage made smaller, took the whole run to 35 min 0 s (fresh clone of 1b42ee1), most of it in the sign-off run. The transient benches' time step brought it to 27 min 57 s (fresh clone of d57a3e8), and the slew index to 4 ns left it at 29 min 59 s (fresh clone of 2a442fb).
+The loop counts each stage's points from its grid before it simulates, and stops past the caps of the plan (`best_tail/search.py`, CAPS). The CI smoke run is `make smoke`, part of `make test`: three currents (k = 17, 18, 19), two lengths per device and every drawable W, at tt and ss, with 2 drawn points and 1 re-size. In the CI run of a fresh clone of 219f8f8 with an empty HOME on two cores (`taskset -c 0,1`), it drew one point and took 54 s, and the whole `.ci/run` took 6 min 52 s. With characterisation added (fresh clone of the characterisation commit, two cores), the smoke run took 44 s, characterisation 324 s (tt) and 337 s (ss) side by side, pytest 31 s, and the whole `.ci/run` 12 min 23 s. With the routed block and the ff corner, a fresh clone of 4fe7b70 took 21 min 51 s, of which characterisation took 743 s at a 20 ps step, and a fresh clone of af62966, at a 50 ps step, took 13 min 0 s. The trees stage added about 30 s to the smoke run (fresh clone of da2e70e: 84.5 s, whole run 13 min 12 s), and mcml_and2_x1 with its side states about 8 min to characterisation (fresh clone of 8aea879: whole run 30 min 26 s). mcml_xor2_x1, with the stage made smaller, took the whole run to 35 min 0 s (fresh clone of 1b42ee1), most of it in the sign-off run. The transient benches' time step brought it to 27 min 57 s (fresh clone of d57a3e8), and the slew index to 4 ns left it at 29 min 59 s (fresh clone of 2a442fb). The cascoded mcml_bias, with the default sparse solver in the decks, left it at 31 min 2 s (fresh clone of 2f44270), the smoke run at 78 s with its bias bench at tt and ss.
 
 | stage | smoke plan, points a corner | full plan, points a corner | full run, points simulated | full run, seconds a point |
 |---|---|---|---|---|
