@@ -1,4 +1,4 @@
-mcml_and2_x1 DC and small-signal bench, biased by mcml_bias, each input driven by a cell of its own kind and a fan-out of four
+mcml_and2_x1 DC and small-signal bench, biased by mcml_bias, each input driven through two cells of its own kind, fan-out of four
 
 * Written by python -m best_tail.trees deck mcml_and2_x1 --out benches/mcml_and2_x1_dc.sp
 
@@ -79,9 +79,11 @@ bin_b in_b 0 v={vdd}-0.15+0.15*v(state_b)
 bin_b_n in_b_n 0 v={vdd}-0.15-0.15*v(state_b)
 
 * DRIVERS
-* Each input pair of the cell under test comes from a mcml_and2_x1 that passes A
-xdrive_a in_a in_a_n high low a a_n vdd 0 vrfn vrfp mcml_and2_x1
-xdrive_b in_b in_b_n high low b b_n vdd 0 vrfn vrfp mcml_and2_x1
+* Each input pair of the cell under test comes through two mcml_and2_x1 that pass A
+xdrive1_a in_a in_a_n high low drive_a drive_a_n vdd 0 vrfn vrfp mcml_and2_x1
+xdrive2_a drive_a drive_a_n high low a a_n vdd 0 vrfn vrfp mcml_and2_x1
+xdrive1_b in_b in_b_n high low drive_b drive_b_n vdd 0 vrfn vrfp mcml_and2_x1
+xdrive2_b drive_b drive_b_n high low b b_n vdd 0 vrfn vrfp mcml_and2_x1
 
 * CELL UNDER TEST AND FAN-OUT OF FOUR
 xdut a a_n b b_n y y_n vdd dut_vss vrfn vrfp mcml_and2_x1
@@ -234,7 +236,8 @@ alter vid_a acmag = 0
 alter vcm_a acmag = 1
 ac lin 1 1k 1k
 let acm_a = mag(v(bal_a_y))
-print acm_a
+let acm_a_n = mag(v(bal_a_y_n))
+print acm_a acm_a_n
 alter vcm_a acmag = 0
 
 * INPUT B: UNITY-GAIN POINTS
@@ -268,7 +271,8 @@ alter vid_b acmag = 0
 alter vcm_b acmag = 1
 ac lin 1 1k 1k
 let acm_b = mag(v(bal_b_y))
-print acm_b
+let acm_b_n = mag(v(bal_b_y_n))
+print acm_b acm_b_n
 alter vcm_b acmag = 0
 .endc
 .end

@@ -213,7 +213,7 @@ def write_deck(folder, header, netlist_text, vref, iu_guess, kick=False, root=RO
     step = iu_guess / 40
     low, high = -2.5 * iu_guess, 0.95 * iu_guess
     count_low = round(-low / step)
-    # The reference steps by 10 % at 3 us, for the settling after a load step
+    # The reference steps up by 10 % at 3 us, for the settling after a load step
     reference = reference_string(vref, root).replace(f"vref_fixture ref_0 0 {vref}", f"vref_fixture ref_0 0 dc {vref} pwl 0 {vref} 3u {vref} 3.001u {{{vref}*vstep}}")
     blocks = []
     for load, crail in RAIL_LOADS.items():

@@ -1,4 +1,4 @@
-mcml_latch_x1 DC and small-signal bench, biased by mcml_bias, each input driven by a cell of its own kind and a fan-out of four
+mcml_latch_x1 DC and small-signal bench, biased by mcml_bias, each input driven through two cells of its own kind, fan-out of four
 
 * Written by python -m best_tail.trees deck mcml_latch_x1 --out benches/mcml_latch_x1_dc.sp
 
@@ -79,9 +79,11 @@ bin_clk in_clk 0 v={vdd}-0.15+0.15*v(state_clk)
 bin_clk_n in_clk_n 0 v={vdd}-0.15-0.15*v(state_clk)
 
 * DRIVERS
-* Each input pair of the cell under test comes from a mcml_latch_x1 that passes D
-xdrive_d in_d in_d_n high low d d_n vdd 0 vrfn vrfp mcml_latch_x1
-xdrive_clk in_clk in_clk_n high low clk clk_n vdd 0 vrfn vrfp mcml_latch_x1
+* Each input pair of the cell under test comes through two mcml_latch_x1 that pass D
+xdrive1_d in_d in_d_n high low drive_d drive_d_n vdd 0 vrfn vrfp mcml_latch_x1
+xdrive2_d drive_d drive_d_n high low d d_n vdd 0 vrfn vrfp mcml_latch_x1
+xdrive1_clk in_clk in_clk_n high low drive_clk drive_clk_n vdd 0 vrfn vrfp mcml_latch_x1
+xdrive2_clk drive_clk drive_clk_n high low clk clk_n vdd 0 vrfn vrfp mcml_latch_x1
 
 * CELL UNDER TEST AND FAN-OUT OF FOUR
 xdut d d_n clk clk_n q q_n vdd dut_vss vrfn vrfp mcml_latch_x1
@@ -275,7 +277,8 @@ alter vid_d acmag = 0
 alter vcm_d acmag = 1
 ac lin 1 1k 1k
 let acm_d = mag(v(bal_d_q))
-print acm_d
+let acm_d_n = mag(v(bal_d_q_n))
+print acm_d acm_d_n
 alter vcm_d acmag = 0
 
 * INPUT CLK: UNITY-GAIN POINTS

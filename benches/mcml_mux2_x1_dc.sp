@@ -1,4 +1,4 @@
-mcml_mux2_x1 DC and small-signal bench, biased by mcml_bias, each input driven by a cell of its own kind and a fan-out of four
+mcml_mux2_x1 DC and small-signal bench, biased by mcml_bias, each input driven through two cells of its own kind, fan-out of four
 
 * Written by python -m best_tail.trees deck mcml_mux2_x1 --out benches/mcml_mux2_x1_dc.sp
 
@@ -82,10 +82,13 @@ bin_s in_s 0 v={vdd}-0.15+0.15*v(state_s)
 bin_s_n in_s_n 0 v={vdd}-0.15-0.15*v(state_s)
 
 * DRIVERS
-* Each input pair of the cell under test comes from a mcml_mux2_x1 that passes A0
-xdrive_a0 in_a0 in_a0_n low high low high a0 a0_n vdd 0 vrfn vrfp mcml_mux2_x1
-xdrive_a1 in_a1 in_a1_n low high low high a1 a1_n vdd 0 vrfn vrfp mcml_mux2_x1
-xdrive_s in_s in_s_n low high low high s s_n vdd 0 vrfn vrfp mcml_mux2_x1
+* Each input pair of the cell under test comes through two mcml_mux2_x1 that pass A0
+xdrive1_a0 in_a0 in_a0_n low high low high drive_a0 drive_a0_n vdd 0 vrfn vrfp mcml_mux2_x1
+xdrive2_a0 drive_a0 drive_a0_n low high low high a0 a0_n vdd 0 vrfn vrfp mcml_mux2_x1
+xdrive1_a1 in_a1 in_a1_n low high low high drive_a1 drive_a1_n vdd 0 vrfn vrfp mcml_mux2_x1
+xdrive2_a1 drive_a1 drive_a1_n low high low high a1 a1_n vdd 0 vrfn vrfp mcml_mux2_x1
+xdrive1_s in_s in_s_n low high low high drive_s drive_s_n vdd 0 vrfn vrfp mcml_mux2_x1
+xdrive2_s drive_s drive_s_n low high low high s s_n vdd 0 vrfn vrfp mcml_mux2_x1
 
 * CELL UNDER TEST AND FAN-OUT OF FOUR
 xdut a0 a0_n a1 a1_n s s_n y y_n vdd dut_vss vrfn vrfp mcml_mux2_x1
@@ -339,7 +342,8 @@ alter vid_a0 acmag = 0
 alter vcm_a0 acmag = 1
 ac lin 1 1k 1k
 let acm_a0 = mag(v(bal_a0_y))
-print acm_a0
+let acm_a0_n = mag(v(bal_a0_y_n))
+print acm_a0 acm_a0_n
 alter vcm_a0 acmag = 0
 
 * INPUT A1: UNITY-GAIN POINTS
@@ -375,7 +379,8 @@ alter vid_a1 acmag = 0
 alter vcm_a1 acmag = 1
 ac lin 1 1k 1k
 let acm_a1 = mag(v(bal_a1_y))
-print acm_a1
+let acm_a1_n = mag(v(bal_a1_y_n))
+print acm_a1 acm_a1_n
 alter vcm_a1 acmag = 0
 
 * INPUT S: UNITY-GAIN POINTS
@@ -411,7 +416,8 @@ alter vid_s acmag = 0
 alter vcm_s acmag = 1
 ac lin 1 1k 1k
 let acm_s = mag(v(bal_s_y))
-print acm_s
+let acm_s_n = mag(v(bal_s_y_n))
+print acm_s acm_s_n
 alter vcm_s acmag = 0
 .endc
 .end

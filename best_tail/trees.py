@@ -214,7 +214,7 @@ def raw_figures(tree):
     for pin in tree.inputs:
         names += [f"vug_pos_{_node(pin)}", f"vug_neg_{_node(pin)}"]
         if pin not in tree.regenerative:
-            names += [f"av_{_node(pin)}", f"acm_{_node(pin)}"]
+            names += [f"av_{_node(pin)}", f"acm_{_node(pin)}", f"acm_{_node(pin)}_n"]
     return names + ["vrfn_bias", "vrfp_bias"]
 
 
@@ -222,7 +222,7 @@ def deck_text(tree, command, sizes=None):
     count = len(tree.vectors)
     sizes = sizes or widest(tree)
     lines = [
-        f"{tree.cell} DC and small-signal bench, biased by mcml_bias, each input driven by a cell of its own kind and a fan-out of four",
+        f"{tree.cell} DC and small-signal bench, biased by mcml_bias, each input driven through two cells of its own kind, fan-out of four",
         "",
         f"* Written by {command}",
         "",
@@ -245,13 +245,14 @@ def deck_text(tree, command, sizes=None):
         ]
     lines.append("")
 
-    lines += ["* DRIVERS", f"* Each input pair of the cell under test comes from a {tree.cell} that passes {tree.driver[0]}"]
+    lines += ["* DRIVERS", f"* Each input pair of the cell under test comes through two {tree.cell} that pass {tree.driver[0]}"]
     passing, held = tree.driver
     for pin in tree.inputs:
         node = _node(pin)
-        nets = {passing: f"in_{node}", f"{passing}_N": f"in_{node}_n", **_held(held)}
-        nets[tree.outputs[0]], nets[tree.outputs[1]] = node, f"{node}_n"
-        lines.append(_instance(tree, f"xdrive_{node}", nets))
+        nets = {passing: f"in_{node}", f"{passing}_N": f"in_{node}_n", **_held(held), tree.outputs[0]: f"drive_{node}", tree.outputs[1]: f"drive_{node}_n"}
+        lines.append(_instance(tree, f"xdrive1_{node}", nets))
+        nets = {passing: f"drive_{node}", f"{passing}_N": f"drive_{node}_n", **_held(held), tree.outputs[0]: node, tree.outputs[1]: f"{node}_n"}
+        lines.append(_instance(tree, f"xdrive2_{node}", nets))
     lines.append("")
 
     dut = {port: _node(port) for port in tree.ports[:-4]}
@@ -417,7 +418,8 @@ def deck_text(tree, command, sizes=None):
             f"alter vcm_{node} acmag = 1",
             "ac lin 1 1k 1k",
             f"let acm_{node} = mag(v({true_out}))",
-            f"print acm_{node}",
+            f"let acm_{node}_n = mag(v({complement}))",
+            f"print acm_{node} acm_{node}_n",
             f"alter vcm_{node} acmag = 0",
         ]
     lines += [".endc", ".end", ""]
@@ -979,9 +981,11 @@ def derive(tree, raw, where="figures"):
         if pin in tree.regenerative:
             continue
         gains[node] = _value(raw, f"av_{node}", where)
-        common = _value(raw, f"acm_{node}", where)
-        if common is None or common <= 0 or gains[node] is None:
+        # Each output's common-mode gain counts, and the larger one sets the rejection
+        commons = [_value(raw, f"acm_{node}{suffix}", where) for suffix in ("", "_n")]
+        if None in commons or min(commons) <= 0 or gains[node] is None:
             raise TreeError(f"{where}: input {pin} has no common-mode gain to divide by")
+        common = max(commons)
         rejections[node] = gains[node] / common
         figures[f"av_{node}"], figures[f"cmrr_{node}"] = gains[node], rejections[node]
     figures["av"] = min(gains.values())

@@ -50,7 +50,7 @@ check. DR-1 and DR-3 are covered where the parts exist, and their rows in
        loop (``best_tail/loop.py``). The shared-rail bench
        (``benches/mcml_shared_rails.sp``) holds mcml_bias with mcml_buf_x1,
        mcml_and2_x1 and mcml_xor2_x1 on one pair of rails at the nine
-       corners; mcml_xor2_x1 swings 0.2665 V at sf, so
+       corners; mcml_xor2_x1 swings 0.2651 V at sf, so
        ``plan:review:DR-1`` stands.
    * - DR-2
      - The load search keeps VRFP values that the OTA cannot reach.
@@ -722,3 +722,33 @@ moves the unit and every cell is rebuilt there.
      - ``tests/test_loop.py``
        (``test_a_move_of_the_current_goes_only_to_a_kept_unit``), on kept
        sets with a gap below, a gap above and none in either direction.
+
+Findings after the landings
+---------------------------
+
+These came from sessions that measured the landed cells, each written up
+with its runs in the commit that closed it.
+
+.. list-table:: Findings DR-34 and DR-35
+   :header-rows: 1
+   :widths: 6 18 8 28 26 14
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-34
+     - The two-level DC decks drove each input through one cell.
+     - moderate
+     - With two, the XOR2's NM is 0.1176 V at sf.
+     - Two drivers. Three repairs failed, so the miss stands.
+     - ``mcml:spec:xor2_nm``
+   * - DR-35
+     - The bias note claimed more than holds.
+     - minor
+     - Mismatch moves a cell's swing out of its window, and a step down of
+       IREF settles past 200 ns at ss, sf and fs.
+     - The note states its conditions.
+     - the note "mcml_bias"

@@ -59,7 +59,7 @@ def test_every_tree_device_is_in_the_cell_table():
 # FIGURES FROM ONE RUN
 
 # tree_and2_tt.txt holds the figure lines of one run of the AND2 deck at tt, at the buffer's unit
-# with 1.99/0.26 um pairs
+# with 1.99/0.26 um pairs, written by simulate_tree below
 
 def test_a_run_at_tt_gives_every_row(cases):
     figures = derive(AND2, raw_case(cases))
@@ -110,6 +110,19 @@ def test_a_gain_curve_with_no_unity_gain_point_has_no_noise_margin(cases):
     assert any(reason.startswith("mcml_and2_x1 nm of B") and "no unity-gain point" in reason for reason in tree_reasons(AND2, {"tt": figures}))
 
 
+@pytest.mark.parametrize("true_gain, complement_gain", [(0.02, 0.05), (0.05, 0.02)])
+def test_the_rejection_divides_by_the_larger_common_mode_gain_of_the_two_outputs(cases, true_gain, complement_gain):
+    figures = derive(AND2, raw_case(cases, av_a=1.5, acm_a=true_gain, acm_a_n=complement_gain))
+    assert figures["cmrr_a"] == pytest.approx(1.5 / 0.05)
+
+
+def test_a_missing_common_mode_gain_of_the_complement_fails(cases):
+    raw = raw_case(cases)
+    del raw["acm_b_n"]
+    with pytest.raises(TreeError, match="acm_b_n is missing"):
+        derive(AND2, raw)
+
+
 def test_the_noise_margin_takes_the_drivers_swing_less_the_larger_point(cases):
     figures = derive(AND2, raw_case(cases, vug_pos_a=0.10, vug_neg_a=-0.16))
     assert figures["nm_a"] == pytest.approx(figures["driver_swing_a"] - 0.16)
@@ -125,6 +138,26 @@ def test_the_balanced_sweep_reaches_every_point_that_could_pass(root):
     assert f"dc vid {-trees.BALANCED_SWEEP_V:g} {trees.BALANCED_SWEEP_V:g} 2m" in (root / "benches" / "mcml_buf_x1_dc.sp").read_text()
 
 
+def _instances(text, cell):
+    return {fields[0]: fields[1:-5] for fields in (line.split() for line in text.splitlines()) if fields and fields[0].startswith("x") and fields[-1] == cell}
+
+
+@pytest.mark.parametrize("cell", sorted(TREES))
+def test_every_input_of_the_cell_under_test_comes_through_two_cells_of_its_kind(cell):
+    tree = TREES[cell]
+    instances = _instances(trees.deck_text(tree, "test", trees.committed_sizes(cell)), cell)
+    count = len(tree.ports) - 4
+    passing = tree.ports.index(tree.driver[0])
+    makers = {tuple(nets[count - 2:count]): name for name, nets in instances.items()}
+    dut = instances["xdut"]
+    for index, pin in enumerate(tree.ports[:count - 2]):
+        if pin.endswith("_N"):
+            continue
+        second = makers[tuple(dut[index:index + 2])]
+        first = makers[tuple(instances[second][passing:passing + 2])]
+        assert instances[first][passing:passing + 2] == [f"in_{pin.lower()}", f"in_{pin.lower()}_n"]
+
+
 # GARBLED AND MISSING INPUT
 
 def test_a_missing_figure_fails(cases):
@@ -136,7 +169,7 @@ def test_a_missing_figure_fails(cases):
 
 def test_a_garbled_line_fails(cases, tmp_path):
     path = tmp_path / "run.log"
-    path.write_text((cases / "tree_and2_tt.txt").read_text().replace("tail_2 = 1.128094e-05", "tail_2 = 1.12O094e-05"))
+    path.write_text((cases / "tree_and2_tt.txt").read_text().replace("tail_2 = 1.127300e-05", "tail_2 = 1.12O300e-05"))
     with pytest.raises(TreeError, match="garbled line"):
         read_raw(path, AND2)
 
@@ -167,7 +200,8 @@ def fake_figures(cases, **changes):
 
 
 def test_reasons_name_the_cell_row_input_and_corner(cases):
-    failing = fake_figures(cases, av_a=1.3)
+    # Y_N's common-mode gain lowered with the gain, so that the rejection still passes
+    failing = fake_figures(cases, av_a=1.3, acm_a_n=0.03)
     reasons = tree_reasons(AND2, {"tt": fake_figures(cases), "ss": failing})
     assert reasons == ["mcml_and2_x1 av of A 1.3 under 1.4 at ss"]
 
@@ -178,7 +212,7 @@ def test_two_trees_that_bind_at_different_corners_both_drop_the_unit(cases, orde
     # share every name but the tree's own
     passing = fake_figures(cases)
     bound = {
-        "mcml_and2_x1": {"tt": passing, "ss": fake_figures(cases, av_a=1.3), "sf": passing},
+        "mcml_and2_x1": {"tt": passing, "ss": fake_figures(cases, av_a=1.3, acm_a_n=0.03), "sf": passing},
         "mcml_xor2_x1": {"tt": passing, "ss": passing, "sf": fake_figures(cases, tail_3=10e-6, off_lower_3=0.3e-6)},
     }
     reasons = [reason for cell in order for reason in tree_reasons(dataclasses.replace(AND2, cell=cell), bound[cell])]
@@ -298,6 +332,36 @@ def test_the_stacked_branch_swings_its_current_times_the_load(simulated, cases, 
     session = run_session(cases / "hand_load_drop.sp", spec_corners()["tt"], [point], [], ["drop_difference"], tmp_path)
     swing = raw["out_y_3"] - raw["out_y_1"]
     assert swing == pytest.approx(session.figures[0]["drop_difference"], rel=0.02)
+
+
+# The AC common-mode gains against the slope of a DC sweep of the common mode on input A's balanced
+# copy, 2 mV each side of the drivers' mid-swing (10 mV each side reads 8 % high, as the gain bends)
+COMMON_MODE = """
+* COMMON-MODE GAINS FROM A DC SWEEP
+let cm_low = $mid_a_value - 0.002
+let cm_high = $mid_a_value + 0.002
+set cm_low_value = "$&cm_low"
+set cm_high_value = "$&cm_high"
+alter vid_a dc = 0
+dc vcm_a $cm_low_value $cm_high_value 0.002
+let dc_acm_a = abs(v(bal_a_y)[2] - v(bal_a_y)[0])/(2*0.002)
+let dc_acm_a_n = abs(v(bal_a_y_n)[2] - v(bal_a_y_n)[0])/(2*0.002)
+print dc_acm_a dc_acm_a_n
+.endc"""
+
+
+def test_the_common_mode_gains_of_both_outputs_agree_with_a_dc_sweep(tmp_path):
+    deck = tmp_path / "mcml_and2_x1_dc.sp"
+    deck.write_text(trees.deck_text(AND2, "tests/test_trees.py").replace("\n.endc", COMMON_MODE))
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(AND2))
+    names = trees.raw_figures(AND2) + ["dc_acm_a", "dc_acm_a_n"]
+    corner = spec_corners()["tt"]
+    raw = run_session(deck, corner, [tree_point_at(corner, TODAY, tmp_path, AND2)], [netlist], names, tmp_path / "run").figures[0]
+    # Y_N's gain on A is about twice Y's here, so a swapped output fails
+    assert raw["acm_a_n"] > 1.5 * raw["acm_a"]
+    assert raw["acm_a"] == pytest.approx(raw["dc_acm_a"], rel=0.05)
+    assert raw["acm_a_n"] == pytest.approx(raw["dc_acm_a_n"], rel=0.05)
 
 
 # CHAIN AND SHARED RAILS

@@ -1,6 +1,6 @@
 # mcml_bias, the replica bias cell
 
-mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V whatever the corner. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 224 sites (107.52 um) wide, and abuts the other cells with all four rails.
+mcml_bias makes the two bias rails of every MCML cell on its rows. VRFN sets the tail current of each unit tail, and VRFP sets the resistance of each PMOS load, so that every cell swings the same 0.3 V at every corner without device mismatch. Device mismatch is not held: the PMOS load is near saturation at VOL, so a tail that copies VRFN a few percent off its load's current moves that cell's swing far outside 0.27 to 0.33 V. It is drawn from `cells/mcml_bias/mcml_bias.stick` in the 5.04 um template, 224 sites (107.52 um) wide, and abuts the other cells with all four rails.
 
 | port | direction | use |
 |---|---|---|
@@ -38,8 +38,8 @@ IREF is specified as a reference voltage across an rppd resistor of the swing re
 | figure | definition |
 |---|---|
 | phase_margin_deg | loop gain by double injection where the loop is broken between rep and the OTA input that rep drives: a series voltage and then a shunt current, combined as Middlebrook's T; 180 degrees plus its phase where its gain first falls through 0 dB, the smaller of the two loads |
-| settle_power_up_ns | last time that VRFP lies more than 1 % of its final value away from it, VDD ramped from 0 in 100 ns, the larger of the two loads |
-| settle_step_ns | the same after IREF steps by 10 % in 1 ns, the rail load current of every unit tail stepping with it |
+| settle_power_up_ns | last time that VRFP lies more than 1 % of its final value away from it, VDD ramped from 0 in 100 ns, the larger of the two loads, with IREF at its full value from the start of the ramp, and the 4 pF of VRFP returned to VDD |
+| settle_step_ns | the same after IREF steps up by 10 % in 1 ns, the rail load current of every unit tail stepping with it |
 | replica_swing | VDD less rep |
 | vrfp_locked_low, vrfp_locked_high | lowest and highest VRFP while a current forced into rep moves the load's share of Iu, at which the OTA's gain from the replica error to VRFP is still half its value at the operating point |
 | vrfp_margin_mv | distance of VRFP at the operating point from the nearer end of the locked range |
@@ -88,4 +88,4 @@ The units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28), so the 
 
 Every bias row holds at both units. The old cell at 5.66 uA, run by the same bench, had 31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold with one buffer, and its replica swing spanned 0.290 to 0.337 V. The schematic has no wiring on rep, and 0.1 pF there costs 50 degrees at 11.3 uA (`tests/test_bias_checks.py`), so the replica node is kept short in the layout; the extracted cell at 11.3 uA reads 2.4 degrees under its schematic at tt (86.2 against 88.6, the smaller of the two loads; the schematic from `python benches/mcml_bias_study.py --unit cells/unit.toml --sizing cells/mcml_bias/sizing.toml` in the same work tree).
 
-The buffer's own rows run on the same bias. Its driven swing lies between 0.288 V (sf) and 0.303 V, and every DC row passes at the eight DC corners. The FO4 delay is 378 ps at tt against 72 ps and stands in the sign-off pending list.
+The buffer's own rows run on the same bias. In the sign-off run of this landing its driven swing lies between 0.285 V (sf) and 0.302 V (fs_cold), and every DC row passes at the eight corners that the limits name for the DC rows, NM by the least margin (0.1208 V at sf). The FO4 delay is 377 ps at tt against 72 ps and stands in the sign-off pending list.
