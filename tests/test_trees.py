@@ -258,16 +258,19 @@ def tree_point_at(corner, sizes, folder, tree, widths=None):
     return search.tree_point(point, tree, levels)
 
 
-def simulate_tree(tree, corner, sizes, folder, probe=False, widths=None):
+def simulate_tree(tree, corner, sizes, folder, probe=False, widths=None, block=None, block_figures=()):
+    """The tree's DC deck on the parametric netlist, with PROBE or another control block appended."""
+    if probe:
+        block, block_figures = PROBE, PROBE_FIGURES
     deck = folder / f"{tree.cell}_dc.sp"
     text = trees.deck_text(tree, "tests/test_trees.py")
-    deck.write_text(text.replace("\n.endc", PROBE) if probe else text)
+    deck.write_text(text.replace("\n.endc", block) if block else text)
     netlist = folder / "netlist.spice"
     netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(tree))
-    figures = trees.raw_figures(tree) + (PROBE_FIGURES if probe else [])
+    figures = trees.raw_figures(tree) + list(block_figures)
     session = run_session(deck, corner, [tree_point_at(corner, sizes, folder, tree, widths)], [netlist], figures, folder / "run")
     raw = session.figures[0]
-    return {**derive(tree, raw, f"{tree.cell} at {corner.name}"), **{name: raw[name] for name in figures if name.startswith("probe")}, "raw": raw}
+    return {**derive(tree, raw, f"{tree.cell} at {corner.name}"), **{name: raw[name] for name in block_figures}, "raw": raw}
 
 
 @pytest.fixture(scope="module")
@@ -351,13 +354,7 @@ print dc_acm_a dc_acm_a_n
 
 
 def test_the_common_mode_gains_of_both_outputs_agree_with_a_dc_sweep(tmp_path):
-    deck = tmp_path / "mcml_and2_x1_dc.sp"
-    deck.write_text(trees.deck_text(AND2, "tests/test_trees.py").replace("\n.endc", COMMON_MODE))
-    netlist = tmp_path / "netlist.spice"
-    netlist.write_text(search.parametric_netlist() + trees.parametric_subcircuit(AND2))
-    names = trees.raw_figures(AND2) + ["dc_acm_a", "dc_acm_a_n"]
-    corner = spec_corners()["tt"]
-    raw = run_session(deck, corner, [tree_point_at(corner, TODAY, tmp_path, AND2)], [netlist], names, tmp_path / "run").figures[0]
+    raw = simulate_tree(AND2, spec_corners()["tt"], TODAY, tmp_path, block=COMMON_MODE, block_figures=("dc_acm_a", "dc_acm_a_n"))["raw"]
     # Y_N's gain on A is about twice Y's here, so a swapped output fails
     assert raw["acm_a_n"] > 1.5 * raw["acm_a"]
     assert raw["acm_a"] == pytest.approx(raw["dc_acm_a"], rel=0.05)
