@@ -12,7 +12,7 @@ from pathlib import Path
 
 from best_tail import netlist, pareto, sticks, trees
 from best_tail.bench import BenchError, DeckError
-from best_tail.constraints import ROW_BY_NAME
+from best_tail.constraints import MARGIN_CORNERS, ROW_BY_NAME, rows_at
 from best_tail.loop import COPIED, SITE_UM, HEIGHT_UM, choose
 from best_tail.rules import read_rules
 from best_tail.search import (
@@ -224,7 +224,7 @@ class CellSearch:
         # and the nearest misses go on
         records = self.judge_dc(misses, stop_early=False)
         for record in records:
-            record["shortfall"] = shortfall(record["dc"], [replace(ROW_BY_NAME[name], corners=tuple(record["dc"])) for name in TREE_ROWS]) if record["dc"] else float("inf")
+            record["shortfall"] = shortfall(record["dc"], rows_at(TREE_ROWS, tuple(record["dc"]))) if record["dc"] else float("inf")
             self.rows.append(table_row(self.cell, record, "dc"))
         fewest = min(len(record["reasons"]) for record in records)
         tied = [record for record in records if len(record["reasons"]) == fewest]
@@ -322,7 +322,7 @@ class CellLayout:
             elif figures["ssr"] > SSR_LIMIT:
                 reasons.append(f"ssr {figures['ssr']:.3g} over {SSR_LIMIT:g} at {name}")
         record["reasons"] = reasons
-        rows = [replace(ROW_BY_NAME[name], corners=tuple(record["dc"])) for name in TREE_ROWS]
+        rows = rows_at(TREE_ROWS, tuple(record["dc"]))
         record["shortfall"] = shortfall(record["dc"], rows)
         delays = [figures["delay_ps"] for figures in record["tran"].values()]
         record["delay_ps"] = record["tran"]["tt"]["delay_ps"]
@@ -399,7 +399,7 @@ def run(cell, workers, folder, drawn=DRAWN_CAP, resizes=RESIZE_CAP, log=print):
     check_counts(counts)
     log("planned points a corner: " + ", ".join(f"{stage} {count}" for stage, count in counts.items()))
     known = spec_corners()
-    dc_corners = tuple(known[name] for name in ROW_BY_NAME["av"].corners)
+    dc_corners = tuple(known[name] for name in MARGIN_CORNERS)
     tran_corners = tuple(known[name] for name in TRAN_CORNERS)
     runner = Runner(folder, workers, log)
     unit = read_unit()

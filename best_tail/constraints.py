@@ -2,12 +2,14 @@ import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from best_tail.bench import read_figure
 
 DC_CORNERS = ("tt", "ss", "ss_cold", "ff", "sf", "sf_cold", "fs", "fs_cold")
+# NM, CMRR and VSR are smallest at ff_hot, where the fast devices leak most at 125 C
+MARGIN_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "sf", "sf_cold", "fs", "fs_cold")
 TRAN_CORNERS = ("tt", "ss")
 SUPPLY_CORNERS = ("tt", "ss", "ff", "ff_hot")
 BIAS_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "sf", "sf_cold", "fs", "fs_cold")
@@ -49,17 +51,17 @@ ROWS = (
     # "Optimization procedure for near-threshold MCML circuits" writes NM <= 0.4 dV and Av <= 1.4.
     # Both are lower bounds here, as in equations 14 and 19 of "Optimization of MCML circuits".
     Row("av", "av", DC_CORNERS, low=1.4),
-    Row("nm", "nm", DC_CORNERS, low=0.12, unit="V"),  # 0.4 of the nominal 0.3 V swing
+    Row("nm", "nm", MARGIN_CORNERS, low=0.12, unit="V"),  # 0.4 of the nominal 0.3 V swing
 
-    Row("cmrr", "cmrr", DC_CORNERS, low=20),
+    Row("cmrr", "cmrr", MARGIN_CORNERS, low=20),
 
     # Hu and Zou, "Near-threshold Computing and Performance Optimization of MOS Current Mode
     # Logic Circuits", section "Analysis modeling of MCML circuits", "Voltage swing ratio": 0.97 per
     # level gives 0.97 x 0.97 = 0.941 over two levels and misses the stated 95 %, so each level
     # must reach 0.975 (0.975 x 0.975 = 0.951).
-    Row("vsr_1", "vsr_1", DC_CORNERS, low=0.975),
-    Row("vsr_2", "vsr_2", DC_CORNERS, low=0.975, levels=2),
-    Row("vsr", "vsr", DC_CORNERS, low=0.95),
+    Row("vsr_1", "vsr_1", MARGIN_CORNERS, low=0.975),
+    Row("vsr_2", "vsr_2", MARGIN_CORNERS, low=0.975, levels=2),
+    Row("vsr", "vsr", MARGIN_CORNERS, low=0.95),
 
     Row("ssr", "ssr", TRAN_CORNERS, high=5),
 
@@ -82,6 +84,16 @@ BIAS_ROWS = (
 )
 ROW_BY_NAME = {row.name: row for row in ROWS + BIAS_ROWS}
 CORNERS = tuple(dict.fromkeys(corner for row in ROWS for corner in row.corners))
+
+
+def rows_at(names, corners):
+    """The named rows judged at the given corners, each less the 1.2 V corners that it does not name."""
+    rows = []
+    for name in names:
+        row = ROW_BY_NAME[name]
+        rows.append(replace(row, corners=tuple(corner for corner in corners if corner in row.corners or corner not in MARGIN_CORNERS)))
+    return rows
+
 
 UNDEFINED_REASONS = {
     "nm": "no unity-gain point",

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from best_tail import netlist, pareto, search, sticks
 from best_tail.bench import BenchError, DeckError
-from best_tail.constraints import ROW_BY_NAME
+from best_tail.constraints import ROW_BY_NAME, rows_at
 from best_tail.search import (
     CELL, DC_DECK, DC_FIGURES, ROOT, TRAN_DECK, TRAN_FIGURES, Grid, Runner, Search, SearchError,
     judge, microns, plan_counts, check_counts, supply_point, unit_current_ua, vrfp_windows, window_reasons,
@@ -129,7 +129,7 @@ class Layout:
         record["dc"] = {corner: results[0] for corner, results in dc.items()}
         record["tran"] = {corner: results[0] for corner, results in tran.items()}
 
-        rows = [replace(ROW_BY_NAME[name], corners=tuple(corner.name for corner in self.point.dc_corners)) for name in LAYOUT_ROWS]
+        rows = rows_at(LAYOUT_ROWS, tuple(corner.name for corner in self.point.dc_corners))
         reasons = judge(record["dc"], rows) + bias_reasons
         if not self.ideal_bias:
             reasons += window_reasons(record["dc"], self.windows)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from best_tail import sticks, trees
 from best_tail.bench import Corner, read_corners, read_deck, run_session
-from best_tail.constraints import ROW_BY_NAME, ConstraintError, check
+from best_tail.constraints import MARGIN_CORNERS, ROW_BY_NAME, ConstraintError, check, rows_at
 from best_tail.netlist import DEVICES, MODELS, PORTS, REFERENCE_SEGMENTS
 from best_tail.rules import read_rules
 
@@ -151,7 +151,7 @@ class SupplyPoint:
 def supply_point(name, smoke=False):
     if name == "1.2":
         known = spec_corners()
-        dc = ("tt", "ss") if smoke else ROW_BY_NAME["av"].corners
+        dc = ("tt", "ss") if smoke else MARGIN_CORNERS
         return SupplyPoint("1.2", tuple(known[corner] for corner in dc), tuple(known[corner] for corner in ("tt", "ss")), False)
     if name == "0.7":
         corners = near_threshold_corners()
@@ -626,7 +626,7 @@ class Search:
                     break
                 points = [self.point_of(outcome[key][1]["sizes"], outcome[key][1]["fit"], deck_pair=True) for key in open_keys]
                 results = self.runner.run("pair", DC_DECK, {corner.name: points}, [corner], includes, DC_FIGURES)
-                rows = [replace(ROW_BY_NAME[name], corners=(corner.name,)) for name in PAIR_ROWS]
+                rows = rows_at(PAIR_ROWS, (corner.name,))
                 still_open = []
                 for index, key in enumerate(open_keys):
                     record = outcome[key][1]
@@ -826,7 +826,7 @@ def tree_reasons(tree, figures_by_corner):
     for corner, figures in figures_by_corner.items():
         if figures["logic_errors"]:
             reasons.append(f"{tree.cell} logic: {figures['logic_errors']:g} vectors with the wrong output at {corner}")
-    rows = [replace(ROW_BY_NAME[name], corners=tuple(figures_by_corner)) for name in TREE_ROWS]
+    rows = rows_at(TREE_ROWS, tuple(figures_by_corner))
     for reason in judge(figures_by_corner, rows):
         name, _, rest = reason.partition(" ")
         corner = reason.rsplit(" at ", 1)[-1]
@@ -836,7 +836,7 @@ def tree_reasons(tree, figures_by_corner):
 
 
 def tree_shortfall(figures_by_corner):
-    rows = [replace(ROW_BY_NAME[name], corners=tuple(figures_by_corner)) for name in TREE_ROWS]
+    rows = rows_at(TREE_ROWS, tuple(figures_by_corner))
     return shortfall(figures_by_corner, rows) + sum(figures["logic_errors"] for figures in figures_by_corner.values())
 
 
@@ -944,8 +944,8 @@ def judge(figures_by_corner, rows):
     return reasons
 
 
-# Gain falls fastest at the hot 1.08 V corners
-FAILING_FIRST = ("sf", "ss", "fs", "ss_nt", "ss_cold", "sf_cold", "fs_cold", "tt", "tt_nt", "ff")
+# Gain falls fastest at the hot 1.08 V corners, and the margins at ff_hot
+FAILING_FIRST = ("sf", "ss", "fs", "ff_hot", "ss_nt", "ss_cold", "sf_cold", "fs_cold", "tt", "tt_nt", "ff")
 
 
 def worst_first(corners):

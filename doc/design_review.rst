@@ -401,8 +401,8 @@ it is named.
        rounds on two cores instead of two.
      - Each row names its corners. tt and ss carry every row, the cold and
        skewed corners the DC rows and levels, ff the DC and supply rows and
-       ff_hot the supply rows and the rail current. The smoke run uses tt
-       and ss.
+       ff_hot the supply rows, the rail current and (since DR-36) NM, CMRR
+       and VSR. The smoke run uses tt and ss.
      - The ``corners`` lists of ``signoff/mcml.limits.toml``, and the
        sign-off time with every corner in ``reports/budget.md``.
    * - DR-16
@@ -729,7 +729,7 @@ Findings after the landings
 These came from sessions that measured the landed cells, each written up
 with its runs in the commit that closed it.
 
-.. list-table:: Findings DR-34 and DR-35
+.. list-table:: Findings DR-34 to DR-36
    :header-rows: 1
    :widths: 6 18 8 28 26 14
 
@@ -752,3 +752,10 @@ with its runs in the commit that closed it.
        IREF settles past 200 ns at ss, sf and fs.
      - The note states its conditions.
      - the note "mcml_bias"
+   * - DR-36
+     - NM, CMRR and VSR were not judged at ff_hot.
+     - minor
+     - There the buffer's NM is 0.1159 V and the overall VSR 0.933 (AND2)
+       and 0.934 (XOR2).
+     - The rows hold at ff_hot. Three repairs failed.
+     - ``mcml:spec:nm``, ``mcml:spec:and2_vsr``, ``mcml:spec:xor2_vsr``

@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 from best_tail.constraints import (
-    FAIL, NOT_RUN, ONE_LEVEL, PASS, ROW_BY_NAME, ConstraintError, check, derive, main,
+    FAIL, NOT_RUN, ONE_LEVEL, PASS, ROW_BY_NAME, ConstraintError, check, derive, main, rows_at,
 )
 
 TAIL = 20e-6
@@ -260,6 +260,23 @@ def test_derive_runs_as_a_module(cases, root):
     bad = subprocess.run([sys.executable, "-m", "best_tail.constraints", "derive", str(cases / "constraints_no_tail.out")], cwd=root, capture_output=True, text=True)
     assert (good.returncode, good.stdout) == (0, "vsr_1 = 9.800000e-01\nvsr = 9.800000e-01\n")
     assert bad.returncode == 1 and "no i_tail_1" in bad.stderr
+
+
+# CORNERS OF A ROW
+
+def test_rows_at_drops_the_corners_a_row_does_not_name():
+    swing, nm = rows_at(["swing_y", "nm"], ("tt", "ff_hot"))
+    assert swing.corners == ("tt",)
+    assert nm.corners == ("tt", "ff_hot")
+
+
+def test_rows_at_keeps_the_near_threshold_corners():
+    assert rows_at(["swing_y"], ("tt_nt", "ff_hot", "ss_nt"))[0].corners == ("tt_nt", "ss_nt")
+
+
+def test_rows_at_refuses_an_unknown_row():
+    with pytest.raises(KeyError):
+        rows_at(["swing"], ("tt",))
 
 
 # SIGN-OFF LIMITS

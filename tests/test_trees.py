@@ -206,6 +206,19 @@ def test_reasons_name_the_cell_row_input_and_corner(cases):
     assert reasons == ["mcml_and2_x1 av of A 1.3 under 1.4 at ss"]
 
 
+def test_ff_hot_judges_the_margins_and_not_the_swing_or_gain(cases):
+    # Av and VSR of the lower level fail at ff_hot, where only NM, CMRR and VSR are judged
+    failing = fake_figures(cases, av_a=1.3, acm_a_n=0.03, tail_3=10e-6, off_lower_3=0.3e-6)
+    assert tree_reasons(AND2, {"tt": fake_figures(cases), "ff_hot": failing}) == ["mcml_and2_x1 vsr_1 0.97 under 0.975 at ff_hot"]
+    assert tree_reasons(AND2, {"tt": fake_figures(cases), "ss": failing}) == ["mcml_and2_x1 av of A 1.3 under 1.4 at ss", "mcml_and2_x1 vsr_1 0.97 under 0.975 at ss"]
+
+
+@pytest.mark.parametrize("off, passed", [(0.2499e-6, True), (0.2501e-6, False)])
+def test_lower_level_at_ff_hot_just_inside_and_just_past_its_limit(cases, off, passed):
+    figures = fake_figures(cases, tail_2=10e-6, off_lower_2=off)
+    assert (tree_reasons(AND2, {"ff_hot": figures}) == []) == passed
+
+
 @pytest.mark.parametrize("order", [("mcml_and2_x1", "mcml_xor2_x1"), ("mcml_xor2_x1", "mcml_and2_x1")])
 def test_two_trees_that_bind_at_different_corners_both_drop_the_unit(cases, order):
     # AND2 fails Av at ss and XOR2 fails VSR at sf; the XOR2's figures are the AND2 case's, which

@@ -26,9 +26,9 @@ The width depends on the lengths alone: 16 sites up to L = 0.52 um in both pairs
 
 ## Sizing
 
-The cell search (`python -m best_tail.cell_search mcml_and2_x1`) keeps the unit and scans the pairs. At each pair of lengths it finds by bisection the least upper W, with the lower pair at the widest, that meets every DC row at the eight DC corners on the DC bench, and then the least lower W with that upper pair. Points then go through the transient bench, the Pareto filter and the layout stage with its re-sizes, as in the unit search. When no pair meets every row, the widest pairs at each pair of lengths are judged at every corner, and those that fail the fewest rows with the least shortfall go on.
+The cell search (`python -m best_tail.cell_search mcml_and2_x1`) keeps the unit and scans the pairs. At each pair of lengths it finds by bisection the least upper W, with the lower pair at the widest, that meets every DC row at its corners on the DC bench (eight for swing and Av, and ff_hot as well for NM, CMRR and VSR), and then the least lower W with that upper pair. Points then go through the transient bench, the Pareto filter and the layout stage with its re-sizes, as in the unit search. When no pair meets every row, the widest pairs at each pair of lengths are judged at every corner, and those that fail the fewest rows with the least shortfall go on.
 
-At the library's unit (11.31 uA) no pair on the grid meets every DC row, because the unit itself cannot carry the two-level trees (see the note "Sizing loop"). The nearest miss is an upper pair of 1.99/0.325 um and a lower pair of 1.99/0.26 um, written to `cells/mcml_and2_x1/sizing.toml`, and the whole table is `reports/mcml_and2_x1_search.csv`. That table was made with one driver on each input of the DC bench. Run again with two (`python -m best_tail.cell_search mcml_and2_x1 --workers 6` in the work tree of this landing, 357 s), the search takes an upper pair of 1.99/0.26 um, whose lower-level VSR fails at ss (0.974 after layout) where the drawn cell holds it, so the drawn sizes stay.
+At the library's unit (11.31 uA) no pair on the grid meets every DC row, because the unit itself cannot carry the two-level trees (see the note "Sizing loop"). The nearest miss is an upper pair of 1.99/0.325 um and a lower pair of 1.99/0.26 um, written to `cells/mcml_and2_x1/sizing.toml`, and the whole table is `reports/mcml_and2_x1_search.csv`. That table was made with one driver on each input of the DC bench and without ff_hot. Run again with two (`python -m best_tail.cell_search mcml_and2_x1 --workers 6` in the work tree of this landing, 357 s), the search takes an upper pair of 1.99/0.26 um, whose lower-level VSR fails at ss (0.974 after layout) where the drawn cell holds it, so the drawn sizes stay.
 
 ## Benches
 
@@ -42,23 +42,24 @@ The decks are written by `python -m best_tail.trees deck|tran|supply mcml_and2_x
 
 ## Results
 
-The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the plan names, are these:
+The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the limits name, are these:
 
 | row | worst | corner | limit |
 |---|---|---|---|
 | swing of Y | 0.2601 V (ss 0.2692 V, fs 0.2652 V) | sf | 0.27 to 0.33 V |
 | swing of Y_N | 0.2489 V (ss 0.2596 V, fs 0.2536 V) | sf | 0.27 to 0.33 V |
 | Av | 1.320 (A; ss 1.359, fs 1.346) | sf | 1.4 or more |
-| NM | 0.1070 V (A; ss 0.1103 V, fs 0.1097 V) | sf | 0.12 V or more |
-| CMRR | 12.76 (A; ss 14.13, sf 13.20) | fs | 20 or more |
-| VSR, lower level | 0.9690 (sf 0.9707) | fs | 0.975 or more |
-| VSR, upper level and overall | pass | | 0.975 and 0.95 |
+| NM | 0.1069 V (A; ss 0.1103 V, sf 0.1070 V, fs 0.1097 V) | ff_hot | 0.12 V or more |
+| CMRR | 10.85 (A; ss 14.13, sf 13.20, fs 12.76) | ff_hot | 20 or more |
+| VSR, lower level | 0.9518 (fs 0.9690, sf 0.9707) | ff_hot | 0.975 or more |
+| VSR, upper level | pass (0.9800 at ff_hot) | | 0.975 or more |
+| VSR, overall | 0.9328 | ff_hot | 0.95 or more |
 | FO4 delay | 548.8 ps (B; A 416.3 ps) | tt | 72 ps |
 | FO4 delay | 652.4 ps (B; A 513.9 ps) | ss | 113 ps |
 | SSR | pass | tt, ss | 5 or less |
 | supply ripple beside sg13g2_nand2_1 | -36.6 dB | ss | -20 dB or less |
 | supply mean step | 9.83 % | ss | 2 % or less |
 
-Every DC miss is at the hot 1.08 V corners (ss, sf, fs) and follows from the unit, which no pair can make up for. The common-mode gain of Y_N on input A is the larger of the two outputs', and CMRR is taken over it (Y's alone gives 17.4 at fs). B, the lower input, is the slower one, since its pair drives the upper pair's source node before the output moves. The mean step has the buffer's cause: an edge's switching charge and its return fall in different 2 ns vectors. These rows stand in `signoff/pending` with their values, and `reports/supply_current.md` gives the cell beside the kit's NAND2 at tt, ss, ff and ff_hot.
+Every DC miss is at the hot corners, ss, sf and fs at 1.08 V and ff_hot for the rows judged there, and follows from the unit, which no pair can make up for. At ff_hot the fast devices leak most at 125 C and the tail current is the library's largest, so the lower pair's OFF device passes 4.8 % of the tail and the overall VSR misses there alone. The common-mode gain of Y_N on input A is the larger of the two outputs', and CMRR is taken over it (Y's alone gives 17.4 at fs). B, the lower input, is the slower one, since its pair drives the upper pair's source node before the output moves. The mean step has the buffer's cause: an edge's switching charge and its return fall in different 2 ns vectors. These rows stand in `signoff/pending` with their values, and `reports/supply_current.md` gives the cell beside the kit's NAND2 at tt, ss, ff and ff_hot.
 
 The routed test block (`flow/block/`) places a three-stage AND2 chain with a fan-out of four after the buffer chain, two loads on each input, and sign-off's routed check passes its DRC and LVS.

@@ -88,4 +88,4 @@ The units that carry the two-level trees lie at 4.76 to 6.73 uA (DR-28), so the 
 
 Every bias row holds at both units. The old cell at 5.66 uA, run by the same bench, had 31.2 degrees at ff, 50.8 at tt and 43.9 at ss_cold with one buffer, and its replica swing spanned 0.290 to 0.337 V. The schematic has no wiring on rep, and 0.1 pF there costs 50 degrees at 11.3 uA (`tests/test_bias_checks.py`), so the replica node is kept short in the layout; the extracted cell at 11.3 uA reads 2.4 degrees under its schematic at tt (86.2 against 88.6, the smaller of the two loads; the schematic from `python benches/mcml_bias_study.py --unit cells/unit.toml --sizing cells/mcml_bias/sizing.toml` in the same work tree).
 
-The buffer's own rows run on the same bias. In the sign-off run of this landing its driven swing lies between 0.285 V (sf) and 0.302 V (fs_cold), and every DC row passes at the eight corners that the limits name for the DC rows, NM by the least margin (0.1208 V at sf). The FO4 delay is 377 ps at tt against 72 ps and stands in the sign-off pending list.
+The buffer's own rows run on the same bias. In the sign-off run of this landing its driven swing lies between 0.285 V (sf) and 0.302 V (fs_cold) at the eight corners of the swing row. Every DC row passes at the corners that the limits name, but for NM at ff_hot (0.1159 V against 0.12 V), where the replica sits lowest and the fast devices leak most at 125 C. The least NM that passes is 0.1208 V at sf. Most of the replica's shortfall at ff and ff_hot is the OTA's systematic offset, which follows VRFP less the gate voltage of the NMOS mirror (MNA, MNB). A longer mirror lifts that gate and cancels most of the offset, but it lifts the lowest VRFP that the OTA holds as well, so the mirror keeps its 1.04 um. The FO4 delay is 377 ps at tt against 72 ps and stands in the sign-off pending list.

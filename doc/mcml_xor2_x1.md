@@ -27,7 +27,7 @@ The outputs' wiring capacitance agrees within 2 % up to L = 0.52 um (0.681 fF on
 
 ## Sizing
 
-The cell search (`python -m best_tail.cell_search mcml_xor2_x1 --workers 6 --write --table reports/mcml_xor2_x1_search.csv`) took 862 s on 6 workers. At the library's unit no pair on the grid meets every DC row at the eight DC corners, and the nearest miss is 1.99/0.26 um for both pairs, written to `cells/mcml_xor2_x1/sizing.toml`. That table was made with one driver on each input of the DC bench. Run again with two (`python -m best_tail.cell_search mcml_xor2_x1 --workers 6` in the work tree of this landing, 507 s), the search takes the same pairs. The pairs that reach 0.12 V of NM there have longer lower devices, which cost more than a tenth of the Av and the swing.
+The cell search (`python -m best_tail.cell_search mcml_xor2_x1 --workers 6 --write --table reports/mcml_xor2_x1_search.csv`) took 862 s on 6 workers. At the library's unit no pair on the grid meets every DC row at the eight corners that the search then judged, and the nearest miss is 1.99/0.26 um for both pairs, written to `cells/mcml_xor2_x1/sizing.toml`. That table was made with one driver on each input of the DC bench. Run again with two (`python -m best_tail.cell_search mcml_xor2_x1 --workers 6` in the work tree of this landing, 507 s), the search takes the same pairs. The pairs that reach 0.12 V of NM there have longer lower devices, which cost more than a tenth of the Av and the swing.
 
 ## Benches
 
@@ -41,17 +41,17 @@ Adding the cell's four plans to the three corners would have taken the stage to 
 
 ## Results
 
-The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the plan names, are these:
+The figures below come from `signoff run signoff/mcml.toml` in the work tree at this landing, on the extracted cell with the real mcml_bias. The cell passes drc, lvs, lef, original, abutment, pex, logic (at the nine corners), liberty, arcs and routed. Its specification rows, judged at the corners that the limits name, are these:
 
 | row | worst | corner | limit |
 |---|---|---|---|
 | swing of Y and of Y_N | 0.2443 V (ss 0.2556 V, fs 0.2487 V) | sf | 0.27 to 0.33 V |
 | Av | 1.223 (A; ss 1.282, fs 1.235) | sf | 1.4 or more |
-| NM | 0.1176 V (A; ss 0.1189 V, fs 0.1189 V) | sf | 0.12 V or more |
+| NM | 0.1163 V (A; ss 0.1189 V, sf 0.1176 V, fs 0.1189 V) | ff_hot | 0.12 V or more |
 | CMRR | 51.4 (B) | ss | 20 or more |
-| VSR, lower level | 0.9668 (ss 0.9742, sf 0.9683) | fs | 0.975 or more |
-| VSR, upper level | 0.9880 | fs | 0.975 or more |
-| VSR, overall | 0.9553 | fs | 0.95 or more |
+| VSR, lower level | 0.9505 (ss 0.9742, sf 0.9683, fs 0.9668) | ff_hot | 0.975 or more |
+| VSR, upper level | 0.9825 | ff_hot | 0.975 or more |
+| VSR, overall | 0.9338 (fs 0.9553) | ff_hot | 0.95 or more |
 | FO4 delay | 716.0 ps (B; A 522.6 ps) | tt | 72 ps |
 | FO4 delay | 813.1 ps (B; A 596.1 ps) | ss | 113 ps |
 | SSR | 1.69 (tt 1.55) | ss | 5 or less |
@@ -59,6 +59,6 @@ The figures below come from `signoff run signoff/mcml.toml` in the work tree at 
 | supply ripple beside sg13g2_xor2_1 | -36.5 dB | ss | -20 dB or less |
 | supply mean step | 10.55 % | tt | 2 % or less |
 
-The DC misses are at the hot 1.08 V corners (ss, sf, fs) and follow from the unit, as for mcml_and2_x1. The XOR2 loses more gain than the AND2 on input A, because the upper pair under the OFF lower device steers its leakage against the working pair. B, the lower input, is the slower one. Each stage of the XOR2 chain steers with the swing that the stage before it delivers, so at ss the last stage swings 0.2514 V against 0.2556 V on the DC bench, whose inputs come through two cells of its kind. The second driver swings less than the first, and NM on A falls under 0.12 V at ss, sf and fs with it. A calculation in `tests/test_trees.py` holds the chain's swing to its steering at one point, from the stage's probed currents: in stage 3 at ss, on the schematic netlist, the lower level steers f1 = 0.9694 of the 10.71 uA tail and the upper level f2 = 0.9852 of that, the outputs' currents differ by (2 f1 - 1)(2 f2 - 1) I within 0.5 %, and the stage swings 0.2473 V where the load alone drops 0.2476 V at those two currents (DR-3). In the shared-rail bench, with ideal levels on every input, the cell swings 0.2651 V at sf, the lowest of the three gate cells. These rows stand in `signoff/pending` with their values, and `reports/supply_current.md` gives the cell beside the kit's XOR2 at tt, ss, ff and ff_hot; there the MCML cell's peak-to-peak supply current is 38 to 45 dB below the kit cell's.
+The DC misses are at the hot corners, ss, sf and fs at 1.08 V and ff_hot for NM and VSR, and follow from the unit, as for mcml_and2_x1. The XOR2 loses more gain than the AND2 on input A, because the upper pair under the OFF lower device steers its leakage against the working pair. B, the lower input, is the slower one. Each stage of the XOR2 chain steers with the swing that the stage before it delivers, so at ss the last stage swings 0.2514 V against 0.2556 V on the DC bench, whose inputs come through two cells of its kind. The second driver swings less than the first, and NM on A falls under 0.12 V at ss, sf and fs with it. A calculation in `tests/test_trees.py` holds the chain's swing to its steering at one point, from the stage's probed currents: in stage 3 at ss, on the schematic netlist, the lower level steers f1 = 0.9694 of the 10.71 uA tail and the upper level f2 = 0.9852 of that, the outputs' currents differ by (2 f1 - 1)(2 f2 - 1) I within 0.5 %, and the stage swings 0.2473 V where the load alone drops 0.2476 V at those two currents (DR-3). In the shared-rail bench, with ideal levels on every input, the cell swings 0.2651 V at sf, the lowest of the three gate cells. These rows stand in `signoff/pending` with their values, and `reports/supply_current.md` gives the cell beside the kit's XOR2 at tt, ss, ff and ff_hot; there the MCML cell's peak-to-peak supply current is 38 to 45 dB below the kit cell's.
 
 The routed test block (`flow/block/`) places a three-stage XOR2 chain with a fan-out of four after the AND2 chain, and sign-off's routed check passes its DRC and LVS.

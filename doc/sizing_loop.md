@@ -34,7 +34,7 @@ A unit is one current with the narrowest load of one load L, so 37 x 7 units is 
 
 - **Load.** One PMOS load, drain one swing (0.3 V) below VDD, gate swept from 0 to 1.4 V in `benches/search/load_stage.sp`. Each grid current gives the VRFP at which the load carries it. A load is kept when that VRFP lies inside the locked range of mcml_bias less 50 mV at every corner of the run, and for each load L only the narrowest such load is kept. The locked range is `cells/mcml_bias/locked_range.toml`, written from the bias rows of a sign-off run. At 0.7 V the bias is ideal and any gate voltage is taken.
 - **Tail.** `benches/search/tail_stage.sp` copies the unit diode into a tail under the widest pair of the grid with resistor loads. For each current and tail L the least W is found by bisection at which the copy carries at least 99 % of the diode's current at tt and the tail is in saturation (VDS above the model's VDSAT) at the corner with the least headroom (ss_cold, or ss where the run has no ss_cold). That W must also keep the copy under 101 % at tt and CMRR at 20 or more at every corner. Of the tail lengths, the device of least area is kept. The plan names no corner for the 1 % match; at every corner it cannot hold, because VDD moves by 10 % between corners and the tail's VDS moves with it.
-- **Pair.** The checker's own DC bench, `benches/mcml_buf_x1_dc.sp`, runs on a netlist of the buffer with its sizes as parameters and an mcml_bias made of the unit diode fed with Iu, the replica branch and an ideal amplifier (gain 1000, clamped at the rails, 1 nF on VRFP). For each unit and pair L the least pair W that meets Av, NM and VSR at every corner, with VRFP inside the window, is found by bisection. A point stops at the first corner it fails, and the hot 1.08 V corners run first because gain is lowest there.
+- **Pair.** The checker's own DC bench, `benches/mcml_buf_x1_dc.sp`, runs on a netlist of the buffer with its sizes as parameters and an mcml_bias made of the unit diode fed with Iu, the replica branch and an ideal amplifier (gain 1000, clamped at the rails, 1 nF on VRFP). For each unit and pair L the least pair W that meets Av, NM and VSR at every corner that each row names, with VRFP inside the window, is found by bisection. The DC runs take the nine corners of the NM, CMRR and VSR rows, and swing and Av are not judged at ff_hot. A point stops at the first corner it fails, and the hot 1.08 V corners run first because gain is lowest there.
 - **Trees.** Every unit that has a buffer pair runs the DC bench of each two-level tree (`benches/mcml_and2_x1_dc.sp` and the three others, written by `python -m best_tail.trees deck CELL`) at every DC corner of the run, with both pairs of the tree at the widest point of the grid (1.99/0.26 um) and the replica of mcml_bias on the buffer's pair. Each input pair of the tree comes through two cells of its own kind that pass one input, and four cells load its outputs. The bench steps through every input vector in one DC sweep, moving each input over half a step, so a latch holds its state from one vector to the next as it would under a slow input. It reads the swing of each output (the lowest high level less the highest low level, and the largest spread, which must stay under 0.33 V), Av, NM and CMRR on every input at its balanced point with the other inputs at the levels that let it steer the output, and the OFF currents of every level from copies of the pair devices. The latch's CLK input has no balanced point, because its held state makes the transfer jump, so it is judged on NM alone: one sweep first passes D at the level opposite to the one it will hold, lets CLK fall to hold it, moves D to oppose it and then raises CLK through the measured part. A unit that fails any tree is dropped, and the table names the cell, the row, the input and the corner. Where no unit carries every tree, the units with the fewest failing tree rows (then the least shortfall) go on, so that the library still has a unit, and their tree rows stand in `signoff/pending`.
 - **Transient.** `benches/mcml_buf_x1_tran.sp` on the same netlists at tt and ss. Points past SSR 5 are dropped, points past t_required are kept and marked.
 - **Pre-layout front.** Delay at tt, power (VDD x Iu) and the area that the stick compiler places are filtered, and at most 8 points spread evenly in delay go on.
@@ -61,7 +61,7 @@ The tables and the unit come from `make size` in the work tree at the landing of
 
 At 1.2 V the load stage kept 71 unit loads at 14 currents, and the tail stage found a tail for 5 of those currents, none of them below 11.31 uA. Below that current no tail on the grid copies the diode within 1 %. The pair's gate-source voltage falls with the current, so the tail node rises while the diode's drain (its own gate) falls, and the copy carries more than the diode: at 9.51 uA the best tail (0.30/0.65 um) carries 1.0112 of the diode's current at tt. Only the 11.31 uA unit had a buffer pair that meets Av, NM and VSR at all eight DC corners, with three loads (0.95/0.52, 1.08/0.585 and 1.21/0.65 um). Higher currents fail Av and NM at sf, ss and fs, and the pair cannot grow past 1.99 um to win the gain back.
 
-None of the three units carries every tree. The one with the least shortfall (load 0.95/0.52 um) went on as the nearest miss, and it was drawn, extracted with its own mcml_bias, and met every DC row of the buffer at every DC corner. The rows that bind each cell at this unit are below, each the worst value over the eight DC corners before layout, with the trees' pairs at 1.99/0.26 um. That study drove each input of a tree through one cell of its kind. The decks now take two, and the study has not been run again with them.
+None of the three units carries every tree. The one with the least shortfall (load 0.95/0.52 um) went on as the nearest miss, and it was drawn, extracted with its own mcml_bias, and met every DC row of the buffer at every DC corner. The rows that bind each cell at this unit are below, each the worst value over the eight DC corners before layout, with the trees' pairs at 1.99/0.26 um. That study drove each input of a tree through one cell of its kind and judged nothing at ff_hot. The decks now take two, the NM, CMRR and VSR rows now hold at ff_hot too, and the study has not been run again since.
 
 | cell | binding rows (worst value and corner) |
 |---|---|
