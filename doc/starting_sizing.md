@@ -98,7 +98,7 @@ Until mcml_bias drives the sign-off fixture, every corner of the sign-off limits
 | fs | 0.486 | 0.316 | 0.300 | 0.988 | 1.291 |
 | fs_cold | 0.511 | 0.326 | 0.300 | 1.000 | 1.522 |
 
-Av misses 1.4 at the three hot corners at 1.08 V (ss, sf, fs) and at ff_hot, where the gain falls with the mobility. ff_hot carries no DC row, so its 1.263 is reported and not judged.
+Av misses 1.4 at the three hot corners at 1.08 V (ss, sf, fs) and at ff_hot, where the gain falls with the mobility. Av is not judged at ff_hot, so its 1.263 there is only reported.
 
 ## Open items
 

@@ -5,14 +5,14 @@ CI must finish within 60 minutes on a machine with 2 cores, with 15 minutes kept
 | stage | budget | command | runs | measured |
 |---|---|---|---|---|
 | venvs and packages | 4 min | `make build/venv/.done build/venv-hdl21/.done` | 2 venvs | about 0.6 min (the Hdl21 venv at 0:36 of the run) |
-| netlists, layouts, LEF | 2 min | `make gds schematics lef` | 7 cells and 3 arrays drawn, 7 schematics, 7 LEFs with their cuts | about 0.2 min together with extraction |
-| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 0:49 of the run) |
-| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 4 min 47 s, 0.48 to 0.53 s a run |
-| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | 10 s |
-| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point with its bias bench at tt and ss), then 761 tests | 34 s + 80 s |
-| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 701 arcs items at 3 Liberty corners, 13 benches for 51 spec rows, 3 faults | 6 min 12 s (arcs 142 s, logic 282 s, specification 345 s, side by side) |
+| netlists, layouts, LEF | 2 min | `make gds schematics lef` | 7 cells and 3 arrays drawn, 7 schematics, 7 LEFs with their cuts | about 0.3 min together with extraction |
+| extraction of every cell | 2 min | `signoff extract signoff/mcml.toml` | 10 layouts | (with the row above, up to 0:52 of the run) |
+| characterisation, 3 corners | 12 min | `make liberty` (part of `make build`) | one pool of two sessions over 49 transient runs of mcml_buf_x1, 98 of mcml_and2_x1 (two side states) and 196 of mcml_xor2_x1 (four) at each of 3 corners, and one operating point per input state | 5 min 52 s, 0.53 to 0.69 s a run |
+| routed block | 4 min | `make block` (part of `make build`) | rail currents at 9 corners, one OpenROAD run and one KLayout merge, the rail check | 16 s |
+| pytest with the loop smoke run | 5 min | `make smoke pytest` | the loop's smoke run (trees judged at tt and ss, 1 drawn point with its bias bench at tt and ss), then 767 tests | 48 s + 98 s |
+| signoff run, rows at their corners | 16 min | `signoff run signoff/mcml.toml` | 10 layouts through DRC, LVS and extraction, the routed block, 1 abutment array, 398 logic items at 9 corners, 701 arcs items at 3 Liberty corners, 13 benches for 51 spec rows (the DC benches of the three gate cells at nine corners, for NM, CMRR and VSR at ff_hot), 3 faults | 6 min 54 s (arcs 157 s, logic 303 s, specification 385 s, side by side) |
 
-These times come from the CI run of a fresh clone of bfe765c with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 13 min 52 s in all, with no other simulation on the machine. Its two-level DC decks drive each input through two cells. The CI run of a fresh clone of 2f44270 took 31 min 2 s in all, with characterisation at 11 min 15 s and the sign-off run at 13 min 43 s, while a loop study ran on the other six cores. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures. Before it, the CI run of a fresh clone of 2a442fb took 29 min 59 s, with characterisation at 10 min 55 s and the sign-off run at 13 min 25 s; the CI run of the first cascoded mcml_bias (2dd1555) was stopped after 22 minutes of characterisation (see "Sparse solver"). The sign-off run of 2a442fb's tree took 11 min 9 s in the CI run of 44e8ffe, 15 min 41 s in that of 1e8d41e and 16 min 53 s in that of d58518e, whose changes since 2a442fb touch no bench, deck or view, with the whole run at 22 min 58 s, 29 min 16 s and 30 min 55 s. Its arcs, logic and specification took 40 % to 60 % longer in the slow runs than in the fast one, so the spread is the machine's. On a slow run the stage is over its row; the row `plan:budget:signoff` that listed the run of d58518e left `signoff/pending` once the run of 2f44270 took 13 min 43 s.
+These times come from the CI run of a fresh clone of b54a7f7 with an empty HOME, pinned to two cores with `taskset -c 0,1` on a machine where `nproc` gives 8, which took 16 min 36 s in all, with no other simulation on the machine. The CI run of bfe765c, whose cells are the same, took 13 min 52 s, with characterisation at 4 min 47 s (0.48 to 0.53 s a run) and the sign-off run at 6 min 12 s, so most of the difference is the machine's. The CI run of a fresh clone of 2f44270 took 31 min 2 s in all, with characterisation at 11 min 15 s and the sign-off run at 13 min 43 s, while a loop study ran on the other six cores. The stage times are read from the build folder's file times, and the seconds a run and the pytest time from the run's own printed figures. Before it, the CI run of a fresh clone of 2a442fb took 29 min 59 s, with characterisation at 10 min 55 s and the sign-off run at 13 min 25 s; the CI run of the first cascoded mcml_bias (2dd1555) was stopped after 22 minutes of characterisation (see "Sparse solver"). The sign-off run of 2a442fb's tree took 11 min 9 s in the CI run of 44e8ffe, 15 min 41 s in that of 1e8d41e and 16 min 53 s in that of d58518e, whose changes since 2a442fb touch no bench, deck or view, with the whole run at 22 min 58 s, 29 min 16 s and 30 min 55 s. Its arcs, logic and specification took 40 % to 60 % longer in the slow runs than in the fast one, so the spread is the machine's. On a slow run the stage is over its row; the row `plan:budget:signoff` that listed the run of d58518e left `signoff/pending` once the run of 2f44270 took 13 min 43 s.
 
 The sign-off run grew from 10 min 45 s (fresh clone of 8aea879) to 18 min 34 s (fresh clone of 1b42ee1) with the AND2 chain, the shared-rail bench and mcml_xor2_x1: its arcs took 413 s against 185 s, logic 722 s against 501 s and the specification 1058 s against 618 s, side by side. The transient benches' time step and the shorter balanced sweeps of the DC benches ("Time step of the transient benches") took it back to 13 min 36 s (fresh clone of d57a3e8), with the specification at 765 s. The supply benches then ran 64 vectors under a 20 ps step ceiling on the extracted cell and bias, and the FO4 and chain benches under 5 ps. Both now place their points by the truncation error ("Time step of the transient benches"). The CI run of 0f9b81a took 39 min 0 s, with a sign-off run of 24 min 0 s while other work ran on the machine's other cores, and a characterisation of 12 min 33 s with three processes side by side and a reset at every point.
 
