@@ -7,12 +7,13 @@ from pathlib import Path
 
 from best_tail.bench import read_figure
 
+LIBRARY_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "sf", "sf_cold", "fs", "fs_cold")  # at 1.2 V
 DC_CORNERS = ("tt", "ss", "ss_cold", "ff", "sf", "sf_cold", "fs", "fs_cold")
 # NM, CMRR and VSR are smallest at ff_hot, where the fast devices leak most at 125 C
-MARGIN_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "sf", "sf_cold", "fs", "fs_cold")
+MARGIN_CORNERS = LIBRARY_CORNERS
 TRAN_CORNERS = ("tt", "ss")
 SUPPLY_CORNERS = ("tt", "ss", "ff", "ff_hot")
-BIAS_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "sf", "sf_cold", "fs", "fs_cold")
+BIAS_CORNERS = LIBRARY_CORNERS
 LEVELS = (1, 2)  # tree levels, from the tail up
 CURRENTS = tuple(f"i_{branch}_{level}" for level in LEVELS for branch in ("on", "off", "tail"))
 
@@ -91,7 +92,7 @@ def rows_at(names, corners):
     rows = []
     for name in names:
         row = ROW_BY_NAME[name]
-        rows.append(replace(row, corners=tuple(corner for corner in corners if corner in row.corners or corner not in MARGIN_CORNERS)))
+        rows.append(replace(row, corners=tuple(corner for corner in corners if corner in row.corners or corner not in LIBRARY_CORNERS)))
     return rows
 
 
